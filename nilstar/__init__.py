@@ -1,0 +1,3 @@
+"""nilstar sizes segmented current-steering DACs on SKY130."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,3 @@
+from nilstar.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,163 @@
+"""Design files: reading and validation.
+
+A design file is YAML with a fixed set of keys. Every value is a number in SI
+units (the key's suffix names the unit), checked against a plausible range so
+that a value given in the wrong unit (2 for 2 uA) stops the tool.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+KITS = ("sky130",)
+
+
+class DesignError(Exception):
+    """A design file that cannot be used; the message names the key."""
+
+
+# key: (type, low, high, unit words); a dict is a nested section
+SCHEMA = {
+    "name": (str, None, None, "a cell name prefix"),
+    "kit": (str, None, None, "the process kit"),
+    "bits": (int, 4, 16, "bits"),
+    "segmentation": {
+        "msb": (int, 1, 8, "bits"),
+        "lsb": (int, 1, 8, "bits"),
+    },
+    "full_scale_v": (float, 0.01, 1.5, "V"),
+    "vref_v": (float, 0.05, 1.5, "V"),
+    "unit_current_a": (float, 1e-9, 1e-4, "A"),
+    "supply_v": {
+        "min": (float, 1.0, 2.0, "V"),
+        "nom": (float, 1.0, 2.0, "V"),
+        "max": (float, 1.0, 2.0, "V"),
+    },
+    "temperature_c": {
+        "min": (float, -55, 175, "degC"),
+        "max": (float, -55, 175, "degC"),
+    },
+    "inl_yield": {
+        "yield": (float, 0.5, 0.999999, "a fraction"),
+        "at_lsb": (float, 0.05, 2.0, "LSB"),
+    },
+    "load_f": (float, 1e-15, 1e-10, "F"),
+    "unit": {
+        "cs_vdsat_v": (float, 0.05, 0.6, "V"),
+        "cas_vdsat_v": (float, 0.05, 0.4, "V"),
+        "cas_min_length_um": (float, 0.15, 5.0, "um"),
+    },
+}
+
+
+@dataclass(frozen=True)
+class Design:
+    name: str
+    kit: str
+    bits: int
+    msb_bits: int
+    lsb_bits: int
+    full_scale_v: float
+    vref_v: float
+    unit_current_a: float
+    vdd_min: float
+    vdd_nom: float
+    vdd_max: float
+    temp_min: float
+    temp_max: float
+    inl_yield: float
+    inl_at_lsb: float
+    load_f: float
+    cs_vdsat_v: float
+    cas_vdsat_v: float
+    cas_min_length_um: float
+    source: Path | None = None
+
+    @property
+    def msb_cells(self):
+        return 2**self.msb_bits - 1
+
+    @property
+    def lsb_cells(self):
+        return 2**self.lsb_bits - 1
+
+    @property
+    def units(self):
+        return 2**self.bits - 1
+
+
+def _check(section, schema, where):
+    if not isinstance(section, dict):
+        raise DesignError(f"{where or 'the design file'}: expected a mapping of keys")
+    for key in section:
+        if key not in schema:
+            raise DesignError(f"{where}{key}: unknown key")
+    values = {}
+    for key, rule in schema.items():
+        path = f"{where}{key}"
+        if key not in section:
+            raise DesignError(f"{path}: missing key")
+        value = section[key]
+        if isinstance(rule, dict):
+            values[key] = _check(value, rule, path + ".")
+            continue
+        kind, low, high, unit = rule
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                raise DesignError(f"{path}: expected text ({unit}), got {value!r}")
+        elif kind is int:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise DesignError(f"{path}: expected a whole number of {unit}, got {value!r}")
+        else:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DesignError(f"{path}: expected a number in {unit}, got {value!r}")
+            value = float(value)
+        if low is not None and not low <= value <= high:
+            raise DesignError(f"{path}: {value!r} is outside {low:g} to {high:g} {unit}; check its unit")
+        values[key] = value
+    return values
+
+
+def parse(text, source=None):
+    try:
+        raw = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise DesignError(f"the design file is not valid YAML: {error}") from None
+    data = _check(raw, SCHEMA, "")
+
+    if data["kit"] not in KITS:
+        raise DesignError(f"kit: {data['kit']!r} is not supported (supported: {', '.join(KITS)})")
+    segments = data["segmentation"]
+    if segments["msb"] + segments["lsb"] != data["bits"]:
+        raise DesignError(f"segmentation: msb + lsb = {segments['msb'] + segments['lsb']} "
+                          f"differs from bits = {data['bits']}")
+    supply = data["supply_v"]
+    if not supply["min"] <= supply["nom"] <= supply["max"]:
+        raise DesignError("supply_v: expected min <= nom <= max")
+    temps = data["temperature_c"]
+    if temps["min"] >= temps["max"]:
+        raise DesignError("temperature_c: expected min < max")
+
+    return Design(
+        name=data["name"], kit=data["kit"], bits=data["bits"],
+        msb_bits=segments["msb"], lsb_bits=segments["lsb"],
+        full_scale_v=data["full_scale_v"], vref_v=data["vref_v"],
+        unit_current_a=data["unit_current_a"],
+        vdd_min=supply["min"], vdd_nom=supply["nom"], vdd_max=supply["max"],
+        temp_min=temps["min"], temp_max=temps["max"],
+        inl_yield=data["inl_yield"]["yield"], inl_at_lsb=data["inl_yield"]["at_lsb"],
+        load_f=data["load_f"],
+        cs_vdsat_v=data["unit"]["cs_vdsat_v"], cas_vdsat_v=data["unit"]["cas_vdsat_v"],
+        cas_min_length_um=data["unit"]["cas_min_length_um"],
+        source=Path(source) if source else None,
+    )
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read the design file ({error.strerror})") from None
+    return parse(text, source=path)
