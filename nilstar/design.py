@@ -46,7 +46,7 @@ SCHEMA = {
     "unit": {
         "cs_vdsat_v": (float, 0.05, 0.6, "V"),
         "cas_vdsat_v": (float, 0.05, 0.4, "V"),
-        "cas_min_length_um": (float, 0.15, 5.0, "um"),
+        "cas_length_um": (float, 0.15, 5.0, "um"),
     },
 }
 
@@ -71,7 +71,7 @@ class Design:
     load_f: float
     cs_vdsat_v: float
     cas_vdsat_v: float
-    cas_min_length_um: float
+    cas_length_um: float
     source: Path | None = None
 
     @property
@@ -149,7 +149,7 @@ def parse(text, source=None):
         inl_yield=data["inl_yield"]["yield"], inl_at_lsb=data["inl_yield"]["at_lsb"],
         load_f=data["load_f"],
         cs_vdsat_v=data["unit"]["cs_vdsat_v"], cas_vdsat_v=data["unit"]["cas_vdsat_v"],
-        cas_min_length_um=data["unit"]["cas_min_length_um"],
+        cas_length_um=data["unit"]["cas_length_um"],
         source=Path(source) if source else None,
     )
 
