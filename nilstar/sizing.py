@@ -189,6 +189,19 @@ def sweep(corner, vdd, groups, workdir):
     return result
 
 
+def pick_source(table, vdsat, current, avt, sigma_vt_cas, target):
+    """Shortest swept length, and its width, whose unit meets the sigma(I)/I target."""
+    for length in sorted(table.lengths):
+        point = table.at_vdsat(length, vdsat)
+        width = kit.snap(current / point["density"])
+        sigma = point["gm_over_i"] * avt / np.sqrt(width * length)
+        sigma_cas = sigma_vt_cas * point["gds"] / point["current"]
+        if np.hypot(sigma, sigma_cas) <= target:
+            return width, float(length)
+    raise SizingError(f"sigma(I)/I: no source up to L = {max(table.lengths)} um meets "
+                      f"{100 * target:.3f} % at V_dsat = {vdsat} V")
+
+
 def size_unit(design, workdir):
     target = sigma_target(design.bits, design.inl_yield, design.inl_at_lsb)
     avt_cs = kit.vth_mismatch_coefficient(kit.PMOS)
@@ -212,18 +225,7 @@ def size_unit(design, workdir):
     sigma_vt_cas = avt_cas / np.sqrt(cas_w * cas_l)
 
     # source: shortest length whose unit meets the target, cascode term included
-    choice = None
-    for length in CS_LENGTHS_UM:
-        point = cs_sweep.at_vdsat(length, design.cs_vdsat_v)
-        width = kit.snap(design.unit_current_a / point["density"])
-        sigma = point["gm_over_i"] * avt_cs / np.sqrt(width * length)
-        sigma_cas = sigma_vt_cas * point["gds"] / point["current"]
-        if np.hypot(sigma, sigma_cas) <= target:
-            choice = (width, float(length))
-            break
-    if choice is None:
-        raise SizingError(f"sigma(I)/I: no source up to L = {CS_LENGTHS_UM[-1]} um meets "
-                          f"{100 * target:.3f} % at V_dsat = {design.cs_vdsat_v} V")
+    choice = pick_source(cs_sweep, design.cs_vdsat_v, design.unit_current_a, avt_cs, sigma_vt_cas, target)
     size = UnitSize(cs_w=choice[0], cs_l=choice[1], cas_w=cas_w, cas_l=cas_l)
 
     # figures of the drawn sizes at each corner

@@ -1,0 +1,2 @@
+name: dac10
+bits: [10

@@ -1,0 +1,27 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nilstar import design as design_file
+from nilstar import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def dac10():
+    return design_file.load(ROOT / "design" / "dac10.yaml")
+
+
+@pytest.fixture(scope="session")
+def dac10_sizing(dac10, tmp_path_factory):
+    return sizing.size_unit(dac10, tmp_path_factory.mktemp("sizing"))
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """A working folder holding the design files, for commands that write build/ and netlist/."""
+    shutil.copytree(ROOT / "design", tmp_path / "design")
+    shutil.copytree(ROOT / "netlist", tmp_path / "netlist")
+    return tmp_path
