@@ -1,0 +1,56 @@
+# nilstar
+
+nilstar sizes segmented current-steering DACs on SKY130. It reads a short design
+file and writes sized SPICE netlists, laygo2 layouts exported through Magic, and
+the benches that sign the block off. The first design is `dac10`, a 10-bit 6+4
+segmented PMOS DAC with a self-calibration bias (R_B drawn beside the on-chip
+termination R_T, so full scale follows R_T/R_B). A user resizes the DAC for each
+chip by editing `design/dac10.yaml` instead of redrawing it.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | builds the netlists and layouts of the default design into `build/` |
+| `make test` | runs pytest, then the whole sign-off, `signoff run signoff/dac10.toml` |
+| `make netlists` | rebuilds and copies the netlists into `netlist/`, where they are committed |
+| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell |
+| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/` and `build/sizing.json` |
+
+`nilstar size` sizes the unit current source (pfet_01v8) for the INL yield with
+Pelgrom's law. The threshold-mismatch coefficient comes from the kit's model
+files, and g_m/I, V_dsat and the current density come from an ngspice sweep of
+the device at the unit's bias. The cascode (pfet_01v8_lvt) gets the length the
+design file asks for and the width that puts its V_dsat at the allocated value.
+The design file's V_dsat allocation sets the inversion level. Sizes are always
+outputs of the tool, never constants in a netlist or layout script.
+
+A design file with a missing, unknown or mistyped key, a value out of range for
+its unit, or a kit other than sky130 stops `nilstar` with a message naming the
+key, a non-zero exit and nothing written.
+
+## Tools
+
+The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout and
+`signoff`, with the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python
+packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest) into
+`build/venv` and calls `make test`.
+
+`signoff` is the project's sign-off. It runs DRC, LVS and extraction of every
+listed cell, the specification's benches over corners and mismatch, and compares
+our copy of the specification with the locked one. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, the list of open items, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `nilstar/` | the Python package and its Jinja2 templates |
+| `design/` | design files |
+| `layout/tech/sky130/` | laygo2 layer map, grids and primitive templates |
+| `netlist/` | generated cell netlists, committed and checked against a rebuild |
+| `benches/` | ngspice decks and studies |
+| `signoff/` | the sign-off configuration, the copied specification and the open items |
+| `tests/` | pytest, with `tests/cases/` for our own inputs |
+| `doc/` | design notes, the review table and the CI budget |
