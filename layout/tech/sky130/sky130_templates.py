@@ -152,7 +152,8 @@ class Ntap:
 class Via:
     """A via centred on the origin: Magic's via area and a pad of each metal.
 
-    The optional parameter length stretches the via along x into a row of cuts.
+    The optional parameter length stretches the via along x into a row of cuts, and
+    pads names the metal pads to draw (both by default; none where a wire already covers it).
     """
 
     def __init__(self, name, spec):
@@ -176,7 +177,7 @@ class Via:
             raise ValueError(f"{self.name} of {width} x {height} nm does not centre on the 5 nm grid")
         x, y = width // 2, height // 2
         elements = {}
-        for role in ("bottom", "top"):
+        for role in (params or {}).get("pads", ("bottom", "top")):
             layer, grow_x, grow_y = self.spec[role]
             elements[role] = _rect(layer, -x - grow_x, -y - grow_y, x + grow_x, y + grow_y)
         elements["cut"] = _rect(self.spec["cut"], -x, -y, x, y)
