@@ -40,6 +40,7 @@ class UnitPlan:
     cs_source_height: int
     cas_y: int
     tap: tuple
+    tap_column: tuple
     avdd_rail: tuple
     vbp_rail: tuple
     vbc_rail: tuple
@@ -104,7 +105,18 @@ def plan(size):
     cas_pad_y = cas_y + contact_region + cas_l // 2
     cas_pad_y -= cas_pad_y % tech.load().resolution
 
-    width = max(diff_x + max(cs_w, cas_w) + margin, cell["output_slots"] * slot_pitch)
+    # a contacted tap column right of the devices when the corner tap is out of reach
+    diff_right = diff_x + max(cs_w, cas_w)
+    reach = np.hypot(diff_right - tap[2], height - margin - tap[3])
+    column = None
+    if reach > cell["tap_reach"]:
+        column_x = diff_right + rules["diff_space"]
+        column = (column_x, margin, column_x + rules["licon"] + 2 * rules["licon_diff_enclose"],
+                  height - margin)
+        diff_right = column[2]
+
+    # room for the output slots and, left of them, the quad's rail straps
+    width = max(diff_right + margin, (cell["output_slots"] + cell["strap_tracks"]) * slot_pitch)
     width = _up(width, slot_pitch)
     columns = width // slot_pitch
     slot_columns = tuple(columns - 1 - k for k in range(cell["output_slots"]))
@@ -113,6 +125,7 @@ def plan(size):
     unit = UnitPlan(
         cs_w=cs_w, cs_l=cs_l, cas_w=cas_w, cas_l=cas_l, width=width, height=height,
         diff_x=diff_x, cs_y=cs_y, cs_source_height=cs_source_height, cas_y=cas_y, tap=tap,
+        tap_column=column,
         avdd_rail=(0, 0, width, avdd_top),
         vbp_rail=(0, vbp_y - half_rail, width, vbp_y + half_rail),
         vbc_rail=(0, vbc_y - half_rail, width, vbc_y + half_rail),
@@ -128,7 +141,9 @@ def _check(unit, rules, slot_pitch):
             or unit.vbc_rail[1] - unit.vbp_rail[3] < rules["m1_space"] \
             or unit.out_bar[1] - unit.vbc_rail[3] < rules["m1_space"]:
         raise LayoutError("met1 rails collide")
-    if min(unit.slots) - slot_pitch // 2 < unit.out_bar[0]:
+    via = tech.load().params["vias"]["via1"]
+    reach = via["area"] // 2 + via["bottom"][1]
+    if min(unit.slots) - reach < unit.out_bar[0]:
         raise LayoutError("the OUT bar does not reach every output slot")
     if unit.cas_y - (unit.cs_y + unit.cs_source_height + unit.cs_l) < 2 * rules["licon"]:
         raise LayoutError("cascode overlaps the current source")
@@ -164,6 +179,15 @@ def design(unit, dummy=False, libname="dac10"):
     cas = templates["pfet"].generate(name="CAS", params={
         "w": unit.cas_w, "l": unit.cas_l, "lvt": True, "pads": [(1, unit.cas_pad_y - unit.cas_y)]})
     cell.place(cas, placement, mn=[unit.diff_x // step, unit.cas_y // step])
+
+    if unit.tap_column:
+        x0, y0, x1, y1 = unit.tap_column
+        column = templates["ntap"].generate(name="TAPR", params={"w": x1 - x0, "h": y1 - y0})
+        cell.place(column, placement, mn=[x0 // step, y0 // step])
+        box = column.pins["T"].bbox
+        via = templates["via_li_m1"].generate(params={"pads": ()})
+        via.xy = np.array([(box[0][0] + box[1][0]) // 2, (unit.tap[1] + unit.tap[3]) // 2])
+        cell.append(via)
 
     # NCS: drain row of M_CS to source row of M_CAS
     drain, source = cs.pins["D"].bbox, cas.pins["S"].bbox

@@ -121,9 +121,13 @@ class Ntap:
         self.rules = rules
 
     def contact(self, params):
+        """One contact in a square tap, a contact column in a tall one."""
         rules = self.rules
         w, h = params["w"], params["h"]
         half = rules["licon"] // 2
+        if h > 2 * w:
+            inset = rules["licon_tap_enclose"]
+            return (w // 2 - half, inset, w // 2 + half, h - inset)
         return (w // 2 - half, h // 2 - half, w // 2 + half, h // 2 + half)
 
     def bbox(self, params):
