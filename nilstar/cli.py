@@ -7,7 +7,9 @@ import tempfile
 from pathlib import Path
 
 from nilstar import design as design_file
+from nilstar import layout
 from nilstar import kit, netlist, sizing, spice
+from nilstar.layout.tech import LayoutError
 
 DEVICE_NAMES = {"cs": ("M_CS", "pfet_01v8"), "cas": ("M_CAS", "pfet_01v8_lvt")}
 
@@ -46,44 +48,36 @@ def report(design, result):
     return "\n".join(lines)
 
 
-def _work(arguments):
+def _size(design, arguments):
+    """Size the unit, keeping the device sweeps only where --work names a folder."""
     if arguments.work:
-        return Path(arguments.work), False
-    return Path(tempfile.mkdtemp(prefix="nilstar-")), True
+        return sizing.size_unit(design, Path(arguments.work))
+    work = Path(tempfile.mkdtemp(prefix="nilstar-"))
+    try:
+        return sizing.size_unit(design, work)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
 
 
 def command_size(arguments):
     design = design_file.load(arguments.design)
-    work, temporary = _work(arguments)
-    try:
-        result = sizing.size_unit(design, work)
-    finally:
-        if temporary:
-            shutil.rmtree(work, ignore_errors=True)
-    print(report(design, result))
+    print(report(design, _size(design, arguments)))
     return 0
 
 
 def command_build(arguments):
     design = design_file.load(arguments.design)
+    result = _size(design, arguments)
     out = Path(arguments.out)
-    work, temporary = _work(arguments)
-    try:
-        result = sizing.size_unit(design, work)
-    finally:
-        if temporary:
-            shutil.rmtree(work, ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")
     written = netlist.write_all(design, result.size, out / "netlist")
     for path in written.values():
         print(f"wrote {path}")
     if not arguments.no_layout:
-        from nilstar import layout
-
         cells = layout.build_cells(result.size, out)
         for name, entry in sorted(cells.items()):
-            print(f"wrote {name}: {entry}")
+            print(f"wrote {entry['gds']} and {entry['mag'].name} ({entry['width']:g} x {entry['height']:g} um)")
     return 0
 
 
@@ -103,6 +97,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError) as error:
+    except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError,
+            LayoutError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1
