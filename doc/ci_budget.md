@@ -16,6 +16,9 @@ on all eight cores of the machine at hand (`taskset -c 0-7`).
 | `make signoff` | the build again from its cached sweeps, then drc, lvs and pex of three cells, rebuilt netlists, lock | 6 s | 6 s |
 | `.ci/run` whole, venv already installed | the above through `make test` | 55 s | 71 s |
 
+The last clean-clone run of `.ci/run` for this issue, with an empty HOME on eight
+cores and 108 tests, took 25 s to install and 84 s for `make test`.
+
 pytest runs one test at a time, so eight cores do not shorten it. The eight-core
 run shared the machine with other work and came out slower. The plan's estimate
 for the whole block is about 82 minutes on two cores, so the first extracted core
