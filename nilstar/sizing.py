@@ -108,20 +108,17 @@ class Sweep:
 
     def at_vdsat(self, length, vdsat):
         """Current density (A/um) and g_m/I where the device's V_dsat is vdsat."""
-        i = self.row(length)
-        order = np.argsort(self.vdsat[i])
-        if not self.vdsat[i].min() <= vdsat <= self.vdsat[i].max():
-            raise SizingError(f"V_dsat = {vdsat} V is outside the sweep of {self.device} at L = {length} um")
-        vsg = np.interp(vdsat, self.vdsat[i][order], self.vsg[order])
-        return self.at_vsg(i, vsg)
+        return self._where(length, self.vdsat, vdsat, f"V_dsat = {vdsat} V")
 
     def at_current(self, length, current):
+        return self._where(length, self.current, current, f"I = {current:.3g} A")
+
+    def _where(self, length, table, value, label):
         i = self.row(length)
-        order = np.argsort(self.current[i])
-        if not self.current[i].min() <= current <= self.current[i].max():
-            raise SizingError(f"I = {current:.3g} A is outside the sweep of {self.device} at L = {length} um")
-        vsg = np.interp(current, self.current[i][order], self.vsg[order])
-        return self.at_vsg(i, vsg)
+        order = np.argsort(table[i])
+        if not table[i].min() <= value <= table[i].max():
+            raise SizingError(f"{label} is outside the sweep of {self.device} at L = {length} um")
+        return self.at_vsg(i, np.interp(value, table[i][order], self.vsg[order]))
 
     def at_vsg(self, i, vsg):
         order = np.argsort(self.vsg)
