@@ -3,19 +3,34 @@ PYTHON ?= python3
 DESIGN ?= design/dac10.yaml
 SIGNOFF ?= signoff
 
+VENV := build/venv
+INSTALLED := $(VENV)/installed.stamp
+
+# HOME may be empty, so every cache goes under build/
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export OMP_NUM_THREADS := 1
+
 .PHONY: all build netlists test pytest signoff clean
 
 all: build
 
-build:
-	$(PYTHON) -m nilstar build $(DESIGN) --out build --work build/sweeps
+# editable, because the laygo2 technology loads from the source tree
+$(INSTALLED): pyproject.toml
+	test -x $(VENV)/bin/pip || $(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+build: $(INSTALLED)
+	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build --work build/sweeps
 
 # refresh the committed netlists from a build
 netlists: build
 	cp build/netlist/*.spice netlist/
 
-pytest:
-	$(PYTHON) -m pytest -q
+pytest: $(INSTALLED)
+	$(VENV)/bin/python -m pytest -q
 
 signoff: build
 	$(SIGNOFF) run signoff/dac10.toml

@@ -31,10 +31,16 @@ key, a non-zero exit and nothing written.
 
 ## Tools
 
-The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout and
-`signoff`, with the sky130A kit under `$PDK_ROOT`. `.ci/run` installs the Python
-packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest) into
-`build/venv` and calls `make test`.
+The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout,
+`signoff` and `python3` with its venv module, with the sky130A kit under
+`$PDK_ROOT`. The first `make` creates `build/venv` and installs the package with
+its Python packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest)
+into it, and installs them again after a change to `pyproject.toml`. The package
+is installed editable, because the laygo2 technology is read from the source
+tree. Every cache goes under `build/`, so an empty HOME will do. The tool itself
+is then `build/venv/bin/nilstar`. CI runs `.ci/run`, which installs
+python3-venv when `python3 -m venv` fails, runs `make` in a clean clone with an
+empty HOME and then `make test`.
 
 `signoff` is the project's sign-off. It runs DRC, LVS and extraction of every
 listed cell, the specification's benches over corners and mismatch, and compares
