@@ -3,7 +3,7 @@
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin
+from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
 from nilstar.layout import tech
@@ -43,6 +43,30 @@ def expected_boxes(unit, placement=PLACEMENT):
     return boxes
 
 
+def _edge_pad(centre, technology, height):
+    """met2 pad of a strap via drawn out to the quad's top or bottom edge, or None.
+
+    A via1 pad is wider than the strap, so a pad that stops short of the edge leaves a
+    notch against the pad of the next quad in the column. Pads within half a met2 space
+    of the edge are carried to it, and pads farther in leave a legal gap.
+    """
+    via = technology.params["vias"]["via1"]
+    _, grow_x, grow_y = via["top"]
+    half_x, half_y = via["area"] // 2 + grow_x, via["area"] // 2 + grow_y
+    x, y = int(centre[0]), int(centre[1])
+    bottom, top = y - half_y, y + half_y
+    reach = technology.rules["m2_space"] / 2
+    if 0 < bottom < reach:
+        return (x - half_x, 0, x + half_x, top)
+    if 0 < height - top < reach:
+        return (x - half_x, bottom, x + half_x, height)
+    return None
+
+
+def _rect(layer, box):
+    return Rect(xy=np.array([[box[0], box[1]], [box[2], box[3]]], dtype=int), layer=[layer, "drawing"])
+
+
 def _pin(name, box):
     return Pin(xy=np.array([[box[0], box[1]], [box[2], box[3]]], dtype=int), layer=["M1", "pin"],
                netname=name)
@@ -57,17 +81,21 @@ def design(unit, libname="dac10", cellname="unit"):
 
     # met2 straps join the rails of the two unit rows on the first tracks, left of the
     # output slots; they run edge to edge, so quads stacked in a column share them
-    routing = tech.load().grids["routing_12"]
+    technology = tech.load()
+    routing = technology.grids["routing_12"]
     rows = 2 * unit.height // routing.hgrid.range[1]
+    width, height = 2 * unit.width, 2 * unit.height
     rails = {"AVDD": 0, "VBP": unit.rows["VBP"], "VBC": unit.rows["VBC"]}
     for column, (net, row) in enumerate(rails.items()):
         if column >= min(unit.slot_columns):
             raise LayoutError("no met2 track is left for the rail straps")
         quad.route(grid=routing, mn=[[column, 0], [column, rows - 1]])
-        quad.via(grid=routing, mn=[[column, row], [column, rows - 1 - row]])
+        for via in quad.via(grid=routing, mn=[[column, row], [column, rows - 1 - row]]):
+            pad = _edge_pad(via.xy, technology, height)
+            if pad is not None:
+                quad.append(_rect("M2", pad))
 
     # labels on the rails of both unit rows; the OUT bars of all four units are one bar
-    width, height = 2 * unit.width, 2 * unit.height
     for net, rail in (("AVDD", unit.avdd_rail), ("VBP", unit.vbp_rail), ("VBC", unit.vbc_rail)):
         quad.append(_pin(net, (0, rail[1], width, rail[3])))
         quad.append(_pin(net, (0, height - rail[3], width, height - rail[1])))

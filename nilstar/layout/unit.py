@@ -5,6 +5,8 @@ two li columns on the left and the n-well tap in the lower-left corner. AVDD, VB
 OUT are horizontal met1 bars, so met2 stays free for the array's output tracks. Every shape
 keeps inside the cell's pitch box, and the cell is built to abut copies of itself in any
 mirror: rails reach both sides, the OUT bar reaches the top and right edges only.
+The dummy keeps the same metal, with its gates and its cascode drain tied to the tap,
+so its OUT bar is AVDD and it has no OUT port.
 """
 
 from dataclasses import dataclass
@@ -159,7 +161,7 @@ def _pin(name, layer, box):
 
 
 def design(unit, dummy=False, libname="dac10"):
-    """The laygo2 Design of dac10_unit, or of dac10_dummy with both gates on AVDD."""
+    """The laygo2 Design of dac10_unit, or of dac10_dummy with both gates and M_CAS's drain on AVDD."""
     technology = tech.load()
     templates, rules = technology.templates, technology.rules
     placement = technology.grids["placement_basic"]
@@ -214,6 +216,11 @@ def design(unit, dummy=False, libname="dac10"):
         cell.append(_rect("locali", (left, tap_li[0][1], right, tap_li[1][1])))
         for box, _ in columns:
             cell.append(_rect("locali", (box[0][0], tap_li[0][1], box[1][0], box[1][1])))
+
+        # the cascode's gate column carries on up to its drain row, so the OUT bar is AVDD
+        gate, out = cas.pins["G0"].bbox, cas.pins["D"].bbox
+        cell.append(_rect("locali", (gate[0][0], gate[1][1], gate[1][0], out[1][1])))
+        cell.append(_rect("locali", (gate[0][0], out[0][1], out[0][0], out[1][1])))
     else:
         reach = rules["licon"] // 2 + rules["li_enclose"]
         for box, rail in columns:
@@ -228,5 +235,6 @@ def design(unit, dummy=False, libname="dac10"):
     for name, box in (("AVDD", unit.avdd_rail), ("VBP", unit.vbp_rail),
                       ("VBC", unit.vbc_rail), ("OUT", unit.out_bar)):
         cell.append(_rect("M1", box))
-        cell.append(_pin(name, "M1", box))
+        if not (dummy and name == "OUT"):
+            cell.append(_pin(name, "M1", box))
     return cell
