@@ -1,14 +1,14 @@
 """The nilstar command."""
 
 import argparse
-import shutil
+import json
 import sys
-import tempfile
+from dataclasses import asdict
 from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import kit, netlist, sizing, spice
+from nilstar import devices, impedance, kit, mismatch, netlist, sizing, spice
 from nilstar.layout.tech import LayoutError
 
 DEVICE_NAMES = {"cs": ("M_CS", "pfet_01v8"), "cas": ("M_CAS", "pfet_01v8_lvt")}
@@ -22,8 +22,10 @@ def report(design, result):
         f"I_u = {design.unit_current_a * 1e6:.3g} uA, I_FS = {design.units * design.unit_current_a * 1e3:.4g} mA",
         f"sigma(I)/I target = {100 * result.sigma_target:.3f} % "
         f"(INL yield {100 * design.inl_yield:g} % at {design.inl_at_lsb:g} LSB)",
-        f"A_VT pfet_01v8 = {1e3 * result.avt_cs:.3f} mV*um, "
-        f"A_VT pfet_01v8_lvt = {1e3 * result.avt_cas:.3f} mV*um (kit models)",
+        f"A_VT pfet_01v8 = {1e3 * result.avt_cs:.3f} mV*um measured from currents "
+        f"(kit {1e3 * result.avt_cs_kit:.3f})",
+        f"A_VT pfet_01v8_lvt = {1e3 * result.avt_cas:.3f} mV*um measured from thresholds "
+        f"(kit {1e3 * result.avt_cas_kit:.3f})",
         "",
         f"{'device':8}{'type':15}{'W um':>8}{'L um':>8}  {'corner':9}{'V_SG V':>8}{'V_SD V':>8}"
         f"{'V_dsat V':>10}{'g_m/I 1/V':>11}{'sigma(I)/I %':>14}",
@@ -38,30 +40,60 @@ def report(design, result):
             lines.append(
                 f"{name:8}{kind:15}{widths[device][0]:8.3f}{widths[device][1]:8.3f}  {corner:9}"
                 f"{point.vsg:8.3f}{point.vsd:8.3f}{point.vdsat:10.3f}{point.gm_over_i:11.2f}{sigma}")
+    measured = result.measured
     lines += [
         f"{'unit':8}{'':79}{100 * result.sigma_unit:14.3f}",
         "",
         "ss_cold is ss, -40 C, AVDD = "
         f"{design.vdd_min:g} V; every figure is at I_u. The cascode's sigma(I)/I is its threshold",
         "mismatch reaching the current through the source's g_ds.",
+        "",
+        f"unit Monte Carlo at tt, {measured.count} units, seeds {', '.join(map(str, measured.seeds))}:",
+        f"{'W um':>8}{'L um':>8}{'predicted %':>13}{'measured %':>12}{'95 % interval':>20}  verdict",
     ]
+    for attempt in result.attempts:
+        verdict = "meets" if attempt.high <= result.sigma_target else "upper bound above target"
+        lines.append(f"{attempt.cs_w:8.3f}{attempt.cs_l:8.3f}{100 * attempt.predicted:13.3f}"
+                     f"{100 * attempt.measured:12.3f}{100 * attempt.low:11.3f} to {100 * attempt.high:5.3f}  {verdict}")
     return "\n".join(lines)
 
 
+def size_summary(design, result):
+    """Plain figures of the sizing, for --json."""
+    size = result.size
+    return {
+        "design": design.name,
+        "cs_w_um": size.cs_w, "cs_l_um": size.cs_l, "cas_w_um": size.cas_w, "cas_l_um": size.cas_l,
+        "sigma_target_pct": 100 * result.sigma_target,
+        "avt_fit_mv_um": 1e3 * result.avt_cs, "avt_kit_mv_um": 1e3 * result.avt_cs_kit,
+        "avt_cas_fit_mv_um": 1e3 * result.avt_cas, "avt_cas_kit_mv_um": 1e3 * result.avt_cas_kit,
+        "sigma_predicted_pct": 100 * result.sigma_unit,
+        "sigma_unit_pct": 100 * result.measured.sigma,
+        "sigma_unit_low_pct": 100 * result.measured.low,
+        "sigma_unit_high_pct": 100 * result.measured.high,
+        "unit_samples": result.measured.count,
+        "unit_seeds": list(result.measured.seeds),
+        "meets_target": result.measured.high <= result.sigma_target,
+        "attempts": [{"cs_w_um": a.cs_w, "cs_l_um": a.cs_l, "predicted_pct": 100 * a.predicted,
+                      "measured_pct": 100 * a.measured, "low_pct": 100 * a.low, "high_pct": 100 * a.high}
+                     for a in result.attempts],
+        "points": [asdict(point) for point in result.points],
+    }
+
+
 def _size(design, arguments):
-    """Size the unit, keeping the device sweeps only where --work names a folder."""
-    if arguments.work:
-        return sizing.size_unit(design, Path(arguments.work))
-    work = Path(tempfile.mkdtemp(prefix="nilstar-"))
-    try:
+    """Size the unit, keeping the simulation folders only where --work names a folder."""
+    with spice.work_folder(arguments.work) as work:
         return sizing.size_unit(design, work)
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
 
 
 def command_size(arguments):
     design = design_file.load(arguments.design)
-    print(report(design, _size(design, arguments)))
+    result = _size(design, arguments)
+    if arguments.json:
+        print(json.dumps(size_summary(design, result), indent=2))
+    else:
+        print(report(design, result))
     return 0
 
 
@@ -87,6 +119,7 @@ def main(argv=None):
     size = commands.add_parser("size", help="print the hand figures of a design")
     size.add_argument("design")
     size.add_argument("--work", help="keep the device sweeps in this folder")
+    size.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
     size.set_defaults(run=command_size)
     build = commands.add_parser("build", help="write netlists and layouts into build/")
     build.add_argument("design")
@@ -94,10 +127,25 @@ def main(argv=None):
     build.add_argument("--work", help="keep the device sweeps in this folder")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
     build.set_defaults(run=command_build)
+    measure = commands.add_parser("mismatch", help="measure the kit's current mismatch by Monte Carlo")
+    measure.add_argument("design")
+    measure.add_argument("--work", help="keep the simulation folders here")
+    measure.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
+    measure.set_defaults(run=mismatch.command)
+    outputs = commands.add_parser("impedance", help="unit output impedance required and measured")
+    outputs.add_argument("design")
+    outputs.add_argument("--work", help="keep the simulation folders here")
+    outputs.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
+    outputs.add_argument("--table2", action="store_true", help="recompute the paper's Table 2 instead")
+    outputs.add_argument("--share", type=float, action="append", metavar="LSB",
+                         help="INL share of the output impedance, repeatable (default 0.5 and 0.1; 0.5 with --table2)")
+    outputs.add_argument("--load-ohm", type=float, metavar="OHM",
+                         help="load per output (default R_T of the design; the paper's 37.5 with --table2)")
+    outputs.set_defaults(run=impedance.command)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError,
-            LayoutError) as error:
+            LayoutError, mismatch.MismatchError, impedance.ImpedanceError, devices.SweepError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1

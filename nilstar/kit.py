@@ -6,9 +6,10 @@ from pathlib import Path
 
 PMOS = "sky130_fd_pr__pfet_01v8"
 PMOS_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+NMOS = "sky130_fd_pr__nfet_01v8"
 
 # shortest drawn length the kit's continuous models cover
-MIN_LENGTH_UM = {PMOS: 0.15, PMOS_LVT: 0.35}
+MIN_LENGTH_UM = {PMOS: 0.15, PMOS_LVT: 0.35, NMOS: 0.15}
 
 GRID_UM = 0.005
 
@@ -57,6 +58,15 @@ def vth_mismatch_coefficient(device, path=None):
     if not 0 < value < 0.1:
         raise KitError(f"{path}: sw_mm_vth0_{device} = {value} is not a plausible coefficient in V*um")
     return value
+
+
+def is_nmos(device):
+    return "__nfet_" in device
+
+
+def short_name(device):
+    """pfet_01v8 for sky130_fd_pr__pfet_01v8."""
+    return device.split("__", 1)[-1]
 
 
 def snap(value_um):

@@ -1,35 +1,27 @@
 """Unit-cell sizing from the INL yield target.
 
-The current source is sized by Pelgrom's law with the threshold-mismatch
-coefficient the kit's models use, sigma(I)/I = (g_m/I) * A_VT / sqrt(WL).
-The V_dsat allocated in the design file fixes the inversion level, and with it
-g_m/I and the current density. nilstar reads both from an ngspice sweep of the
-device at the unit's bias (the g_m/I_D method), so the area follows from the
-mismatch target and W from the current density. The cascode gets the length the
-design asks for and the width that puts its V_dsat at the allocated value.
+The current source is sized by Pelgrom's law, sigma(I)/I = (g_m/I) * A_VT / sqrt(WL),
+with A_VT measured by the kit's own Monte Carlo. The V_dsat allocated in the design
+file fixes the inversion level, and with it g_m/I and the current density, which an
+ngspice sweep of the device at the unit's bias gives (the g_m/I_D method). A Monte
+Carlo of the drawn unit then decides whether the size meets the target. The cascode
+gets the length the design asks for and the width that puts its V_dsat at the
+allocated value.
 """
 
-import hashlib
 import json
 from dataclasses import asdict, dataclass
-from pathlib import Path
 from statistics import NormalDist
 
 import numpy as np
 
-from nilstar import kit, spice
+from nilstar import kit, mismatch
+from nilstar.devices import SATURATION_MARGIN_V, Sweep, sweep  # noqa: F401
 
 CS_LENGTHS_UM = tuple(np.round(np.arange(2.0, 20.01, 0.5), 3))
 CS_REFERENCE_WIDTH_UM = 5.0
 CAS_REFERENCE_WIDTH_UM = 2.0
-# headroom kept above V_dsat on each device of the stack
-SATURATION_MARGIN_V = 0.1
-
-CORNERS = {
-    "tt": {"process": "tt", "temp": 27.0},
-    "ss_cold": {"process": "ss", "temp": -40.0},
-}
-
+MAX_ATTEMPTS = 3
 
 class SizingError(Exception):
     """A design the unit cannot meet; the message names the failing figure."""
@@ -59,15 +51,30 @@ class OperatingPoint:
 
 
 @dataclass(frozen=True)
+class Attempt:
+    cs_w: float
+    cs_l: float
+    predicted: float  # sigma(I)/I
+    measured: float
+    low: float
+    high: float
+
+
+@dataclass(frozen=True)
 class UnitSizing:
     size: UnitSize
     sigma_target: float
-    avt_cs: float
+    avt_cs: float      # V*um, measured
     avt_cas: float
-    sigma_cs: float
+    avt_cs_kit: float  # V*um, the kit's model files
+    avt_cas_kit: float
+    sigma_cs: float    # predicted sigma(I)/I shares
     sigma_cas: float
     sigma_unit: float
-    points: tuple  # OperatingPoint, cs and cas at each corner
+    points: tuple      # OperatingPoint, cs and cas at each corner
+    measured: mismatch.UnitMeasurement
+    attempts: tuple    # Attempt, one per size tried
+    coefficients: dict  # mismatch.summary of the device runs
 
     def point(self, device, corner):
         for entry in self.points:
@@ -86,106 +93,6 @@ def sigma_target(bits, inl_yield, at_lsb=0.5):
     return at_lsb / (c * np.sqrt(2.0**bits))
 
 
-# device sweeps
-
-@dataclass
-class Sweep:
-    device: str
-    width: float
-    lengths: tuple
-    vsg: np.ndarray
-    current: np.ndarray  # [length, point], A
-    gm: np.ndarray
-    gds: np.ndarray
-    vdsat: np.ndarray
-    vth: np.ndarray
-
-    def row(self, length):
-        matches = [i for i, value in enumerate(self.lengths) if abs(value - length) < 1e-6]
-        if not matches:
-            raise SizingError(f"no sweep of {self.device} at L = {length} um")
-        return matches[0]
-
-    def at_vdsat(self, length, vdsat):
-        """Current density (A/um) and g_m/I where the device's V_dsat is vdsat."""
-        return self._where(length, self.vdsat, vdsat, f"V_dsat = {vdsat} V")
-
-    def at_current(self, length, current):
-        return self._where(length, self.current, current, f"I = {current:.3g} A")
-
-    def _where(self, length, table, value, label):
-        i = self.row(length)
-        order = np.argsort(table[i])
-        if not table[i].min() <= value <= table[i].max():
-            raise SizingError(f"{label} is outside the sweep of {self.device} at L = {length} um")
-        return self.at_vsg(i, np.interp(value, table[i][order], self.vsg[order]))
-
-    def at_vsg(self, i, vsg):
-        order = np.argsort(self.vsg)
-        pick = lambda values: float(np.interp(vsg, self.vsg[order], values[order]))
-        current = pick(self.current[i])
-        return {
-            "vsg": float(vsg), "current": current, "density": current / self.width,
-            "gm_over_i": pick(self.gm[i]) / current, "gds": pick(self.gds[i]), "vdsat": pick(self.vdsat[i]), "vth": pick(self.vth[i]),
-        }
-
-
-def _sweep_deck(corner, vdd, groups):
-    """One deck sweeping V_SG of every listed device; groups hold (device, width, lengths, vsd, vsb)."""
-    setting = CORNERS[corner]
-    lines = [
-        f"nilstar device sweep at {corner}",
-        f".lib {kit.model_library()} {setting['process']}",
-        f".option temp={setting['temp']}",
-        f"VB body 0 {vdd}",
-        "VG gate 0 0",
-    ]
-    vectors = ["v(gate)"]
-    index = 0
-    for group, (device, width, lengths, vsd, vsb) in enumerate(groups):
-        lines.append(f"VS{group} src{group} 0 {vdd - vsb:.6g}")
-        for length in lengths:
-            lines.append(f"VD{index} drain{index} 0 {vdd - vsb - vsd:.6g}")
-            lines.append(f"X{index} drain{index} gate src{group} body {device} w={width} l={length}")
-            model = f"@m.x{index}.m{device}"
-            vectors += [f"i(VD{index})"] + [f"{model}[{name}]" for name in ("gm", "gds", "vdsat", "vth")]
-            index += 1
-    # device parameters reach the sweep's vectors only when saved by name
-    lines.append(".save " + " ".join(vectors))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"dc VG 0 {vdd} 0.002",
-        "wrdata sweep.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", len(vectors)
-
-
-def sweep(corner, vdd, groups, workdir):
-    """Run the sweep (cached by its deck) and return one Sweep per group."""
-    deck, count = _sweep_deck(corner, vdd, groups)
-    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    folder = Path(workdir) / f"sweep-{corner}-{key}"
-    if not (folder / "sweep.txt").is_file():
-        spice.run(deck, folder, name="sweep")
-    columns = spice.read_columns(folder / "sweep.txt", count)
-    vsg = vdd - columns[0]
-    result, column = [], 1
-    for device, width, lengths, vsd, vsb in groups:
-        vsg_rel = vsg - vsb  # gate against the device's own source
-        rows = {name: [] for name in ("current", "gm", "gds", "vdsat", "vth")}
-        for _ in lengths:
-            for name in ("current", "gm", "gds", "vdsat", "vth"):
-                values = columns[column]
-                rows[name].append(np.abs(values))
-                column += 1
-        result.append(Sweep(device, width, tuple(lengths), vsg_rel,
-                            *(np.array(rows[name]) for name in ("current", "gm", "gds", "vdsat", "vth"))))
-    return result
-
-
 def pick_source(table, vdsat, current, avt, sigma_vt_cas, target):
     """Shortest swept length, and its width, whose unit meets the sigma(I)/I target."""
     for length in sorted(table.lengths):
@@ -199,35 +106,12 @@ def pick_source(table, vdsat, current, avt, sigma_vt_cas, target):
                       f"{100 * target:.3f} % at V_dsat = {vdsat} V")
 
 
-def size_unit(design, workdir):
-    target = sigma_target(design.bits, design.inl_yield, design.inl_at_lsb)
-    avt_cs = kit.vth_mismatch_coefficient(kit.PMOS)
-    avt_cas = kit.vth_mismatch_coefficient(kit.PMOS_LVT)
+def corner_points(design, size, workdir):
+    """Hand figures of both devices of the drawn unit at tt and ss_cold, at I_u."""
     cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
     cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
-    cas_l = kit.snap(design.cas_length_um)
-    if cas_l < kit.MIN_LENGTH_UM[kit.PMOS_LVT]:
-        raise SizingError(f"unit.cas_length_um: {cas_l} um is below the kit's "
-                          f"{kit.MIN_LENGTH_UM[kit.PMOS_LVT]} um for pfet_01v8_lvt")
-    vdd = design.vdd_nom
-
-    # device sweeps at the unit's bias
-    cs_sweep, cas_sweep = sweep("tt", vdd, [
-        (kit.PMOS, CS_REFERENCE_WIDTH_UM, CS_LENGTHS_UM, cs_vsd, 0.0),
-        (kit.PMOS_LVT, CAS_REFERENCE_WIDTH_UM, (cas_l,), cas_vsd, cs_vsd),
-    ], workdir)
-    # cascode: width for the allocated V_dsat at I_u
-    point = cas_sweep.at_vdsat(cas_l, design.cas_vdsat_v)
-    cas_w = kit.snap(design.unit_current_a / point["density"])
-    sigma_vt_cas = avt_cas / np.sqrt(cas_w * cas_l)
-
-    # source: shortest length whose unit meets the target, cascode term included
-    choice = pick_source(cs_sweep, design.cs_vdsat_v, design.unit_current_a, avt_cs, sigma_vt_cas, target)
-    size = UnitSize(cs_w=choice[0], cs_l=choice[1], cas_w=cas_w, cas_l=cas_l)
-
-    # figures of the drawn sizes at each corner
     points = []
-    for corner, corner_vdd in (("tt", vdd), ("ss_cold", design.vdd_min)):
+    for corner, corner_vdd in (("tt", design.vdd_nom), ("ss_cold", design.vdd_min)):
         cs_final, cas_final = sweep(corner, corner_vdd, [
             (kit.PMOS, size.cs_w, (size.cs_l,), cs_vsd, 0.0),
             (kit.PMOS_LVT, size.cas_w, (size.cas_l,), cas_vsd, cs_vsd),
@@ -239,15 +123,84 @@ def size_unit(design, workdir):
                 device=name, corner=corner, vdd=corner_vdd, current_a=design.unit_current_a,
                 vsg=figures["vsg"], vsd=vsd, vsb=vsb, vdsat=figures["vdsat"], vth=figures["vth"],
                 gm_over_i=figures["gm_over_i"], gds=figures["gds"]))
+    return tuple(points)
 
-    tt_cs = next(p for p in points if p.device == "cs" and p.corner == "tt")
-    sigma_cs = float(tt_cs.gm_over_i * avt_cs / np.sqrt(size.cs_w * size.cs_l))
-    # a cascode threshold error moves the source's drain, so it reaches the current through g_ds
-    sigma_cas = float(avt_cas / np.sqrt(size.cas_w * size.cas_l) * tt_cs.gds / tt_cs.current_a)
+
+def unit_bias(points):
+    """VBP, VBC and the output of the unit at tt, with OUT at the edge of the stack's budget."""
+    cs = next(p for p in points if p.device == "cs" and p.corner == "tt")
+    cas = next(p for p in points if p.device == "cas" and p.corner == "tt")
+    ncs = cs.vdd - cs.vsd
+    return {"vdd": cs.vdd, "vbp": cs.vdd - cs.vsg, "vbc": ncs - cas.vsg, "vout": ncs - cas.vsd}
+
+
+def size_unit(design, workdir):
+    """Size the unit from the measured coefficients, then hold it to its own Monte Carlo.
+
+    The prediction is (g_m/I) A_VT / sqrt(WL) with A_VT fitted to the currents. The unit
+    passes only when the upper bound of its measured sigma(I)/I meets the target. Where
+    it does not, the ratio of that bound to the prediction scales the target for the
+    next choice, at most MAX_ATTEMPTS times.
+    """
+    target = sigma_target(design.bits, design.inl_yield, design.inl_at_lsb)
+    cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
+    cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
+    cas_l = kit.snap(design.cas_length_um)
+    if cas_l < kit.MIN_LENGTH_UM[kit.PMOS_LVT]:
+        raise SizingError(f"unit.cas_length_um: {cas_l} um is below the kit's "
+                          f"{kit.MIN_LENGTH_UM[kit.PMOS_LVT]} um for pfet_01v8_lvt")
+    vdd = design.vdd_nom
+
+    # measured coefficients: the source's as its current sees it, the cascode's threshold
+    measured = mismatch.measure(design, workdir, types=(kit.PMOS, kit.PMOS_LVT))
+    fit_cs = mismatch.coefficient(kit.PMOS, measured[kit.PMOS])
+    fit_cas = mismatch.coefficient(kit.PMOS_LVT, measured[kit.PMOS_LVT])
+    avt_cs, avt_cas = fit_cs.current.avt, fit_cas.threshold.avt
+
+    # device sweeps at the unit's bias
+    cs_sweep, cas_sweep = sweep("tt", vdd, [
+        (kit.PMOS, CS_REFERENCE_WIDTH_UM, CS_LENGTHS_UM, cs_vsd, 0.0),
+        (kit.PMOS_LVT, CAS_REFERENCE_WIDTH_UM, (cas_l,), cas_vsd, cs_vsd),
+    ], workdir)
+    # cascode: width for the allocated V_dsat at I_u
+    point = cas_sweep.at_vdsat(cas_l, design.cas_vdsat_v)
+    cas_w = kit.snap(design.unit_current_a / point["density"])
+    sigma_vt_cas = avt_cas / np.sqrt(cas_w * cas_l)
+
+    # source: shortest length whose unit meets the target, then the unit's own Monte Carlo
+    attempts, scale, unit = [], 1.0, None
+    for _ in range(MAX_ATTEMPTS):
+        try:
+            cs_w, cs_l = pick_source(cs_sweep, design.cs_vdsat_v, design.unit_current_a, avt_cs,
+                                     sigma_vt_cas, target / scale)
+        except SizingError:
+            if not attempts:
+                raise
+            break
+        size = UnitSize(cs_w=cs_w, cs_l=cs_l, cas_w=cas_w, cas_l=cas_l)
+        points = corner_points(design, size, workdir)
+        tt_cs = next(p for p in points if p.device == "cs" and p.corner == "tt")
+        sigma_cs = float(tt_cs.gm_over_i * avt_cs / np.sqrt(size.cs_w * size.cs_l))
+        # a cascode threshold error moves the source's drain, so it reaches the current through g_ds
+        sigma_cas = float(sigma_vt_cas * tt_cs.gds / tt_cs.current_a)
+        predicted = float(np.hypot(sigma_cs, sigma_cas))
+        unit = mismatch.measure_unit(design, size, unit_bias(points), workdir)
+        attempts.append(Attempt(cs_w=cs_w, cs_l=cs_l, predicted=predicted, measured=unit.sigma,
+                                low=unit.low, high=unit.high))
+        if unit.high <= target:
+            break
+        scale = unit.high / predicted
+    if unit.high > target:
+        best = min(attempts, key=lambda attempt: attempt.high)
+        raise SizingError(f"sigma(I)/I: the unit's measured upper bound stays above the target of "
+                          f"{100 * target:.3f} % after {len(attempts)} sizes; the best is "
+                          f"{100 * best.high:.3f} % at W = {best.cs_w} um, L = {best.cs_l} um")
+
     return UnitSizing(
         size=size, sigma_target=float(target), avt_cs=avt_cs, avt_cas=avt_cas,
-        sigma_cs=sigma_cs, sigma_cas=sigma_cas, sigma_unit=float(np.hypot(sigma_cs, sigma_cas)),
-        points=tuple(points),
+        avt_cs_kit=fit_cs.kit_avt, avt_cas_kit=fit_cas.kit_avt,
+        sigma_cs=sigma_cs, sigma_cas=sigma_cas, sigma_unit=predicted, points=points,
+        measured=unit, attempts=tuple(attempts), coefficients=mismatch.summary(measured),
     )
 
 

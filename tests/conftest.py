@@ -15,8 +15,14 @@ def dac10():
 
 
 @pytest.fixture(scope="session")
-def dac10_sizing(dac10, tmp_path_factory):
-    return sizing.size_unit(dac10, tmp_path_factory.mktemp("sizing"))
+def sizing_work(tmp_path_factory):
+    """The simulation folder of the default sizing, whose cached runs other tests reuse."""
+    return tmp_path_factory.mktemp("sizing")
+
+
+@pytest.fixture(scope="session")
+def dac10_sizing(dac10, sizing_work):
+    return sizing.size_unit(dac10, sizing_work)
 
 
 @pytest.fixture

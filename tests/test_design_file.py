@@ -24,7 +24,7 @@ def test_bad_file_is_refused(name, message):
 
 
 @pytest.mark.parametrize("name,message", EXPECTED, ids=[name for name, _ in EXPECTED])
-@pytest.mark.parametrize("command", ["size", "build"])
+@pytest.mark.parametrize("command", ["size", "build", "mismatch", "impedance"])
 def test_command_writes_nothing_on_bad_file(project_copy, name, message, command):
     before = sorted(path.read_text() for path in (project_copy / "netlist").iterdir())
     result = subprocess.run([sys.executable, "-m", "nilstar", command, str(CASES / name)],

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from nilstar import kit, netlist, sizing, spice
+from nilstar import devices, kit, netlist, sizing, spice
 
 DEVICES = {"cs": ("xcs", kit.PMOS), "cas": ("xcas", kit.PMOS_LVT)}
 PROCESS = {"tt": ("tt", 27), "ss_cold": ("ss", -40)}
@@ -138,7 +138,7 @@ def test_pick_source_counts_the_cascode():
 
 
 def test_vdsat_outside_the_sweep_fails():
-    with pytest.raises(sizing.SizingError, match="outside the sweep"):
+    with pytest.raises(devices.SweepError, match="outside the sweep"):
         square_law_sweep((8.0,)).at_vdsat(8.0, 0.95)
 
 

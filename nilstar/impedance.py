@@ -1,0 +1,511 @@
+"""Unit output impedance: the requirement from load and cell count, and the unit's own.
+
+With n of N units on, a finite unit impedance Z_u bends a single-ended transfer curve, and
+the end-point INL peaks at mid-scale at N^2 R_L / (4 Z_u) LSB with N = 2^bits. nilstar turns
+an INL share into the Z_u it needs, and measures the unit's output resistance by an ngspice DC
+step of the output at every corner of the specification, on the schematic and on Magic's RC
+extraction, beside the cascode's hand figure from the same operating point.
+"""
+
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from nilstar import corners, kit, layout, netlist, sizing, spice
+from nilstar import design as design_file
+
+ROOT = Path(__file__).resolve().parents[1]
+PAPER_TABLE2 = ROOT / "tests" / "fixtures" / "paper_table2.csv"
+PAPER_HEADER = ("bits", "rout_ohm")
+# termination of the paper's design, section II.4
+PAPER_LOAD_OHM = 37.5
+
+SHARES_LSB = (0.5, 0.1)
+TABLE2_SHARES_LSB = (0.5,)
+# mid-scale and full scale of one output
+OUTPUT_VOLTAGES_V = (0.25, 0.5)
+STEP_V = 0.025
+LOW_FREQUENCY_HZ = 10.0
+FREQUENCY_HZ = 1e6
+# bias servo gain; its error is V_bias / gain, under 0.2 mV
+SERVO_GAIN = 1e4
+# a 50 mV step moves I_u by about 1e-4 at 200 Mohm, which the default reltol blurs by 0.5 %
+OPTIONS = ".option reltol=1e-7 abstol=1e-16 vntol=1e-10"
+BIAS_CURRENT_TOLERANCE = 0.01
+BIAS_VOLTAGE_TOLERANCE_V = 0.005
+PORTS = ["AVDD", "VBP", "VBC", "OUT"]
+EXTRACT_TIMEOUT_S = 600
+
+
+class ImpedanceError(Exception):
+    """An impedance request or measurement that cannot be used; the message names the key."""
+
+
+# requirement
+
+def load_ohm(design):
+    """R_T of one output, V_FS / (units * I_u)."""
+    return design.full_scale_v / (design.units * design.unit_current_a)
+
+
+def required_ohm(bits, load, share_lsb):
+    """Z_u for an INL share: N^2 R_L / (4 Z_u) <= share with N = 2^bits."""
+    if not share_lsb > 0:
+        raise ImpedanceError(f"INL share {share_lsb} LSB: must be above zero")
+    if not load > 0:
+        raise ImpedanceError(f"load {load} ohm: must be above zero")
+    return (2.0**bits) ** 2 * load / (4 * share_lsb)
+
+
+def least(measurements):
+    """The measurement of lowest resistance."""
+    if not measurements:
+        raise ImpedanceError("no output resistance was measured")
+    return min(measurements, key=lambda entry: entry["rout_ohm"])
+
+
+def shortfalls(measurements, required):
+    """Every measurement under the requirement with required / measured, the largest ratio first."""
+    short = [dict(entry, ratio=required / entry["rout_ohm"]) for entry in measurements
+             if entry["rout_ohm"] < required]
+    return sorted(short, key=lambda entry: entry["ratio"], reverse=True)
+
+
+def cascode_hand_ohm(gds_cs, gm_cas, gmb_cas, gds_cas):
+    """r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs."""
+    ro_cs, ro_cas = 1 / gds_cs, 1 / gds_cas
+    return ro_cs + ro_cas + (gm_cas + gmb_cas) * ro_cas * ro_cs
+
+
+def step_resistance(voltages, currents):
+    """dV/dI of a unit sourcing current into a swept output; its current falls as the output rises."""
+    resistance = (voltages[-1] - voltages[0]) / (currents[0] - currents[-1])
+    if not math.isfinite(resistance) or resistance <= 0:
+        raise ImpedanceError(f"output step: {currents[0]:.9g} A to {currents[-1]:.9g} A gives no "
+                             "positive resistance")
+    return float(resistance)
+
+
+# the paper's Table 2
+
+def read_table2(path=PAPER_TABLE2):
+    """(bits, ohm) rows of the paper's Table 2, from a CSV with comment lines and a header."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ImpedanceError(f"{path}: cannot read the paper's Table 2 ({error.strerror})") from None
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or tuple(field.strip() for field in lines[0].split(",")) != PAPER_HEADER:
+        raise ImpedanceError(f"{path}: expected the header {','.join(PAPER_HEADER)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            bits, ohm = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise ImpedanceError(f"{path}: row {number} {line!r} is not bits,ohm") from None
+        if not (4 <= bits <= 24 and math.isfinite(ohm) and ohm > 0):
+            raise ImpedanceError(f"{path}: row {number} {line!r} is out of range")
+        if any(bits == row[0] for row in rows):
+            raise ImpedanceError(f"{path}: {bits} bits appears twice")
+        rows.append((bits, ohm))
+    if not rows:
+        raise ImpedanceError(f"{path}: no rows")
+    return rows
+
+
+def table2(rows, load, shares):
+    return [{"bits": bits, "share_lsb": share, "paper_ohm": paper, "ours_ohm": required_ohm(bits, load, share),
+             "ratio": required_ohm(bits, load, share) / paper}
+            for share in shares for bits, paper in rows]
+
+
+# netlists of the bench
+
+def _subckt(text):
+    """Name, ports and element lines of the one .subckt in a netlist."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or len(ends) != 1 or ends[0] < heads[0]:
+        raise ImpedanceError("unit netlist: expected exactly one .subckt ... .ends")
+    head = lines[heads[0]].split()
+    return head[1], [port.upper() for port in head[2:]], lines[heads[0] + 1:ends[0]]
+
+
+def _devices(elements, where):
+    """Instance name and nodes (d, g, s, b) of M_CS and M_CAS, found by their kit models."""
+    found = {}
+    for device, model in (("cs", kit.PMOS), ("cas", kit.PMOS_LVT)):
+        matches = [line.split() for line in elements if line[:1].lower() == "x" and model in line.split()]
+        if len(matches) != 1:
+            raise ImpedanceError(f"{where}: expected one {model}, found {len(matches)}")
+        fields = matches[0]
+        found[device] = {"instance": fields[0].lower(), "nodes": [node.lower() for node in fields[1:5]]}
+    return found
+
+
+def unit_views(design, size, extracted_text):
+    """Subcircuit text and devices of the schematic, the extracted and the shorted-cascode unit.
+
+    The shorted copy joins drain and source of M_CAS inside the bench only.
+    """
+    name, ports, elements = _subckt(netlist.render("unit", design, size))
+    if ports != PORTS:
+        raise ImpedanceError(f"unit schematic: ports {' '.join(ports)}, the bench expects {' '.join(PORTS)}")
+    extracted_name, extracted_ports, extracted_elements = _subckt(extracted_text)
+    if extracted_name.lower() != name.lower() or extracted_ports != ports:
+        raise ImpedanceError(f"extracted netlist: .subckt {extracted_name} {' '.join(extracted_ports)} "
+                             f"differs from the schematic's {name} {' '.join(ports)}")
+    devices = _devices(elements, "unit schematic")
+    drain, _, source, _ = devices["cas"]["nodes"]
+    views = {}
+    for view, body in (("schematic", elements), ("extracted", extracted_elements),
+                       ("shorted", elements + [f"VCASSHORT {drain} {source} 0"])):
+        cell = f"{name}_{view}"
+        text = "\n".join([f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}"])
+        views[view] = {"cell": cell, "text": text, "devices": _devices(body, f"unit {view}")}
+    return views
+
+
+# extraction
+
+def extract_unit(design, size, project):
+    """Magic's RC netlist of the unit, from a project folder holding copies of the sign-off files."""
+    if shutil.which("signoff") is None:
+        raise ImpedanceError("signoff is not on PATH; the unit's extraction needs signoff extract")
+    cell = f"{layout.LIBRARY}_unit"
+    if design.name != layout.LIBRARY:
+        raise ImpedanceError(f"name: the layout cells are named {layout.LIBRARY}_*, so the extraction of "
+                             f"{design.name}_unit cannot be matched")
+    project = Path(project)
+    (project / "signoff").mkdir(parents=True, exist_ok=True)
+    for config in ("dac10.toml", "dac10.limits.toml"):
+        shutil.copy(ROOT / "signoff" / config, project / "signoff" / config)
+    netlist.write_all(design, size, project / "netlist")
+    layout.build_cells(size, project / "build")
+    return run_extract(project, cell)
+
+
+def run_extract(project, cell):
+    command = ["signoff", "extract", "signoff/dac10.toml", cell]
+    path = Path(project) / "build" / "extracted" / f"{cell}.spice"
+    path.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(command, cwd=project, capture_output=True, text=True,
+                                timeout=EXTRACT_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ImpedanceError(f"{project}: signoff extract of {cell} ran past {EXTRACT_TIMEOUT_S} s") from None
+    if result.returncode != 0 or not path.is_file():
+        detail = (result.stdout + result.stderr).strip().splitlines()[-1:] or [f"exit {result.returncode}"]
+        raise ImpedanceError(f"{project}: signoff extract of {cell} failed: {detail[0]}")
+    return path.read_text()
+
+
+# bench
+
+def _probes(views, voltages):
+    """DC vectors of every unit under test: (key, vector), key = (view, index, figure)."""
+    probes = [(("step",), "v(step)")]
+    for view, entry in views.items():
+        cs, cas = entry["devices"]["cs"], entry["devices"]["cas"]
+        for index in range(len(voltages)):
+            dut = f"x{view}{index}"
+            probes.append(((view, index, "current"), f"i(vo{view}{index})"))
+            probes.append(((view, index, "gds_cs"), f"@m.{dut}.{cs['instance']}.m{kit.PMOS}[gds]"))
+            if view == "shorted":
+                continue
+            for name in ("gm", "gmbs", "gds"):
+                probes.append(((view, index, f"{name}_cas"), f"@m.{dut}.{cas['instance']}.m{kit.PMOS_LVT}[{name}]"))
+            probes.append(((view, index, "v_ncs"), f"v({dut}.{cas['nodes'][2]})"))
+    return probes
+
+
+def bench_deck(corner, design, size, views, voltages=OUTPUT_VOLTAGES_V):
+    """One deck per corner: bias replicas, every unit view at every output voltage, a DC step and an AC run."""
+    target = corner.vdd - (design.cs_vdsat_v + sizing.SATURATION_MARGIN_V)
+    current = design.unit_current_a
+    lines = [
+        f"nilstar unit output impedance at {corner.name}",
+        f".lib {kit.model_library()} {corner.process}",
+        f".option temp={corner.temp:g}",
+        OPTIONS,
+        *(entry["text"] for entry in views.values()),
+        "* supply and bias target",
+        f"VDD avdd 0 {corner.vdd:g}",
+        f"VTARGET target 0 {target:.6g}",
+        "* source replica: I_u at the target V_SD",
+        f"XRCS nrcs vbp avdd avdd {kit.PMOS} w={size.cs_w} l={size.cs_l}",
+        f"IRCS nrcs 0 {current:.6g}",
+        f"EVBP vbp 0 nrcs target {SERVO_GAIN:g}",
+        "* step",
+        "VSTEP step 0 dc 0 ac 1",
+    ]
+    for index, voltage in enumerate(voltages):
+        lines += [
+            f"* cascode replica and units at {voltage:g} V",
+            f"IRCAS{index} avdd nrcas{index} {current:.6g}",
+            f"XRCAS{index} drcas{index} vbc{index} nrcas{index} avdd {kit.PMOS_LVT} w={size.cas_w} l={size.cas_l}",
+            f"VRCAS{index} drcas{index} 0 {voltage:g}",
+            f"EVBC{index} vbc{index} 0 target nrcas{index} {SERVO_GAIN:g}",
+        ]
+        for view, entry in views.items():
+            lines += [f"VO{view}{index} o{view}{index} step {voltage:g}",
+                      f"X{view}{index} avdd vbp vbc{index} o{view}{index} {entry['cell']}"]
+    probes = _probes(views, voltages)
+    currents = [vector for key, vector in probes if key[-1] == "current"]
+    lines += [
+        ".save " + " ".join(vector for _, vector in probes),
+        ".control",
+        "set num_threads=1",
+        "set numdgt=15",
+        f"dc VSTEP {-STEP_V:g} {STEP_V:g} {STEP_V:g}",
+        "wrdata dc.txt " + " ".join(vector for _, vector in probes),
+        f"ac dec 1 {LOW_FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+        "wrdata ac.txt real(frequency) " + " ".join(f"mag({vector})" for vector in currents),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", probes
+
+
+def read_dc(path, probes):
+    """DC step figures of every unit: rout from the step, the operating point and hand figure at its middle."""
+    columns = spice.read_columns(path, len(probes))
+    table = {key: column for (key, _), column in zip(probes, columns)}
+    steps = table[("step",)]
+    if len(steps) != 3 or not np.allclose(steps, (-STEP_V, 0.0, STEP_V), atol=1e-9):
+        raise ImpedanceError(f"{path}: expected the output steps {-STEP_V:g}, 0 and {STEP_V:g} V")
+    figures = {}
+    for key, column in table.items():
+        if key == ("step",):
+            continue
+        view, index, name = key
+        entry = figures.setdefault((view, index), {})
+        entry[name] = float(column[1])
+        if name == "current":
+            entry["rout_ohm"] = step_resistance(steps, column)
+    for (view, _), entry in figures.items():
+        if view == "shorted":
+            entry["hand_ohm"] = 1 / abs(entry["gds_cs"])
+        else:
+            entry["hand_ohm"] = cascode_hand_ohm(abs(entry["gds_cs"]), abs(entry["gm_cas"]),
+                                                 abs(entry["gmbs_cas"]), abs(entry["gds_cas"]))
+    return figures
+
+
+def read_ac(path, probes):
+    """|Z| of every unit at the low and the reported frequency, from mag(i) under a 1 V source."""
+    keys = [key[:2] for key, _ in probes if key[-1] == "current"]
+    columns = spice.read_columns(path, 1 + len(keys))
+    frequency = columns[0]
+    picked = {}
+    for label, wanted in (("low", LOW_FREQUENCY_HZ), ("reported", FREQUENCY_HZ)):
+        rows = np.flatnonzero(np.isclose(frequency, wanted, rtol=1e-6))
+        if len(rows) != 1:
+            raise ImpedanceError(f"{path}: expected one row at {wanted:g} Hz, found {len(rows)}")
+        picked[label] = rows[0]
+    result = {}
+    for key, column in zip(keys, columns[1:]):
+        magnitudes = {label: float(column[row]) for label, row in picked.items()}
+        if not all(value > 0 and math.isfinite(value) for value in magnitudes.values()):
+            raise ImpedanceError(f"{path}: no AC current in {key[0]} unit {key[1]}")
+        result[key] = {f"z_{label}_ohm": 1 / value for label, value in magnitudes.items()}
+    return result
+
+
+def check_bias(figures, corner, design, voltages):
+    """Every cascoded unit carries I_u with the source's drain at its target."""
+    target = corner.vdd - (design.cs_vdsat_v + sizing.SATURATION_MARGIN_V)
+    for (view, index), entry in figures.items():
+        if view == "shorted":
+            continue
+        where = f"{corner.name}, {view} unit at {voltages[index]:g} V"
+        if abs(entry["current"] / design.unit_current_a - 1) > BIAS_CURRENT_TOLERANCE:
+            raise ImpedanceError(f"bias: {where} carries {entry['current'] * 1e6:.4g} uA, "
+                                 f"not I_u = {design.unit_current_a * 1e6:.4g} uA")
+        if abs(entry["v_ncs"] - target) > BIAS_VOLTAGE_TOLERANCE_V:
+            raise ImpedanceError(f"bias: {where} has M_CS drain at {entry['v_ncs']:.4f} V, not {target:.4f} V")
+
+
+def measure(design, size, extracted_text, workdir, voltages=OUTPUT_VOLTAGES_V):
+    """Figures of every view at every corner and output voltage, keyed corner -> view -> voltage."""
+    views = unit_views(design, size, extracted_text)
+    result = {}
+    for name, corner in corners.load().items():
+        deck, probes = bench_deck(corner, design, size, views, voltages)
+        folder = Path(workdir) / f"bench-{name}"
+        for stale in ("dc.txt", "ac.txt"):
+            (folder / stale).unlink(missing_ok=True)
+        spice.run(deck, folder, name="impedance")
+        figures = read_dc(folder / "dc.txt", probes)
+        check_bias(figures, corner, design, voltages)
+        for key, values in read_ac(folder / "ac.txt", probes).items():
+            figures[key].update(values)
+        result[name] = {view: {voltages[index]: figures[(view, index)] for index in range(len(voltages))}
+                        for view in views}
+    return result
+
+
+# report
+
+def _positive(values, option):
+    for value in values:
+        if not (math.isfinite(value) and value > 0):
+            raise ImpedanceError(f"{option}: {value:g} must be above zero")
+
+
+def summary(design, size, figures, load, shares):
+    """Plain-named figures of a measurement, as printed with --json."""
+    by_voltage = lambda view, key: {
+        corner: {f"{voltage:g}": entries[view][voltage][key] / 1e6 for voltage in entries[view]}
+        for corner, entries in figures.items()}
+    measurements = [{"corner": corner, "output_v": voltage, "netlist": view, "rout_ohm": entry["rout_ohm"]}
+                    for corner, entries in figures.items() for view in ("schematic", "extracted")
+                    for voltage, entry in entries[view].items()]
+    worst = least(measurements)
+    requirement = []
+    for share in shares:
+        required = required_ohm(design.bits, load, share)
+        requirement.append({
+            "share_lsb": share, "z_required_mohm": required / 1e6,
+            "least": {"corner": worst["corner"], "output_v": worst["output_v"], "netlist": worst["netlist"],
+                      "rout_mohm": worst["rout_ohm"] / 1e6, "margin": worst["rout_ohm"] / required},
+            "shortfalls": [{"corner": entry["corner"], "output_v": entry["output_v"], "netlist": entry["netlist"],
+                            "rout_mohm": entry["rout_ohm"] / 1e6, "ratio": entry["ratio"]}
+                           for entry in shortfalls(measurements, required)],
+        })
+    return {
+        "design": design.name,
+        "size_um": {"cs_w": size.cs_w, "cs_l": size.cs_l, "cas_w": size.cas_w, "cas_l": size.cas_l},
+        "vsd_cs_v": design.cs_vdsat_v + sizing.SATURATION_MARGIN_V,
+        "load_ohm": load,
+        "unit_current_a": {corner: design.unit_current_a for corner in figures},
+        "unit_current_basis": "nominal I_u at every corner; R_B is not sized yet",
+        "z_required_mohm": {f"{entry['share_lsb']:g}": entry["z_required_mohm"] for entry in requirement},
+        "requirement": requirement,
+        "current_a": {corner: {view: {f"{voltage:g}": entry["current"] for voltage, entry in entries[view].items()}
+                               for view in entries} for corner, entries in figures.items()},
+        "rout_mohm": by_voltage("schematic", "rout_ohm"),
+        "rout_hand_mohm": by_voltage("schematic", "hand_ohm"),
+        "rout_extracted_mohm": by_voltage("extracted", "rout_ohm"),
+        "rout_extracted_hand_mohm": by_voltage("extracted", "hand_ohm"),
+        "z_low_frequency_mohm": by_voltage("schematic", "z_low_ohm"),
+        "z_1mhz_mohm": by_voltage("schematic", "z_reported_ohm"),
+        "z_1mhz_extracted_mohm": by_voltage("extracted", "z_reported_ohm"),
+        "rout_shorted_cascode_mohm": by_voltage("shorted", "rout_ohm"),
+        "rout_shorted_cascode_hand_mohm": by_voltage("shorted", "hand_ohm"),
+    }
+
+
+def _engineering(value):
+    for factor, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= factor:
+            return f"{value / factor:.4g} {prefix}"
+    return f"{value:.4g} "
+
+
+def report(design, size, figures, load, shares, from_design):
+    data = summary(design, size, figures, load, shares)
+    basis = f"R_T = V_FS / ({design.units} I_u)" if from_design else "--load-ohm"
+    lines = [f"{design.name}: load {load:.4g} ohm per output ({basis}), N = 2^{design.bits}",
+             f"unit: M_CS {size.cs_w:g}/{size.cs_l:g} um, M_CAS {size.cas_w:g}/{size.cas_l:g} um; replicas of both "
+             f"set VBP and VBC for I_u at V_SD,cs = {data['vsd_cs_v']:.3g} V",
+             "Z_u required for an INL share, N^2 R_L / (4 share):"]
+    lines += [f"  {entry['share_lsb']:g} LSB  {entry['z_required_mohm']:10.4g} Mohm" for entry in data["requirement"]]
+    lines += [
+        "",
+        f"Unit output resistance in Mohm, DC step of +-{1e3 * STEP_V:g} mV; I_u = "
+        f"{design.unit_current_a * 1e6:g} uA nominal at every corner, because R_B is not sized yet",
+        f"{'corner':9}{'V_out V':>8}{'I uA':>8}{'schematic':>11}{'hand':>9}{'extracted':>11}{'hand':>9}"
+        f"{'|Z| 1 MHz':>11}{'extracted':>11}",
+    ]
+    for corner, entries in figures.items():
+        for voltage, entry in entries["schematic"].items():
+            extracted = entries["extracted"][voltage]
+            lines.append(f"{corner:9}{voltage:8.2f}{entry['current'] * 1e6:8.3f}{entry['rout_ohm'] / 1e6:11.4g}"
+                         f"{entry['hand_ohm'] / 1e6:9.4g}{extracted['rout_ohm'] / 1e6:11.4g}"
+                         f"{extracted['hand_ohm'] / 1e6:9.4g}{entry['z_reported_ohm'] / 1e6:11.4g}"
+                         f"{extracted['z_reported_ohm'] / 1e6:11.4g}")
+    lines += [
+        "hand = r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs from the operating point of the same run;",
+        "|Z| comes from an AC run with VBP and VBC held ideal; the schematic has no drain junction areas.",
+        "",
+        "Shorted cascode (M_CAS drain to source in the bench's copy of the unit), in Mohm",
+        f"{'corner':9}{'V_out V':>8}{'I uA':>8}{'r_out':>11}{'r_o,cs':>9}",
+    ]
+    for corner, entries in figures.items():
+        for voltage, entry in entries["shorted"].items():
+            lines.append(f"{corner:9}{voltage:8.2f}{entry['current'] * 1e6:8.3f}{entry['rout_ohm'] / 1e6:11.4g}"
+                         f"{entry['hand_ohm'] / 1e6:9.4g}")
+    lines += ["", "Requirement at every corner and output voltage, schematic and extracted:"]
+    short = False
+    for entry in data["requirement"]:
+        head = f"  {entry['share_lsb']:g} LSB ({entry['z_required_mohm']:.4g} Mohm):"
+        if not entry["shortfalls"]:
+            least_entry = entry["least"]
+            lines.append(f"{head} met, least margin {least_entry['margin']:.3g}x at {least_entry['corner']} "
+                         f"{least_entry['output_v']:g} V ({least_entry['netlist']})")
+            continue
+        short = True
+        lines.append(f"{head} short at {len(entry['shortfalls'])} points")
+        lines += [f"    {item['corner']:9}{item['output_v']:5g} V  {item['netlist']:10} "
+                  f"{item['rout_mohm']:9.4g} Mohm, {item['ratio']:.3g}x short" for item in entry["shortfalls"]]
+    if short:
+        lines.append("The bias that closes a shortfall (more V_SD across M_CS, so a higher r_o,cs) "
+                     "goes to the headroom step.")
+    return "\n".join(lines)
+
+
+def table2_report(rows, load):
+    lines = [
+        "Table 2 (resolution and output impedance) of \"Design of a Current Steering 10-bit CMOS D/A",
+        f"Converter Based on a Self-Calibration Bias Technique\", recomputed as N^2 R_L / (4 share), "
+        f"R_L = {load:g} ohm",
+        f"{'bits':>4}{'share LSB':>11}{'paper ohm':>12}{'ours ohm':>12}{'ours/paper':>12}",
+    ]
+    lines += [f"{row['bits']:4d}{row['share_lsb']:11g}{_engineering(row['paper_ohm']):>12}{_engineering(row['ours_ohm']):>12}"
+              f"{row['ratio']:12.3f}" for row in rows]
+    return "\n".join(lines)
+
+
+def characterise(design, size, workdir):
+    """Extract the unit, then measure every view at every corner."""
+    workdir = Path(workdir)
+    extracted = extract_unit(design, size, workdir / "extract")
+    return measure(design, size, extracted, workdir)
+
+
+def command(arguments):
+    if arguments.share:
+        shares = tuple(arguments.share)
+    else:
+        shares = TABLE2_SHARES_LSB if arguments.table2 else SHARES_LSB
+    _positive(shares, "--share")
+    if arguments.load_ohm is not None:
+        _positive([arguments.load_ohm], "--load-ohm")
+    design = design_file.load(arguments.design)
+
+    if arguments.table2:
+        load = PAPER_LOAD_OHM if arguments.load_ohm is None else arguments.load_ohm
+        rows = table2(read_table2(PAPER_TABLE2), load, shares)
+        print(json.dumps({"load_ohm": load, "rows": rows}, indent=2) if arguments.json
+              else table2_report(rows, load))
+        return 0
+
+    load = load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
+    with spice.work_folder(arguments.work) as work:
+        size = sizing.size_unit(design, work / "sizing").size
+        figures = characterise(design, size, work)
+    if arguments.json:
+        print(json.dumps(summary(design, size, figures, load, shares), indent=2))
+    else:
+        print(report(design, size, figures, load, shares, arguments.load_ohm is None))
+    return 0
