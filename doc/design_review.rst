@@ -57,7 +57,12 @@ First review
      - None to the design. A schematic study measures SFDR with and without
        M_CAS, and a fault that is not caught stays a listed miss.
      - The shorted-cascode study, then the fault entry.
-     - Waits for the sfdr bench.
+     - Started. Without the switch (``nilstar impedance design/dac10.yaml``,
+       nominal I_u) the unit is 207 to 224 MΩ at tt with M_CAS and 88 to 91 MΩ
+       with M_CAS shorted, 82 to 86 MΩ shorted at ss_cold. With N·R_T/(4 Z_u)
+       that is HD2 near −70 dB and −63 dB before the switch adds its own gain,
+       so the fault is still expected to leave sfdr above 58 dB. The sfdr study
+       waits for the sfdr bench.
    * - 5
      - A 10/10 M_CS drawn in place overlaps its neighbour, so the doubled-W fault
        copy crashes LVS.
@@ -65,7 +70,9 @@ First review
      - The faulted unit sits in an edge quad and the neighbouring dummy's M_CS is
        wired in parallel.
      - The fault copy through DRC, LVS and extraction, dnl_corners near +1 LSB.
-     - Waits for the array.
+     - Waits for the array. The dummy now has its cascode drain on AVDD and no
+       OUT port, so the fault copy needs a dummy variant whose M_CS drain reaches
+       the faulted unit.
    * - 6
      - laygo2 0.6.9 composes MX and MY into MXY, drawn by Magic as a 270°
        rotation, and raises on R180.
@@ -152,3 +159,44 @@ Second review
        on every exposed side, the project's layout rule checks both, and the
        full-scale estimate includes gradients.
      - Not built yet, listed under the array cell and the layout rules.
+
+Repairs after the first cells
+-----------------------------
+
+A later reading of the first cells found three faults. Each is fixed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - Two quads placed one above the other fail met2.2 at the seam, because
+       the AVDD via1 pads stop 10 nm short of the quad edge and leave a 20 nm
+       notch. Each cell passes alone, while the array abuts them.
+     - A strap via pad that ends within half a met2 space of the quad's top or
+       bottom edge is carried to the edge.
+     - DRC of tiles that the array uses (quads 2 × 3, units and dummies in a row
+       and a column, a unit beside a dummy, a quad inside a ring of dummies) at
+       two unit sizes, in ``tests/test_layout_tiles.py``.
+     - Done
+   * - 2
+     - The dummy's cascode drain is its OUT bar, which would float at the outer
+       edge of the dummy ring.
+     - The dummy's cascode drain is tied to AVDD through its gate column, and
+       the dummy has no OUT port.
+     - LVS of ``dac10_dummy`` in the sign-off run, and the tiles above.
+     - Done
+   * - 3
+     - On a fresh clone ``make`` stops with ``No module named 'laygo2'``,
+       because only ``.ci/run`` installed the Python packages.
+     - ``make`` creates ``build/venv`` and installs the package when it is
+       missing or older than ``pyproject.toml``. ``.ci/run`` installs only
+       python3-venv as root.
+     - A CI step runs ``make`` in a clean clone with an empty HOME.
+     - Done
+
