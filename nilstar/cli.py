@@ -113,35 +113,31 @@ def command_build(arguments):
     return 0
 
 
+def _command(commands, name, run, help, tables=True):
+    """A subcommand on one design file, with --work and, where it prints tables, --json."""
+    parser = commands.add_parser(name, help=help)
+    parser.add_argument("design")
+    parser.add_argument("--work", help="keep the simulation folders in this folder")
+    if tables:
+        parser.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
+    parser.set_defaults(run=run)
+    return parser
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nilstar", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
-    size = commands.add_parser("size", help="print the hand figures of a design")
-    size.add_argument("design")
-    size.add_argument("--work", help="keep the device sweeps in this folder")
-    size.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
-    size.set_defaults(run=command_size)
-    build = commands.add_parser("build", help="write netlists and layouts into build/")
-    build.add_argument("design")
+    _command(commands, "size", command_size, "print the hand figures of a design")
+    build = _command(commands, "build", command_build, "write netlists and layouts into build/", tables=False)
     build.add_argument("--out", default="build")
-    build.add_argument("--work", help="keep the device sweeps in this folder")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
-    build.set_defaults(run=command_build)
-    measure = commands.add_parser("mismatch", help="measure the kit's current mismatch by Monte Carlo")
-    measure.add_argument("design")
-    measure.add_argument("--work", help="keep the simulation folders here")
-    measure.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
-    measure.set_defaults(run=mismatch.command)
-    outputs = commands.add_parser("impedance", help="unit output impedance required and measured")
-    outputs.add_argument("design")
-    outputs.add_argument("--work", help="keep the simulation folders here")
-    outputs.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
+    _command(commands, "mismatch", mismatch.command, "measure the kit's current mismatch by Monte Carlo")
+    outputs = _command(commands, "impedance", impedance.command, "unit output impedance required and measured")
     outputs.add_argument("--table2", action="store_true", help="recompute the paper's Table 2 instead")
     outputs.add_argument("--share", type=float, action="append", metavar="LSB",
                          help="INL share of the output impedance, repeatable (default 0.5 and 0.1; 0.5 with --table2)")
     outputs.add_argument("--load-ohm", type=float, metavar="OHM",
                          help="load per output (default R_T of the design; the paper's 37.5 with --table2)")
-    outputs.set_defaults(run=impedance.command)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)

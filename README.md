@@ -14,16 +14,27 @@ chip by editing `design/dac10.yaml` instead of redrawing it.
 | `make` | builds the netlists and layouts of the default design into `build/` |
 | `make test` | runs pytest, then the whole sign-off, `signoff run signoff/dac10.toml` |
 | `make netlists` | rebuilds and copies the netlists into `netlist/`, where they are committed |
-| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell |
+| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo |
 | `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/` and `build/sizing.json` |
+| `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
+| `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner |
+| `nilstar impedance design/dac10.yaml --table2` | the paper's Table 2 recomputed beside the paper's values |
+
+`nilstar size`, `mismatch` and `impedance` take `--json` to print one JSON object
+instead of their table, and every command takes `--work DIR` to keep its
+simulation folders.
 
 `nilstar size` sizes the unit current source (pfet_01v8) for the INL yield with
-Pelgrom's law. The threshold-mismatch coefficient comes from the kit's model
-files, and g_m/I, V_dsat and the current density come from an ngspice sweep of
-the device at the unit's bias. The cascode (pfet_01v8_lvt) gets the length the
-design file asks for and the width that puts its V_dsat at the allocated value.
-The design file's V_dsat allocation sets the inversion level. Sizes are always
-outputs of the tool, never constants in a netlist or layout script.
+Pelgrom's law. The mismatch coefficient comes from a fixed-seed Monte Carlo of
+the kit's devices, and g_m/I, V_dsat and the current density come from an
+ngspice sweep of the device at the unit's bias. A Monte Carlo of 1000 drawn units
+then decides: the unit meets its target only when the upper bound of the
+measured 95 % interval does, and otherwise it is sized again from the measured
+ratio. The cascode (pfet_01v8_lvt) gets the length the design file asks for and
+the width that puts its V_dsat at the allocated value. The design file's V_dsat
+allocation sets the inversion level. Sizes are always outputs of the tool, never
+constants in a netlist or layout script. The figures and the seeds that made
+them are in `doc/characterisation.md`.
 
 A design file with a missing, unknown or mistyped key, a value out of range for
 its unit, or a kit other than sky130 stops `nilstar` with a message naming the

@@ -103,7 +103,7 @@ own copy of the netlist. All figures are in MΩ.
 
 The unit meets the 0.5 LSB requirement at tt and ss_cold. At ff_hot it is 1.2 times
 short (107.1 against 128.1 MΩ), because the cascode gains little over an M_CS whose
-r_o is only about 3 MΩ at V_SD = 0.4 V there. The unit misses 0.1 LSB at every
+r_o is only a few MΩ at V_SD = 0.4 V there. The unit misses 0.1 LSB at every
 corner. The bias that closes the gap (more V_SD across M_CS) goes to the headroom
 step, and the gap stays listed in `signoff/pending` until then. With the plan's
 corner currents (2.41 µA at ss_cold, 1.75 µA at ff_hot) both the resistance and
