@@ -23,6 +23,7 @@ CS_REFERENCE_WIDTH_UM = 5.0
 CAS_REFERENCE_WIDTH_UM = 2.0
 MAX_ATTEMPTS = 3
 
+
 class SizingError(Exception):
     """A design the unit cannot meet; the message names the failing figure."""
 
