@@ -60,12 +60,16 @@ def work_folder(path=None):
 def cached(deck, parent, prefix, name, data):
     """Run a deck once into a folder named by its hash, and return that folder.
 
-    The folder is reused only when it already holds the data file the deck writes.
+    The folder is reused only when it holds the data file and a marker written after a
+    clean run, so a run that failed after writing its data is run again.
     """
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     folder = Path(parent) / f"{prefix}-{key}"
-    if not (folder / data).is_file():
+    marker = folder / f"{name}.done"
+    if not ((folder / data).is_file() and marker.is_file()):
+        marker.unlink(missing_ok=True)
         run(deck, folder, name=name)
+        marker.touch()
     return folder
 
 

@@ -153,3 +153,17 @@ def test_garbled_sweep_output_fails(tmp_path):
 def test_failing_simulation_is_an_error(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run("broken deck\nX1 a b nosuchmodel\n.op\n.end\n", tmp_path / "broken")
+
+
+def test_failed_run_is_not_reused_from_the_cache(tmp_path):
+    # the deck writes its data and then fails, so the data must never be taken as a result
+    deck = "\n".join(["cache trial", "V1 a 0 1", "R1 a 0 1k", ".control", "op", "wrdata out.txt v(a)",
+                       "echo error: planted after the data", ".endc", ".end"]) + "\n"
+    for _ in range(2):
+        with pytest.raises(spice.SpiceError, match="planted"):
+            spice.cached(deck, tmp_path, "trial", "trial", "out.txt")
+    assert len(list(tmp_path.glob("trial-*/out.txt"))) == 1
+    good = deck.replace("echo error: planted after the data", "echo clean")
+    folder = spice.cached(good, tmp_path, "trial", "trial", "out.txt")
+    assert (folder / "trial.done").is_file()
+    assert spice.cached(good, tmp_path, "trial", "trial", "out.txt") == folder
