@@ -48,7 +48,17 @@ SCHEMA = {
         "cas_vdsat_v": (float, 0.05, 0.4, "V"),
         "cas_length_um": (float, 0.15, 5.0, "um"),
     },
+    "switch": {
+        "length_um": (float, 0.15, 5.0, "um"),
+        "vdsat_v": (float, 0.03, 0.4, "V"),
+        "vswl_decoupling_f": (float, 1e-12, 1e-9, "F"),
+    },
 }
+
+# what the kit's 1.8 V device models are characterised for: the nominal supply +-10 %,
+# and the temperatures of its corners
+KIT_SUPPLY_V = (1.62, 1.98)
+KIT_TEMPERATURE_C = (-40.0, 125.0)
 
 
 @dataclass(frozen=True)
@@ -72,6 +82,9 @@ class Design:
     cs_vdsat_v: float
     cas_vdsat_v: float
     cas_length_um: float
+    switch_length_um: float
+    switch_vdsat_v: float
+    vswl_decoupling_f: float
     source: Path | None = None
 
     @property
@@ -138,6 +151,16 @@ def parse(text, source=None):
     temps = data["temperature_c"]
     if temps["min"] >= temps["max"]:
         raise DesignError("temperature_c: expected min < max")
+    for key, value in (("min", supply["min"]), ("max", supply["max"])):
+        if not KIT_SUPPLY_V[0] <= value <= KIT_SUPPLY_V[1]:
+            raise DesignError(f"supply_v.{key}: {value:g} V lies beyond the {KIT_SUPPLY_V[0]:g} to "
+                              f"{KIT_SUPPLY_V[1]:g} V that the kit's 1.8 V device models cover")
+    for key in ("min", "max"):
+        if not KIT_TEMPERATURE_C[0] <= temps[key] <= KIT_TEMPERATURE_C[1]:
+            raise DesignError(f"temperature_c.{key}: {temps[key]:g} C lies beyond the {KIT_TEMPERATURE_C[0]:g} "
+                              f"to {KIT_TEMPERATURE_C[1]:g} C that the kit's models cover")
+    if not temps["min"] <= 27 <= temps["max"]:
+        raise DesignError("temperature_c: the range must hold 27 C, where the design point is set")
 
     return Design(
         name=data["name"], kit=data["kit"], bits=data["bits"],
@@ -150,6 +173,8 @@ def parse(text, source=None):
         load_f=data["load_f"],
         cs_vdsat_v=data["unit"]["cs_vdsat_v"], cas_vdsat_v=data["unit"]["cas_vdsat_v"],
         cas_length_um=data["unit"]["cas_length_um"],
+        switch_length_um=data["switch"]["length_um"], switch_vdsat_v=data["switch"]["vdsat_v"],
+        vswl_decoupling_f=data["switch"]["vswl_decoupling_f"],
         source=Path(source) if source else None,
     )
 

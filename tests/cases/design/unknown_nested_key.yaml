@@ -17,3 +17,8 @@ unit:
   cas_vdsat_v: 0.17
   cas_length_um: 0.5
   cs_length_um: 10
+
+switch:
+  length_um: 0.35
+  vdsat_v: 0.15
+  vswl_decoupling_f: 180.0e-12

@@ -16,3 +16,8 @@ unit:
   cs_vdsat_v: 0.30
   cas_vdsat_v: 0.17
   cas_length_um: 0.5
+
+switch:
+  length_um: 0.35
+  vdsat_v: 0.15
+  vswl_decoupling_f: 180.0e-12
