@@ -25,6 +25,8 @@ class Sweep:
     gds: np.ndarray
     vdsat: np.ndarray
     vth: np.ndarray
+    gmbs: np.ndarray | None = None
+    qg: np.ndarray | None = None
 
     def row(self, length):
         matches = [i for i, value in enumerate(self.lengths) if abs(value - length) < 1e-6]
@@ -53,7 +55,13 @@ class Sweep:
         return {
             "vsg": float(vsg), "current": current, "density": current / self.width,
             "gm_over_i": pick(self.gm[i]) / current, "gds": pick(self.gds[i]), "vdsat": pick(self.vdsat[i]), "vth": pick(self.vth[i]),
+            "gm": pick(self.gm[i]), "gmbs": pick(self.gmbs[i]) if self.gmbs is not None else None,
         }
+
+
+def _setting(corner):
+    """A corner of the specification by name, or any object with name, process and temp."""
+    return corners.load()[corner] if isinstance(corner, str) else corner
 
 
 def _sweep_deck(corner, vdd, groups):
@@ -61,9 +69,9 @@ def _sweep_deck(corner, vdd, groups):
 
     Voltages are magnitudes: a PMOS sits below its body at vdd, an NMOS above its body at ground.
     """
-    setting = corners.load()[corner]
+    setting = _setting(corner)
     lines = [
-        f"nilstar device sweep at {corner}",
+        f"nilstar device sweep at {setting.name}",
         f".lib {kit.model_library()} {setting.process}",
         f".option temp={setting.temp:g}",
         f"VB body 0 {vdd}",
@@ -98,7 +106,7 @@ def _sweep_deck(corner, vdd, groups):
 def sweep(corner, vdd, groups, workdir):
     """Run the sweep (cached by its deck) and return one Sweep per group, V_GS as a magnitude."""
     deck, count = _sweep_deck(corner, vdd, groups)
-    folder = spice.cached(deck, workdir, f"sweep-{corner}", "sweep", "sweep.txt")
+    folder = spice.cached(deck, workdir, f"sweep-{_setting(corner).name}", "sweep", "sweep.txt")
     columns = spice.read_columns(folder / "sweep.txt", count)
     gate = columns[0]
     result, column = [], 1
@@ -114,3 +122,92 @@ def sweep(corner, vdd, groups, workdir):
         result.append(Sweep(device, width, tuple(lengths), vgs,
                             *(np.array(rows[name]) for name in ("current", "gm", "gds", "vdsat", "vth"))))
     return result
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device at fixed V_SD and V_SB (magnitudes, V_DS and V_BS for an NMOS), gate swept."""
+    device: str
+    width: float
+    length: float
+    vsd: float
+    vsb: float
+    # V_SG = vsg_offset + vsg_scale * the swept voltage, which runs from 0 to GATE_SPAN_V
+    vsg_offset: float = 0.0
+    vsg_scale: float = 1.0
+
+
+# gate sweep of bias_sweep, V_SG (V_GS of an NMOS) from 0 to this value
+GATE_SPAN_V = 1.6
+GATE_STEP_V = 0.005
+BIAS_FIGURES = ("gm", "gds", "vdsat", "vth", "gmbs", "qg")
+
+
+def bias_deck(process, temps, biases):
+    """One deck of many devices, each with its source at ground and its own drain and body.
+
+    A VCVS puts every gate at the swept V_SG below its source (above it for an NMOS), so
+    devices at any supply share one sweep, which is repeated at each temperature.
+    """
+    lines = [
+        f"nilstar bias sweep at {process}",
+        f".lib {kit.model_library()} {process}",
+        "VSW sw 0 0",
+    ]
+    vectors = ["v(sw)"]
+    for index, bias in enumerate(biases):
+        sign = 1 if kit.is_nmos(bias.device) else -1
+        lines += [
+            f"VD{index} d{index} 0 {sign * bias.vsd:.6g}",
+            f"VB{index} b{index} 0 {-sign * bias.vsb:.6g}",
+            f"VO{index} o{index} 0 {sign * bias.vsg_offset:.6g}",
+            f"E{index} g{index} o{index} sw 0 {sign * bias.vsg_scale:.6g}",
+            f"X{index} d{index} g{index} 0 b{index} {bias.device} w={bias.width:.6g} l={bias.length:.6g}",
+        ]
+        model = f"@m.x{index}.m{bias.device}"
+        vectors += [f"i(VD{index})"] + [f"{model}[{name}]" for name in BIAS_FIGURES]
+    lines.append(".save " + " ".join(vectors))
+    lines += [".control", "set num_threads=1"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp:g}", f"dc VSW 0 {GATE_SPAN_V} {GATE_STEP_V}",
+                  f"wrdata sweep{index}.txt " + " ".join(vectors)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", len(vectors)
+
+
+def bias_sweep(process, temps, biases, workdir):
+    """Sweep every bias at one process and each temperature in one cached run.
+
+    Returns {temperature: [Sweep, one per bias]}.
+    """
+    temps = tuple(temps)
+    deck, count = bias_deck(process, temps, biases)
+    folder = spice.cached(deck, workdir, f"bias-{process}", "sweep", f"sweep{len(temps) - 1}.txt")
+    result = {}
+    for number, temp in enumerate(temps):
+        columns = spice.read_columns(folder / f"sweep{number}.txt", count)
+        gate = columns[0]
+        # a run cut between two rows leaves a shorter gate sweep, which must not pass for a whole one
+        steps = round(GATE_SPAN_V / GATE_STEP_V) + 1
+        if gate.shape[0] != steps or not np.isclose(gate[-1], GATE_SPAN_V):
+            raise SweepError(f"{process}, {temp:g} C: the bias sweep holds {gate.shape[0]} gate steps, "
+                             f"expected {steps} up to {GATE_SPAN_V:g} V")
+        sweeps = []
+        width = 1 + len(BIAS_FIGURES)
+        for index, bias in enumerate(biases):
+            values = [np.abs(columns[1 + width * index + offset])[None, :] for offset in range(width)]
+            if not all(np.isfinite(value).all() for value in values):
+                raise SweepError(f"{process}, {temp:g} C: the sweep of {describe(bias)} holds a value "
+                                 "that is not a number")
+            current, gm, gds, vdsat, vth, gmbs, _ = values
+            # gate charge keeps its sign, because it crosses zero between off and on
+            qg = columns[width * (index + 1)][None, :]
+            sweeps.append(Sweep(bias.device, bias.width, (bias.length,), bias.vsg_offset + bias.vsg_scale * gate,
+                                current, gm, gds, vdsat, vth, gmbs=gmbs, qg=qg))
+        result[temp] = sweeps
+    return result
+
+
+def describe(bias):
+    return (f"{kit.short_name(bias.device)} {bias.width:g}/{bias.length:g} um at V_SD {bias.vsd:.3g} V, "
+            f"V_SB {bias.vsb:.3g} V")

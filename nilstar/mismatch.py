@@ -182,7 +182,7 @@ def inversion_levels(design):
     return {kit.PMOS: design.cs_vdsat_v, kit.PMOS_LVT: design.cas_vdsat_v, kit.NMOS: design.cs_vdsat_v}
 
 
-def measure(design, workdir, types=None, count=SAMPLES, geometries=GEOMETRIES):
+def measure(design, workdir, types=None, count=SAMPLES, geometries=GEOMETRIES, first_seed=FIRST_SEED):
     """Monte Carlo of every geometry of the listed device types at tt; returns {device: [Geometry]}."""
     types = list(types or geometries)
     corner = corners.load()["tt"]
@@ -190,7 +190,7 @@ def measure(design, workdir, types=None, count=SAMPLES, geometries=GEOMETRIES):
     levels = inversion_levels(design)
 
     # gate bias of each geometry from a nominal sweep
-    jobs, plans, seed = [], [], FIRST_SEED
+    jobs, plans, seed = [], [], first_seed
     for device in types:
         kit.vth_mismatch_coefficient(device)
         vds = levels[device] + devices.SATURATION_MARGIN_V
