@@ -8,7 +8,7 @@ from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import devices, impedance, kit, mismatch, netlist, sizing, spice
+from nilstar import devices, headroom, impedance, kit, mismatch, netlist, sizing, spice
 from nilstar.layout.tech import LayoutError
 
 DEVICE_NAMES = {"cs": ("M_CS", "pfet_01v8"), "cas": ("M_CAS", "pfet_01v8_lvt")}
@@ -81,29 +81,44 @@ def size_summary(design, result):
     }
 
 
-def _size(design, arguments):
-    """Size the unit, keeping the simulation folders only where --work names a folder."""
+def _plan(design, arguments):
+    """Size the unit and the switches through the headroom step, keeping the simulation folders
+    only where --work names a folder."""
     with spice.work_folder(arguments.work) as work:
-        return sizing.size_unit(design, work)
+        return headroom.plan(design, work)
+
+
+def switch_lines(plan):
+    switch = plan.switch
+    return [
+        "",
+        f"MSB switch pfet_01v8_lvt {switch.msb_w:g}/{switch.length:g} um, LSB switch {switch.lsb_w:g}/"
+        f"{switch.length:g} um; V_SD,cs = {plan.evaluation.vsd_cs_v:.3f} V, V_B,target = "
+        f"{plan.evaluation.target_v:.4f} V (nilstar headroom prints every crossing)",
+    ] + [f"widened: {step['lever']}" for step in plan.steps if step["kept"]]
 
 
 def command_size(arguments):
     design = design_file.load(arguments.design)
-    result = _size(design, arguments)
+    plan = _plan(design, arguments)
     if arguments.json:
-        print(json.dumps(size_summary(design, result), indent=2))
+        data = size_summary(plan.design, plan.unit)
+        data["switch_um"] = {"msb_w": plan.switch.msb_w, "lsb_w": plan.switch.lsb_w, "l": plan.switch.length}
+        print(json.dumps(data, indent=2))
     else:
-        print(report(design, result))
+        print("\n".join([report(plan.design, plan.unit)] + switch_lines(plan)))
     return 0
 
 
 def command_build(arguments):
     design = design_file.load(arguments.design)
-    result = _size(design, arguments)
+    plan = _plan(design, arguments)
+    result = plan.unit
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")
-    written = netlist.write_all(design, result.size, out / "netlist")
+    (out / "headroom.json").write_text(json.dumps(headroom.summary(plan), indent=2) + "\n")
+    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch)
     for path in written.values():
         print(f"wrote {path}")
     if not arguments.no_layout:
@@ -138,10 +153,12 @@ def main(argv=None):
                          help="INL share of the output impedance, repeatable (default 0.5 and 0.1; 0.5 with --table2)")
     outputs.add_argument("--load-ohm", type=float, metavar="OHM",
                          help="load per output (default R_T of the design; the paper's 37.5 with --table2)")
+    _command(commands, "headroom", headroom.command, "headroom and switch window at every crossing")
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError,
-            LayoutError, mismatch.MismatchError, impedance.ImpedanceError, devices.SweepError) as error:
+            LayoutError, mismatch.MismatchError, impedance.ImpedanceError, devices.SweepError,
+            headroom.HeadroomError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1

@@ -11,6 +11,7 @@ import json
 import math
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -26,13 +27,9 @@ PAPER_LOAD_OHM = 37.5
 
 SHARES_LSB = (0.5, 0.1)
 TABLE2_SHARES_LSB = (0.5,)
-# mid-scale and full scale of one output
-OUTPUT_VOLTAGES_V = (0.25, 0.5)
 STEP_V = 0.025
 LOW_FREQUENCY_HZ = 10.0
 FREQUENCY_HZ = 1e6
-# bias servo gain; its error is V_bias / gain, under 0.2 mV
-SERVO_GAIN = 1e4
 # a 50 mV step moves I_u by about 1e-4 at 200 Mohm, which the default reltol blurs by 0.5 %
 OPTIONS = ".option reltol=1e-7 abstol=1e-16 vntol=1e-10"
 BIAS_CURRENT_TOLERANCE = 0.01
@@ -43,6 +40,37 @@ EXTRACT_TIMEOUT_S = 600
 
 class ImpedanceError(Exception):
     """An impedance request or measurement that cannot be used; the message names the key."""
+
+
+@dataclass(frozen=True)
+class StackBias:
+    """M_CS's V_SD, and the unit current, VBP and VBC at each corner of the specification."""
+    vsd_cs: float
+    currents: dict
+    vbp: dict
+    vbc: dict
+    drain_v: dict   # the unit's drain, V_B of its cell
+    basis: str
+
+
+def plan_bias(plan):
+    """V_SD,cs, VBP and VBC of the headroom step, with I_u following R_B, at each corner."""
+    rows = {}
+    for row in plan.evaluation.rows:
+        crossing = row["crossing"]
+        for name, corner in corners.load().items():
+            if (corner.process, corner.temp, corner.vdd, corner.res) == (
+                    crossing.process, crossing.temp, crossing.vdd, crossing.res):
+                rows[name] = row
+    missing = sorted(set(corners.load()) - set(rows))
+    if missing:
+        raise ImpedanceError(f"the headroom step holds no crossing at {', '.join(missing)}")
+    return StackBias(plan.evaluation.vsd_cs_v, {name: row["unit_current_a"] for name, row in rows.items()},
+                     {name: row["vbp_v"] for name, row in rows.items()},
+                     {name: row["vbc_v"] for name, row in rows.items()},
+                     {name: headroom_vb(row, plan.evaluation.target_v) for name, row in rows.items()},
+                     "VBP, VBC, V_SD,cs and the unit's drain at V_B from nilstar headroom, I_u following R_B "
+                     "at each corner")
 
 
 # requirement
@@ -228,37 +256,33 @@ def _probes(views, voltages):
     return probes
 
 
-def bench_deck(corner, design, size, views, voltages=OUTPUT_VOLTAGES_V):
-    """One deck per corner: bias replicas, every unit view at every output voltage, a DC step and an AC run."""
-    target = corner.vdd - (design.cs_vdsat_v + sizing.SATURATION_MARGIN_V)
-    current = design.unit_current_a
+def headroom_vb(row, target):
+    """V_B of a cell at one crossing of the headroom step."""
+    # headroom imports this module for the requirement
+    from nilstar import headroom
+    return headroom.node_voltages(row, target)[1]
+
+
+def bench_deck(corner, design, size, views, bias, voltages):
+    """One deck per corner: VBP and VBC from the headroom step, every unit view, a DC step and an AC run."""
     lines = [
         f"nilstar unit output impedance at {corner.name}",
         f".lib {kit.model_library()} {corner.process}",
         f".option temp={corner.temp:g}",
         OPTIONS,
         *(entry["text"] for entry in views.values()),
-        "* supply and bias target",
+        "* supply and bias",
         f"VDD avdd 0 {corner.vdd:g}",
-        f"VTARGET target 0 {target:.6g}",
-        "* source replica: I_u at the target V_SD",
-        f"XRCS nrcs vbp avdd avdd {kit.PMOS} w={size.cs_w} l={size.cs_l}",
-        f"IRCS nrcs 0 {current:.6g}",
-        f"EVBP vbp 0 nrcs target {SERVO_GAIN:g}",
+        f"VBP vbp 0 {bias.vbp[corner.name]:.6g}",
+        f"VBC vbc 0 {bias.vbc[corner.name]:.6g}",
         "* step",
         "VSTEP step 0 dc 0 ac 1",
     ]
     for index, voltage in enumerate(voltages):
-        lines += [
-            f"* cascode replica and units at {voltage:g} V",
-            f"IRCAS{index} avdd nrcas{index} {current:.6g}",
-            f"XRCAS{index} drcas{index} vbc{index} nrcas{index} avdd {kit.PMOS_LVT} w={size.cas_w} l={size.cas_l}",
-            f"VRCAS{index} drcas{index} 0 {voltage:g}",
-            f"EVBC{index} vbc{index} 0 target nrcas{index} {SERVO_GAIN:g}",
-        ]
+        lines.append(f"* units at {voltage:g} V")
         for view, entry in views.items():
             lines += [f"VO{view}{index} o{view}{index} step {voltage:g}",
-                      f"X{view}{index} avdd vbp vbc{index} o{view}{index} {entry['cell']}"]
+                      f"X{view}{index} avdd vbp vbc o{view}{index} {entry['cell']}"]
     probes = _probes(views, voltages)
     currents = [vector for key, vector in probes if key[-1] == "current"]
     lines += [
@@ -321,32 +345,34 @@ def read_ac(path, probes):
     return result
 
 
-def check_bias(figures, corner, design, voltages):
+def check_bias(figures, corner, bias, voltages):
     """Every cascoded unit carries I_u with the source's drain at its target."""
-    target = corner.vdd - (design.cs_vdsat_v + sizing.SATURATION_MARGIN_V)
+    target = corner.vdd - bias.vsd_cs
+    current = bias.currents[corner.name]
     for (view, index), entry in figures.items():
         if view == "shorted":
             continue
         where = f"{corner.name}, {view} unit at {voltages[index]:g} V"
-        if abs(entry["current"] / design.unit_current_a - 1) > BIAS_CURRENT_TOLERANCE:
+        if abs(entry["current"] / current - 1) > BIAS_CURRENT_TOLERANCE:
             raise ImpedanceError(f"bias: {where} carries {entry['current'] * 1e6:.4g} uA, "
-                                 f"not I_u = {design.unit_current_a * 1e6:.4g} uA")
+                                 f"not I_u = {current * 1e6:.4g} uA")
         if abs(entry["v_ncs"] - target) > BIAS_VOLTAGE_TOLERANCE_V:
             raise ImpedanceError(f"bias: {where} has M_CS drain at {entry['v_ncs']:.4f} V, not {target:.4f} V")
 
 
-def measure(design, size, extracted_text, workdir, voltages=OUTPUT_VOLTAGES_V):
-    """Figures of every view at every corner and output voltage, keyed corner -> view -> voltage."""
+def measure(design, size, extracted_text, workdir, bias):
+    """Figures of every view at every corner with the unit's drain at its cell's V_B, keyed corner -> view -> voltage."""
     views = unit_views(design, size, extracted_text)
     result = {}
     for name, corner in corners.load().items():
-        deck, probes = bench_deck(corner, design, size, views, voltages)
+        voltages = (round(bias.drain_v[name], 4),)
+        deck, probes = bench_deck(corner, design, size, views, bias, voltages)
         folder = Path(workdir) / f"bench-{name}"
         for stale in ("dc.txt", "ac.txt"):
             (folder / stale).unlink(missing_ok=True)
         spice.run(deck, folder, name="impedance")
         figures = read_dc(folder / "dc.txt", probes)
-        check_bias(figures, corner, design, voltages)
+        check_bias(figures, corner, bias, voltages)
         for key, values in read_ac(folder / "ac.txt", probes).items():
             figures[key].update(values)
         result[name] = {view: {voltages[index]: figures[(view, index)] for index in range(len(voltages))}
@@ -362,7 +388,7 @@ def _positive(values, option):
             raise ImpedanceError(f"{option}: {value:g} must be above zero")
 
 
-def summary(design, size, figures, load, shares):
+def summary(design, size, figures, load, shares, bias):
     """Plain-named figures of a measurement, as printed with --json."""
     by_voltage = lambda view, key: {
         corner: {f"{voltage:g}": entries[view][voltage][key] / 1e6 for voltage in entries[view]}
@@ -385,10 +411,10 @@ def summary(design, size, figures, load, shares):
     return {
         "design": design.name,
         "size_um": {"cs_w": size.cs_w, "cs_l": size.cs_l, "cas_w": size.cas_w, "cas_l": size.cas_l},
-        "vsd_cs_v": design.cs_vdsat_v + sizing.SATURATION_MARGIN_V,
+        "vsd_cs_v": bias.vsd_cs,
         "load_ohm": load,
-        "unit_current_a": {corner: design.unit_current_a for corner in figures},
-        "unit_current_basis": "nominal I_u at every corner; R_B is not sized yet",
+        "unit_current_a": {corner: bias.currents[corner] for corner in figures},
+        "bias_basis": bias.basis,
         "z_required_mohm": {f"{entry['share_lsb']:g}": entry["z_required_mohm"] for entry in requirement},
         "requirement": requirement,
         "current_a": {corner: {view: {f"{voltage:g}": entry["current"] for voltage, entry in entries[view].items()}
@@ -412,19 +438,18 @@ def _engineering(value):
     return f"{value:.4g} "
 
 
-def report(design, size, figures, load, shares, from_design):
-    data = summary(design, size, figures, load, shares)
+def report(design, size, figures, load, shares, from_design, bias):
+    data = summary(design, size, figures, load, shares, bias)
     basis = f"R_T = V_FS / ({design.units} I_u)" if from_design else "--load-ohm"
     lines = [f"{design.name}: load {load:.4g} ohm per output ({basis}), N = 2^{design.bits}",
-             f"unit: M_CS {size.cs_w:g}/{size.cs_l:g} um, M_CAS {size.cas_w:g}/{size.cas_l:g} um; replicas of both "
-             f"set VBP and VBC for I_u at V_SD,cs = {data['vsd_cs_v']:.3g} V",
+             f"unit: M_CS {size.cs_w:g}/{size.cs_l:g} um, M_CAS {size.cas_w:g}/{size.cas_l:g} um; VBP and VBC "
+             f"from nilstar headroom for I_u at V_SD,cs = {data['vsd_cs_v']:.3g} V",
              "Z_u required for an INL share, N^2 R_L / (4 share):"]
     lines += [f"  {entry['share_lsb']:g} LSB  {entry['z_required_mohm']:10.4g} Mohm" for entry in data["requirement"]]
     lines += [
         "",
-        f"Unit output resistance in Mohm, DC step of +-{1e3 * STEP_V:g} mV; I_u = "
-        f"{design.unit_current_a * 1e6:g} uA nominal at every corner, because R_B is not sized yet",
-        f"{'corner':9}{'V_out V':>8}{'I uA':>8}{'schematic':>11}{'hand':>9}{'extracted':>11}{'hand':>9}"
+        f"Unit output resistance in Mohm, DC step of +-{1e3 * STEP_V:g} mV; {bias.basis}",
+        f"{'corner':9}{'drain V':>8}{'I uA':>8}{'schematic':>11}{'hand':>9}{'extracted':>11}{'hand':>9}"
         f"{'|Z| 1 MHz':>11}{'extracted':>11}",
     ]
     for corner, entries in figures.items():
@@ -439,13 +464,13 @@ def report(design, size, figures, load, shares, from_design):
         "|Z| comes from an AC run with VBP and VBC held ideal; the schematic has no drain junction areas.",
         "",
         "Shorted cascode (M_CAS drain to source in the bench's copy of the unit), in Mohm",
-        f"{'corner':9}{'V_out V':>8}{'I uA':>8}{'r_out':>11}{'r_o,cs':>9}",
+        f"{'corner':9}{'drain V':>8}{'I uA':>8}{'r_out':>11}{'r_o,cs':>9}",
     ]
     for corner, entries in figures.items():
         for voltage, entry in entries["shorted"].items():
             lines.append(f"{corner:9}{voltage:8.2f}{entry['current'] * 1e6:8.3f}{entry['rout_ohm'] / 1e6:11.4g}"
                          f"{entry['hand_ohm'] / 1e6:9.4g}")
-    lines += ["", "Requirement at every corner and output voltage, schematic and extracted:"]
+    lines += ["", "Requirement at every corner, schematic and extracted:"]
     short = False
     for entry in data["requirement"]:
         head = f"  {entry['share_lsb']:g} LSB ({entry['z_required_mohm']:.4g} Mohm):"
@@ -459,8 +484,7 @@ def report(design, size, figures, load, shares, from_design):
         lines += [f"    {item['corner']:9}{item['output_v']:5g} V  {item['netlist']:10} "
                   f"{item['rout_mohm']:9.4g} Mohm, {item['ratio']:.3g}x short" for item in entry["shortfalls"]]
     if short:
-        lines.append("The bias that closes a shortfall (more V_SD across M_CS, so a higher r_o,cs) "
-                     "goes to the headroom step.")
+        lines.append("A shortfall needs more V_SD across M_CS (a higher r_o,cs) or a longer cascode.")
     return "\n".join(lines)
 
 
@@ -476,11 +500,11 @@ def table2_report(rows, load):
     return "\n".join(lines)
 
 
-def characterise(design, size, workdir):
+def characterise(design, size, workdir, bias):
     """Extract the unit, then measure every view at every corner."""
     workdir = Path(workdir)
     extracted = extract_unit(design, size, workdir / "extract")
-    return measure(design, size, extracted, workdir)
+    return measure(design, size, extracted, workdir, bias)
 
 
 def command(arguments):
@@ -501,11 +525,14 @@ def command(arguments):
         return 0
 
     load = load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
+    # headroom imports this module for the requirement
+    from nilstar import headroom
     with spice.work_folder(arguments.work) as work:
-        size = sizing.size_unit(design, work / "sizing").size
-        figures = characterise(design, size, work)
+        plan = headroom.plan(design, work / "sizing")
+        size, bias = plan.unit.size, plan_bias(plan)
+        figures = characterise(plan.design, size, work, bias)
     if arguments.json:
-        print(json.dumps(summary(design, size, figures, load, shares), indent=2))
+        print(json.dumps(summary(plan.design, size, figures, load, shares, bias), indent=2))
     else:
-        print(report(design, size, figures, load, shares, arguments.load_ohm is None))
+        print(report(plan.design, size, figures, load, shares, arguments.load_ohm is None, bias))
     return 0

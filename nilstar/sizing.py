@@ -107,12 +107,19 @@ def pick_source(table, vdsat, current, avt, sigma_vt_cas, target):
                       f"{100 * target:.3f} % at V_dsat = {vdsat} V")
 
 
-def corner_points(design, size, workdir):
-    """Hand figures of both devices of the drawn unit at tt and ss_cold, at I_u."""
-    cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
-    cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
+def corner_points(design, size, workdir, stack=None):
+    """Hand figures of both devices of the drawn unit at tt and ss_cold, at I_u.
+
+    stack = (V_SD,cs, V_B) puts M_CS and the cascode's drain where the headroom step holds them;
+    without it each device gets its V_dsat allocation plus the saturation margin.
+    """
     points = []
     for corner, corner_vdd in (("tt", design.vdd_nom), ("ss_cold", design.vdd_min)):
+        if stack is None:
+            cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
+            cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
+        else:
+            cs_vsd, cas_vsd = stack[0], corner_vdd - stack[0] - stack[1]
         cs_final, cas_final = sweep(corner, corner_vdd, [
             (kit.PMOS, size.cs_w, (size.cs_l,), cs_vsd, 0.0),
             (kit.PMOS_LVT, size.cas_w, (size.cas_l,), cas_vsd, cs_vsd),
@@ -135,15 +142,26 @@ def unit_bias(points):
     return {"vdd": cs.vdd, "vbp": cs.vdd - cs.vsg, "vbc": ncs - cas.vsg, "vout": ncs - cas.vsd}
 
 
-def size_unit(design, workdir):
-    """Size the unit from the measured coefficients, then hold it to its own Monte Carlo.
+@dataclass(frozen=True)
+class Prediction:
+    """The unit chosen from the measured coefficients, before its own Monte Carlo."""
+    size: UnitSize
+    target: float
+    avt_cs: float
+    avt_cas: float
+    sigma_vt_cas: float
+    fit_cs: object
+    fit_cas: object
+    measured: dict
+    cs_sweep: Sweep
 
-    The prediction is (g_m/I) A_VT / sqrt(WL) with A_VT fitted to the currents. The unit
-    passes only when the upper bound of its measured sigma(I)/I meets the target. Where
-    it does not, the ratio of that bound to the prediction scales the target for the
-    next choice, at most MAX_ATTEMPTS times.
+
+def predict_unit(design, workdir, target=None):
+    """M_CAS for its V_dsat allocation and M_CS for the sigma(I)/I target, by the g_m/I method.
+
+    The coefficients come from the kit's Monte Carlo (cached by deck), so this costs sweeps only.
     """
-    target = sigma_target(design.bits, design.inl_yield, design.inl_at_lsb)
+    target = sigma_target(design.bits, design.inl_yield, design.inl_at_lsb) if target is None else target
     cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
     cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
     cas_l = kit.snap(design.cas_length_um)
@@ -167,6 +185,24 @@ def size_unit(design, workdir):
     point = cas_sweep.at_vdsat(cas_l, design.cas_vdsat_v)
     cas_w = kit.snap(design.unit_current_a / point["density"])
     sigma_vt_cas = avt_cas / np.sqrt(cas_w * cas_l)
+    cs_w, cs_l = pick_source(cs_sweep, design.cs_vdsat_v, design.unit_current_a, avt_cs, sigma_vt_cas, target)
+    return Prediction(size=UnitSize(cs_w=cs_w, cs_l=cs_l, cas_w=cas_w, cas_l=cas_l), target=float(target),
+                      avt_cs=avt_cs, avt_cas=avt_cas, sigma_vt_cas=float(sigma_vt_cas), fit_cs=fit_cs,
+                      fit_cas=fit_cas, measured=measured, cs_sweep=cs_sweep)
+
+
+def size_unit(design, workdir, stack=None):
+    """Size the unit from the measured coefficients, then hold it to its own Monte Carlo.
+
+    The prediction is (g_m/I) A_VT / sqrt(WL) with A_VT fitted to the currents. The unit
+    passes only when the upper bound of its measured sigma(I)/I meets the target. Where
+    it does not, the ratio of that bound to the prediction scales the target for the
+    next choice, at most MAX_ATTEMPTS times.
+    """
+    first = predict_unit(design, workdir)
+    target, avt_cs, avt_cas, cs_sweep = first.target, first.avt_cs, first.avt_cas, first.cs_sweep
+    fit_cs, fit_cas, measured, sigma_vt_cas = first.fit_cs, first.fit_cas, first.measured, first.sigma_vt_cas
+    cas_w, cas_l = first.size.cas_w, first.size.cas_l
 
     # source: shortest length whose unit meets the target, then the unit's own Monte Carlo
     attempts, scale, unit = [], 1.0, None
@@ -179,7 +215,7 @@ def size_unit(design, workdir):
                 raise
             break
         size = UnitSize(cs_w=cs_w, cs_l=cs_l, cas_w=cas_w, cas_l=cas_l)
-        points = corner_points(design, size, workdir)
+        points = corner_points(design, size, workdir, stack)
         tt_cs = next(p for p in points if p.device == "cs" and p.corner == "tt")
         sigma_cs = float(tt_cs.gm_over_i * avt_cs / np.sqrt(size.cs_w * size.cs_l))
         # a cascode threshold error moves the source's drain, so it reaches the current through g_ds
@@ -190,7 +226,10 @@ def size_unit(design, workdir):
                                 low=unit.low, high=unit.high))
         if unit.high <= target:
             break
-        scale = unit.high / predicted
+        # the next target is tightened against the sweep's own prediction, which the pick uses
+        point = cs_sweep.at_vdsat(cs_l, design.cs_vdsat_v)
+        picked = np.hypot(point["gm_over_i"] * avt_cs / np.sqrt(cs_w * cs_l), sigma_vt_cas * point["gds"] / point["current"])
+        scale = unit.high / picked
     if unit.high > target:
         best = min(attempts, key=lambda attempt: attempt.high)
         raise SizingError(f"sigma(I)/I: the unit's measured upper bound stays above the target of "

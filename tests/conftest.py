@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from nilstar import design as design_file
-from nilstar import sizing
+from nilstar import headroom
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,8 +21,15 @@ def sizing_work(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def dac10_sizing(dac10, sizing_work):
-    return sizing.size_unit(dac10, sizing_work)
+def dac10_plan(dac10, sizing_work):
+    """The headroom plan of the default design, sharing the sizing's simulation folder."""
+    return headroom.plan(dac10, sizing_work)
+
+
+@pytest.fixture(scope="session")
+def dac10_sizing(dac10_plan):
+    """The unit as the headroom step leaves it, held to its own Monte Carlo."""
+    return dac10_plan.unit
 
 
 @pytest.fixture

@@ -16,8 +16,13 @@ AC_TOLERANCE = 0.02
 
 
 @pytest.fixture(scope="module")
-def figures(dac10, dac10_sizing, tmp_path_factory):
-    return impedance.characterise(dac10, dac10_sizing.size, tmp_path_factory.mktemp("impedance"))
+def bias(dac10_plan):
+    return impedance.plan_bias(dac10_plan)
+
+
+@pytest.fixture(scope="module")
+def figures(dac10, dac10_sizing, bias, tmp_path_factory):
+    return impedance.characterise(dac10, dac10_sizing.size, tmp_path_factory.mktemp("impedance"), bias)
 
 
 def run_cli(argv):
@@ -89,10 +94,15 @@ def test_no_measurement_is_an_error():
 
 # measurement
 
+def only(points):
+    """The one measurement of a view at a corner, with the unit's drain at its cell's V_B."""
+    assert len(points) == 1
+    return next(iter(points.values()))
+
+
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
-@pytest.mark.parametrize("voltage", impedance.OUTPUT_VOLTAGES_V)
-def test_rout_against_hand_at_tt(figures, view, voltage):
-    point = figures["tt"][view][voltage]
+def test_rout_against_hand_at_tt(figures, view):
+    point = only(figures["tt"][view])
     assert point["rout_ohm"] == pytest.approx(point["hand_ohm"], rel=HAND_TOLERANCE)
     # the bare product r_o,cs g_m,cas r_o,cas leaves out the body term
     bare = point["gm_cas"] / (point["gds_cs"] * point["gds_cas"])
@@ -126,44 +136,52 @@ def test_shorted_cascode_is_the_source_alone(figures):
             assert point["rout_ohm"] == pytest.approx(point["hand_ohm"], rel=HAND_TOLERANCE), (corner, voltage)
 
 
-def test_units_carry_unit_current(dac10, figures):
-    for views in figures.values():
+def test_units_carry_the_corner_unit_current(bias, figures):
+    # I_u follows R_B: above nominal at ss_cold (res low, -40 C), below at ff_hot (res high, 125 C)
+    assert bias.currents["ss_cold"] > 2.3e-6 and bias.currents["ff_hot"] < 1.7e-6
+    # the drain sits at the cell's V_B, near 0.85 V, not at the DAC output
+    assert all(0.75 < value < 0.95 for value in bias.drain_v.values())
+    for corner, views in figures.items():
         for view in ("schematic", "extracted"):
             for point in views[view].values():
-                assert point["current"] == pytest.approx(dac10.unit_current_a, rel=impedance.BIAS_CURRENT_TOLERANCE)
+                assert point["current"] == pytest.approx(bias.currents[corner], rel=impedance.BIAS_CURRENT_TOLERANCE)
 
 
 def test_bias_just_past_the_tolerance_fails(dac10):
     corner = impedance.corners.load()["tt"]
+    names = list(impedance.corners.load())
+    bias = impedance.StackBias(0.4, {name: dac10.unit_current_a for name in names}, {}, {}, {}, "a test bias")
     target = corner.vdd - 0.4
     good = {"current": dac10.unit_current_a * 1.009, "v_ncs": target + 0.0049}
-    impedance.check_bias({("schematic", 0): good}, corner, dac10, (0.5,))
+    impedance.check_bias({("schematic", 0): good}, corner, bias, (0.5,))
     for bad in ({"current": dac10.unit_current_a * 1.011, "v_ncs": target},
                 {"current": dac10.unit_current_a * 0.989, "v_ncs": target},
                 {"current": dac10.unit_current_a, "v_ncs": target - 0.0051}):
         with pytest.raises(impedance.ImpedanceError, match="bias: tt, schematic unit at 0.5 V"):
-            impedance.check_bias({("schematic", 0): bad}, corner, dac10, (0.5,))
+            impedance.check_bias({("schematic", 0): bad}, corner, bias, (0.5,))
 
 
-def test_json_and_table_name_every_figure(dac10, dac10_sizing, figures):
-    data = json.loads(json.dumps(impedance.summary(dac10, dac10_sizing.size, figures, impedance.load_ohm(dac10), [0.5, 0.1])))
+def test_json_and_table_name_every_figure(dac10, dac10_sizing, figures, bias):
+    data = json.loads(json.dumps(impedance.summary(dac10, dac10_sizing.size, figures, impedance.load_ohm(dac10),
+                                                   [0.5, 0.1], bias)))
     for key in ("rout_mohm", "rout_hand_mohm", "rout_extracted_mohm", "z_1mhz_mohm", "rout_shorted_cascode_mohm"):
         assert set(data[key]) == {"tt", "ss_cold", "ff_hot"}
-        assert set(data[key]["tt"]) == {"0.25", "0.5"}
+        assert set(data[key]["tt"]) == {f"{round(bias.drain_v['tt'], 4):g}"}
     assert data["z_required_mohm"]["0.5"] == pytest.approx(128.1, rel=1e-3)
-    assert data["rout_mohm"]["tt"]["0.5"] == pytest.approx(figures["tt"]["schematic"][0.5]["rout_ohm"] / 1e6)
+    tt = f"{round(bias.drain_v['tt'], 4):g}"
+    assert data["rout_mohm"]["tt"][tt] == pytest.approx(only(figures["tt"]["schematic"])["rout_ohm"] / 1e6)
 
 
-def test_shortfall_names_corner_ratio_and_the_headroom_step(dac10, dac10_sizing, figures):
+def test_shortfall_names_corner_ratio_and_the_remedy(dac10, dac10_sizing, figures, bias):
     # a load of 1 ohm needs 0.5 Mohm, a load of 10 kohm needs 5 Gohm
-    met = impedance.report(dac10, dac10_sizing.size, figures, 1.0, [0.5], False)
-    assert "met, least margin" in met and "headroom step" not in met
-    short = impedance.report(dac10, dac10_sizing.size, figures, 1e4, [0.5], False)
-    assert "headroom step" in short
+    met = impedance.report(dac10, dac10_sizing.size, figures, 1.0, [0.5], False, bias)
+    assert "met, least margin" in met and "more V_SD across M_CS" not in met
+    short = impedance.report(dac10, dac10_sizing.size, figures, 1e4, [0.5], False, bias)
+    assert "more V_SD across M_CS" in short
     lowest = min((point["rout_ohm"], corner) for corner, views in figures.items()
                  for view in ("schematic", "extracted") for point in views[view].values())
     lines = short.splitlines()
-    first = lines[next(index for index, line in enumerate(lines) if "short at 12 points" in line) + 1]
+    first = lines[next(index for index, line in enumerate(lines) if "short at 6 points" in line) + 1]
     ratio = 2**20 * 1e4 / 2 / lowest[0]
     assert first.split()[0] == lowest[1] and f"{ratio:.3g}x short" in first
 

@@ -173,8 +173,9 @@ def test_sizing_grows_the_unit_from_the_measured_ratio(dac10, dac10_sizing, sizi
 def test_sizing_refuses_a_unit_whose_bound_never_meets(dac10, dac10_sizing, sizing_work, monkeypatch):
     target = dac10_sizing.sigma_target
     monkeypatch.setattr(mismatch, "measure_unit", fake_unit(lambda size: 1.3 * target))
-    # the third size would need more than the longest swept source, so two were tried
-    with pytest.raises(sizing.SizingError, match=r"after 2 sizes; the best is 0\.\d+ % at W = "):
+    # every size the loop tries fits within the swept source lengths, so all of them are tried
+    with pytest.raises(sizing.SizingError,
+                       match=rf"after {sizing.MAX_ATTEMPTS} sizes; the best is 0\.\d+ % at W = "):
         sizing.size_unit(dac10, sizing_work)
 
 
