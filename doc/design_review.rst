@@ -2,9 +2,11 @@ Design review of the dac10 plan
 ===============================
 
 The plan was reviewed before any design work, and a second reading of the plan
-and the specification added four cases later. We keep each finding here with the
-fix now in the design and the test or run that must cover it. The state says
-whether that test runs now or which part it waits for.
+and the specification added four cases later. The plan's own second round on the
+switch drive added findings 10 to 13, and the headroom step was read by a reviewer
+who had no part in it. We keep each finding here with the fix now in the design
+and the test or run that must cover it. The state says whether that test runs now
+or which part it waits for.
 
 First review
 ------------
@@ -29,8 +31,12 @@ First review
      - The headroom check at every crossing, each figure against an operating
        point, every array device saturated by 50 mV; dnl_corners and dnl_carry at
        ss_cold.
-     - M_CAS is sized as an lvt device with V_dsat = 0.17 V at I_u and checked
-       against ngspice. The headroom check waits for the headroom module.
+     - Done for the stack. ``nilstar headroom`` checks M_CS, M_CAS and both
+       switches at 81 crossings, and ``tests/test_cells.py`` holds every hand
+       margin of the MSB and LSB cells to an ngspice operating point at tt,
+       ss_cold, ff_hot and the tightest crossing. At ss_cold the simulated
+       margins of M_CS and M_CAS are 183 and 215 mV or more. dnl_corners and
+       dnl_carry wait for the static bench.
    * - 2
      - VBP must reach 0.14 V at ss_cold, and a pfet_01v8 OTA input pair at
        VREF = 0.5 V needs its tail above AVDD there. The VBP load is about 280 pF.
@@ -39,8 +45,9 @@ First review
        gain at both ends, 25 µA of start-up pull-down, phase margin for the chosen
        driver.
      - The bias bench at every corner: loop error, margins, phase margin, start-up.
-     - Waits for the bias cell. The unit's V_SG at ss_cold is printed by
-       ``nilstar size`` (1.453 V at I_u, so VBP = 0.167 V).
+     - Waits for the bias cell. ``nilstar headroom`` puts VBP at 0.134 to
+       0.748 V over the 81 crossings, inside the 0.1 to 0.85 V range, and refuses
+       a design whose VBP leaves it.
    * - 3
      - The CI budget counted 2,200 devices where the block holds 3,500 to 4,700,
        which gives about 82 minutes on two cores.
@@ -98,7 +105,13 @@ First review
      - The example is 0.5 V per output into 490 Ω at 1 µA, and nilstar refuses a
        full scale above V_B - V_dsat,sw.
      - ``nilstar size`` on both files, and a 1 V request that must be refused.
-     - Waits for the resize design file and the headroom module.
+     - Done in ``nilstar headroom``. ``tests/cases/headroom/one_volt.yaml`` is
+       refused: its window closes at ff, 125 °C, 1.62 V, res low, and its output
+       resistance misses as well, and the refusal names both.
+       ``tests/cases/headroom/resize.yaml`` passes with 57.8 mV of overlap
+       (``tests/test_headroom.py``), once the target's generator may take 32
+       unit copies at 1 µA. The resize file does not go through the layout flow
+       yet.
    * - 9
      - Mismatch was measured at the typical corner only, where a device in triode
        at ss_cold can mismatch more.
@@ -199,4 +212,213 @@ A later reading of the first cells found three faults. Each is fixed here.
        python3-venv as root.
      - A CI step runs ``make`` in a clean clone with an empty HOME.
      - Done
+
+The switch drive
+----------------
+
+These four findings come from the plan's second round, which moved the switch's
+on level from VSS to VSWL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 10
+     - A full-scale step dumps every on switch's gate charge into VSWL. V_B of
+       every cell follows, and the common nodes give charge back to the output
+       while VSWL recovers, about 0.6 LSB at 20 ns for a 20 ns recovery.
+     - The error must stay below 0.1 LSB 20 ns after the step, and the settling
+       and sfdr benches carry the VSWL loop at transistor level.
+     - The settling bench, and the VSWL loop's step test in the bias bench.
+     - Waits for the bias cell, listed under it. ``nilstar headroom`` now gives
+       the charge of one full-scale step (3.90 pC, 21.7 mV on 180 pF) for that
+       bench.
+   * - 11
+     - At ff, 125 °C, 1.62 V and res low the window is 0.775 to 0.839 V, and a
+       target of 0.85 V lies above it. The LSB switch sits 12 to 36 mV off the
+       MSB switch, and its mismatch adds ±55 mV.
+     - Every resistor corner at every temperature and supply enters the check,
+       and the overlap check counts the LSB offset, the mismatch of both
+       switches and the VSWL ripple, widening the windows before it refuses.
+     - ``nilstar headroom`` at 81 crossings, tests just inside and just past the
+       50 mV overlap, and operating points of the MSB and LSB cells at the
+       tightest crossing.
+     - Done. The tightest crossing is still ff, 125 °C, 1.62 V, res low, with
+       60.9 mV of overlap after the LSB switch was widened to 1/8 of the MSB
+       switch.
+   * - 12
+     - At ff, 125 °C, AVDD 1.62 V, DVDD 1.98 V, res low, a driver crossing at 23 %
+       of the swing lifts V_B to 1.04 V, where M_CS and M_CAS have no margin.
+     - The crossing point is specified in volts above VSWL and checked at every
+       crossing with DVDD at both ends.
+     - The latch and driver cell's bench at every crossing.
+     - Waits for the latch cell, listed under it.
+   * - 13
+     - V_SG of the switch was taken with the gate at VSS, where V_B is near
+       0.45 V, so the body effect was overstated.
+     - Every device figure is taken at the device's own source-to-body voltage.
+     - ``nilstar headroom`` against operating points of the MSB and LSB cells.
+     - Done. The hand V_B agrees with the operating point within 2 mV for the
+       MSB cell and 10 mV for the LSB cell at tt, ss_cold, ff_hot and the
+       tightest crossing, the tolerances of ``tests/test_cells.py``.
+
+Review of the headroom step
+---------------------------
+
+A reviewer who had no part in the headroom step read the requirements and the
+change, and worked cases with operating points and transients of single devices
+and of whole cells. Seven more cases turned up while the step's own tests ran, rows
+10 to 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The VSWL ripple counted the MSB switches only. Each LSB cell's gate load,
+       sized to the MSB switch's gate area with source and drain on AVDD, is
+       fully inverted at VSWL and gives up 113 to 123 fC, so a full-scale step
+       puts 4.55 pC into VSWL, not 2.7 pC.
+     - The gate load is sized for the MSB switch's gate charge, not its area,
+       from a charge sweep of the load at the typical crossing. The ripple is
+       63 Q_MSB + 15 (Q_LSB + Q_load) at its largest crossing, with DVDD at its
+       highest.
+     - The gate charge of every device in the headroom sweep, the ripple in
+       the window, and a hand case of the ripple in ``tests/test_headroom.py``.
+     - Done. The load is 10.75 µm for an LSB switch of 4.98 µm. The LSB
+       cell's charge is 48.9 fC against 52.4 fC for the MSB switch. A transient
+       of the cell's gate charge is not run.
+   * - 2
+     - A current sink under the VSWL replica cannot hold the replica switch's
+       drain at the highest output, because it sits in series with the
+       replica's current sources. With the drain at 0 V VSWL rises by up to
+       47 mV.
+     - The replica switch's drain goes to VSS through R_B segments (6 for
+       dac10, 0.516 V at every corner, because they track R_B). Only the VBC
+       replica has a sink, at V_DS = VBC.
+     - The replica load and the replica switch's least V_SD - V_dsat in the
+       headroom report, which refuses a design under 50 mV, with cases just
+       past 50 mV in both orders in ``tests/test_headroom.py``. The bias bench
+       must show it.
+     - Done in the plan of the replica: 167 mV at least. The bias cell is not
+       built.
+   * - 3
+     - The VSWL loop compares V_B near 0.83 V with its target at AVDD = 1.62 V.
+       A pfet_01v8_lvt input pair would need its tail above AVDD at ss, -40 °C.
+     - The VSWL loop takes an nfet_01v8_lvt input pair, and its tail margin is
+       checked at every crossing.
+     - A tail-margin row of the bias bench.
+     - Waits for the bias cell, listed under it.
+   * - 4
+     - The LSB switch's V_SG was taken at the MSB switch's source voltage,
+       which put the LSB cell's V_B up to 7 mV off its operating point.
+     - The LSB switch is swept at its own source voltage, V_B,target plus its
+       mean offset, iterated with the target.
+     - The LSB cell's V_B against its operating point in ``tests/test_cells.py``.
+     - Done.
+   * - 5
+     - V_SD,cs is held by VBC, so a unit whose M_CAS threshold is 3σ off moves its
+       own V_SD,cs by up to ±21 mV, which neither M_CS's margin nor the window's
+       top counted.
+     - M_CS's bound on V_SD,cs and the window's top both keep 3σ of the
+       cascode's V_SG mismatch, measured at its own geometry.
+     - The headroom figures. A Monte Carlo of a whole MSB cell at ss, 125 °C is
+       not run.
+     - Done in the check. V_SD,cs rose from 0.47 to 0.485 V.
+   * - 6
+     - The target itself was taken as exact, though the bias OTA's offset
+       (5 mV, 3σ) moves it by the multiple, and the VSWL loop's offset and the
+       generator's mismatch add. A ratio 12/7 of VREF cannot be made from unit
+       copies of the reference current and R_B segments.
+     - The target's error (offsets of 5 mV each and 0.5 % of generator mismatch,
+       3σ, root sum of squares) is part of every cell's spread, and the target
+       is n/(k q) VREF with n a product of at most 16 unit copies and 16
+       segments.
+     - ``nilstar headroom`` prints the generator and the error.
+     - Done. The target is 154/93 VREF (11 copies into 14 segments), with an
+       error of 10.5 mV. A VREF away from 0.5 V is not checked, because the
+       specification fixes it, and the datasheet must state the range.
+   * - 7
+     - VSWL was allowed down to 0 V, where the regulator's pull-down is deep in
+       triode and cannot sink the drivers' charge with gain.
+     - VSWL rests on a 0.1 V floor. Where the target would need less, V_B sits
+       above the target and must still lie in that crossing's window.
+     - The floor in ``nilstar headroom`` (marked in its table).
+     - Done. VSWL rests on its floor at ss, -40 °C at every supply.
+   * - 8
+     - The switch mismatch came from a coefficient pooled over lvt geometries
+       from 0.5 to 10 µm long, which overstates it at L = 0.35 µm by about half.
+     - The MSB switch, the LSB switch and M_CAS are each run by Monte Carlo at
+       their own geometry (200 samples, seeds 301 to 303), and the upper bound
+       of each interval is used.
+     - The headroom report.
+     - Done.
+   * - 9
+     - The plan's VSWL range of 0 to 0.55 V leaves no room. At ss, -40 °C,
+       1.98 V the switch needs V_B,target at or above its V_SG, and at ff,
+       125 °C, 1.62 V, res high VSWL must reach 0.58 V or more.
+     - The regulator covers 0.1 to 0.7 V. Above 0.7 V the drivers' pull-down
+       would keep less than 0.92 V of gate drive at DVDD = 1.62 V.
+     - The reach in ``nilstar headroom``, with cases just inside and past it.
+     - Done in the check. The bias cell must meet the range.
+   * - 10
+     - In the impedance bench the ideal servos that set VBP and VBC let ngspice
+       settle on a second solution with the units starved (0.93 µA) at the
+       first point of the DC step and in the AC operating point at tt. The step
+       then read a negative resistance, which the bench refused.
+     - The bench takes VBP and VBC from the headroom step as fixed sources, and
+       its check of every unit's current and drain voltage stays.
+     - ``tests/test_impedance.py``.
+     - Done. The unit's drain now sits at its cell's V_B.
+   * - 11
+     - A bias sweep cut between two rows holds only part of the gate sweep,
+       and it was read as a whole one.
+     - The number of gate steps and the last gate voltage are checked.
+     - The case with rows missing in ``tests/test_headroom.py``.
+     - Done.
+   * - 12
+     - Where VSWL rests on its floor, V_B was taken as 0.1 V plus V_SG at the
+       target's source voltage. The body effect and the switch's own V_SD move
+       V_SG by -(g_mb + g_ds)/g_m per volt of source, so the hand V_B at
+       ss_cold stood 7.2 mV above the MSB cell's operating point. The gate
+       charge of a step was taken from the target as well.
+     - V_B at the floor is solved with that share, and the gate charge runs
+       from V_B - DVDD to V_B - VSWL of each cell, on charge sweeps that reach
+       0.15 V past both ends.
+     - A hand case of V_B at the floor in ``tests/test_headroom.py``, and
+       ``tests/test_cells.py`` at ss_cold with its 2 mV tolerance.
+     - Done. V_B at ss_cold is 0.859 V. The full-scale charge moved from 3.92
+       to 3.90 pC, because the gate swings over the same voltage.
+   * - 13
+     - The replica switch's saturation was not checked, though its drain sits
+       on R_B segments at 0.516 V, above the highest output.
+     - Its V_SD - V_dsat with the source at V_B,target is checked at every
+       crossing and a design under 50 mV is refused.
+     - Cases just past 50 mV in both orders in ``tests/test_headroom.py``.
+     - Done. 167 mV at the least.
+   * - 14
+     - The resize example at 1 µA has twice the R_B segments (k q = 186), and
+       16 unit copies into 16 segments reach 0.688 V at the most, below its
+       window. The refusal said only that the target lay beyond the overlap.
+     - The generator may take as many unit copies as carry 32 µA (16 at 2 µA,
+       32 at 1 µA), and a target beyond the overlap names the generator.
+     - The generator cases and the resize file in ``tests/test_headroom.py``.
+     - Done. The resize target is 22 copies into 14 segments, with 57.8 mV of
+       overlap.
+   * - 15
+     - The file asking for 1 V per output was refused for its output
+       resistance alone, which hid the closed window of review finding 8.
+     - A refusal for the output resistance also names a window that is closed.
+     - ``tests/cases/headroom/one_volt.yaml`` in ``tests/test_headroom.py``.
+     - Done.
 

@@ -14,13 +14,14 @@ chip by editing `design/dac10.yaml` instead of redrawing it.
 | `make` | builds the netlists and layouts of the default design into `build/` |
 | `make test` | runs pytest, then the whole sign-off, `signoff run signoff/dac10.toml` |
 | `make netlists` | rebuilds and copies the netlists into `netlist/`, where they are committed |
-| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo |
-| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/` and `build/sizing.json` |
+| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
+| `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, the smallest margin last |
+| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json` and `build/headroom.json` |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
 | `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner |
 | `nilstar impedance design/dac10.yaml --table2` | the paper's Table 2 recomputed beside the paper's values |
 
-`nilstar size`, `mismatch` and `impedance` take `--json` to print one JSON object
+`nilstar size`, `headroom`, `mismatch` and `impedance` take `--json` to print one JSON object
 instead of their table, and every command takes `--work DIR` to keep its
 simulation folders.
 
@@ -36,9 +37,24 @@ allocation sets the inversion level. Sizes are always outputs of the tool, never
 constants in a netlist or layout script. The figures and the seeds that made
 them are in `doc/characterisation.md`.
 
+`nilstar headroom` checks the unit stack and the switch at 81 crossings of
+process (ss, tt, ff), temperature, supply and resistor corner, with the unit
+current following R_B. Every device figure is a kit operating point at the
+device's own source-to-body voltage. The common node of each cell must sit in a
+window that keeps the on switch saturated at the highest output and leaves
+M_CS and M_CAS their margins. The switch drive's low rail VSWL tracks the switch
+threshold, so nilstar chooses the target of that node as a multiple of VREF
+inside the overlap of all windows, after the LSB switch's offset, the switch
+mismatch and the VSWL ripple. Where the windows overlap by less than 50 mV it
+widens the LSB switch where an LSB cell sets the limit, then the switch or the
+cascode, then lowers V_dsat of M_CS at a larger area, and says which it did. `size`, `build` and `impedance` run the same step,
+so their sizes and bias agree with it. A design it cannot fit is refused with
+the figure and the crossing, and nothing is written.
+
 A design file with a missing, unknown or mistyped key, a value out of range for
 its unit, or a kit other than sky130 stops `nilstar` with a message naming the
-key, a non-zero exit and nothing written.
+key, a non-zero exit and nothing written. So does a supply or temperature range
+outside what the kit's 1.8 V models cover (1.62 to 1.98 V, -40 to 125 °C).
 
 ## Tools
 

@@ -11,7 +11,7 @@ process variation off (the `tt_mm` section), one thread per ngspice run and a fi
 `nilstar mismatch design/dac10.yaml` runs 200 instances of each geometry in one
 operating point, seeds 101 to 111 in the order of the table. Each device type is
 biased at the V_dsat that the design file gives its role (0.30 V for pfet_01v8 and
-nfet_01v8, 0.17 V for pfet_01v8_lvt) with V_DS 0.1 V above it. σ(V_T) is σ(ΔI/I)
+nfet_01v8, 0.10 V for pfet_01v8_lvt) with V_DS 0.1 V above it. σ(V_T) is σ(ΔI/I)
 referred to the gate through the geometry's mean g_m/I. The readout column is the
 spread of the threshold that each instance reports, which is a second reading of
 the kit's coefficient.
@@ -23,9 +23,9 @@ the kit's coefficient.
 | pfet_01v8 | 3/6 | 18 | 5.52 | 0.820 | 0.747 to 0.909 | 1.486 | 1.422 |
 | pfet_01v8 | 5/10 | 50 | 5.46 | 0.462 | 0.421 to 0.513 | 0.847 | 0.811 |
 | pfet_01v8 | 7/14 | 98 | 5.40 | 0.353 | 0.321 to 0.391 | 0.653 | 0.625 |
-| pfet_01v8_lvt | 1.6/0.5 | 0.8 | 10.08 | 11.465 | 10.441 to 12.714 | 11.379 | 13.495 |
-| pfet_01v8_lvt | 4/1.25 | 5 | 9.47 | 3.880 | 3.533 to 4.302 | 4.096 | 4.871 |
-| pfet_01v8_lvt | 10/10 | 100 | 9.26 | 0.813 | 0.740 to 0.902 | 0.878 | 1.060 |
+| pfet_01v8_lvt | 1.6/0.5 | 0.8 | 13.53 | 15.925 | 14.502 to 17.660 | 11.773 | 13.499 |
+| pfet_01v8_lvt | 4/1.25 | 5 | 13.03 | 5.611 | 5.110 to 6.222 | 4.305 | 4.872 |
+| pfet_01v8_lvt | 10/10 | 100 | 12.83 | 1.189 | 1.082 to 1.318 | 0.926 | 1.060 |
 | nfet_01v8 | 1/2 | 2 | 5.31 | 1.535 | 1.398 to 1.702 | 2.893 | 2.835 |
 | nfet_01v8 | 3/6 | 18 | 5.37 | 0.471 | 0.429 to 0.522 | 0.877 | 0.850 |
 | nfet_01v8 | 7/14 | 98 | 5.48 | 0.175 | 0.160 to 0.195 | 0.320 | 0.310 |
@@ -36,7 +36,7 @@ interval is that of one σ with 995 (pfet_01v8) or 597 degrees of freedom.
 | Device | A_VT from currents mV·µm | from thresholds mV·µm | kit mV·µm | log slope |
 |---|---|---|---|---|
 | pfet_01v8 | 6.159 (5.900 to 6.442) | 5.930 (5.681 to 6.203) | 5.856 | 0.967 |
-| pfet_01v8_lvt | 9.390 (8.887 to 9.955) | 11.207 (10.605 to 11.881) | 10.890 | 1.058 |
+| pfet_01v8_lvt | 9.821 (9.294 to 10.412) | 11.209 (10.607 to 11.883) | 10.890 | 1.050 |
 | nfet_01v8 | 3.680 (3.483 to 3.902) | 3.581 (3.389 to 3.796) | 3.356 | 1.129 |
 
 The thresholds hold the kit's coefficient for both PMOS types. The currents do not,
@@ -45,9 +45,11 @@ and these are findings, not tolerances:
 - pfet_01v8 loses about 5 % more current per millivolt of threshold than g_m/I
   says, so its current-referred coefficient is 6.16 mV·µm against the kit's 5.86.
   The unit is sized with the current-referred figure.
-- pfet_01v8_lvt at V_dsat = 0.17 V loses less, and its current-referred coefficient
-  is 14 % below the kit's (19 % at 10/10 µm). The cascode's share is taken from its
-  threshold, because a cascode threshold error moves the source's drain.
+- pfet_01v8_lvt at V_dsat = 0.10 V loses less, and its current-referred coefficient
+  is 10 % below the kit's (15 % at 10/10 µm). The cascode's share is taken from its
+  threshold, because a cascode threshold error moves the source's drain. The
+  switches and the cascode are also run at their own geometry (see the headroom
+  section), where the spread is smaller still.
 - nfet_01v8 lies above the kit's coefficient in both fits, and most at 1/2 µm
   (+22 %). The kit multiplies this device's mismatch term by its narrow-width and
   short-length factors, 1.27 at W = 1 µm and L = 2 µm, so the device does not follow
@@ -62,20 +64,207 @@ fits, and we have not isolated it.
 
 `nilstar size design/dac10.yaml` sizes M_CS with the current-referred coefficient
 and then runs 1000 drawn units (M_CS under M_CAS, VBP and VBC at the hand V_SG,
-OUT at the edge of the stack's budget) in four decks of 250, seeds 201 to 204. The
+V_SD,cs = 0.485 V and the output at the cell's V_B of 0.828 V, as the headroom
+step leaves them) in four decks of 250, seeds 201 to 204. The
 unit meets the target of 0.475 % (99.9 % INL yield at 0.5 LSB) only when the upper
 bound of its measured interval does. Where it does not, the ratio of that bound to
 the prediction scales the target for the next size, at most three times.
 
 | M_CS W/L µm | WL µm² | predicted % | measured % | 95 % interval % | verdict |
 |---|---|---|---|---|---|
-| 5.18/10.5 | 54.4 | 0.467 | 0.456 | 0.437 to 0.477 | upper bound above target |
-| 5.425/11 | 59.7 | 0.447 | 0.436 | 0.418 to 0.456 | meets |
+| 5.18/10.5 | 54.4 | 0.460 | 0.455 | 0.436 to 0.476 | upper bound above target |
+| 5.425/11 | 59.7 | 0.440 | 0.434 | 0.416 to 0.454 | meets |
 
 The kit's coefficient alone had sized M_CS at 4.935/10 µm (0.465 % predicted). The
-drawn unit is now 7.36 × 13.94 µm (102.6 µm², from `signoff run signoff/dac10.toml`),
-against the plan's 70 µm². With 1000 units the upper bound lies 4.6 % above the
-estimate, and it sets the last 10 % of area.
+headroom step widened M_CAS to 6.6/0.5 µm, wider than M_CS, so the drawn unit is
+now 8.74 × 13.94 µm (121.8 µm², from `signoff run signoff/dac10.toml`), against
+the plan's 70 µm². With 1000 units the upper bound lies 4.6 % above the estimate,
+and it sets the last 10 % of the source's area.
+
+## Headroom and the switch window
+
+`nilstar headroom design/dac10.yaml` checks the unit stack and the switch pair at
+81 crossings of process (ss, tt, ff), temperature (-40, 27, 125 °C), AVDD (1.62,
+1.8, 1.98 V) and resistor corner (low, typical, high). The unit current follows
+R_B at each crossing, taken from an operating point of the plan's res_high_po
+segment (5.73 × 46 µm), so it runs from 1.66 µA (125 °C, res high) to 2.41 µA
+(-40 °C, res low). Every device figure comes from a gate sweep of that device in
+the kit's models at its own V_SD and source-to-body voltage.
+
+Each cell's common node V_B must keep the on switch saturated by 50 mV at the
+highest output (1.03 V_FS = 0.515 V) and leave M_CAS 100 mV above its V_dsat. A
+replica loop holds V_B of a replica column at V_B,target through VSWL, so every
+other cell sits at the target plus its own offset. The MSB cells stray by 3σ of
+their switch against the replica's, the LSB cells also by the narrow LSB switch's
+offset, and every cell by the VSWL ripple of a full-scale step and the error of
+the target itself. The targets that every cell at every crossing allows must
+overlap by 50 mV. The table's margin is the width of a crossing's own band of
+allowed targets, and the smallest is printed last.
+
+The plan started M_CAS at V_dsat = 0.17 V and the MSB switch at 0.15 V.
+`nilstar headroom design/dac10_plan_start.yaml` (that design file, 9 min 38 s on
+8 cores) finds their windows 233 mV short of overlapping at all and widens them in
+14 steps: the LSB switch to 1/8, the cascode and the switch by 10 mV of V_dsat in
+turn down to 0.10 V each, and the LSB switch to 1/4 on the way. It ends with
+52.3 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
+the LSB switch at 1/16 again, and its run widens only the LSB switch, to 1/8 of
+the MSB switch, which takes the overlap from 44.0 to 60.9 mV. The LSB switch at
+1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -91.4 mV
+at the tightest crossing), and that gives the extra overlap.
+
+| Part | Device | W/L µm | Set by |
+|---|---|---|---|
+| M_CS | pfet_01v8 | 5.425/11 | σ(I)/I of the unit, from its Monte Carlo |
+| M_CAS | pfet_01v8_lvt | 6.6/0.5 | V_dsat 0.10 V at I_u and tt |
+| MSB switch | pfet_01v8_lvt | 39.82/0.35 | V_dsat 0.10 V at 16 I_u and tt |
+| LSB switch | pfet_01v8_lvt | 4.98/0.35 | 1/8 of the MSB switch |
+| LSB gate load, on GP and GN | pfet_01v8_lvt | 10.75/0.35 | the MSB switch's gate charge at tt |
+| VBC replica sink | nfet_01v8 | 9.59/1 | V_dsat 0.15 V at 16 I_u |
+
+| Figure | Value |
+|---|---|
+| V_B,target | 154/93 VREF = 0.828 V (11 unit copies of the reference current into 14 R_B segments) |
+| overlap of all windows | 0.791 to 0.852 V, 60.9 mV, both ends at ff, 125 °C, 1.62 V, res low |
+| smallest margin | 60.9 mV at ff, 125 °C, 1.62 V, res low |
+| V_SD,cs | 0.485 V (M_CS's margin with 3σ of the cascode needs 0.482 V, the output resistance 0.42 V) |
+| VSWL | 0.100 to 0.582 V, on its 0.1 V floor at ss, -40 °C |
+| VBP | 0.134 to 0.748 V |
+| VBC | 0.355 to 1.256 V |
+| σ(V_SG), 200 samples, upper bound | MSB switch 2.82 mV, LSB switch 7.46 mV, M_CAS 5.55 mV |
+| gate charge, DVDD to VSWL | 52.4 fC per MSB switch, 48.9 fC per LSB switch with its load |
+| full-scale step into VSWL | 3.90 pC, 21.7 mV on 180 pF, at ss, -40 °C, 1.62 V, res high |
+| error of V_B,target, 3σ | 10.5 mV |
+| replica drain | 6 R_B segments, 0.516 V at every corner |
+| replica switch | 167 mV above its V_dsat at the least, with its source at V_B,target |
+| VBC replica sink | 222 mV above its V_dsat at the least |
+
+The margins at a few crossings, in mV, as the headroom step computes them from its
+device figures (`build/headroom.json` of `make`):
+
+| Crossing | M_CS | M_CAS | MSB switch | LSB switch |
+|---|---|---|---|---|
+| ss, -40 °C, 1.62 V, res low (ss_cold) | 198 | 207 | 263 | 244 |
+| tt, 27 °C, 1.8 V (tt) | 187 | 405 | 213 | 190 |
+| ff, 125 °C, 1.98 V, res high (ff_hot) | 171 | 566 | 186 | 160 |
+| ss, 125 °C, 1.62 V, res low | 120 | 192 | 178 | 155 |
+| ff, 125 °C, 1.62 V, res low | 124 | 185 | 168 | 143 |
+
+Operating points of the MSB and LSB cells (`nilstar/cells.py`, run by
+`tests/test_cells.py`) at ss_cold, tt, ff_hot and the tightest crossing match these
+margins and V_B within 2 mV for the MSB cell and 10 mV for the LSB cell, and every
+switch is saturated there. At ss, -40 °C VSWL
+rests on its floor, so V_B sits at 0.859 V there, above the target.
+
+The whole table, as `nilstar headroom design/dac10.yaml` prints it:
+
+```
+crossing                  spec     I_u uA cs sat cas sat   MSB   LSB off mV       window      targets margin   VSWL    VBP    VBC
+ss -40C 1.62V res low     ss_cold   2.412  0.287   0.069 0.081 0.066  -33.4  0.646 0.949  0.721 0.905    184  0.100* 0.134  0.355
+ss -40C 1.62V res typical           2.057  0.266   0.065 0.076 0.063  -32.3  0.641 0.953  0.716 0.909    193  0.100* 0.161  0.364
+ss -40C 1.62V res high              1.808  0.250   0.063 0.072 0.060  -31.6  0.637 0.956  0.713 0.912    199  0.100* 0.181  0.371
+ss -40C 1.80V res low               2.412  0.287   0.065 0.080 0.066  -32.9  0.645 1.133  0.720 1.089    370  0.100* 0.314  0.545
+ss -40C 1.80V res typical           2.057  0.266   0.061 0.075 0.062  -31.9  0.640 1.137  0.715 1.093    378  0.100* 0.341  0.554
+ss -40C 1.80V res high              1.808  0.250   0.059 0.071 0.059  -31.2  0.636 1.139  0.712 1.095    384  0.100* 0.361  0.560
+ss -40C 1.98V res low               2.412  0.287   0.062 0.079 0.065  -32.5  0.644 1.317  0.718 1.273    554  0.100* 0.494  0.733
+ss -40C 1.98V res typical           2.057  0.266   0.058 0.074 0.061  -31.5  0.639 1.320  0.714 1.276    562  0.100* 0.521  0.742
+ss -40C 1.98V res high              1.808  0.250   0.056 0.070 0.059  -30.8  0.635 1.322  0.711 1.278    567  0.100* 0.541  0.749
+ss 27C 1.62V res low                2.345  0.324   0.088 0.104 0.085  -40.4  0.669 0.930  0.746 0.886    140  0.180  0.196  0.484
+ss 27C 1.62V res typical            2.000  0.300   0.084 0.097 0.080  -39.1  0.662 0.935  0.740 0.891    150  0.192  0.226  0.494
+ss 27C 1.62V res high               1.757  0.282   0.080 0.093 0.077  -38.1  0.658 0.938  0.736 0.894    158  0.201  0.249  0.502
+ss 27C 1.80V res low                2.345  0.324   0.084 0.103 0.084  -39.9  0.668 1.115  0.745 1.070    325  0.155  0.376  0.674
+ss 27C 1.80V res typical            2.000  0.300   0.079 0.096 0.080  -38.6  0.661 1.119  0.739 1.075    336  0.167  0.406  0.684
+ss 27C 1.80V res high               1.757  0.282   0.076 0.092 0.076  -37.7  0.657 1.122  0.735 1.078    343  0.176  0.429  0.693
+ss 27C 1.98V res low                2.345  0.324   0.080 0.101 0.083  -39.4  0.666 1.298  0.744 1.254    510  0.132  0.556  0.863
+ss 27C 1.98V res typical            2.000  0.300   0.076 0.095 0.079  -38.2  0.660 1.302  0.738 1.258    520  0.144  0.586  0.873
+ss 27C 1.98V res high               1.757  0.282   0.073 0.091 0.076  -37.3  0.656 1.306  0.734 1.261    527  0.153  0.609  0.881
+ss 125C 1.62V res low               2.212  0.365   0.115 0.135 0.110  -47.7  0.700 0.904  0.779 0.860     80  0.347  0.303  0.665
+ss 125C 1.62V res typical           1.887  0.338   0.109 0.127 0.105  -45.9  0.692 0.910  0.772 0.866     94  0.361  0.338  0.677
+ss 125C 1.62V res high              1.658  0.318   0.104 0.121 0.101  -44.7  0.686 0.914  0.766 0.870    104  0.372  0.363  0.686
+ss 125C 1.80V res low               2.212  0.365   0.110 0.134 0.110  -47.1  0.699 1.089  0.778 1.045    267  0.321  0.483  0.855
+ss 125C 1.80V res typical           1.887  0.338   0.104 0.126 0.104  -45.5  0.691 1.094  0.771 1.050    280  0.334  0.518  0.867
+ss 125C 1.80V res high              1.658  0.318   0.100 0.120 0.100  -44.2  0.685 1.099  0.765 1.054    289  0.345  0.543  0.876
+ss 125C 1.98V res low               2.212  0.365   0.106 0.132 0.109  -46.7  0.697 1.273  0.777 1.229    452  0.295  0.663  1.043
+ss 125C 1.98V res typical           1.887  0.338   0.100 0.125 0.103  -45.0  0.690 1.278  0.770 1.234    464  0.308  0.698  1.055
+ss 125C 1.98V res high              1.658  0.318   0.096 0.119 0.099  -43.8  0.684 1.282  0.764 1.238    474  0.319  0.723  1.065
+tt -40C 1.62V res low               2.412  0.285   0.072 0.085 0.069  -36.0  0.650 0.946  0.726 0.902    176  0.168  0.146  0.451
+tt -40C 1.62V res typical           2.057  0.264   0.068 0.079 0.065  -34.9  0.644 0.950  0.721 0.906    185  0.178  0.172  0.459
+tt -40C 1.62V res high              1.808  0.248   0.065 0.075 0.062  -34.1  0.640 0.953  0.717 0.909    192  0.186  0.193  0.466
+tt -40C 1.80V res low               2.412  0.285   0.067 0.084 0.068  -35.5  0.649 1.131  0.725 1.087    362  0.145  0.326  0.641
+tt -40C 1.80V res typical           2.057  0.264   0.064 0.078 0.064  -34.4  0.643 1.135  0.720 1.090    371  0.155  0.352  0.650
+tt -40C 1.80V res high              1.808  0.248   0.061 0.074 0.062  -33.7  0.639 1.137  0.716 1.093    377  0.163  0.373  0.657
+tt -40C 1.98V res low               2.412  0.285   0.064 0.082 0.067  -35.0  0.647 1.315  0.723 1.270    547  0.124  0.506  0.829
+tt -40C 1.98V res typical           2.057  0.264   0.060 0.077 0.064  -33.9  0.642 1.318  0.719 1.274    555  0.134  0.532  0.838
+tt -40C 1.98V res high              1.808  0.248   0.058 0.073 0.061  -33.2  0.638 1.321  0.715 1.276    561  0.142  0.553  0.845
+tt 27C 1.62V res low                2.345  0.322   0.092 0.108 0.088  -43.0  0.673 0.927  0.752 0.883    131  0.285  0.208  0.579
+tt 27C 1.62V res typical            2.000  0.298   0.087 0.101 0.083  -41.6  0.666 0.932  0.746 0.888    142  0.297  0.238  0.589
+tt 27C 1.62V res high               1.757  0.281   0.083 0.096 0.079  -40.5  0.661 0.936  0.741 0.891    150  0.306  0.261  0.598
+tt 27C 1.80V res low                2.345  0.322   0.087 0.107 0.087  -42.5  0.672 1.112  0.750 1.068    317  0.261  0.388  0.769
+tt 27C 1.80V res typical  tt        2.000  0.298   0.082 0.100 0.082  -41.1  0.665 1.116  0.744 1.072    328  0.273  0.418  0.780
+tt 27C 1.80V res high               1.757  0.281   0.078 0.095 0.079  -40.1  0.660 1.120  0.740 1.076    336  0.282  0.441  0.788
+tt 27C 1.98V res low                2.345  0.322   0.083 0.105 0.086  -42.0  0.670 1.296  0.749 1.252    502  0.238  0.568  0.958
+tt 27C 1.98V res typical            2.000  0.298   0.078 0.099 0.081  -40.6  0.664 1.300  0.743 1.256    513  0.250  0.598  0.969
+tt 27C 1.98V res high               1.757  0.281   0.075 0.094 0.078  -39.6  0.659 1.303  0.739 1.259    520  0.259  0.621  0.977
+tt 125C 1.62V res low               2.212  0.363   0.118 0.140 0.114  -50.2  0.705 0.900  0.785 0.856     71  0.452  0.316  0.759
+tt 125C 1.62V res typical           1.887  0.336   0.112 0.131 0.108  -48.4  0.696 0.906  0.777 0.862     85  0.466  0.350  0.771
+tt 125C 1.62V res high              1.658  0.316   0.107 0.125 0.103  -47.0  0.690 0.911  0.771 0.867     95  0.477  0.376  0.781
+tt 125C 1.80V res low               2.212  0.363   0.113 0.138 0.113  -49.7  0.703 1.086  0.784 1.041    258  0.425  0.496  0.950
+tt 125C 1.80V res typical           1.887  0.336   0.107 0.130 0.107  -47.9  0.695 1.092  0.776 1.047    271  0.439  0.530  0.962
+tt 125C 1.80V res high              1.658  0.316   0.102 0.124 0.103  -46.6  0.689 1.096  0.770 1.052    281  0.450  0.556  0.972
+tt 125C 1.98V res low               2.212  0.363   0.108 0.137 0.112  -49.1  0.702 1.270  0.782 1.226    444  0.400  0.676  1.139
+tt 125C 1.98V res typical           1.887  0.336   0.103 0.128 0.106  -47.4  0.693 1.276  0.775 1.231    457  0.414  0.710  1.151
+tt 125C 1.98V res high              1.658  0.316   0.099 0.122 0.102  -46.1  0.687 1.280  0.769 1.236    466  0.425  0.736  1.160
+ff -40C 1.62V res low               2.412  0.284   0.076 0.090 0.072  -38.8  0.655 0.943  0.732 0.899    166  0.273  0.157  0.545
+ff -40C 1.62V res typical           2.057  0.263   0.071 0.084 0.068  -37.6  0.649 0.947  0.727 0.903    176  0.283  0.184  0.554
+ff -40C 1.62V res high              1.808  0.247   0.068 0.079 0.065  -36.6  0.644 0.950  0.723 0.906    183  0.291  0.204  0.561
+ff -40C 1.80V res low               2.412  0.284   0.071 0.088 0.071  -38.2  0.653 1.128  0.731 1.084    353  0.251  0.337  0.736
+ff -40C 1.80V res typical           2.057  0.263   0.067 0.082 0.067  -37.0  0.647 1.132  0.725 1.088    362  0.261  0.364  0.745
+ff -40C 1.80V res high              1.808  0.247   0.063 0.078 0.064  -36.2  0.643 1.135  0.722 1.091    369  0.269  0.384  0.752
+ff -40C 1.98V res low               2.412  0.284   0.067 0.087 0.070  -37.7  0.652 1.312  0.729 1.268    538  0.231  0.517  0.925
+ff -40C 1.98V res typical           2.057  0.263   0.063 0.081 0.066  -36.5  0.646 1.316  0.724 1.271    547  0.241  0.544  0.934
+ff -40C 1.98V res high              1.808  0.247   0.060 0.077 0.064  -35.7  0.642 1.318  0.720 1.274    554  0.249  0.564  0.941
+ff 27C 1.62V res low                2.345  0.320   0.095 0.113 0.091  -45.7  0.678 0.923  0.758 0.879    120  0.390  0.220  0.673
+ff 27C 1.62V res typical            2.000  0.297   0.090 0.106 0.086  -44.2  0.671 0.928  0.752 0.884    132  0.402  0.250  0.684
+ff 27C 1.62V res high               1.757  0.279   0.086 0.100 0.083  -43.0  0.665 0.932  0.747 0.888    141  0.412  0.273  0.692
+ff 27C 1.80V res low                2.345  0.320   0.090 0.112 0.090  -45.1  0.677 1.108  0.757 1.064    308  0.366  0.400  0.864
+ff 27C 1.80V res typical            2.000  0.297   0.085 0.105 0.085  -43.6  0.670 1.113  0.750 1.069    319  0.378  0.430  0.875
+ff 27C 1.80V res high               1.757  0.279   0.081 0.099 0.082  -42.6  0.664 1.117  0.745 1.073    328  0.388  0.453  0.883
+ff 27C 1.98V res low                2.345  0.320   0.086 0.110 0.089  -44.5  0.675 1.293  0.755 1.249    493  0.344  0.580  1.053
+ff 27C 1.98V res typical            2.000  0.297   0.081 0.103 0.085  -43.1  0.668 1.297  0.749 1.253    505  0.356  0.610  1.064
+ff 27C 1.98V res high               1.757  0.279   0.077 0.098 0.081  -42.0  0.663 1.301  0.744 1.257    513  0.365  0.633  1.073
+ff 125C 1.62V res low               2.212  0.361   0.122 0.145 0.117  -52.7  0.710 0.896  0.791 0.852     61  0.557  0.329  0.854
+ff 125C 1.62V res typical           1.887  0.334   0.115 0.136 0.111  -50.8  0.701 0.903  0.783 0.859     76  0.571  0.362  0.866
+ff 125C 1.62V res high              1.658  0.314   0.111 0.129 0.106  -49.4  0.694 0.908  0.777 0.864     87  0.582  0.388  0.876
+ff 125C 1.80V res low               2.212  0.361   0.116 0.143 0.116  -52.1  0.708 1.082  0.790 1.038    248  0.531  0.509  1.045
+ff 125C 1.80V res typical           1.887  0.334   0.110 0.134 0.110  -50.2  0.699 1.088  0.782 1.044    263  0.545  0.542  1.057
+ff 125C 1.80V res high              1.658  0.314   0.105 0.128 0.106  -48.8  0.693 1.093  0.776 1.049    273  0.556  0.568  1.067
+ff 125C 1.98V res low               2.212  0.361   0.112 0.142 0.115  -51.5  0.707 1.267  0.788 1.223    435  0.506  0.689  1.234
+ff 125C 1.98V res typical           1.887  0.334   0.106 0.133 0.109  -49.7  0.698 1.273  0.780 1.229    448  0.520  0.722  1.246
+ff 125C 1.98V res high    ff_hot    1.658  0.314   0.101 0.127 0.105  -48.3  0.692 1.277  0.774 1.233    459  0.531  0.748  1.256
+```
+
+### Design files at the limits
+
+`tests/test_headroom.py` runs `nilstar headroom` on the design files in
+`tests/cases/headroom/`:
+
+- `resize.yaml`, the plan's resize example (0.5 V per output into 490 Ω at 1 µA),
+  passes without widening: M_CS 3.695/15 µm, M_CAS 4.51/0.5 µm, MSB switch
+  26.68/0.35 µm, LSB switch 1.67/0.35 µm (1/16), V_SD,cs = 0.490 V, V_B,target =
+  154/93 VREF from 22 unit copies into 14 R_B segments (k q = 186), overlap 57.8 mV,
+  smallest margin 64.1 mV at ff, 125 °C, 1.62 V, res low, and a unit of 1034 MΩ at
+  tt against 256.3 MΩ needed. At 1 µA the generator may take 32 unit copies
+  (32 µA, as 16 copies at 2 µA), because R_B then has twice the segments and 16 × 16
+  cannot reach the window.
+- `one_volt.yaml`, the same block read as 1 V per output, is refused: its window
+  closes at ff, 125 °C, 1.62 V, res low by 634 mV at V_SD,cs = 0.4 V, and no
+  V_SD,cs up to 0.7 V gives 1.1 × 512.5 MΩ, which its doubled R_T needs (217.3 MΩ
+  at best at tt).
+- `overlap_inside.yaml` and `overlap_past.yaml` hold dac10's sizes at V_FS =
+  0.509 V (overlap 51.05 mV, passes) and 0.510 V (49.95 mV, refused), the pair
+  found by stepping V_FS from 0.5 V in 1 mV steps.
+
+These figures come from the test's own runs and from `nilstar headroom` on the
+same files with the test's work folder.
 
 ## Output resistance
 
@@ -84,35 +273,33 @@ needs and measures the unit's own. With n of N units on, the end-point INL of on
 output peaks at mid-scale at N² R_T / (4 Z_u) LSB with N = 2^10. R_T is
 V_FS / (1023 I_u) = 244.4 Ω, so 0.5 LSB needs 128.1 MΩ and 0.1 LSB needs 640.6 MΩ.
 
-Each unit is biased from replicas of M_CS and M_CAS at I_u = 2 µA with V_SD,cs =
-0.4 V. Every corner uses the nominal I_u, because R_B is not sized yet. The
-resistance comes from a ±25 mV DC step of the output. The hand figure is
-r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs from the operating point of the
-same run. The extracted unit is Magic's RC extraction of `dac10_unit` through
-`signoff extract`. The shorted copy joins drain and source of M_CAS in the bench's
-own copy of the netlist. All figures are in MΩ.
+Each unit takes VBP and VBC from the headroom step at that corner, with I_u
+following R_B and its drain at its cell's V_B (0.828 V, and 0.859 V at ss_cold,
+where VSWL rests on its floor), because the switch keeps the unit's drain there
+whatever the output. V_SD,cs is 0.485 V. The resistance comes from a ±25 mV DC
+step of the drain. The hand figure is r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas
+r_o,cs from the operating point of the same run. The extracted unit is Magic's RC
+extraction of `dac10_unit` through `signoff extract`. The shorted copy joins drain
+and source of M_CAS in the bench's own copy of the netlist. All figures are in MΩ.
 
-| Corner | V_out V | schematic | hand | extracted | hand, extracted | \|Z\| 1 MHz schematic / extracted | M_CAS shorted | r_o,cs hand |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.25 | 223.8 | 223.7 | 222.1 | 221.4 | 167 / 67.7 | 91.17 | 91.16 |
-| tt | 0.50 | 206.6 | 206.6 | 205.0 | 204.4 | 154.1 / 65.2 | 87.96 | 87.94 |
-| ss_cold | 0.25 | 362.4 | 362.3 | 360.5 | 359.3 | 220.3 / 71.0 | 85.92 | 85.90 |
-| ss_cold | 0.50 | 327.1 | 327.1 | 325.4 | 324.3 | 199.4 / 68.2 | 81.60 | 81.58 |
-| ff_hot | 0.25 | 115.4 | 115.3 | 114.3 | 114.0 | 102 / 59.1 | 97.78 | 97.78 |
-| ff_hot | 0.50 | 108.1 | 108.1 | 107.1 | 106.8 | 95.5 / 56.8 | 95.14 | 95.13 |
+| Corner | drain V | I_u µA | schematic | hand | extracted | hand, extracted | \|Z\| 1 MHz schematic / extracted | M_CAS shorted | r_o,cs hand |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.828 | 2.000 | 432.0 | 432.2 | 432.6 | 431.6 | 99.2 / 31.5 | 78.95 | 78.95 |
+| ss_cold | 0.859 | 2.412 | 323.0 | 323.7 | 323.4 | 323.1 | 85.8 / 29.3 | 54.93 | 54.96 |
+| ff_hot | 0.828 | 1.657 | 496.0 | 496.2 | 496.5 | 495.5 | 108.3 / 33.2 | 100.7 | 100.7 |
 
-The unit meets the 0.5 LSB requirement at tt and ss_cold. At ff_hot it is 1.2 times
-short (107.1 against 128.1 MΩ), because the cascode gains little over an M_CS whose
-r_o is only a few MΩ at V_SD = 0.4 V there. The unit misses 0.1 LSB at every
-corner. The bias that closes the gap (more V_SD across M_CS) goes to the headroom
-step, and the gap stays listed in `signoff/pending` until then. With the plan's
-corner currents (2.41 µA at ss_cold, 1.75 µA at ff_hot) both the resistance and
-the requirement move, which this table does not show yet.
+The unit meets the 0.5 LSB requirement at every corner, by 2.52 times at the
+least (ss_cold). Before the headroom step it was 1.2 times short at ff_hot, with
+0.4 V across M_CS at the nominal I_u. The 0.485 V that M_CS's own margin needs at
+125 °C raises r_o,cs enough, and the output resistance alone would have needed
+0.42 V (`nilstar headroom` prints both). The unit still misses 0.1 LSB at every
+corner (1.98 times short at ss_cold).
 
-The extracted unit agrees with the schematic within 1 %. Its |Z| at 1 MHz is much
-lower, because the schematic netlist has no drain junction areas. These figures
-are for the unit alone. The LSB cell with its switch, which the stretch row `rout`
-judges, waits for the switch cell.
+The extracted unit agrees with the schematic within 0.3 %. Its |Z| at 1 MHz is much
+lower, because the schematic netlist has no drain junction areas. The LSB cell,
+whose on switch cascodes the unit, is 4.0 to 4.9 GΩ by hand from the headroom
+step's operating points (`nilstar headroom`); the stretch row `rout` waits for its
+bench.
 
 ## The paper's Table 2
 
