@@ -17,8 +17,8 @@ device's own source-to-body voltage, at every crossing of process, temperature, 
 and resistor corner, with I_u following R_B there. V_SD,cs is the larger of M_CS's own
 margin and what the unit's output resistance needs at the specification's corners.
 nilstar chooses V_B,target inside the overlap of all windows, and widens the windows
-where they overlap by less than 50 mV: a wider switch or M_CAS, then a wider LSB switch,
-then a lower V_dsat,cs at a larger area.
+where they overlap by less than 50 mV: a wider LSB switch where an LSB cell sets the
+limit, then a wider switch or M_CAS, then a lower V_dsat,cs at a larger area.
 """
 
 import itertools
@@ -78,7 +78,6 @@ ROUT_SHARE_LSB = 0.5
 ROUT_ALLOWANCE = 1.1
 ROUT_GRID_V = tuple(round(0.30 + 0.02 * step, 3) for step in range(21))   # V_SD,cs, 0.30 to 0.70 V
 VSD_QUANTUM_V = 0.005
-CHARGE_STEP_V = 0.005
 TARGET_ITERATIONS = 6
 # widening levers, in the order of the plan
 STEP_V = 0.01
@@ -270,9 +269,7 @@ def figures(sweep, current, where):
 
 
 CELL_DEVICES = ("cs", "cas", "msb", "lsb", "charge", "lsb_charge", "load_charge")
-# the gate load is swept at this width, and its charge scales with width
-
-
+# the switches' gate charge sweeps reach this far past DVDD and past their source voltage
 CHARGE_EDGE_V = 0.15
 
 
@@ -436,11 +433,11 @@ def windows(rows, vout_max, vsd_cs, sigma, ripple_v, error_v=0.0):
     result = []
     for row in rows:
         crossing = row["crossing"]
-        top = crossing.vdd - vsd_cs - row["cas"]["vdsat"] - STACK_MARGIN_V - SIGMAS * sigma["cas"]
         offset = row["lsb"]["vsg"] - row["msb"]["vsg"]
         cells = {}
         for kind, cell_offset in (("msb", 0.0), ("lsb", offset)):
-            bottom = vout_max + row[kind]["vdsat"] + SWITCH_MARGIN_V
+            bottom, top = window(vout_max, crossing.vdd, vsd_cs, row[kind]["vdsat"], row["cas"]["vdsat"])
+            top -= SIGMAS * sigma["cas"]
             stray = spread(sigma[kind], sigma["replica"], ripple_v) + error_v
             low, high = feasible(bottom, top, cell_offset, stray)
             cells[kind] = {"bottom_v": bottom, "top_v": top, "offset_v": cell_offset, "stray_v": stray,
