@@ -4,29 +4,33 @@ CI must end within 60 minutes, also on a two-core machine. Each issue that adds
 a bench or a cell measures its steps and updates this table.
 
 The times below come from whole runs of `.ci/run` in fresh clones of this issue's
-commits, with an empty HOME, CI=true and no standard input, once restricted to two
-cores with `taskset -c 0,1` and once on all eight cores of the machine at hand.
-The step lines are the ones `.ci/run` prints.
+commits (the headroom step), with an empty HOME, CI=true and no standard input, run
+side by side: one restricted to two cores with `taskset -c 0,1`, the other to the
+remaining six with `taskset -c 2-7`. The step lines are the ones `.ci/run` prints.
 
-| Step | What runs | 2 cores | 8 cores |
+| Step | What runs | 2 cores | 6 cores |
 |---|---|---|---|
-| python3-venv | the check that `python3 -m venv` works | 4 s | 5 s |
-| make, clean clone | venv and install with no cache, then `nilstar build` from nothing: device sweeps, the mismatch Monte Carlo of pfet_01v8 and pfet_01v8_lvt, two sizes of the unit's own Monte Carlo, netlists and the three layouts | 119 s | 93 s |
-| make test | the install again, 190 tests, the build again, then the sign-off | 374 s | 307 s |
-| of which pytest | 190 tests | 230 s | 204 s |
-| whole `.ci/run` | | 8 min 17 s | 6 min 45 s |
+| python3-venv | the check that `python3 -m venv` works | 3 s | 3 s |
+| make, clean clone | venv and install with no cache, then `nilstar build` from nothing: device sweeps, the mismatch Monte Carlo, the unit's own Monte Carlo, the headroom step at 81 crossings with its switch Monte Carlo, netlists and the three layouts | 251 s | 173 s |
+| make test | the install again, 303 tests, the build again, then the sign-off | 916 s | 634 s |
+| of which pytest | 303 tests | 652 s | 451 s |
+| whole `.ci/run` | | 19 min 30 s | 13 min 30 s |
 
-The new commands, each run alone on eight cores with a new work folder:
+The commands, each run alone on eight cores with a new work folder:
 
 | Command | Time | Where it goes |
 |---|---|---|
-| `nilstar mismatch design/dac10.yaml` | 29 s (84 s of CPU) | 11 decks of 200 instances, one ngspice per core; each deck spends about 4 s loading the models and 15 ms expanding each instance |
-| `nilstar size design/dac10.yaml` | 35 to 58 s | the two device types above, then 1000 units in four decks per size tried |
-| `nilstar impedance design/dac10.yaml` | 84 s | the sizing, then 3 s of layout and extraction and about 3.5 s per corner deck |
+| `nilstar mismatch design/dac10.yaml` | 29 s (84 s of CPU), timed in the unit sizing step | 11 decks of 200 instances, one ngspice per core; each deck spends about 4 s loading the models and 15 ms expanding each instance |
+| `nilstar size design/dac10.yaml` | 176 s (403 s of CPU) | the headroom step below, then the unit held to its own Monte Carlo |
+| `nilstar headroom design/dac10.yaml` | 162 s (383 s of CPU) | two trials (the LSB switch at 1/16, then 1/8), each with device sweeps per process at every temperature and supply, the switch and cascode Monte Carlo and the output resistance grid, then the unit's Monte Carlo and the replica sink |
+| `nilstar headroom tests/cases/headroom/resize.yaml` | 141 s (332 s of CPU) | the same at 1 µA, with no widening |
+| `nilstar headroom design/dac10_plan_start.yaml` | 9 min 38 s, before the last fixes of this step | the widening study from the plan's allocations, 14 steps; not part of CI |
+| `nilstar impedance design/dac10.yaml` | 188 s (410 s of CPU) | the headroom step, then 3 s of layout and extraction and about 3.5 s per corner deck |
 
-The Monte Carlo decks run side by side, so two cores take the longest. pytest
-itself runs one test at a time, and its sizing fixture, the impedance fixture and
-the mismatch tests take about 150 s of it. Every later bench must be timed the
+The decks of each step run side by side, so two cores take the longest. pytest
+itself runs one test at a time. Its headroom fixture, which the sizing, impedance
+and cell tests share, the resize and one-volt design files, the cell operating
+points and the mismatch tests take most of it. Every later bench must be timed the
 same way. The plan's estimate for the whole block is about 82 minutes on two
 cores, so the first extracted core must be timed before the fault list is
 settled.
