@@ -272,8 +272,8 @@ Review of the headroom step
 
 A reviewer who had no part in the headroom step read the requirements and the
 change, and worked cases with operating points and transients of single devices
-and of whole cells. Seven more cases turned up while the step's own tests ran, rows
-10 to 15.
+and of whole cells. Eight more cases turned up while the step's own tests and runs
+went, rows 9 to 16.
 
 .. list-table::
    :header-rows: 1
@@ -420,5 +420,17 @@ and of whole cells. Seven more cases turned up while the step's own tests ran, r
        resistance alone, which hid the closed window of review finding 8.
      - A refusal for the output resistance also names a window that is closed.
      - ``tests/cases/headroom/one_volt.yaml`` in ``tests/test_headroom.py``.
+     - Done.
+   * - 16
+     - From the plan's starting allocation (V_dsat,cas = 0.17 V) the output
+       resistance grid's highest V_SD,cs left M_CAS too little V_SD to carry
+       I_u at ss_cold at any gate voltage, and that figure's error stopped the
+       run instead of marking the point unmet.
+     - A grid point whose cascode cannot carry I_u has no resistance and meets
+       nothing; a corner where no point is left is refused. Only a refusal for
+       the resistance itself also names a closed window.
+     - Cases of a starved point, of the requirement just past and of a NaN in
+       ``tests/test_headroom.py``, and the widening study from
+       ``design/dac10_plan_start.yaml``.
      - Done.
 

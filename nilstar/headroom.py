@@ -504,20 +504,38 @@ def node_voltages(row, target):
     return VSWL_REACH_V[0], common_node(row, VSWL_REACH_V[0])
 
 
+class RoutError(HeadroomError):
+    """The unit's output resistance misses its requirement at every V_SD,cs of the grid."""
+
+
+def carries(sweep, current):
+    """Whether the device reaches this current within its gate sweep."""
+    return float(sweep.current[0].max()) >= current
+
+
 def rout_bound(routs, currents, required):
-    """Least V_SD,cs on the grid whose unit meets the output resistance at every corner, and the figures."""
+    """Least V_SD,cs on the grid whose unit meets the output resistance at every corner, and the figures.
+
+    At a high V_SD,cs the cascode is left so little V_SD that it cannot carry I_u at any gate
+    voltage of its sweep; such a point has no resistance (None) and meets nothing.
+    """
     bound, table = ROUT_GRID_V[0], {}
     for name, (corner, entries) in routs.items():
         iu = currents[(corner.res, corner.temp)]
         values = [(vsd, rout_hand(figures(cs, iu, f"{name}, M_CS at V_SD {vsd:g} V"),
-                                  figures(cas, iu, f"{name}, M_CAS at V_SD,cs {vsd:g} V")))
+                                  figures(cas, iu, f"{name}, M_CAS at V_SD,cs {vsd:g} V"))
+                   if carries(cas, iu) else None)
                   for vsd, cs, cas in entries]
         table[name] = values
-        meeting = [vsd for vsd, rout in values if rout >= ROUT_ALLOWANCE * required]
+        meeting = [vsd for vsd, rout in values if rout is not None and rout >= ROUT_ALLOWANCE * required]
         if not meeting:
-            best = max(values, key=lambda entry: entry[1])
-            raise HeadroomError(f"unit output resistance at {name}: {best[1] / 1e6:.4g} Mohm at best "
-                                f"(V_SD,cs = {best[0]:.3f} V), under {ROUT_ALLOWANCE:g} x {required / 1e6:.4g} Mohm")
+            found = [entry for entry in values if entry[1] is not None]
+            if not found:
+                raise RoutError(f"unit output resistance at {name}: M_CAS cannot carry {iu:.3g} A at any "
+                                f"V_SD,cs of {ROUT_GRID_V[0]:g} to {ROUT_GRID_V[-1]:g} V")
+            best = max(found, key=lambda entry: entry[1])
+            raise RoutError(f"unit output resistance at {name}: {best[1] / 1e6:.4g} Mohm at best "
+                            f"(V_SD,cs = {best[0]:.3f} V), under {ROUT_ALLOWANCE:g} x {required / 1e6:.4g} Mohm")
         bound = max(bound, meeting[0])
     return bound, table
 
@@ -599,7 +617,7 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
                   * ROUT_TARGET_STEP_V for row in placed if corner_name(row["crossing"])}
         try:
             bound, routs = rout_bound(sweep_rout(design, unit, drains, workdir), currents, required)
-        except HeadroomError as error:
+        except RoutError as error:
             # a design refused for its output resistance names a window that is closed as well
             narrow = pick(placed, "margin_v")
             if narrow["margin_v"] < 0:

@@ -400,6 +400,69 @@ def test_figures_refuse_a_nan_current_and_a_missing_figure():
         headroom.figures(sweep_with(), 1e-3, "tt 27C 1.80V res typical")
 
 
+# the output resistance's bound on V_SD,cs
+
+def swept(ratio, top=1e-4, nan=None):
+    """A sweep whose r_o is ratio / I, up to a current of top; at 1 uA g_m = 10 uS and g_mb = 2 uS."""
+    vsg = np.array([0.0, 0.4, 0.8, 1.2, 1.6])
+    current = np.array([[1e-9, 1e-7, 1e-6, 1e-5, 1e-4]]) * top / 1e-4
+    values = {"current": current, "gm": 10 * current, "gds": current / ratio, "vdsat": np.full((1, 5), 0.1),
+              "vth": np.full((1, 5), 0.4), "gmbs": 2 * current}
+    if nan is not None:
+        values[nan] = values[nan].copy()
+        values[nan][0, 2] = np.nan
+    return devices.Sweep(kit.PMOS_LVT, 2.0, (0.35,), vsg, **values)
+
+
+def unit_ohm(cs_ratio, cas_ratio):
+    # at 1 uA: r_o,cs + r_o,cas + 12 uS r_o,cas r_o,cs
+    ro_cs, ro_cas = cs_ratio / 1e-6, cas_ratio / 1e-6
+    return ro_cs + ro_cas + 12e-6 * ro_cas * ro_cs
+
+
+CURRENTS = {("low", -40.0): 1e-6, ("high", 125.0): 1e-6}
+COLD, HOT = SimpleNamespace(res="low", temp=-40.0), SimpleNamespace(res="high", temp=125.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rout_bound_takes_the_greatest_least_vsd_in_both_orders(order):
+    # the cold corner meets the requirement from 0.32 V, the hot one from 0.30 V
+    required = unit_ohm(20, 20) / 1.1 * (1 - 1e-9)
+    routs = {"cold": (COLD, [(0.30, swept(19.9), swept(20)), (0.32, swept(20), swept(20))]),
+             "hot": (HOT, [(0.30, swept(20), swept(20)), (0.32, swept(21), swept(20))])}
+    routs = dict(list(routs.items())[::order])
+    bound, table = headroom.rout_bound(routs, CURRENTS, required)
+    assert bound == 0.32
+    assert table["cold"][1][1] == pytest.approx(unit_ohm(20, 20), rel=1e-9)
+
+
+def test_rout_bound_just_past_the_requirement():
+    routs = {"cold": (COLD, [(0.30, swept(20), swept(20))])}
+    rout = unit_ohm(20, 20)
+    assert headroom.rout_bound(routs, CURRENTS, rout / 1.1 * (1 - 1e-6))[0] == 0.30
+    with pytest.raises(headroom.RoutError, match=r"unit output resistance at cold: .* Mohm at best "
+                                                 r"\(V_SD,cs = 0\.300 V\), under 1\.1 x"):
+        headroom.rout_bound(routs, CURRENTS, rout / 1.1 * (1 + 1e-6))
+
+
+def test_rout_bound_passes_over_a_starved_cascode():
+    # at 0.34 V the cascode reaches 0.9 uA at most, so that point has no resistance
+    required = unit_ohm(20, 20) / 1.1 * (1 - 1e-9)
+    routs = {"cold": (COLD, [(0.30, swept(10), swept(20)), (0.32, swept(20), swept(20)),
+                             (0.34, swept(30), swept(20, top=0.9e-6))])}
+    bound, table = headroom.rout_bound(routs, CURRENTS, required)
+    assert bound == 0.32 and table["cold"][2] == (0.34, None)
+    starved = {"cold": (COLD, [(0.34, swept(30), swept(20, top=0.9e-6))])}
+    with pytest.raises(headroom.RoutError, match=r"M_CAS cannot carry 1e-06 A at any V_SD,cs of 0\.3 to 0\.7 V"):
+        headroom.rout_bound(starved, CURRENTS, required)
+
+
+def test_rout_bound_refuses_a_nan():
+    routs = {"cold": (COLD, [(0.30, swept(20), swept(20, nan="gds"))])}
+    with pytest.raises(HeadroomError, match=r"cold, M_CAS at V_SD,cs 0\.3 V: pfet_01v8_lvt gds is not a number"):
+        headroom.rout_bound(routs, CURRENTS, 1.0)
+
+
 # a broken sweep file in the cache
 
 BIASES = [devices.Bias(kit.PMOS_LVT, 2.0, 0.35, 0.2, 1.0)]

@@ -24,7 +24,7 @@ The commands, each run alone on eight cores with a new work folder:
 | `nilstar size design/dac10.yaml` | 176 s (403 s of CPU) | the headroom step below, then the unit held to its own Monte Carlo |
 | `nilstar headroom design/dac10.yaml` | 162 s (383 s of CPU) | two trials (the LSB switch at 1/16, then 1/8), each with device sweeps per process at every temperature and supply, the switch and cascode Monte Carlo and the output resistance grid, then the unit's Monte Carlo and the replica sink |
 | `nilstar headroom tests/cases/headroom/resize.yaml` | 141 s (332 s of CPU) | the same at 1 µA, with no widening |
-| `nilstar headroom design/dac10_plan_start.yaml` | 9 min 38 s, before the last fixes of this step | the widening study from the plan's allocations, 14 steps; not part of CI |
+| `nilstar headroom design/dac10_plan_start.yaml` | 825 s (1746 s of CPU) | the widening study from the plan's allocations, 14 steps; not part of CI |
 | `nilstar impedance design/dac10.yaml` | 188 s (410 s of CPU) | the headroom step, then 3 s of layout and extraction and about 3.5 s per corner deck |
 
 The decks of each step run side by side, so two cores take the longest. pytest
