@@ -8,7 +8,7 @@ from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import devices, headroom, impedance, kit, mismatch, netlist, sizing, spice
+from nilstar import devices, fullscale, headroom, impedance, kit, mismatch, netlist, resistors, sizing, spice
 from nilstar.layout.tech import LayoutError
 
 DEVICE_NAMES = {"cs": ("M_CS", "pfet_01v8"), "cas": ("M_CAS", "pfet_01v8_lvt")}
@@ -118,13 +118,30 @@ def command_build(arguments):
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")
     (out / "headroom.json").write_text(json.dumps(headroom.summary(plan), indent=2) + "\n")
-    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch)
+    (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
+    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors)
     for path in written.values():
         print(f"wrote {path}")
     if not arguments.no_layout:
         cells = layout.build_cells(result.size, out)
         for name, entry in sorted(cells.items()):
             print(f"wrote {entry['gds']} and {entry['mag'].name} ({entry['width']:g} x {entry['height']:g} um)")
+    return 0
+
+
+def command_resistors(arguments):
+    design = design_file.load(arguments.design)
+    choice = resistors.choose(design)
+    data = resistors.summary(design, choice)
+    text = [resistors.report(design, choice)]
+    if not arguments.no_budget:
+        with spice.work_folder(arguments.work) as work:
+            plan = headroom.plan(design, work)
+            lines, extra = fullscale.budget(plan.design, plan.resistors, fullscale.figures(plan, work))
+        uncal = fullscale.uncalibrated_table(plan.design, plan.resistors)
+        data["full_scale"] = fullscale.summary(lines, extra, uncal)
+        text += ["", fullscale.report(plan.design, lines, extra, uncal)]
+    print(json.dumps(data, indent=2) if arguments.json else "\n".join(text))
     return 0
 
 
@@ -154,11 +171,14 @@ def main(argv=None):
     outputs.add_argument("--load-ohm", type=float, metavar="OHM",
                          help="load per output (default R_T of the design; the paper's 37.5 with --table2)")
     _command(commands, "headroom", headroom.command, "headroom and switch window at every crossing")
+    resistor = _command(commands, "resistors", command_resistors, "R_T, R_B, k, p, q and the full-scale budget")
+    resistor.add_argument("--no-budget", action="store_true",
+                          help="the resistors alone, without sizing the design for the budget")
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
     except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError,
             LayoutError, mismatch.MismatchError, impedance.ImpedanceError, devices.SweepError,
-            headroom.HeadroomError) as error:
+            headroom.HeadroomError, resistors.ResistorError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1
