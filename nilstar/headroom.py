@@ -30,18 +30,13 @@ from fractions import Fraction
 
 import numpy as np
 
-from nilstar import corners, devices, impedance, kit, mismatch, sizing, spice
+from nilstar import corners, devices, impedance, kit, mismatch, resistors, sizing, spice
 from nilstar import design as design_file
 from nilstar.devices import SATURATION_MARGIN_V, Bias
 
 PROCESSES = ("ss", "tt", "ff")
-RESISTOR_CORNERS = ("low", "typical", "high")
-# sections of the kit's library with res_high_po at each resistor corner (their fets are tt)
-RESISTOR_SECTIONS = {"low": "lh", "typical": "tt", "high": "hl"}
-TYPICAL_TEMP_C = 27.0
-# the plan's R_B segment (res_high_po, W and L in um); it sets how I_u follows R_B
-# until the resistor step sizes the segment
-SEGMENT_UM = (5.73, 46.0)
+RESISTOR_CORNERS = resistors.RESISTOR_CORNERS
+TYPICAL_TEMP_C = resistors.TYPICAL_TEMP_C
 
 OUTPUT_TOLERANCE = 0.03        # full-scale tolerance of the specification
 SWITCH_MARGIN_V = 0.05         # on switch: V_SD - V_dsat at the highest output
@@ -54,10 +49,12 @@ SIGMAS = 3.0
 VSWL_REACH_V = (0.1, 0.7)
 VBP_REACH_V = (0.1, 0.85)      # the bias OTA's output, with gain at both ends
 REPLICA_UNITS = 16             # the replica column carries one MSB cell's current
-# the plan's mirror ratio k and R_B segment; V_B,target is a replica of the reference current in
-# n_units unit copies through n_segments segments, n_units * n_segments / (k * q) VREF
-PLAN_MIRROR_RATIO = 31
+# V_B,target is a replica of the reference current in n_units unit copies through n_segments
+# R_B segments, n_units * n_segments / (k * q) VREF
 GENERATOR_MAX = 16
+# the generator's R_B segments take at most this area in the resistor step's allowances, 16 of
+# dac10's segments (6333 um^2): a design with shorter segments may take more of them
+GENERATOR_AREA_UM2 = 6400.0
 # the generator's copies carry at most this current, 16 copies at the plan's 2 uA: at a smaller
 # I_u, R_B has more segments and k q grows, and more copies keep V_B,target within reach
 GENERATOR_CURRENT_A = 32e-6
@@ -154,21 +151,21 @@ def highest_output(design):
 
 # I_u follows R_B
 
-def resistor_deck(section, temps):
-    width, length = SEGMENT_UM
+def resistor_deck(section, temps, width, length):
     lines = [f"nilstar R_B segment at res {section}", f".lib {kit.model_library()} {section}",
-             "V1 top 0 1", f"XR top 0 0 sky130_fd_pr__res_high_po w={width:g} l={length:g}",
+             "V1 top 0 1", f"XR top 0 0 {resistors.RESISTOR} w={width:g} l={length:g}",
              ".control", "set num_threads=1"]
     for index, temp in enumerate(temps):
         lines += [f"option temp={temp:g}", "dc V1 1 1 1", f"wrdata r{index}.txt i(V1)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def segment_resistance(design, workdir):
-    """R of one segment at every resistor corner and temperature: {(res, temp): ohm}."""
+def segment_resistance(design, workdir, choice):
+    """R of the chosen segment at every resistor corner and temperature: {(res, temp): ohm}."""
     temps = temperatures(design)
-    jobs = [(resistor_deck(RESISTOR_SECTIONS[res], temps), workdir, f"res-{res}", "res", f"r{len(temps) - 1}.txt")
-            for res in RESISTOR_CORNERS]
+    width, length = choice.chosen.width_um, choice.chosen.length_um
+    jobs = [(resistor_deck(resistors.SECTIONS[res], temps, width, length), workdir, f"res-{res}", "res",
+             f"r{len(temps) - 1}.txt") for res in RESISTOR_CORNERS]
     found = {}
     for res, folder in zip(RESISTOR_CORNERS, spice.cached_all(jobs)):
         for index, temp in enumerate(temps):
@@ -179,10 +176,9 @@ def segment_resistance(design, workdir):
     return found
 
 
-def unit_currents(design, resistance):
-    """I_u at each (res, temp): the loop holds VREF across R_B, so I_u scales as 1/R_B."""
-    nominal = resistance[("typical", TYPICAL_TEMP_C)]
-    return {key: design.unit_current_a * nominal / value for key, value in resistance.items()}
+def unit_currents(design, resistance, choice):
+    """I_u at each (res, temp): the loop holds VREF across R_B, q segments, and k units share it."""
+    return {key: design.vref_v / (choice.k * choice.q * value) for key, value in resistance.items()}
 
 
 # the window and the target (pure functions, tested on their own)
@@ -231,21 +227,22 @@ def generator_factors(numerator, copies=GENERATOR_MAX, segments=GENERATOR_MAX):
     return None
 
 
-def choose_multiple(low, high, vref, denominator, copies=GENERATOR_MAX):
+def generator_segments(choice):
+    """The most R_B segments the target's generator may take, at the chosen segment's area."""
+    area = resistors.segment_area_um2(choice.chosen.width_um, choice.chosen.length_um)
+    return max(1, math.floor(GENERATOR_AREA_UM2 / area + 1e-9))
+
+
+def choose_multiple(low, high, vref, denominator, copies=GENERATOR_MAX, segments=GENERATOR_MAX):
     """V_B,target / VREF as N / denominator, N a product the generator can make, nearest the middle of [low, high]."""
     middle = (low + high) / 2
     centre = round(middle / vref * denominator)
     for step in range(denominator * 4):
         for numerator in (centre - step, centre + step):
-            if numerator >= 1 and generator_factors(numerator, copies):
+            if numerator >= 1 and generator_factors(numerator, copies, segments):
                 return Fraction(numerator, denominator)
     raise HeadroomError(f"V_B,target: no multiple of VREF = {vref:g} V near {middle:.3f} V that "
-                        f"{copies} unit copies and {GENERATOR_MAX} segments can make")
-
-
-def rb_segments(design, segment_ohm):
-    """q, the R_B segments the plan's mirror ratio needs for I_u."""
-    return max(1, round(design.vref_v / (PLAN_MIRROR_RATIO * design.unit_current_a * segment_ohm)))
+                        f"{copies} unit copies and {segments} segments can make")
 
 
 def target_error(multiple, vref):
@@ -565,6 +562,7 @@ class Evaluation:
     lsb_offset_v: float
     load_w: float
     denominator: int
+    generator_segments: int
 
     @property
     def overlap_v(self):
@@ -589,16 +587,17 @@ def measured_sigmas(design, unit, switch, workdir):
 def evaluate(design, unit, switch, workdir, target_guess=None):
     """Every crossing's window at one set of sizes, with V_SD,cs, V_B,target, the LSB offset and the
     ripple iterated to rest."""
-    resistance = segment_resistance(design, workdir)
-    currents = unit_currents(design, resistance)
-    denominator = PLAN_MIRROR_RATIO * rb_segments(design, resistance[("typical", TYPICAL_TEMP_C)])
+    choice = resistors.choose(design)
+    currents = unit_currents(design, segment_resistance(design, workdir, choice), choice)
+    denominator = choice.k * choice.q
+    segments = generator_segments(choice)
     vout_max = highest_output(design)
     required = impedance.required_ohm(design.bits, impedance.load_ohm(design), ROUT_SHARE_LSB)
     sigma = measured_sigmas(design, unit, switch, workdir)
     reference = Crossing("tt", TYPICAL_TEMP_C, float(design.vdd_nom), "typical")
     target_guess = vout_max + 0.3 if target_guess is None else target_guess
     copies = generator_copies(design)
-    multiple = choose_multiple(target_guess, target_guess, design.vref_v, denominator, copies)
+    multiple = choose_multiple(target_guess, target_guess, design.vref_v, denominator, copies, segments)
     target = float(multiple) * design.vref_v
     vsd_cs = design.cs_vdsat_v + STACK_MARGIN_V
     lsb_offset = 0.0
@@ -627,7 +626,7 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
             raise
         new_vsd = round(math.ceil(max(margin_bound, bound) / VSD_QUANTUM_V - 1e-6) * VSD_QUANTUM_V, 4)
         finite_low = low if math.isfinite(low) else high - OVERLAP_MIN_V
-        new_multiple = choose_multiple(finite_low, high, design.vref_v, denominator, copies)
+        new_multiple = choose_multiple(finite_low, high, design.vref_v, denominator, copies, segments)
         new_target = float(new_multiple) * design.vref_v
         # the LSB switch's body effect is taken at its mean source voltage, to the nearest 5 mV
         offsets = [row["cells"]["lsb"]["offset_v"] for row in placed]
@@ -644,7 +643,7 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
                               ripple_v=ripple_v, target_error_v=error_v, rout_required_ohm=required,
                               routs=routs, sigma=sigma, currents=currents, settled=settled,
                               rounds=tuple(history), lsb_offset_v=lsb_offset, load_w=load_w,
-                              denominator=denominator)
+                              denominator=denominator, generator_segments=segments)
         vsd_cs, target, multiple, lsb_offset = new_vsd, new_target, new_multiple, new_offset
 
 
@@ -704,6 +703,7 @@ class Plan:
     replica_segments: int
     replica_drain_v: float
     replica: list           # replica_rows, one per crossing
+    resistors: object       # resistors.Choice: k, p, q, the segment and the array's order
 
 
 def binding(row, end):
@@ -771,6 +771,8 @@ def plan(design, workdir):
 
     A lever that does not widen the overlap by at least IMPROVEMENT_V is undone and not tried again.
     """
+    # a design that no resistor factors fit is refused before any simulation
+    resistors.choose(design)
     allocation = Allocation(design.cs_vdsat_v, design.cas_vdsat_v, design.switch_vdsat_v, LSB_FRACTIONS[0])
     best = _trial(design, allocation, highest_output(design) + 0.3, workdir)
     steps, spent = [], set()
@@ -806,7 +808,7 @@ def plan(design, workdir):
     refuse_replica(replica)
     return Plan(design=current, allocation=allocation, unit=unit, switch=replace(switch, load_w=evaluation.load_w),
                 evaluation=evaluation, steps=steps, sink_w=sink_w, sinks=sinks, replica_segments=segments,
-                replica_drain_v=drain, replica=replica)
+                replica_drain_v=drain, replica=replica, resistors=resistors.choose(current))
 
 
 def refuse(design, evaluation, steps):
@@ -826,7 +828,8 @@ def refuse(design, evaluation, steps):
         raise HeadroomError(f"V_B,target = {evaluation.target_v:.3f} V lies beyond the overlap "
                             f"{evaluation.low_v:.3f} to {evaluation.high_v:.3f} V: it is the nearest "
                             f"multiple of VREF that {generator_copies(design)} unit copies into "
-                            f"{GENERATOR_MAX} R_B segments can make, over k q = {evaluation.denominator}")
+                            f"{evaluation.generator_segments} R_B segments can make, over k q = "
+                            f"{evaluation.denominator}")
     for row in rows:
         if not VBP_REACH_V[0] <= row["vbp_v"] <= VBP_REACH_V[1]:
             raise HeadroomError(f"VBP = {row['vbp_v']:.3f} V at {row['name']} lies beyond the bias loop's "
@@ -906,7 +909,7 @@ def summary(plan_):
     smallest = pick(entries, "margin_v")
     vswl = [entry["vswl_v"] for entry in entries]
     numerator = evaluation.multiple.numerator * evaluation.denominator // evaluation.multiple.denominator
-    factors = generator_factors(numerator, generator_copies(design))
+    factors = generator_factors(numerator, generator_copies(design), evaluation.generator_segments)
     spec = {corner: next(index for index, entry in enumerate(entries) if entry["corner"] == corner)
             for corner in ("tt", "ss_cold", "ff_hot") if any(entry["corner"] == corner for entry in entries)}
     return {

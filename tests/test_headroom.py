@@ -100,9 +100,21 @@ def test_replica_load_by_hand():
     assert headroom.replica_load(SimpleNamespace(full_scale_v=0.5), 93, 0.5) == (6, pytest.approx(0.51613, abs=1e-5))
 
 
-def test_rb_segments_by_hand():
-    # 0.5 V / (31 * 2 uA * 2560 ohm) = 3.15 segments
-    assert headroom.rb_segments(SimpleNamespace(vref_v=0.5, unit_current_a=2e-6), 2560.0) == 3
+def test_unit_currents_follow_r_b():
+    # 0.5 V / (31 * 3 * 2688.2 ohm) = 2.0000 uA at tt, 27 C; 1.2062 times that at res low, -40 C
+    choice = SimpleNamespace(k=31, q=3)
+    currents = headroom.unit_currents(SimpleNamespace(vref_v=0.5), {("typical", 27.0): 2688.2,
+                                                                    ("low", -40.0): 2228.6}, choice)
+    assert currents[("typical", 27.0)] == pytest.approx(2.0000e-6, rel=1e-4)
+    assert currents[("low", -40.0)] == pytest.approx(2.4125e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("length, segments", [(46.175, 16), (24.6, 27), (46.745, 16), (46.75, 15)])
+def test_generator_segments_by_area(length, segments):
+    # 6400 um^2 in segments of (5.73 + 2) x (L + 5) um: at L = 46.745 um 16.0004 of them fit,
+    # at 46.75 um 15.9990; at 24.6 um 27.97
+    choice = SimpleNamespace(chosen=SimpleNamespace(width_um=5.73, length_um=length))
+    assert headroom.generator_segments(choice) == segments
 
 
 def charged(name, msb, lsb, load):
@@ -222,6 +234,13 @@ def test_choose_multiple_by_hand():
     assert headroom.choose_multiple(0.82, 0.82, 0.5, 186, copies=32) == Fraction(304, 186)
 
 
+def test_choose_multiple_with_more_segments():
+    # 0.82 V over k q = 341 asks for 559: 32 copies into 16 segments make 512 at most, into 30
+    # segments 558 = 31 x 18
+    assert headroom.choose_multiple(0.82, 0.82, 0.5, 341, copies=32) == Fraction(512, 341)
+    assert headroom.choose_multiple(0.82, 0.82, 0.5, 341, copies=32, segments=30) == Fraction(558, 341)
+
+
 def test_choose_multiple_beyond_the_generator_is_refused():
     # 1000 / 1 VREF needs a product above 16 x 16
     with pytest.raises(HeadroomError, match="no multiple of VREF = 0.001 V near 1.000 V"):
@@ -237,7 +256,8 @@ def judged(overlap=0.06, vbp=0.40, vswl=0.30, margin=None):
     row = {"name": "ss 125C 1.62V res low", "margin_v": overlap if margin is None else margin,
            "vbp_v": vbp, "msb": device(target - vswl, 0.1), "source_v": target}
     return SimpleNamespace(rows=[row], overlap_v=overlap, low_v=low, high_v=high, target_v=target,
-                           low_row=row, high_row=row, denominator=93)
+                           low_row=row, high_row=row, denominator=93,
+                           generator_segments=16)
 
 
 DESIGN = SimpleNamespace(full_scale_v=0.5, unit_current_a=2e-6)
@@ -615,7 +635,7 @@ def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
 
 # V_FS stepped from 0.5 V in 1 mV steps, everything else as dac10: 0.509 V is the last step whose
 # windows overlap by 50 mV (51.05 mV) and 0.510 V the first that does not (49.95 mV)
-OVERLAP_PAIR = {"overlap_inside.yaml": (0.509, 0.05105), "overlap_past.yaml": (0.510, 0.04995)}
+OVERLAP_PAIR = {"overlap_inside.yaml": (0.509, 0.05105), "overlap_past.yaml": (0.510, 0.04992)}
 
 
 @pytest.mark.parametrize("name", list(OVERLAP_PAIR))
@@ -634,7 +654,7 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     if overlap >= headroom.OVERLAP_MIN_V:
         headroom.refuse(design, evaluation, [])
     else:
-        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.95 mV, under 50 mV"):
+        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.92 mV, under 50 mV"):
             headroom.refuse(design, evaluation, [])
 
 
