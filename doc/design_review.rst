@@ -97,7 +97,13 @@ First review
        estimates the self-heating INL.
      - A resistors test just past 100 µA/µm, and the self-heating estimate
        against a hand calculation.
-     - Waits for the resistors module.
+     - Done. ``nilstar resistors`` drops every set over 100 µA/µm at the
+       highest-current corner (res low, -40 °C, with the OTA's 1 % offset) and
+       takes (31, 11, 3) at 39.5 µA/µm. Its self-heating estimate is 0.092 K
+       and 0.025 LSB at res low, 125 °C, and finding 7's (31, 3, 11) gives
+       144.5 µA/µm, 1.34 K and 0.34 LSB.
+       ``tests/test_resistors.py`` holds cases just past and just inside
+       100 µA/µm and both estimates against hand calculations.
    * - 8
      - The resize example asked for 1 V full scale in a way that reads as 1 V per
        output, which takes the switch out of saturation.
@@ -171,7 +177,12 @@ Second review
      - The reference units are spread evenly about the array centre with dummies
        on every exposed side, the project's layout rule checks both, and the
        full-scale estimate includes gradients.
-     - Not built yet, listed under the array cell and the layout rules.
+     - Started. The full-scale budget of ``nilstar resistors`` takes the
+       stack's centroid offset under a linear threshold gradient, 1 mV/mm
+       assumed since the kit models none. Spread as 8, 8, 8 and 7 units on the
+       four sides, the 31 units sit 7.9 µm off the centre and the gradient adds
+       0.004 % of full scale. On one side it would add 0.086 %. The stack's
+       layout and the layout rule wait for the array.
 
 Repairs after the first cells
 -----------------------------
@@ -413,8 +424,12 @@ went, rows 9 to 16.
      - The generator may take as many unit copies as carry 32 µA (16 at 2 µA,
        32 at 1 µA), and a target beyond the overlap names the generator.
      - The generator cases and the resize file in ``tests/test_headroom.py``.
-     - Done. The resize target is 22 copies into 14 segments, with 57.8 mV of
-       overlap.
+     - Done. With the resistor step's (31, 3, 11) the resize example has
+       k q = 341, and its R_B segments are 24.6 µm long. The generator's
+       segments are now bounded by area, 6400 µm² in the resistor step's
+       allowances (16 of dac10's segments, resistor review row 6), instead of a
+       count of 16, so the target is 28 copies into 20 segments, with 57.7 mV
+       of overlap.
    * - 15
      - The file asking for 1 V per output was refused for its output
        resistance alone, which hid the closed window of review finding 8.
@@ -433,4 +448,80 @@ went, rows 9 to 16.
        ``tests/test_headroom.py``, and the widening study from
        ``design/dac10_plan_start.yaml``.
      - Done.
+
+Review of the resistor step
+---------------------------
+
+A reviewer who had no part in the resistor step read the requirements and the
+change and worked cases by hand, with operating points and a Monte Carlo of the
+kit's res_high_po. The kit figures, the segment's resistance at nine corners, its
+mismatch (0.138 % in 300 segments against 0.137 %), the density of 39.2 µA/µm
+before the offset, the order and the R_B chain, the uncalibrated error and the
+stack line were found sound. Six cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The budget had no line for each output's wiring, so OUTP and OUTN always
+       read the same. 0.5 Ω in series with R_T is 0.2 % of full scale.
+       (major)
+     - A wiring line per output, allocated at 0.1 % of R_T (0.244 Ω for
+       dac10) until the resistor array is extracted. The allocation stands in
+       the rnet item of the open list.
+     - A budget with 0.5 Ω on OUTN only, which makes OUTN the worse output, in
+       ``tests/test_resistors.py``.
+     - Done. The sum is 1.768 %.
+   * - 2
+     - The self-heating INL took tc1 at the highest-current corner. The slope
+       of the whole segment is tc1 + 2 tc2 (T - 30 °C) over its heads too, and
+       the INL is largest at res low, 125 °C: 0.0246 LSB, not 0.020.
+     - Every corner is taken with the segment's own d ln R/dT, and the largest
+       INL is printed with its corner.
+     - Hand cases for dac10 (0.0251 LSB with the offset) and finding 7's three
+       segments (0.344 LSB).
+     - Done.
+   * - 3
+     - R_B's density was never checked. An 8-bit design at VREF = 1 V, V_FS =
+       0.5 V and 10 µA took (51, 10, 1), whose single R_B segment carries
+       107 µA/µm.
+     - R_B is held to 100 µA/µm as R_T is, and the refusal names R_B.
+     - That 8-bit case, refused naming R_B.
+     - Done. dac10's R_B carries 13.2 µA/µm.
+   * - 4
+     - Nothing bounded the reference current. V_FS = 0.44 V picks k = 83, and
+       k = 128 would take AVDD to about 2.99 mA.
+     - I_REF and AVDD at the highest-current corner are printed, and a set
+       whose full scale, reference and the plan's 0.22 mA of other branches
+       exceed the specification's 3 mA is dropped.
+     - Cases at 2.99 and 3.01 mA, and dac10's 2.788 mA by hand.
+     - Done. The other branches are the plan's figures until the bias cell
+       exists.
+   * - 5
+     - The loop line read V_B at tt, ss_cold and ff_hot only. The highest V_B,
+       0.896 V, is at ss, -40 °C, 1.98 V, res low.
+     - The highest V_B of all 81 crossings, through the least r_out I_u of the
+       corners where the output resistance is known.
+     - A hand case of the loop line in ``tests/test_resistors.py``.
+     - Done. 0.148 % instead of 0.143 %.
+   * - 6
+     - The V_B,target generator was bounded by 750 µm of body length. Its
+       28 resize segments then took 1.6 times the area of the whole resistor
+       array, and at V_FS = 0.3 V it could take 64 segments.
+     - The generator's segments are bounded by 6400 µm² in the same area
+       allowances as the ranking (16 of dac10's segments).
+     - Cases just inside and past 16 segments in ``tests/test_headroom.py``.
+     - Done. The resize target keeps 560/341 VREF, now 28 copies into 20
+       segments. The generator's area is still not part of the ranking.
+
+The reviewer also noted that the stack line covers a linear gradient only, and
+that both gradients are assumptions: case 4's 3 mV at the array's edge is about
+12 mV per mm, which with the stack on one side would make the stack line about
+1 %. Both stand in the characterisation note.
 

@@ -16,12 +16,13 @@ chip by editing `design/dac10.yaml` instead of redrawing it.
 | `make netlists` | rebuilds and copies the netlists into `netlist/`, where they are committed |
 | `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
 | `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, the smallest margin last |
-| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json` and `build/headroom.json` |
+| `nilstar resistors design/dac10.yaml` | R_T and R_B as res_high_po segments, the factors k, p and q, the current density and self-heating of R_T, then the full-scale budget of each output (`--no-budget` skips the sizing it needs) |
+| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json` and `build/resistors.json` |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
 | `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner |
 | `nilstar impedance design/dac10.yaml --table2` | the paper's Table 2 recomputed beside the paper's values |
 
-`nilstar size`, `headroom`, `mismatch` and `impedance` take `--json` to print one JSON object
+`nilstar size`, `headroom`, `resistors`, `mismatch` and `impedance` take `--json` to print one JSON object
 instead of their table, and every command takes `--work DIR` to keep its
 simulation folders.
 
@@ -50,6 +51,20 @@ widens the LSB switch where an LSB cell sets the limit, then the switch or the
 cascode, then lowers V_dsat of M_CS at a larger area, and says which it did. `size`, `build` and `impedance` run the same step,
 so their sizes and bias agree with it. A design it cannot fit is refused with
 the figure and the crossing, and nothing is written.
+
+`nilstar resistors` sizes R_T and R_B as segments of one res_high_po geometry,
+reading the sheet resistance, corners, temperature coefficients, heads and
+mismatch from the kit's model files. The loop holds VREF across R_B, so each
+output's full scale is VREF · 1023 / (k p q) with k reference units, p segments
+in parallel in each R_T and q in series in R_B. Of the sets that keep R_T and R_B
+under 100 µA/µm at the highest-current corner, the stack at 11 units or more, both
+mismatches within their share of the budget and AVDD within 3 mA, it takes an
+exact product of least area (dac10: 31, 11 and 3). It interdigitates the segments so that both R_T and
+R_B share one centroid, and the netlists `dac10_rnet` and `dac10_refstack` follow.
+It then sums the full-scale error of each output and prints the error that a
+fixed reference current would give. A design that no factors fit is refused with
+the closest set and the constraint it breaks, and a kit file without a
+res_high_po parameter fails naming it.
 
 A design file with a missing, unknown or mistyped key, a value out of range for
 its unit, or a kit other than sky130 stops `nilstar` with a message naming the

@@ -86,9 +86,9 @@ and it sets the last 10 % of the source's area.
 `nilstar headroom design/dac10.yaml` checks the unit stack and the switch pair at
 81 crossings of process (ss, tt, ff), temperature (-40, 27, 125 °C), AVDD (1.62,
 1.8, 1.98 V) and resistor corner (low, typical, high). The unit current follows
-R_B at each crossing, taken from an operating point of the plan's res_high_po
-segment (5.73 × 46 µm), so it runs from 1.66 µA (125 °C, res high) to 2.41 µA
-(-40 °C, res low). Every device figure comes from a gate sweep of that device in
+R_B at each crossing, taken from an operating point of the res_high_po segment
+that `nilstar resistors` chose (5.73 × 46.175 µm, below), so it runs from 1.66 µA
+(125 °C, res high) to 2.41 µA (-40 °C, res low). Every device figure comes from a gate sweep of that device in
 the kit's models at its own V_SD and source-to-body voltage.
 
 Each cell's common node V_B must keep the on switch saturated by 50 mV at the
@@ -250,17 +250,19 @@ ff 125C 1.98V res high    ff_hot    1.658  0.314   0.101 0.127 0.105  -48.3  0.6
 - `resize.yaml`, the plan's resize example (0.5 V per output into 490 Ω at 1 µA),
   passes without widening: M_CS 3.695/15 µm, M_CAS 4.51/0.5 µm, MSB switch
   26.68/0.35 µm, LSB switch 1.67/0.35 µm (1/16), V_SD,cs = 0.490 V, V_B,target =
-  154/93 VREF from 22 unit copies into 14 R_B segments (k q = 186), overlap 57.8 mV,
-  smallest margin 64.1 mV at ff, 125 °C, 1.62 V, res low, and a unit of 1034 MΩ at
-  tt against 256.3 MΩ needed. At 1 µA the generator may take 32 unit copies
-  (32 µA, as 16 copies at 2 µA), because R_B then has twice the segments and 16 × 16
-  cannot reach the window.
+  560/341 VREF = 0.8211 V from 28 unit copies into 20 R_B segments (k q = 341 with
+  the resistor step's (31, 3, 11)), overlap 57.7 mV, smallest margin 64.1 mV at ff,
+  125 °C, 1.62 V, res low, and a unit of 1040 MΩ at tt against 256.3 MΩ needed. At
+  1 µA the generator may take 32 unit copies (32 µA, as 16 copies at 2 µA), and its
+  R_B segments may take 6400 µm² in the resistor step's area allowances (16 of
+  dac10's segments, 27 of the resize example's). With 16 copies and 16 segments
+  the generator could not reach the window.
 - `one_volt.yaml`, the same block read as 1 V per output, is refused: its window
   closes at ff, 125 °C, 1.62 V, res low by 634 mV at V_SD,cs = 0.4 V, and no
   V_SD,cs up to 0.7 V gives 1.1 × 512.5 MΩ, which its doubled R_T needs (217.3 MΩ
   at best at tt).
 - `overlap_inside.yaml` and `overlap_past.yaml` hold dac10's sizes at V_FS =
-  0.509 V (overlap 51.05 mV, passes) and 0.510 V (49.95 mV, refused), the pair
+  0.509 V (overlap 51.05 mV, passes) and 0.510 V (49.92 mV, refused), the pair
   found by stepping V_FS from 0.5 V in 1 mV steps.
 
 These figures come from the test's own runs and from `nilstar headroom` on the
@@ -300,6 +302,107 @@ lower, because the schematic netlist has no drain junction areas. The LSB cell,
 whose on switch cascodes the unit, is 4.0 to 4.9 GΩ by hand from the headroom
 step's operating points (`nilstar headroom`); the stretch row `rout` waits for its
 bench.
+
+## Resistors
+
+`nilstar resistors design/dac10.yaml` sizes R_T and R_B as res_high_po segments of
+one geometry. The body's sheet resistance at each resistor corner, the head
+resistance, the temperature coefficients and the mismatch coefficients come from
+the kit's model files, and the height of poly above the substrate from Magic's
+technology file. The loop holds VREF across R_B, so V_FS = VREF · 1023 / (k p q)
+with k reference units, p segments in parallel in each R_T and q in series in R_B.
+nilstar tries every k up to 128 and p up to 64 and sizes the segment for I_u at tt,
+27 °C. Every current is taken 1 % high, the OTA's offset allocation. A set is
+dropped when a segment of R_T or R_B carries more than 100 µA/µm at any resistor
+corner and temperature, when it has fewer than 11 reference units, when a segment
+is shorter than 2 µm or longer than 250 µm, when R_T to R_B mismatch or the stack's
+mismatch exceeds its share of the budget (0.6 % and 0.5 %, 3σ), or when AVDD would
+carry more than the specification's 3 mA with the plan's 0.22 mA of other
+branches. Of the sets left, an exact product comes first, because a ratio error is
+a full-scale error that the loop cannot remove, and then the least area of
+segments and reference units.
+
+| Design | k | p | q | Segment | R_T | R_B | R_T density, res low, -40 °C | I_REF, AVDD | Self-heating at full scale |
+|---|---|---|---|---|---|---|---|---|---|
+| dac10 | 31 | 11 | 3 | 5.73 × 46.175 µm, 2688.2 Ω | 244.38 Ω | 8064.6 Ω | 39.5 µA/µm | 75.5 µA, 2.788 mA | 0.092 K, 0.025 LSB |
+| resize example (1 µA) | 31 | 3 | 11 | 5.73 × 24.6 µm, 1466.2 Ω | 488.72 Ω | 16127.7 Ω | 72.4 µA/µm | 37.7 µA, 1.503 mA | 0.318 K, 0.085 LSB |
+
+For dac10 the plan's (31, 11, 3) is the exact set of least area. (16, 8, 8) would be
+a third smaller but sets k p q = 1024, 0.1 % off, and the plan's first (31, 3, 11)
+carries 144.5 µA/µm (143.1 without the offset, review finding 7). At 1 µA the
+segments of the same R_T are twice as long, so three of them in each R_T stay under
+the density limit and the array shrinks. The kit models no self-heating. The
+estimate takes an R_T segment's power at full scale through the field oxide under
+it (0.3262 µm at 1.4 W/m K) and the bow x (1 + a x²) of the output with
+a = ΔT · d ln R/dT of the whole segment (its heads have no temperature
+coefficient), whose end-point INL is 0.385 a N LSB. It takes the corner of largest
+INL, res low at 125 °C, where the slope is 6.9e-4 per kelvin. The substrate's shared
+rise reaches R_B as well and cancels in R_T / R_B. For finding 7's three segments
+the same estimate gives 1.34 K and 0.34 LSB.
+
+nilstar interdigitates the 25 segments of dac10, with a dummy at each end, as
+`D N P N P B N P N P P P N B P N N N P N P B N P N P D` (P and N are the R_T of
+OUTP and OUTN, B is R_B). R_B takes the centre and a pair of places mirrored about
+it, and OUTP's segments mirror OUTN's, so all three centroids sit on the centre
+and a linear gradient cancels. The netlist `dac10_rnet` keeps this order, and
+`dac10_refstack` holds the 31 reference units.
+
+`tests/test_resistors.py` holds the rnet netlist against ngspice operating points
+of the kit's res_high_po at tt, res low and res high, at -40, 27 and 125 °C. R_T and
+R_B agree with nilstar's figures within 0.01 % at all nine points. With VREF across
+R_B and 1023/k times its current forced into each R_T by ideal sources, both
+outputs sit at 0.5000 V at every point, while a reference current fixed at its
+typical value gives the uncalibrated error below. The segment's σ(R)/R, 0.137 %
+for dac10's segment and 1.61 % for a 0.5 µm one whose heads dominate, is held
+against a Monte Carlo of 400 segments under the kit's mismatch (0.141 % and
+1.60 %).
+
+## Full-scale budget
+
+`nilstar resistors design/dac10.yaml` (without `--no-budget`) sizes the design and
+then sums the full-scale error of each output, each line 3σ or worst case. The OTA
+line is the plan's allocation until the OTA exists. Gradients are assumptions,
+because the kit models none: 1 % per mm of sheet resistance across the resistor
+array and 1 mV per mm of threshold across the current-source array. The stack line
+takes the unit's measured σ(I)/I (upper bound of its 95 % interval, 0.45 %) and
+g_m/I of M_CS at tt. The loop line adds to the loop's 0.5 mV the difference
+between a unit whose drain sits at the highest V_B of the 81 crossings and a
+reference unit whose drain sits at VREF, through the least r_out I_u of tt,
+ss_cold and ff_hot. The wiring line is an allocation of 0.1 % of R_T (0.244 Ω) for
+each output's wiring and contacts and the VSS drop between R_T's foot and R_B's,
+which the resistor array's layout must meet; its extraction will replace it, and
+then the two outputs can differ. The leakage line is the off switches' current
+into an output at 125 °C, from the MSB and LSB cells' operating points, counted at
+both codes of the full-scale difference.
+
+| Line | OUTP | OUTN | Plan's allocation |
+|---|---|---|---|
+| OTA offset, 5 mV against VREF = 0.5 V | 1.000 % | 1.000 % | 1.0 % |
+| R_T to R_B, 25 segments with heads, and the sheet gradient | 0.267 % | 0.267 % | 0.6 % |
+| 31 reference units against the array, and the threshold gradient | 0.253 % | 0.253 % | 0.5 % |
+| Loop error, and the drains at V_B up to 0.896 V (ss, -40 °C, 1.98 V, res low) against VREF | 0.148 % | 0.148 % | 0.3 % |
+| Wiring of each R_T, 0.244 Ω allocated | 0.100 % | 0.100 % | |
+| Leakage at 125 °C (ff, 1.98 V, res high) | 0.00002 % | 0.00002 % | 0.1 % |
+| k p q = 1023 against N VREF / V_FS | 0 | 0 | |
+| Sum | 1.768 % | 1.768 % | 2.5 % of the ±3 % limit |
+
+With its 31 units spread evenly round the array (8, 8, 8 and 7 on the four sides)
+the stack's centroid sits 7.9 µm off the array's centre, and the gradient adds
+0.004 %. On one side, as second review case 4 found the plan drawing it, the same
+gradient would add 0.086 % (0.333 % in all). A bowl-shaped gradient does not
+cancel round the ring and is not in the budget. Case 4's 3 mV shift at the array's
+edge is about 12 mV per mm, which with the stack on one side would put the stack
+line near 1 %.
+
+Without the loop a reference current fixed at its typical value gives this error,
+which is the stretch row `full_scale_uncal` (nilstar's hand figure; the static bench
+will measure the row):
+
+| res | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| low | -17.10 % | -14.72 % | -9.60 % |
+| typical | -2.79 % | 0 | +6.01 % |
+| high | +10.64 % | +13.82 % | +20.66 % |
 
 ## The paper's Table 2
 
