@@ -122,7 +122,7 @@ def command_build(arguments):
     for path in written.values():
         print(f"wrote {path}")
     if not arguments.no_layout:
-        cells = layout.build_cells(result.size, out)
+        cells = layout.build_cells(result.size, out, plan.design.name)
         for name, entry in sorted(cells.items()):
             print(f"wrote {entry['gds']} and {entry['mag'].name} ({entry['width']:g} x {entry['height']:g} um)")
     return 0

@@ -73,7 +73,7 @@ def test_quad_in_every_mirror(tmp_path, plan):
     cells = layout.library(plan)
     width, height = 2 * plan.width, 2 * plan.height
     frame = Design(name="frame", libname=layout.LIBRARY)
-    template = quad.unit_template(plan, cellname="quad")
+    template = quad.unit_template(plan, layout.LIBRARY, cellname="quad")
     template.bbox = lambda params=None: np.array([[0, 0], [width, height]])
     origins = {"R0": (0, 0), "MY": (2 * width, 0), "MX": (0, 2 * height), "R180": (2 * width, 2 * height)}
     for orientation, origin in origins.items():
@@ -93,7 +93,7 @@ def test_quad_in_every_mirror(tmp_path, plan):
 
 
 def virtual_column(plan, names):
-    template = quad.unit_template(plan)
+    template = quad.unit_template(plan, layout.LIBRARY)
     elements = {}
     for name in names:
         (column, row), orientation = quad.PLACEMENT[name]

@@ -1,13 +1,16 @@
 """laygo2 layout generators of the DAC cells."""
 
+import re
 from pathlib import Path
 
 from laygo2.object.database import Library
 
 from nilstar.layout import magic, quad, unit
-from nilstar.layout.tech import LayoutError  # noqa: F401
+from nilstar.layout.tech import LayoutError
 
 LIBRARY = "dac10"
+# the name becomes Magic cell and file names, which Magic's Tcl reads unquoted
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def unit_pitch(size):
@@ -16,30 +19,33 @@ def unit_pitch(size):
     return plan.width / 1000, plan.height / 1000
 
 
-def library(plan):
-    cells = Library(name=LIBRARY)
-    cells.append(unit.design(plan))
-    cells.append(unit.design(plan, dummy=True))
-    cells.append(quad.design(plan))
+def library(plan, name=LIBRARY):
+    if not NAME_PATTERN.fullmatch(name):
+        raise LayoutError(f"name: {name!r} cannot name layout cells (a letter, then letters, digits or _)")
+    cells = Library(name=name)
+    cells.append(unit.design(plan, name))
+    cells.append(unit.design(plan, name, dummy=True))
+    cells.append(quad.design(plan, name))
     return cells
 
 
-def build_cells(size, outdir):
-    """Draw dac10_unit, dac10_dummy and dac10_quad, and write their .mag and GDS under outdir.
+def build_cells(size, outdir, name=LIBRARY):
+    """Draw the unit, dummy and quad of the design called name ({name}_unit, {name}_dummy,
+    {name}_quad), and write their .mag and GDS under outdir.
 
     Returns, for every cell, its files and size in um; the unit's entry also holds its
     pitch, the x of its output slots and the y of its OUT bar (um, unit coordinates).
     """
     plan = unit.plan(size)
-    written = magic.export(library(plan), ["unit", "dummy", "quad"], Path(outdir), ports=unit.PORTS)
+    written = magic.export(library(plan, name), ["unit", "dummy", "quad"], Path(outdir), ports=unit.PORTS)
     width, height = plan.width / 1000, plan.height / 1000
-    sizes = {"dac10_unit": (width, height), "dac10_dummy": (width, height),
-             "dac10_quad": (2 * width, 2 * height)}
+    sizes = {f"{name}_unit": (width, height), f"{name}_dummy": (width, height),
+             f"{name}_quad": (2 * width, 2 * height)}
     cells = {}
-    for name, paths in written.items():
-        cells[name] = {"gds": paths["gds"], "mag": paths["mag"],
-                       "width": sizes[name][0], "height": sizes[name][1]}
-    cells["dac10_unit"].update({
+    for cell, paths in written.items():
+        cells[cell] = {"gds": paths["gds"], "mag": paths["mag"],
+                       "width": sizes[cell][0], "height": sizes[cell][1]}
+    cells[f"{name}_unit"].update({
         "pitch": (width, height),
         "slots": tuple(x / 1000 for x in plan.slots),
         "out_bar": (plan.out_bar[1] / 1000, plan.out_bar[3] / 1000),

@@ -27,7 +27,7 @@ def unit_grid(unit):
         hgrid=OneDimGrid(name="unit_pitch_h", scope=[0, unit.height], elements=[0]))
 
 
-def unit_template(unit, libname="dac10", cellname="unit"):
+def unit_template(unit, libname, cellname="unit"):
     return NativeInstanceTemplate(libname=libname, cellname=cellname,
                                   bbox=np.array([[0, 0], [unit.width, unit.height]]))
 
@@ -72,7 +72,7 @@ def _pin(name, box):
                netname=name)
 
 
-def design(unit, libname="dac10", cellname="unit"):
+def design(unit, libname, cellname="unit"):
     quad = Design(name="quad", libname=libname)
     grid = unit_grid(unit)
     template = unit_template(unit, libname, cellname)

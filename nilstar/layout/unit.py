@@ -160,8 +160,8 @@ def _pin(name, layer, box):
                netname=name)
 
 
-def design(unit, dummy=False, libname="dac10"):
-    """The laygo2 Design of dac10_unit, or of dac10_dummy with both gates and M_CAS's drain on AVDD."""
+def design(unit, libname, dummy=False):
+    """The laygo2 Design of the unit, or of the dummy with both gates and M_CAS's drain on AVDD."""
     technology = tech.load()
     templates, rules = technology.templates, technology.rules
     placement = technology.grids["placement_basic"]
