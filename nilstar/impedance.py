@@ -11,6 +11,7 @@ import json
 import math
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -205,25 +206,55 @@ def unit_views(design, size, extracted_text):
 
 # extraction
 
+@dataclass(frozen=True)
+class SignoffFiles:
+    """A design's sign-off configuration, the files it includes, and where it reads the unit's
+    netlist and layout, all relative to the project's root."""
+    config: str
+    includes: tuple
+    netlist_dir: str
+    build_dir: str
+
+
+def signoff_files(design):
+    """The design's own configuration, signoff/NAME.toml, which must list NAME_unit."""
+    relative = f"signoff/{design.name}.toml"
+    path = ROOT / relative
+    if not path.is_file():
+        raise ImpedanceError(f"name: {design.name} has no sign-off configuration {relative}, so its unit "
+                             "cannot be extracted")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ImpedanceError(f"{relative}: not readable TOML ({error})") from None
+    includes = data.get("include", [])
+    includes = (includes,) if isinstance(includes, str) else tuple(includes)
+    library = data.get("library", {})
+    layout_path, schematic = library.get("layout", ""), library.get("schematic", "")
+    if f"{design.name}_unit" not in library.get("cells", []):
+        raise ImpedanceError(f"{relative}: [library] cells does not list {design.name}_unit")
+    if not (layout_path.endswith("/gds/{cell}.gds") and schematic.endswith("/{cell}.spice")):
+        raise ImpedanceError(f"{relative}: the extraction writes layouts as DIR/gds/{{cell}}.gds and netlists "
+                             f"as DIR/{{cell}}.spice, the configuration reads {layout_path} and {schematic}")
+    return SignoffFiles(relative, includes, schematic.rsplit("/", 1)[0], layout_path.rsplit("/", 2)[0])
+
+
 def extract_unit(design, size, project):
-    """Magic's RC netlist of the unit, from a project folder holding copies of the sign-off files."""
+    """Magic's RC netlist of the unit, from a project folder holding copies of the design's sign-off files."""
     if shutil.which("signoff") is None:
         raise ImpedanceError("signoff is not on PATH; the unit's extraction needs signoff extract")
-    cell = f"{layout.LIBRARY}_unit"
-    if design.name != layout.LIBRARY:
-        raise ImpedanceError(f"name: the layout cells are named {layout.LIBRARY}_*, so the extraction of "
-                             f"{design.name}_unit cannot be matched")
+    files = signoff_files(design)
     project = Path(project)
-    (project / "signoff").mkdir(parents=True, exist_ok=True)
-    for config in ("dac10.toml", "dac10.limits.toml"):
-        shutil.copy(ROOT / "signoff" / config, project / "signoff" / config)
-    netlist.write_all(design, size, project / "netlist")
-    layout.build_cells(size, project / "build")
-    return run_extract(project, cell)
+    for relative in (files.config, *files.includes):
+        (project / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, project / relative)
+    netlist.write_all(design, size, project / files.netlist_dir)
+    layout.build_cells(size, project / files.build_dir, design.name)
+    return run_extract(project, files.config, f"{design.name}_unit")
 
 
-def run_extract(project, cell):
-    command = ["signoff", "extract", "signoff/dac10.toml", cell]
+def run_extract(project, config, cell):
+    command = ["signoff", "extract", config, cell]
     path = Path(project) / "build" / "extracted" / f"{cell}.spice"
     path.unlink(missing_ok=True)
     try:
@@ -525,6 +556,8 @@ def command(arguments):
         return 0
 
     load = load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
+    # refused before the headroom step, which takes minutes
+    signoff_files(design)
     # headroom imports this module for the requirement
     from nilstar import headroom
     with spice.work_folder(arguments.work) as work:

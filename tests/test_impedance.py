@@ -215,7 +215,7 @@ def test_missing_signoff_fails(dac10, dac10_sizing, tmp_path, monkeypatch):
 
 def test_failing_extraction_fails(tmp_path):
     with pytest.raises(impedance.ImpedanceError, match="signoff extract of dac10_unit failed"):
-        impedance.run_extract(tmp_path, "dac10_unit")
+        impedance.run_extract(tmp_path, "signoff/dac10.toml", "dac10_unit")
 
 
 # garbled inputs
