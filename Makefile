@@ -1,6 +1,8 @@
-# nilstar: netlists, layouts and sign-off of the default design
+# nilstar: netlists, layouts and sign-off of both designs
 PYTHON ?= python3
 DESIGN ?= design/dac10.yaml
+# the resize example, built into build/$(SECOND)
+SECOND ?= dac10_1ua
 SIGNOFF ?= signoff
 
 VENV := build/venv
@@ -24,10 +26,13 @@ $(INSTALLED): pyproject.toml
 
 build: $(INSTALLED)
 	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build --work build/sweeps
+	$(VENV)/bin/python -m nilstar build design/$(SECOND).yaml --out build/$(SECOND) --work build/sweeps
 
 # refresh the committed netlists from a build
 netlists: build
 	cp build/netlist/*.spice netlist/
+	mkdir -p netlist/$(SECOND)
+	cp build/$(SECOND)/netlist/*.spice netlist/$(SECOND)/
 
 pytest: $(INSTALLED)
 	$(VENV)/bin/python -m pytest -q
