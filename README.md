@@ -7,18 +7,29 @@ segmented PMOS DAC with a self-calibration bias (R_B drawn beside the on-chip
 termination R_T, so full scale follows R_T/R_B). A user resizes the DAC for each
 chip by editing `design/dac10.yaml` instead of redrawing it.
 
+The second design, `design/dac10_1ua.yaml`, is such a resize: the same block at
+0.5 V per output into 490 ohm, with I_u = 1 µA. Cells, netlists and layouts take
+their names from the design file's `name`, so it builds into `build/dac10_1ua/`
+as `dac10_1ua_unit`, `dac10_1ua_dummy` and `dac10_1ua_quad`, and its netlists are
+committed under `netlist/dac10_1ua/`. Its configuration `signoff/dac10_1ua.toml`
+lists the drawn cells only. The specification has no rows for this design (there
+is no locked `dac10_1ua.limits.toml`), so a whole run fails at `spec`, and pytest
+runs its DRC, LVS and rebuilt checks instead.
+
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists and layouts of the default design into `build/` |
+| `make` | builds the netlists and layouts of `dac10` into `build/` and of `dac10_1ua` into `build/dac10_1ua/` |
 | `make test` | runs pytest, then the whole sign-off, `signoff run signoff/dac10.toml` |
-| `make netlists` | rebuilds and copies the netlists into `netlist/`, where they are committed |
+| `make netlists` | rebuilds and copies the netlists into `netlist/` and `netlist/dac10_1ua/`, where they are committed |
 | `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
 | `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, the smallest margin last |
 | `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json` and `build/headroom.json` |
+| `nilstar build design/dac10_1ua.yaml --out build/dac10_1ua` | the same for the second design, with cells named `dac10_1ua_*` |
+| `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | DRC, LVS and extraction of the second design's cells, and its committed netlists against the build |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
-| `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner |
+| `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner, extracted through the design's own `signoff/NAME.toml` |
 | `nilstar impedance design/dac10.yaml --table2` | the paper's Table 2 recomputed beside the paper's values |
 
 `nilstar size`, `headroom`, `mismatch` and `impedance` take `--json` to print one JSON object
@@ -84,6 +95,6 @@ stands in `signoff/pending`, the list of open items, which CI prints.
 | `layout/tech/sky130/` | laygo2 layer map, grids and primitive templates |
 | `netlist/` | generated cell netlists, committed and checked against a rebuild |
 | `benches/` | ngspice decks and studies |
-| `signoff/` | the sign-off configuration, the copied specification and the open items |
+| `signoff/` | the sign-off configurations, the copied specification and the open items |
 | `tests/` | pytest, with `tests/cases/` for our own inputs |
 | `doc/` | design notes, the review table and the CI budget |
