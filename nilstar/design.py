@@ -5,12 +5,15 @@ units (the key's suffix names the unit), checked against a plausible range so
 that a value given in the wrong unit (2 for 2 uA) stops the tool.
 """
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import yaml
 
 KITS = ("sky130",)
+# the name prefixes cell, file and Magic cell names, which Magic's Tcl reads unquoted
+NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 class DesignError(Exception):
@@ -139,6 +142,8 @@ def parse(text, source=None):
         raise DesignError(f"the design file is not valid YAML: {error}") from None
     data = _check(raw, SCHEMA, "")
 
+    if not NAME_PATTERN.fullmatch(data["name"]):
+        raise DesignError(f"name: {data['name']!r} is not a cell name (a letter, then letters, digits or _)")
     if data["kit"] not in KITS:
         raise DesignError(f"kit: {data['kit']!r} is not supported (supported: {', '.join(KITS)})")
     segments = data["segmentation"]

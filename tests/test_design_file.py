@@ -26,13 +26,13 @@ def test_bad_file_is_refused(name, message):
 @pytest.mark.parametrize("name,message", EXPECTED, ids=[name for name, _ in EXPECTED])
 @pytest.mark.parametrize("command", ["size", "build", "mismatch", "impedance"])
 def test_command_writes_nothing_on_bad_file(project_copy, name, message, command):
-    before = sorted(path.read_text() for path in (project_copy / "netlist").iterdir())
+    before = sorted(path.read_text() for path in (project_copy / "netlist").rglob("*.spice"))
     result = subprocess.run([sys.executable, "-m", "nilstar", command, str(CASES / name)],
                             cwd=project_copy, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert message in result.stderr
     assert not (project_copy / "build").exists()
-    assert sorted(path.read_text() for path in (project_copy / "netlist").iterdir()) == before
+    assert sorted(path.read_text() for path in (project_copy / "netlist").rglob("*.spice")) == before
 
 
 def test_missing_file_is_refused(tmp_path):

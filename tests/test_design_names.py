@@ -7,7 +7,6 @@ import sys
 import pytest
 
 from nilstar import layout
-from nilstar.layout.tech import LayoutError
 from nilstar.sizing import UnitSize
 
 from conftest import ROOT
@@ -53,12 +52,6 @@ def test_cells_of_a_design_named_other(tmp_path):
     assert sorted(cells) == ["other_dummy", "other_quad", "other_unit"]
     assert_named(tmp_path / "gds", "other")
     assert (tmp_path / "mag" / "other_quad.mag").read_text().count("use other_unit ") == 4
-
-
-def test_name_magic_cannot_take_is_refused(tmp_path):
-    with pytest.raises(LayoutError, match="name: 'dac 10' cannot name layout cells"):
-        layout.build_cells(SIZE, tmp_path, "dac 10")
-    assert not (tmp_path / "gds").exists()
 
 
 def test_build_of_the_second_design_names_its_cells(dac10_1ua_project):

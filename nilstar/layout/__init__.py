@@ -1,16 +1,13 @@
 """laygo2 layout generators of the DAC cells."""
 
-import re
 from pathlib import Path
 
 from laygo2.object.database import Library
 
 from nilstar.layout import magic, quad, unit
-from nilstar.layout.tech import LayoutError
+from nilstar.layout.tech import LayoutError  # noqa: F401
 
 LIBRARY = "dac10"
-# the name becomes Magic cell and file names, which Magic's Tcl reads unquoted
-NAME_PATTERN = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def unit_pitch(size):
@@ -20,8 +17,6 @@ def unit_pitch(size):
 
 
 def library(plan, name=LIBRARY):
-    if not NAME_PATTERN.fullmatch(name):
-        raise LayoutError(f"name: {name!r} cannot name layout cells (a letter, then letters, digits or _)")
     cells = Library(name=name)
     cells.append(unit.design(plan, name))
     cells.append(unit.design(plan, name, dummy=True))
