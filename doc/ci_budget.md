@@ -34,3 +34,27 @@ points and the mismatch tests take most of it. Every later bench must be timed t
 same way. The plan's estimate for the whole block is about 82 minutes on two
 cores, so the first extracted core must be timed before the fault list is
 settled.
+
+## The second design
+
+`dac10_1ua` is built by `make` after `dac10` and signed off by pytest (DRC, LVS and
+the rebuilt check). Its times come from this machine restricted to four cores with
+`taskset -c 4-7`, each command run alone with a new work folder.
+
+| Command | Time | Where it goes |
+|---|---|---|
+| `nilstar build design/dac10_1ua.yaml --out build/dac10_1ua` | 112 s (275 s of CPU) | the headroom step at 1 µA with no widening, the unit's Monte Carlo, netlists and the three layouts |
+| the same with the work folder of a `dac10` build | 95 s (237 s of CPU) | as run by `make` and by pytest's fixture, which share the device sweeps |
+| `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | 3 s | DRC, LVS and extraction of three cells, and five netlists compared |
+| `signoff run signoff/dac10_1ua.toml` | 4 s | the same and the lock, then a failure at `spec`, which has no rows for this design |
+
+A whole `.ci/run` of commit ef3e69d in a fresh clone, with an empty HOME, CI=true
+and no standard input, on the same four cores:
+
+| Step | What runs | 4 cores |
+|---|---|---|
+| python3-venv | the check that `python3 -m venv` works | 2 s |
+| make, clean clone | venv and install, then both designs from nothing | 259 s |
+| make test | the install again, 317 tests, the build again, then the `dac10` sign-off | 854 s |
+| of which pytest | 317 tests | 548 s |
+| whole `.ci/run` | | 18 min 35 s |
