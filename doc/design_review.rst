@@ -114,10 +114,12 @@ First review
      - Done in ``nilstar headroom``. ``tests/cases/headroom/one_volt.yaml`` is
        refused: its window closes at ff, 125 °C, 1.62 V, res low, and its output
        resistance misses as well, and the refusal names both.
-       ``tests/cases/headroom/resize.yaml`` passes with 57.8 mV of overlap
+       ``tests/cases/headroom/resize.yaml`` passes with 57.7 mV of overlap
        (``tests/test_headroom.py``), once the target's generator may take 32
-       unit copies at 1 µA. The resize file does not go through the layout flow
-       yet.
+       unit copies at 1 µA. Its copy ``design/dac10_1ua.yaml`` goes through
+       ``nilstar build`` to netlists and to unit, dummy and quad layouts named
+       ``dac10_1ua_*``, which pass DRC, LVS and the rebuilt check in
+       ``tests/test_design_names.py``.
    * - 9
      - Mismatch was measured at the typical corner only, where a device in triode
        at ss_cold can mismatch more.
@@ -453,7 +455,7 @@ Review of the resistor step
 ---------------------------
 
 A reviewer who had no part in the resistor step read the requirements and the
-change and worked cases by hand, with operating points and a Monte Carlo of the
+change and worked cases with hand calculations, operating points and a Monte Carlo of the
 kit's res_high_po. The kit figures, the segment's resistance at nine corners, its
 mismatch (0.138 % in 300 segments against 0.137 %), the density of 39.2 µA/µm
 before the offset, the order and the R_B chain, the uncalibrated error and the
@@ -500,7 +502,7 @@ stack line were found sound. Six cases were found.
      - I_REF and AVDD at the highest-current corner are printed, and a set
        whose full scale, reference and the plan's 0.22 mA of other branches
        exceed the specification's 3 mA is dropped.
-     - Cases at 2.99 and 3.01 mA, and dac10's 2.788 mA by hand.
+     - Cases at 2.99 and 3.01 mA, and dac10's 2.788 mA against a hand calculation.
      - Done. The other branches are the plan's figures until the bias cell
        exists.
    * - 5

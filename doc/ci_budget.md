@@ -58,3 +58,14 @@ and no standard input, on the same four cores:
 | make test | the install again, 317 tests, the build again, then the `dac10` sign-off | 854 s |
 | of which pytest | 317 tests | 548 s |
 | whole `.ci/run` | | 18 min 35 s |
+
+## The resistor step
+
+`nilstar resistors design/dac10.yaml --no-budget` chooses k, p and q in 0.4 s: it
+evaluates about 8,000 sets from formulas and runs no simulation. With the budget
+it runs the headroom step and the MSB and LSB cells' operating points at 125 °C:
+225 s (331 s of CPU) from a new work folder on two cores (`taskset -c 0,1`, while
+other runs shared the machine), 9 s with the headroom step's folder reused. In
+pytest, `tests/test_resistors.py` takes about 30 s, of which the rnet bench (three
+decks of nine points) and the two 400-segment Monte Carlo decks take most.
+
