@@ -8,6 +8,7 @@ nilstar tries every k, p and q whose product sets V_FS, sizes the segment for I_
 drops the sets that break a constraint and keeps the one of least area.
 """
 
+import functools
 import itertools
 import math
 import re
@@ -62,7 +63,11 @@ class ResistorError(Exception):
 def supply_limit_a(path=None):
     """The specification's limit on the AVDD current, in A."""
     from nilstar import corners
-    path = Path(path) if path else corners.SPECIFICATION
+    return _supply_limit(Path(path) if path else corners.SPECIFICATION)
+
+
+@functools.lru_cache(maxsize=4)
+def _supply_limit(path):
     try:
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

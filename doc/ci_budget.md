@@ -61,7 +61,7 @@ and no standard input, on the same four cores:
 
 ## The resistor step
 
-`nilstar resistors design/dac10.yaml --no-budget` chooses k, p and q in 0.4 s: it
+`nilstar resistors design/dac10.yaml --no-budget` chooses k, p and q in about a second: it
 evaluates about 8,000 sets from formulas and runs no simulation. With the budget
 it runs the headroom step and the MSB and LSB cells' operating points at 125 °C:
 225 s (331 s of CPU) from a new work folder on two cores (`taskset -c 0,1`, while
