@@ -69,3 +69,22 @@ other runs shared the machine), 9 s with the headroom step's folder reused. In
 pytest, `tests/test_resistors.py` takes about 30 s, of which the rnet bench (three
 decks of nine points) and the two 400-segment Monte Carlo decks take most.
 
+## Both designs and the resistor step
+
+Whole runs of `.ci/run` in fresh clones, with an empty HOME, CI=true and no
+standard input, run side by side: commit 12c33f4 on two cores (`taskset -c 0,1`)
+and commit 5ca9ed5, which only reads the supply limit once, on the other six
+(`taskset -c 2-7`). `make` now builds both designs.
+
+| Step | What runs | 2 cores | 6 cores |
+|---|---|---|---|
+| python3-venv | the check that `python3 -m venv` works | 4 s | 3 s |
+| make, clean clone | venv and install, then dac10 and dac10_1ua from nothing | 445 s | 287 s |
+| make test | the install again, 369 tests, the build again, then the dac10 sign-off | 1496 s | 1001 s |
+| of which pytest | 369 tests | 990 s | 664 s |
+| whole `.ci/run` | | 32 min 25 s | 21 min 31 s |
+
+The two-core run is 13 minutes longer than the headroom step's. The second design
+is built three times (in both makes and in its pytest case), about 95 s each on
+four cores, so it takes much of that; the split on two cores was not measured.
+
