@@ -12,7 +12,7 @@ from pathlib import Path
 
 import jinja2
 
-from nilstar import headroom, kit, netlist, spice
+from nilstar import headroom_report, kit, netlist, spice, windows
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "cells"
 TEMPLATE = "cell_op.spice.j2"
@@ -51,7 +51,7 @@ def _volts(value):
 def groups(plan):
     """{(process, temp): [(place in the plan's rows, row, cell figures)]}, in the plan's order."""
     found = {}
-    for place, (row, extra) in enumerate(zip(plan.evaluation.rows, headroom.cell_figures(plan))):
+    for place, (row, extra) in enumerate(zip(plan.evaluation.rows, headroom_report.cell_figures(plan))):
         crossing = row["crossing"]
         found.setdefault((crossing.process, crossing.temp), []).append((place, row, extra))
     return found
@@ -74,7 +74,7 @@ def deck(plan, process, temp, entries):
     return environment.get_template(TEMPLATE).render(
         prefix=design.name, process=process, temp=f"{temp:g}", header=GENERATOR,
         library=kit.model_library(), cells=cell_netlists(plan), points=points, probes=vectors,
-        dvdd=_volts(design.vdd_max), vout=_volts(headroom.highest_output(design)), result=RESULT)
+        dvdd=_volts(design.vdd_max), vout=_volts(windows.highest_output(design)), result=RESULT)
 
 
 def read(path, crossings):
@@ -149,7 +149,7 @@ def compare(plan, found):
     """
     ratio = 2**plan.design.lsb_bits
     result = []
-    for row, extra, simulated in zip(plan.evaluation.rows, headroom.cell_figures(plan), found, strict=True):
+    for row, extra, simulated in zip(plan.evaluation.rows, headroom_report.cell_figures(plan), found, strict=True):
         crossing = row["crossing"]
         if simulated["crossing"] != crossing:
             raise CellError(f"{crossing.name}: the simulated figures belong to {simulated['crossing'].name}")

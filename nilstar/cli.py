@@ -8,8 +8,12 @@ from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import devices, fullscale, headroom, impedance, kit, mismatch, netlist, resistors, sizing, spice
+from nilstar import (corners, devices, fullscale, headroom, headroom_report, impedance, kit, mismatch, netlist,
+                     progress, requirement, resistors, sizing, spice)
 from nilstar.layout.tech import LayoutError
+
+# the build's simulation folder, whose cached runs every command reuses
+WORK = "build/sweeps"
 
 DEVICE_NAMES = {"cs": ("M_CS", "pfet_01v8"), "cas": ("M_CAS", "pfet_01v8_lvt")}
 
@@ -82,8 +86,7 @@ def size_summary(design, result):
 
 
 def _plan(design, arguments):
-    """Size the unit and the switches through the headroom step, keeping the simulation folders
-    only where --work names a folder."""
+    """Size the unit and the switches through the headroom step in the work folder."""
     with spice.work_folder(arguments.work) as work:
         return headroom.plan(design, work)
 
@@ -117,12 +120,14 @@ def command_build(arguments):
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")
-    (out / "headroom.json").write_text(json.dumps(headroom.summary(plan), indent=2) + "\n")
+    (out / "headroom.json").write_text(json.dumps(headroom_report.summary(plan), indent=2) + "\n")
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
+    progress.step("netlists")
     written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors)
     for path in written.values():
         print(f"wrote {path}")
     if not arguments.no_layout:
+        progress.step("layouts through laygo2 and Magic")
         cells = layout.build_cells(result.size, out, plan.design.name)
         for name, entry in sorted(cells.items()):
             print(f"wrote {entry['gds']} and {entry['mag'].name} ({entry['width']:g} x {entry['height']:g} um)")
@@ -137,6 +142,7 @@ def command_resistors(arguments):
     if not arguments.no_budget:
         with spice.work_folder(arguments.work) as work:
             plan = headroom.plan(design, work)
+            progress.step("full-scale budget: cell operating points at the hottest temperature")
             lines, extra = fullscale.budget(plan.design, plan.resistors, fullscale.figures(plan, work))
         uncal = fullscale.uncalibrated_table(plan.design, plan.resistors)
         data["full_scale"] = fullscale.summary(lines, extra, uncal)
@@ -145,11 +151,65 @@ def command_resistors(arguments):
     return 0
 
 
-def _command(commands, name, run, help, tables=True):
+def command_headroom(arguments):
+    design = design_file.load(arguments.design)
+    with spice.work_folder(arguments.work) as work:
+        result = headroom.plan(design, work)
+    print(json.dumps(headroom_report.summary(result), indent=2) if arguments.json else headroom_report.report(result))
+    return 0
+
+
+def command_impedance(arguments):
+    if arguments.share:
+        shares = tuple(arguments.share)
+    else:
+        shares = impedance.TABLE2_SHARES_LSB if arguments.table2 else impedance.SHARES_LSB
+    impedance.positive(shares, "--share")
+    if arguments.load_ohm is not None:
+        impedance.positive([arguments.load_ohm], "--load-ohm")
+
+    # the paper's table needs no design
+    if arguments.table2:
+        load = impedance.PAPER_LOAD_OHM if arguments.load_ohm is None else arguments.load_ohm
+        rows = impedance.table2(impedance.read_table2(impedance.PAPER_TABLE2), load, shares)
+        print(json.dumps({"load_ohm": load, "rows": rows}, indent=2) if arguments.json
+              else impedance.table2_report(rows, load))
+        return 0
+    if not arguments.design:
+        raise impedance.ImpedanceError("a design file is needed, except with --table2")
+
+    design = design_file.load(arguments.design)
+    load = impedance.load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
+    # refused before the headroom step, which takes minutes
+    impedance.signoff_files(design)
+    with spice.work_folder(arguments.work) as work:
+        plan = headroom.plan(design, work)
+        size, bias = plan.unit.size, impedance.plan_bias(plan)
+        progress.step("unit extraction and the output resistance bench at every corner")
+        figures = impedance.characterise(plan.design, size, work / "impedance", bias)
+    if arguments.json:
+        print(json.dumps(impedance.summary(plan.design, size, figures, load, shares, bias), indent=2))
+    else:
+        print(impedance.report(plan.design, size, figures, load, shares, arguments.load_ohm is None, bias))
+    return 0
+
+
+def command_mismatch(arguments):
+    design = design_file.load(arguments.design)
+    with spice.work_folder(arguments.work) as work:
+        progress.step("Monte Carlo of every geometry")
+        results = mismatch.measure(design, work)
+    print(json.dumps(mismatch.summary(results), indent=2) if arguments.json else mismatch.report(results))
+    return 0
+
+
+def _command(commands, name, run, help, tables=True, design="required"):
     """A subcommand on one design file, with --work and, where it prints tables, --json."""
     parser = commands.add_parser(name, help=help)
-    parser.add_argument("design")
-    parser.add_argument("--work", help="keep the simulation folders in this folder")
+    parser.add_argument("design", nargs=None if design == "required" else "?")
+    parser.add_argument("--work", default=WORK,
+                        help=f"the folder of cached simulation runs (default {WORK}, the build's, so a "
+                             "command after make reuses them)")
     if tables:
         parser.add_argument("--json", action="store_true", help="print one JSON object instead of the table")
     parser.set_defaults(run=run)
@@ -163,22 +223,24 @@ def main(argv=None):
     build = _command(commands, "build", command_build, "write netlists and layouts into build/", tables=False)
     build.add_argument("--out", default="build")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
-    _command(commands, "mismatch", mismatch.command, "measure the kit's current mismatch by Monte Carlo")
-    outputs = _command(commands, "impedance", impedance.command, "unit output impedance required and measured")
-    outputs.add_argument("--table2", action="store_true", help="recompute the paper's Table 2 instead")
+    _command(commands, "mismatch", command_mismatch, "measure the kit's current mismatch by Monte Carlo")
+    outputs = _command(commands, "impedance", command_impedance, "unit output impedance required and measured",
+                       design="optional")
+    outputs.add_argument("--table2", action="store_true", help="recompute the paper's Table 2 instead (no design file)")
     outputs.add_argument("--share", type=float, action="append", metavar="LSB",
                          help="INL share of the output impedance, repeatable (default 0.5 and 0.1; 0.5 with --table2)")
     outputs.add_argument("--load-ohm", type=float, metavar="OHM",
                          help="load per output (default R_T of the design; the paper's 37.5 with --table2)")
-    _command(commands, "headroom", headroom.command, "headroom and switch window at every crossing")
+    _command(commands, "headroom", command_headroom, "headroom and switch window at every crossing")
     resistor = _command(commands, "resistors", command_resistors, "R_T, R_B, k, p, q and the full-scale budget")
     resistor.add_argument("--no-budget", action="store_true",
                           help="the resistors alone, without sizing the design for the budget")
     arguments = parser.parse_args(argv)
+    progress.start()
     try:
         return arguments.run(arguments)
-    except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError,
-            LayoutError, mismatch.MismatchError, impedance.ImpedanceError, devices.SweepError,
-            headroom.HeadroomError, resistors.ResistorError) as error:
+    except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError, corners.CornerError,
+            LayoutError, mismatch.MismatchError, impedance.ImpedanceError, requirement.RequirementError,
+            devices.SweepError, headroom.HeadroomError, resistors.ResistorError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SPECIFICATION = Path(__file__).resolve().parents[1] / "signoff" / "dac10.limits.toml"
+SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
@@ -23,7 +23,17 @@ class Corner:
     params: dict = field(default_factory=dict)
 
 
-def load(path=SPECIFICATION):
+def specification(design):
+    """The limits file of the design's specification, signoff/NAME.limits.toml."""
+    return SIGNOFF / f"{design.specification}.limits.toml"
+
+
+def of(design):
+    """The corners of the design's own specification."""
+    return load(specification(design))
+
+
+def load(path):
     """Every [[corner]] of a limits file, by name, in the file's order."""
     path = Path(path)
     try:

@@ -89,6 +89,7 @@ class Design:
     switch_vdsat_v: float
     vswl_decoupling_f: float
     source: Path | None = None
+    specification: str = ""       # whose signoff/NAME.limits.toml gives the corners; the design's own by default
 
     @property
     def msb_cells(self):
@@ -140,7 +141,13 @@ def parse(text, source=None):
         raw = yaml.safe_load(text)
     except yaml.YAMLError as error:
         raise DesignError(f"the design file is not valid YAML: {error}") from None
+    # the one optional key: a design without limits of its own takes another's corners
+    specification = raw.pop("specification", None) if isinstance(raw, dict) else None
     data = _check(raw, SCHEMA, "")
+    if specification is None:
+        specification = data["name"]
+    if not isinstance(specification, str) or not NAME_PATTERN.fullmatch(specification):
+        raise DesignError(f"specification: {specification!r} is not a design name")
 
     if not NAME_PATTERN.fullmatch(data["name"]):
         raise DesignError(f"name: {data['name']!r} is not a cell name (a letter, then letters, digits or _)")
@@ -180,7 +187,7 @@ def parse(text, source=None):
         cas_length_um=data["unit"]["cas_length_um"],
         switch_length_um=data["switch"]["length_um"], switch_vdsat_v=data["switch"]["vdsat_v"],
         vswl_decoupling_f=data["switch"]["vswl_decoupling_f"],
-        source=Path(source) if source else None,
+        source=Path(source) if source else None, specification=specification,
     )
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from nilstar import corners, kit, spice
+from nilstar import kit, spice
 
 # headroom kept above V_dsat on each device of the stack
 SATURATION_MARGIN_V = 0.1
@@ -60,8 +60,10 @@ class Sweep:
 
 
 def _setting(corner):
-    """A corner of the specification by name, or any object with name, process and temp."""
-    return corners.load()[corner] if isinstance(corner, str) else corner
+    """A corner of the design's specification (corners.of), or any object with name, process and temp."""
+    if isinstance(corner, str):
+        raise SweepError(f"corner {corner!r}: pass the corner itself, from corners.of(design)")
+    return corner
 
 
 def _sweep_deck(corner, vdd, groups):

@@ -8,7 +8,7 @@ output's sum is the design's.
 import math
 from dataclasses import dataclass
 
-from nilstar import resistors
+from nilstar import cells, headroom_report, layout, resistors, spice, windows
 
 LIMIT = 0.03                   # the specification's full-scale tolerance
 # the bias loop's error across R_B, |V(R_B) - VREF|, allowed at every corner
@@ -154,7 +154,6 @@ def budget(design, choice, figures):
 
 def leakage_figure(plan, workdir):
     """The largest leakage line over the crossings at the hottest temperature, from the cells' operating points."""
-    from nilstar import cells, spice
     design = plan.design
     hottest = float(design.temp_max)
     grouped = {key: entries for key, entries in cells.groups(plan).items() if key[1] == hottest}
@@ -182,8 +181,7 @@ def largest(entries):
 
 def figures(plan, workdir):
     """The sized design's figures that the budget takes (see budget())."""
-    from nilstar import headroom, layout
-    data = headroom.summary(plan)
+    data = headroom_report.summary(plan)
     drains = []
     for corner, rout in data["rout_unit_ohm"].items():
         entry = next(entry for entry in data["crossings"] if entry["corner"] == corner)
@@ -192,7 +190,7 @@ def figures(plan, workdir):
         raise resistors.ResistorError("loop: the plan holds no output resistance at the specification's corners")
     highest = largest([(max(entry["vb_msb_v"], entry["vb_lsb_v"]), entry["name"]) for entry in data["crossings"]])
     return {
-        "ota_offset_v": headroom.BIAS_OFFSET_V,
+        "ota_offset_v": windows.BIAS_OFFSET_V,
         "sigma_unit": plan.unit.measured.high,
         "gm_over_i": plan.unit.point("cs", "tt").gm_over_i,
         "pitch_um": layout.unit_pitch(plan.unit.size),

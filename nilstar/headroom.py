@@ -1,68 +1,28 @@
-"""Headroom of the unit stack and the switch window at every crossing.
+"""nilstar headroom: sizes, V_SD,cs and V_B,target of a design from kit operating points.
 
-A cell's common node V_B sits between its switch pair and its units' cascodes. The on
-switch stays saturated at the highest output, and M_CS and M_CAS keep their margins, only
-while V_B lies in a window:
-
-    bottom = 1.03 V_FS + V_dsat,sw + 50 mV
-    top    = AVDD - V_SD,cs - (V_dsat,cas + 100 mV),  with V_SD,cs >= V_dsat,cs + 100 mV
-
-VSWL, the low rail of the switch drive, tracks the switch threshold through a replica
-column (M_CS and M_CAS copies and a switch at the MSB switch's current density) whose
-switch source a loop holds at V_B,target, a fixed multiple of VREF. Every other cell's
-V_B then sits at V_B,target plus its switch's offset from the replica: the LSB switch's
-narrow-width offset, the 3 sigma threshold mismatch of cell and replica switch, and the
-VSWL ripple of a full-scale step. Every device figure is a kit operating point at the
-device's own source-to-body voltage, at every crossing of process, temperature, supply
-and resistor corner, with I_u following R_B there. V_SD,cs is the larger of M_CS's own
-margin and what the unit's output resistance needs at the specification's corners.
-nilstar chooses V_B,target inside the overlap of all windows, and widens the windows
-where they overlap by less than 50 mV: a wider LSB switch where an LSB cell sets the
-limit, then a wider switch or M_CAS, then a lower V_dsat,cs at a larger area.
+Every device figure is an ngspice operating point at the device's own source-to-body voltage,
+at every crossing of process, temperature, supply and resistor corner, with I_u following R_B.
+V_SD,cs is the larger of M_CS's own margin and what the unit's output resistance needs at the
+specification's corners. Where the windows overlap by less than 50 mV nilstar widens them: a
+wider LSB switch where an LSB cell sets the limit, then a wider switch or M_CAS, then a lower
+V_dsat,cs at a larger area. A design it cannot fit is refused with the figure and the crossing.
 """
 
-import itertools
-import json
 import math
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass, replace
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 import numpy as np
 
-from nilstar import corners, devices, impedance, kit, mismatch, resistors, sizing, spice
-from nilstar import design as design_file
-from nilstar.devices import SATURATION_MARGIN_V, Bias
+from nilstar import corners, devices, kit, mismatch, progress, requirement, resistors, sizing, spice
+from nilstar.devices import Bias
+from nilstar.windows import (OVERLAP_MIN_V, PROCESSES, RESISTOR_CORNERS, SIGMAS, STACK_MARGIN_V, TYPICAL_TEMP_C,
+                             VBP_REACH_V, VSWL_REACH_V, Crossing, HeadroomError, choose_multiple, corner_name,
+                             crossing_windows, crossings, generator_copies, generator_segments, highest_output,
+                             node_voltages, overlap, pick, ripple, rout_hand, supplies, target_error, temperatures)
 
-PROCESSES = ("ss", "tt", "ff")
-RESISTOR_CORNERS = resistors.RESISTOR_CORNERS
-TYPICAL_TEMP_C = resistors.TYPICAL_TEMP_C
-
-OUTPUT_TOLERANCE = 0.03        # full-scale tolerance of the specification
-SWITCH_MARGIN_V = 0.05         # on switch: V_SD - V_dsat at the highest output
-STACK_MARGIN_V = SATURATION_MARGIN_V
-OVERLAP_MIN_V = 0.05
-SIGMAS = 3.0
-# the VSWL regulator's pull-down nfet needs about 0.1 V across it to sink the drivers' charge
-# with gain, so below 0.1 V VSWL rests there and V_B rises above its target; above 0.7 V the
-# drivers' pull-down would keep less than 0.92 V of gate drive at DVDD = 1.62 V
-VSWL_REACH_V = (0.1, 0.7)
-VBP_REACH_V = (0.1, 0.85)      # the bias OTA's output, with gain at both ends
 REPLICA_UNITS = 16             # the replica column carries one MSB cell's current
-# V_B,target is a replica of the reference current in n_units unit copies through n_segments
-# R_B segments, n_units * n_segments / (k * q) VREF
-GENERATOR_MAX = 16
-# the generator's R_B segments take at most this area in the resistor step's allowances, 16 of
-# dac10's segments (6333 um^2): a design with shorter segments may take more of them
-GENERATOR_AREA_UM2 = 6400.0
-# the generator's copies carry at most this current, 16 copies at the plan's 2 uA: at a smaller
-# I_u, R_B has more segments and k q grows, and more copies keep V_B,target within reach
-GENERATOR_CURRENT_A = 32e-6
-# allowances on V_B,target (3 sigma): the bias OTA's offset (times the multiple), the VSWL
-# loop's own offset, and the generator's mirror and resistor mismatch, as a fraction
-BIAS_OFFSET_V = 0.005
-VSWL_LOOP_OFFSET_V = 0.005
-GENERATOR_MISMATCH = 0.005
 SWITCH_SEED = 301
 SINK = kit.NMOS
 SINK_LENGTH_UM = 1.0
@@ -89,24 +49,6 @@ IMPROVEMENT_V = 0.001
 ROUT_TARGET_STEP_V = 0.02
 
 
-class HeadroomError(Exception):
-    """A design whose windows cannot hold V_B, or a figure that cannot be read; the message names the crossing."""
-
-
-# crossings
-
-@dataclass(frozen=True)
-class Crossing:
-    process: str
-    temp: float
-    vdd: float
-    res: str
-
-    @property
-    def name(self):
-        return f"{self.process} {self.temp:g}C {self.vdd:.2f}V res {self.res}"
-
-
 @dataclass(frozen=True)
 class Allocation:
     cs_vdsat: float
@@ -121,32 +63,6 @@ class SwitchSize:
     lsb_w: float
     length: float
     load_w: float | None = None   # the LSB cell's gate loads, once the gate charge has sized them
-
-
-def temperatures(design):
-    return (float(design.temp_min), TYPICAL_TEMP_C, float(design.temp_max))
-
-
-def supplies(design):
-    return (float(design.vdd_min), float(design.vdd_nom), float(design.vdd_max))
-
-
-def crossings(design):
-    return [Crossing(process, temp, vdd, res) for process, temp, vdd, res
-            in itertools.product(PROCESSES, temperatures(design), supplies(design), RESISTOR_CORNERS)]
-
-
-def corner_name(crossing):
-    """The specification's corner at this crossing, or ''."""
-    for corner in corners.load().values():
-        if (corner.process, corner.temp, corner.vdd, corner.res) == (
-                crossing.process, crossing.temp, crossing.vdd, crossing.res):
-            return corner.name
-    return ""
-
-
-def highest_output(design):
-    return (1 + OUTPUT_TOLERANCE) * design.full_scale_v
 
 
 # I_u follows R_B
@@ -179,76 +95,6 @@ def segment_resistance(design, workdir, choice):
 def unit_currents(design, resistance, choice):
     """I_u at each (res, temp): the loop holds VREF across R_B, q segments, and k units share it."""
     return {key: design.vref_v / (choice.k * choice.q * value) for key, value in resistance.items()}
-
-
-# the window and the target (pure functions, tested on their own)
-
-def window(vout_max, vdd, vsd_cs, vdsat_sw, vdsat_cas):
-    """(bottom, top) of V_B for one switch at one crossing."""
-    return vout_max + vdsat_sw + SWITCH_MARGIN_V, vdd - vsd_cs - vdsat_cas - STACK_MARGIN_V
-
-
-def spread(sigma_cell, sigma_replica, ripple_v):
-    """How far a cell's V_B may stray from the replica's: 3 sigma of both switches, plus the ripple."""
-    return SIGMAS * math.hypot(sigma_cell, sigma_replica) + ripple_v
-
-
-def feasible(bottom, top, offset, stray):
-    """Targets that keep a cell of this offset and spread inside its window."""
-    return bottom - offset + stray, top - offset - stray
-
-
-def ripple(cells, charge, decoupling):
-    """VSWL step when every cell's on switch gives its gate charge to the decoupling at once."""
-    return cells * charge / decoupling
-
-
-def pick(entries, key, least=True):
-    """The entry of least (or greatest) key; of equals, the first."""
-    if not entries:
-        raise HeadroomError("no crossing to pick from")
-    chosen = entries[0]
-    for entry in entries[1:]:
-        if (entry[key] < chosen[key]) if least else (entry[key] > chosen[key]):
-            chosen = entry
-    return chosen
-
-
-def generator_copies(design):
-    """The most unit copies the target's generator may take at this design's I_u."""
-    return max(1, math.floor(GENERATOR_CURRENT_A / design.unit_current_a + 1e-9))
-
-
-def generator_factors(numerator, copies=GENERATOR_MAX, segments=GENERATOR_MAX):
-    """(unit copies, segments), at most copies and segments, whose product is numerator, or None."""
-    for units in range(1, copies + 1):
-        if numerator % units == 0 and numerator // units <= segments:
-            return units, numerator // units
-    return None
-
-
-def generator_segments(choice):
-    """The most R_B segments the target's generator may take, at the chosen segment's area."""
-    area = resistors.segment_area_um2(choice.chosen.width_um, choice.chosen.length_um)
-    return max(1, math.floor(GENERATOR_AREA_UM2 / area + 1e-9))
-
-
-def choose_multiple(low, high, vref, denominator, copies=GENERATOR_MAX, segments=GENERATOR_MAX):
-    """V_B,target / VREF as N / denominator, N a product the generator can make, nearest the middle of [low, high]."""
-    middle = (low + high) / 2
-    centre = round(middle / vref * denominator)
-    for step in range(denominator * 4):
-        for numerator in (centre - step, centre + step):
-            if numerator >= 1 and generator_factors(numerator, copies, segments):
-                return Fraction(numerator, denominator)
-    raise HeadroomError(f"V_B,target: no multiple of VREF = {vref:g} V near {middle:.3f} V that "
-                        f"{copies} unit copies and {segments} segments can make")
-
-
-def target_error(multiple, vref):
-    """3 sigma error of V_B,target itself."""
-    return math.sqrt((float(multiple) * BIAS_OFFSET_V) ** 2 + VSWL_LOOP_OFFSET_V**2
-                     + (GENERATOR_MISMATCH * float(multiple) * vref) ** 2)
 
 
 # device figures
@@ -295,28 +141,18 @@ def cell_biases(unit, switch, vdd, vsd_cs, target, vout_max, dvdd, lsb_offset=0.
     ]
 
 
-def rout_hand(cs, cas):
-    return impedance.cascode_hand_ohm(cs["gds"], cas["gm"], cas["gmbs"], cas["gds"])
-
-
-def switched_rout_hand(inner, switch):
-    """Output resistance of a cell whose on switch cascodes the units below it (inner ohms)."""
-    ro = 1 / switch["gds"]
-    return inner + ro + (switch["gm"] + switch["gmbs"]) * ro * inner
-
-
 def _parallel(jobs, run):
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), spice.workers()))) as pool:
         return list(pool.map(run, jobs))
 
 
-def sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset=0.0):
+def sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset=0.0, processes=PROCESSES):
     """{(process, temp, vdd): {device: Sweep}} for CELL_DEVICES, one deck per process."""
     vout_max = highest_output(design)
     jobs = [(process, [bias for vdd in supplies(design)
                        for bias in cell_biases(unit, switch, vdd, vsd_cs, target, vout_max, design.vdd_max,
                                                lsb_offset)])
-            for process in PROCESSES]
+            for process in processes]
     done = _parallel(jobs, lambda job: devices.bias_sweep(job[0], temperatures(design), job[1], workdir))
     found = {}
     for (process, _), result in zip(jobs, done):
@@ -328,9 +164,10 @@ def sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset=0.0):
 
 
 def sweep_rout(design, unit, drains, workdir):
-    """{corner: [(V_SD,cs, cs Sweep, cas Sweep)]} over ROUT_GRID_V at each corner of the specification,
-    the cascode's drain at drains[corner] (the cell's V_B there)."""
-    specification = [corner for corner in corners.load().values() if corner.process in PROCESSES]
+    """{corner: [(V_SD,cs, cs Sweep, cas Sweep)]} over ROUT_GRID_V at each corner of the specification
+    named in drains, the cascode's drain at drains[corner] (the cell's V_B there)."""
+    specification = [corner for corner in corners.of(design).values()
+                     if corner.process in PROCESSES and corner.name in drains]
     jobs = []
     for corner in specification:
         biases = []
@@ -384,6 +221,9 @@ def device_rows(design, cells, currents, target, lsb_offset=0.0):
     rows = []
     lsb_ratio = 2**design.lsb_bits
     for crossing in crossings(design):
+        # a nominal check sweeps one process
+        if (crossing.process, crossing.temp, crossing.vdd) not in cells:
+            continue
         sweeps = cells[(crossing.process, crossing.temp, crossing.vdd)]
         iu = currents[(crossing.res, crossing.temp)]
         where = crossing.name
@@ -418,87 +258,6 @@ def full_scale_charge(design, rows, load_w):
                "charge_c": design.msb_cells * row["charge_c"]
                + design.lsb_cells * (row["lsb_charge_c"] + load_w * row["load_charge_c"])} for row in rows]
     return pick(totals, "charge_c", least=False)
-
-
-def windows(rows, vout_max, vsd_cs, sigma, ripple_v, error_v=0.0):
-    """Each crossing's window for the MSB and the LSB cells and the targets both allow.
-
-    The top keeps M_CAS its margin in a unit whose cascode threshold is 3 sigma low. A cell
-    strays from the replica by its offset, 3 sigma of both switches, the ripple and the
-    target's own error (error_v).
-    """
-    result = []
-    for row in rows:
-        crossing = row["crossing"]
-        offset = row["lsb"]["vsg"] - row["msb"]["vsg"]
-        cells = {}
-        for kind, cell_offset in (("msb", 0.0), ("lsb", offset)):
-            bottom, top = window(vout_max, crossing.vdd, vsd_cs, row[kind]["vdsat"], row["cas"]["vdsat"])
-            top -= SIGMAS * sigma["cas"]
-            stray = spread(sigma[kind], sigma["replica"], ripple_v) + error_v
-            low, high = feasible(bottom, top, cell_offset, stray)
-            cells[kind] = {"bottom_v": bottom, "top_v": top, "offset_v": cell_offset, "stray_v": stray,
-                           "low_v": low, "high_v": high}
-        low = max(cells["msb"]["low_v"], cells["lsb"]["low_v"])
-        high = min(cells["msb"]["high_v"], cells["lsb"]["high_v"])
-        # V_B where VSWL rests on its floor, and the highest target VSWL can reach
-        reach = tuple(common_node(row, vswl) for vswl in VSWL_REACH_V)
-        result.append(dict(row, cells=cells, low_v=low, high_v=high, margin_v=high - low, reach_v=reach,
-                           name=crossing.name, vsd_cs_v=vsd_cs,
-                           vbp_v=crossing.vdd - row["cs"]["vsg"],
-                           vbc_v=crossing.vdd - vsd_cs - row["cas"]["vsg"]))
-    return result
-
-
-def target_bounds(row):
-    """(lowest, highest) V_B,target a crossing allows.
-
-    Where VSWL rests on its floor, V_B sits at the floor's V_B whatever the target, so a
-    crossing whose floor lies inside its window sets no lower bound, and one whose floor
-    lies above the window allows no target at all.
-    """
-    floor, top_reach = row["reach_v"]
-    high = min(row["high_v"], top_reach)
-    if floor < row["low_v"]:
-        return row["low_v"], high
-    if floor <= row["high_v"]:
-        return -math.inf, high
-    return floor, high
-
-
-def overlap(rows):
-    """(low, high, row setting low, row setting high) of the targets every crossing allows, VSWL reach included."""
-    bounds = [target_bounds(row) for row in rows]
-    lows = [dict(row, bound_v=low) for row, (low, _) in zip(rows, bounds)]
-    highs = [dict(row, bound_v=high) for row, (_, high) in zip(rows, bounds)]
-    low_row = pick(lows, "bound_v", least=False)
-    high_row = pick(highs, "bound_v", least=True)
-    return low_row["bound_v"], high_row["bound_v"], low_row, high_row
-
-
-def common_node(row, vswl):
-    """V_B of the replica at one crossing for a VSWL.
-
-    The MSB switch's figures are taken with its source at row["source_v"] and its drain at the
-    highest output. Away from that source the body effect and the switch's own V_SD move V_SG by
-    -eta per volt, eta = (g_mb + g_ds) / g_m, so V_B = VSWL + V_SG(V_B) solves to
-    (VSWL + V_SG + eta source) / (1 + eta).
-    """
-    eta = body_share(row["msb"])
-    return (vswl + row["msb"]["vsg"] + eta * row["source_v"]) / (1 + eta)
-
-
-def body_share(switch):
-    """-dV_SG/dV_S of a switch at a fixed current, gate and drain: (g_mb + g_ds) / g_m."""
-    return (switch["gmbs"] + switch["gds"]) / switch["gm"]
-
-
-def node_voltages(row, target):
-    """VSWL and the replica's V_B at one crossing for a target: VSWL rests on its floor where it must."""
-    vswl = target - row["msb"]["vsg"] + (target - row["source_v"]) * body_share(row["msb"])
-    if vswl >= VSWL_REACH_V[0]:
-        return vswl, target
-    return VSWL_REACH_V[0], common_node(row, VSWL_REACH_V[0])
 
 
 class RoutError(HeadroomError):
@@ -592,8 +351,7 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
     denominator = choice.k * choice.q
     segments = generator_segments(choice)
     vout_max = highest_output(design)
-    required = impedance.required_ohm(design.bits, impedance.load_ohm(design), ROUT_SHARE_LSB)
-    sigma = measured_sigmas(design, unit, switch, workdir)
+    required = requirement.required_ohm(design.bits, requirement.load_ohm(design), ROUT_SHARE_LSB)
     reference = Crossing("tt", TYPICAL_TEMP_C, float(design.vdd_nom), "typical")
     target_guess = vout_max + 0.3 if target_guess is None else target_guess
     copies = generator_copies(design)
@@ -601,29 +359,27 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
     target = float(multiple) * design.vref_v
     vsd_cs = design.cs_vdsat_v + STACK_MARGIN_V
     lsb_offset = 0.0
+    refuse_nominal(design, unit, switch, currents, target, vsd_cs, required, workdir)
+    progress.step("switch and cascode Monte Carlo")
+    sigma = measured_sigmas(design, unit, switch, workdir)
     history = []
     for iteration in range(TARGET_ITERATIONS):
+        progress.step(f"round {iteration + 1}: device sweeps at {len(crossings(design))} crossings and the "
+                      "output resistance grid")
         cells = sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset)
         rows = device_rows(design, cells, currents, target, lsb_offset)
         load_w = load_width(rows, switch, reference)
         charge = full_scale_charge(design, rows, load_w)
         ripple_v = ripple(1, charge["charge_c"], design.vswl_decoupling_f)
         error_v = target_error(multiple, design.vref_v)
-        placed = windows(rows, vout_max, vsd_cs, sigma, ripple_v, error_v)
+        placed = crossing_windows(rows, vout_max, vsd_cs, sigma, ripple_v, error_v)
         low, high, low_row, high_row = overlap(placed)
         margin_bound = max(row["cs"]["vdsat"] for row in rows) + STACK_MARGIN_V + SIGMAS * sigma["cas"]
-        drains = {corner_name(row["crossing"]): round(node_voltages(row, target)[1] / ROUT_TARGET_STEP_V)
-                  * ROUT_TARGET_STEP_V for row in placed if corner_name(row["crossing"])}
         try:
-            bound, routs = rout_bound(sweep_rout(design, unit, drains, workdir), currents, required)
+            bound, routs = rout_bound(sweep_rout(design, unit, drains_at(design, placed, target), workdir),
+                                      currents, required)
         except RoutError as error:
-            # a design refused for its output resistance names a window that is closed as well
-            narrow = pick(placed, "margin_v")
-            if narrow["margin_v"] < 0:
-                raise HeadroomError(f"V_FS = {design.full_scale_v:g} V: the window closes at {narrow['name']} "
-                                    f"({1e3 * narrow['margin_v']:.1f} mV at V_SD,cs = {vsd_cs:.3f} V), and the "
-                                    f"{error}") from None
-            raise
+            raise rout_refusal(design, placed, vsd_cs, error) from None
         new_vsd = round(math.ceil(max(margin_bound, bound) / VSD_QUANTUM_V - 1e-6) * VSD_QUANTUM_V, 4)
         finite_low = low if math.isfinite(low) else high - OVERLAP_MIN_V
         new_multiple = choose_multiple(finite_low, high, design.vref_v, denominator, copies, segments)
@@ -637,6 +393,8 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
         # values that take turns, or rounds spent: the figures stand at the values they were taken at,
         # and the overlap check judges them
         if settled or (new_vsd, new_target, new_offset) in history or iteration == TARGET_ITERATIONS - 1:
+            # every row carries its cell's V_B, which the output resistance bench takes as the unit's drain
+            placed = [dict(row, vb_v=node_voltages(row, target)[1]) for row in placed]
             return Evaluation(rows=placed, vsd_cs_v=vsd_cs, margin_bound_v=margin_bound, rout_bound_v=bound,
                               target_v=target, multiple=multiple, low_v=low, high_v=high, low_row=low_row,
                               high_row=high_row, charge_c=charge["charge_c"], charge_crossing=charge["name"],
@@ -645,6 +403,44 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
                               rounds=tuple(history), lsb_offset_v=lsb_offset, load_w=load_w,
                               denominator=denominator, generator_segments=segments)
         vsd_cs, target, multiple, lsb_offset = new_vsd, new_target, new_multiple, new_offset
+
+
+def drains_at(design, rows, target):
+    """The unit's drain at each corner of the specification among rows: its cell's V_B, rounded."""
+    table = corners.of(design)
+    return {corner_name(row["crossing"], table): round(node_voltages(row, target)[1] / ROUT_TARGET_STEP_V)
+            * ROUT_TARGET_STEP_V for row in rows if corner_name(row["crossing"], table)}
+
+
+def rout_refusal(design, rows, vsd_cs, error, basis=""):
+    """The refusal of a unit that misses its output resistance, naming a window of rows that is closed as well."""
+    narrow = pick(rows, "margin_v")
+    if narrow["margin_v"] < 0:
+        return HeadroomError(f"V_FS = {design.full_scale_v:g} V: the window closes at {narrow['name']} "
+                             f"({1e3 * narrow['margin_v']:.1f} mV at V_SD,cs = {vsd_cs:.3f} V{basis}), and the "
+                             f"{error}")
+    return error
+
+
+# mismatch, ripple and the target's error left out, so a nominal window is at least as wide as the full one
+NO_SPREAD = {"msb": 0.0, "lsb": 0.0, "replica": 0.0, "cas": 0.0}
+
+
+def refuse_nominal(design, unit, switch, currents, target, vsd_cs, required, workdir):
+    """Refuse a unit that misses its output resistance at the nominal process, before the other processes
+    and the Monte Carlo.
+
+    The first round of evaluate() takes the same sweeps at tt and the same output resistance grid at the
+    specification's tt corners, and would refuse the design there too, after minutes of simulation.
+    """
+    progress.step("nominal check: device sweeps at tt and the output resistance at the tt corners")
+    cells = sweep_cells(design, unit, switch, vsd_cs, target, workdir, processes=("tt",))
+    rows = crossing_windows(device_rows(design, cells, currents, target), highest_output(design), vsd_cs,
+                            NO_SPREAD, 0.0)
+    try:
+        rout_bound(sweep_rout(design, unit, drains_at(design, rows, target), workdir), currents, required)
+    except RoutError as error:
+        raise rout_refusal(design, rows, vsd_cs, error, ", tt only, before mismatch and ripple") from None
 
 
 # the replica's sinks
@@ -759,6 +555,8 @@ def _apply(design, allocation):
 
 def _trial(design, allocation, guess, workdir):
     current = _apply(design, allocation)
+    progress.step(f"trial at V_dsat {allocation.cs_vdsat:g}, {allocation.cas_vdsat:g} and {allocation.sw_vdsat:g} V "
+                  f"(M_CS, M_CAS, switch), LSB switch 1/{round(1 / allocation.lsb_fraction)}: unit and switch sizes")
     prediction = sizing.predict_unit(current, workdir)
     switch = size_switch(current, allocation, guess, workdir)
     evaluation = evaluate(current, prediction.size, switch, workdir, guess)
@@ -796,10 +594,12 @@ def plan(design, workdir):
     evaluation, prediction = best["evaluation"], best["prediction"]
     refuse(current, evaluation, steps)
     # the unit held to its own Monte Carlo; a resized M_CS is evaluated again
+    progress.step("the unit's own Monte Carlo")
     unit = sizing.size_unit(current, workdir, (evaluation.vsd_cs_v, evaluation.target_v))
     if unit.size != prediction.size:
         evaluation = evaluate(current, unit.size, switch, workdir, evaluation.target_v)
         refuse(current, evaluation, steps)
+    progress.step("replica sinks")
     sink_w = size_sink(current, workdir)
     sinks = sink_rows(current, sink_w, evaluation.rows, workdir)
     refuse_sinks(sinks)
@@ -852,178 +652,3 @@ def refuse_replica(entries):
         if entry["margin_v"] < SINK_MARGIN_V:
             raise HeadroomError(f"the VSWL replica switch has V_SD - V_dsat = {1e3 * entry['margin_v']:.1f} mV "
                                 f"at {entry['name']}, under {1e3 * SINK_MARGIN_V:g} mV")
-
-
-# figures of a plan
-
-def cell_figures(plan_):
-    """Per crossing: V_B of both cells, VSWL, every device's V_SD - V_dsat, and the cells' output resistance."""
-    evaluation, design = plan_.evaluation, plan_.design
-    vout_max = highest_output(design)
-    target = evaluation.target_v
-    result = []
-    for row in evaluation.rows:
-        vdd = row["crossing"].vdd
-        vsd_cs = evaluation.vsd_cs_v
-        vswl, vb = node_voltages(row, target)
-        lsb_vb = vb + row["cells"]["lsb"]["offset_v"]
-        unit = rout_hand(row["cs"], row["cas"])
-        result.append({
-            "vswl_v": vswl, "vswl_floor": vb > target + 1e-12,
-            "vb_msb_v": vb, "vb_lsb_v": lsb_vb,
-            "headroom_v": {"cs": vsd_cs - row["cs"]["vdsat"],
-                           "cas": vdd - vsd_cs - vb - row["cas"]["vdsat"],
-                           "msb": vb - vout_max - row["msb"]["vdsat"],
-                           "lsb": lsb_vb - vout_max - row["lsb"]["vdsat"]},
-            "rout_unit_ohm": unit,
-            "rout_lsb_ohm": switched_rout_hand(unit, row["lsb"]),
-            "gm_ro_msb": row["msb"]["gm"] / row["msb"]["gds"],
-        })
-    return result
-
-
-def summary(plan_):
-    """Plain figures of a plan, as printed with --json."""
-    evaluation, design, switch = plan_.evaluation, plan_.design, plan_.switch
-    size = plan_.unit.size
-    extra = cell_figures(plan_)
-    entries = []
-    for row, more, sink, replica in zip(evaluation.rows, extra, plan_.sinks, plan_.replica):
-        crossing = row["crossing"]
-        device = lambda name: {key: row[name][key] for key in ("vsg", "vdsat", "vth", "gm", "gm_over_i", "gds", "gmbs")}
-        entries.append({
-            "name": row["name"], "corner": corner_name(crossing), "process": crossing.process,
-            "temp_c": crossing.temp, "avdd_v": crossing.vdd, "res": crossing.res,
-            "unit_current_a": row["unit_current_a"],
-            "m_cs": device("cs"), "m_cas": device("cas"), "msb_switch": device("msb"), "lsb_switch": device("lsb"),
-            "window_msb_v": [row["cells"]["msb"]["bottom_v"], row["cells"]["msb"]["top_v"]],
-            "window_lsb_v": [row["cells"]["lsb"]["bottom_v"], row["cells"]["lsb"]["top_v"]],
-            "lsb_offset_v": row["cells"]["lsb"]["offset_v"],
-            "stray_msb_v": row["cells"]["msb"]["stray_v"], "stray_lsb_v": row["cells"]["lsb"]["stray_v"],
-            "targets_v": [row["low_v"], row["high_v"]], "margin_v": row["margin_v"],
-            "vswl_v": more["vswl_v"], "vswl_on_floor": more["vswl_floor"], "vbp_v": row["vbp_v"], "vbc_v": row["vbc_v"],
-            "vb_msb_v": more["vb_msb_v"], "vb_lsb_v": more["vb_lsb_v"], "headroom_v": more["headroom_v"],
-            "charge_msb_c": row["charge_c"], "charge_lsb_c": row["lsb_charge_c"] + switch.load_w * row["load_charge_c"],
-            "sink_vbc_margin_v": sink["vbc_margin_v"], "replica_switch_margin_v": replica["margin_v"],
-        })
-    smallest = pick(entries, "margin_v")
-    vswl = [entry["vswl_v"] for entry in entries]
-    numerator = evaluation.multiple.numerator * evaluation.denominator // evaluation.multiple.denominator
-    factors = generator_factors(numerator, generator_copies(design), evaluation.generator_segments)
-    spec = {corner: next(index for index, entry in enumerate(entries) if entry["corner"] == corner)
-            for corner in ("tt", "ss_cold", "ff_hot") if any(entry["corner"] == corner for entry in entries)}
-    return {
-        "design": design.name,
-        "full_scale_v": design.full_scale_v, "highest_output_v": highest_output(design),
-        "sizes_um": {"cs_w": size.cs_w, "cs_l": size.cs_l, "cas_w": size.cas_w, "cas_l": size.cas_l,
-                     "msb_switch_w": switch.msb_w, "lsb_switch_w": switch.lsb_w, "switch_l": switch.length,
-                     "lsb_load_w": switch.load_w, "replica_sink_w": plan_.sink_w, "replica_sink_l": SINK_LENGTH_UM},
-        "allocation_v": asdict(plan_.allocation),
-        "widening": plan_.steps,
-        "vsd_cs_v": evaluation.vsd_cs_v, "vsd_cs_margin_bound_v": evaluation.margin_bound_v,
-        "vsd_cs_rout_bound_v": evaluation.rout_bound_v,
-        "vb_target_v": evaluation.target_v,
-        "vb_target_multiple": [evaluation.multiple.numerator, evaluation.multiple.denominator],
-        "vb_target_generator": {"unit_copies": factors[0], "segments": factors[1], "over_kq": evaluation.denominator},
-        "vb_target_error_v": evaluation.target_error_v,
-        "replica_drain": {"segments": plan_.replica_segments, "v": plan_.replica_drain_v},
-        "overlap_v": [evaluation.low_v, evaluation.high_v],
-        "overlap_low_crossing": evaluation.low_row["name"], "overlap_high_crossing": evaluation.high_row["name"],
-        "switch_sigma_v": {key: evaluation.sigma[key] for key in ("msb", "lsb", "replica", "cas")},
-        "mismatch_seeds": evaluation.sigma["seeds"], "mismatch_samples": evaluation.sigma["count"],
-        "full_scale_charge_c": evaluation.charge_c, "full_scale_charge_crossing": evaluation.charge_crossing,
-        "vswl_ripple_v": evaluation.ripple_v,
-        "vswl_range_v": [min(vswl), max(vswl)],
-        "vbp_range_v": [min(entry["vbp_v"] for entry in entries), max(entry["vbp_v"] for entry in entries)],
-        "vbc_range_v": [min(entry["vbc_v"] for entry in entries), max(entry["vbc_v"] for entry in entries)],
-        "rout_required_ohm": evaluation.rout_required_ohm,
-        "rout_unit_ohm": {corner: extra[index]["rout_unit_ohm"] for corner, index in spec.items()},
-        "rout_lsb_cell_ohm": {corner: extra[index]["rout_lsb_ohm"] for corner, index in spec.items()},
-        "gm_ro_msb_switch": {corner: extra[index]["gm_ro_msb"] for corner, index in spec.items()},
-        "crossings": entries,
-        "smallest_margin_v": smallest["margin_v"],
-        "smallest_margin_crossing": smallest["name"],
-    }
-
-
-def report(plan_):
-    data = summary(plan_)
-    size = data["sizes_um"]
-    mv = lambda value: f"{1e3 * value:6.0f}"
-    lines = [
-        f"{data['design']}: V_FS = {data['full_scale_v']:g} V, highest output {data['highest_output_v']:.4g} V "
-        f"(3 % tolerance), {len(data['crossings'])} crossings",
-        f"M_CS {size['cs_w']:g}/{size['cs_l']:g} um, M_CAS {size['cas_w']:g}/{size['cas_l']:g} um, "
-        f"MSB switch {size['msb_switch_w']:g}/{size['switch_l']:g} um, LSB switch {size['lsb_switch_w']:g}/"
-        f"{size['switch_l']:g} um (pfet_01v8_lvt)",
-    ]
-    if data["widening"]:
-        lines.append("widened the windows:")
-        lines += [f"  {step['lever']} (overlap was {1e3 * step['overlap_before_v']:.1f} mV)" for step in data["widening"]]
-    else:
-        lines.append("the design's allocations give the windows room; nothing was widened")
-    lines += [
-        f"V_SD,cs = {data['vsd_cs_v']:.3f} V (M_CS margin needs {data['vsd_cs_margin_bound_v']:.3f} V, the output "
-        f"resistance {data['vsd_cs_rout_bound_v']:.3f} V)",
-        "",
-        "Every crossing, in V unless named; I_u follows R_B. MSB and LSB columns are each switch's V_dsat;",
-        "off = LSB V_SG - MSB V_SG; window = bottom and top of V_B for the MSB cell; targets = the V_B,target",
-        "that every cell allows after offset, 3 sigma mismatch, ripple and the target's error; margin = its",
-        "width, mV. A VSWL marked * rests on its floor, and V_B sits above the target there.",
-        f"{'crossing':26}{'spec':8}{'I_u uA':>7}{'cs sat':>7}{'cas sat':>8}{'MSB':>6}{'LSB':>6}{'off mV':>7}"
-        f"{'window':>13}{'targets':>13}{'margin':>7}{'VSWL':>7}{'VBP':>7}{'VBC':>7}",
-    ]
-    for entry in data["crossings"]:
-        lines.append(
-            f"{entry['name']:26}{entry['corner']:8}{1e6 * entry['unit_current_a']:7.3f}"
-            f"{entry['m_cs']['vdsat']:7.3f}{entry['m_cas']['vdsat']:8.3f}{entry['msb_switch']['vdsat']:6.3f}"
-            f"{entry['lsb_switch']['vdsat']:6.3f}{1e3 * entry['lsb_offset_v']:7.1f}"
-            f"{entry['window_msb_v'][0]:7.3f}{entry['window_msb_v'][1]:6.3f}"
-            f"{entry['targets_v'][0]:7.3f}{entry['targets_v'][1]:6.3f}{mv(entry['margin_v']):>7}"
-            f"{entry['vswl_v']:7.3f}{'*' if entry['vswl_on_floor'] else ' '}{entry['vbp_v']:6.3f}{entry['vbc_v']:7.3f}")
-    multiple = data["vb_target_multiple"]
-    lines += [
-        "",
-        f"V_B,target = {multiple[0]}/{multiple[1]} VREF = {data['vb_target_v']:.4f} V, inside the overlap "
-        f"{data['overlap_v'][0]:.3f} to {data['overlap_v'][1]:.3f} V "
-        f"({1e3 * (data['overlap_v'][1] - data['overlap_v'][0]):.1f} mV; bottom set at "
-        f"{data['overlap_low_crossing']}, top at {data['overlap_high_crossing']})",
-        f"V_B,target from {data['vb_target_generator']['unit_copies']} unit copies of the reference current into "
-        f"{data['vb_target_generator']['segments']} R_B segments (k q = {data['vb_target_generator']['over_kq']}); "
-        f"its own error {1e3 * data['vb_target_error_v']:.1f} mV (3 sigma)",
-        f"sigma(V_SG) at each geometry, Monte Carlo of {data['mismatch_samples']} (seeds "
-        f"{', '.join(map(str, data['mismatch_seeds']))}), upper bound: MSB switch "
-        f"{1e3 * data['switch_sigma_v']['msb']:.2f} mV, LSB switch {1e3 * data['switch_sigma_v']['lsb']:.2f} mV, "
-        f"M_CAS {1e3 * data['switch_sigma_v']['cas']:.2f} mV",
-        f"gate charge DVDD to VSWL: MSB switch {1e15 * max(e['charge_msb_c'] for e in data['crossings']):.1f} fC, "
-        f"LSB switch with its {size['lsb_load_w']:g} um load {1e15 * max(e['charge_lsb_c'] for e in data['crossings']):.1f} fC "
-        f"at most; a full-scale step gives VSWL {1e12 * data['full_scale_charge_c']:.2f} pC "
-        f"({data['full_scale_charge_crossing']}), a ripple of {1e3 * data['vswl_ripple_v']:.1f} mV on "
-        f"{1e12 * plan_.design.vswl_decoupling_f:g} pF",
-        f"VSWL {data['vswl_range_v'][0]:.3f} to {data['vswl_range_v'][1]:.3f} V (regulator {VSWL_REACH_V[0]:g} to "
-        f"{VSWL_REACH_V[1]:g} V); VBP {data['vbp_range_v'][0]:.3f} to {data['vbp_range_v'][1]:.3f} V (loop "
-        f"{VBP_REACH_V[0]:g} to {VBP_REACH_V[1]:g} V); VBC {data['vbc_range_v'][0]:.3f} to {data['vbc_range_v'][1]:.3f} V",
-        f"replica column: {REPLICA_UNITS} copies of M_CS and M_CAS on VBP and VBC, and a switch of the MSB "
-        f"switch's size on VSWL, its source held at V_B,target",
-        f"its drain goes to VSS through {data['replica_drain']['segments']} R_B segments, "
-        f"{data['replica_drain']['v']:.4f} V at every corner; the replica switch's least V_SD - V_dsat "
-        f"{1e3 * min(e['replica_switch_margin_v'] for e in data['crossings']):.0f} mV",
-        f"VBC replica sink nfet_01v8 {size['replica_sink_w']:g}/{size['replica_sink_l']:g} um at {REPLICA_UNITS} I_u: "
-        f"least V_DS - V_dsat {1e3 * min(e['sink_vbc_margin_v'] for e in data['crossings']):.0f} mV",
-        "",
-        f"output resistance at V_SD,cs = {data['vsd_cs_v']:.3f} V (hand, from the operating points), "
-        f"requirement {data['rout_required_ohm'] / 1e6:.4g} Mohm x {ROUT_ALLOWANCE:g}:",
-    ]
-    for corner, value in data["rout_unit_ohm"].items():
-        lines.append(f"  {corner:8} unit {value / 1e6:9.4g} Mohm   LSB cell {data['rout_lsb_cell_ohm'][corner] / 1e6:11.4g} "
-                     f"Mohm   MSB switch g_m r_o {data['gm_ro_msb_switch'][corner]:.1f}")
-    lines += ["", f"smallest margin {1e3 * data['smallest_margin_v']:.1f} mV at {data['smallest_margin_crossing']}"]
-    return "\n".join(lines)
-
-
-def command(arguments):
-    design = design_file.load(arguments.design)
-    with spice.work_folder(arguments.work) as work:
-        result = plan(design, work)
-    print(json.dumps(summary(result), indent=2) if arguments.json else report(result))
-    return 0

@@ -1,13 +1,11 @@
-"""Unit output impedance: the requirement from load and cell count, and the unit's own.
+"""Unit output impedance: the requirement at each INL share, and the unit's own.
 
-With n of N units on, a finite unit impedance Z_u bends a single-ended transfer curve, and
-the end-point INL peaks at mid-scale at N^2 R_L / (4 Z_u) LSB with N = 2^bits. nilstar turns
-an INL share into the Z_u it needs, and measures the unit's output resistance by an ngspice DC
-step of the output at every corner of the specification, on the schematic and on Magic's RC
-extraction, beside the cascode's hand figure from the same operating point.
+nilstar measures the unit's output resistance by an ngspice DC step of the output at every
+corner of the design's specification, on the schematic and on Magic's RC extraction, beside
+the cascode's hand figure from the same operating point. The paper's Table 2 is recomputed
+from the same requirement (nilstar.requirement).
 """
 
-import json
 import math
 import shutil
 import subprocess
@@ -17,8 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nilstar import corners, kit, layout, netlist, sizing, spice
-from nilstar import design as design_file
+from nilstar import corners, kit, layout, netlist, spice
+from nilstar.requirement import cascode_hand_ohm, load_ohm, required_ohm  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[1]
 PAPER_TABLE2 = ROOT / "tests" / "fixtures" / "paper_table2.csv"
@@ -55,40 +53,27 @@ class StackBias:
 
 
 def plan_bias(plan):
-    """V_SD,cs, VBP and VBC of the headroom step, with I_u following R_B, at each corner."""
+    """V_SD,cs, VBP, VBC and V_B of the headroom plan, with I_u following R_B, at each corner."""
+    table = corners.of(plan.design)
     rows = {}
     for row in plan.evaluation.rows:
         crossing = row["crossing"]
-        for name, corner in corners.load().items():
+        for name, corner in table.items():
             if (corner.process, corner.temp, corner.vdd, corner.res) == (
                     crossing.process, crossing.temp, crossing.vdd, crossing.res):
                 rows[name] = row
-    missing = sorted(set(corners.load()) - set(rows))
+    missing = sorted(set(table) - set(rows))
     if missing:
         raise ImpedanceError(f"the headroom step holds no crossing at {', '.join(missing)}")
     return StackBias(plan.evaluation.vsd_cs_v, {name: row["unit_current_a"] for name, row in rows.items()},
                      {name: row["vbp_v"] for name, row in rows.items()},
                      {name: row["vbc_v"] for name, row in rows.items()},
-                     {name: headroom_vb(row, plan.evaluation.target_v) for name, row in rows.items()},
+                     {name: row["vb_v"] for name, row in rows.items()},
                      "VBP, VBC, V_SD,cs and the unit's drain at V_B from nilstar headroom, I_u following R_B "
                      "at each corner")
 
 
-# requirement
-
-def load_ohm(design):
-    """R_T of one output, V_FS / (units * I_u)."""
-    return design.full_scale_v / (design.units * design.unit_current_a)
-
-
-def required_ohm(bits, load, share_lsb):
-    """Z_u for an INL share: N^2 R_L / (4 Z_u) <= share with N = 2^bits."""
-    if not share_lsb > 0:
-        raise ImpedanceError(f"INL share {share_lsb} LSB: must be above zero")
-    if not load > 0:
-        raise ImpedanceError(f"load {load} ohm: must be above zero")
-    return (2.0**bits) ** 2 * load / (4 * share_lsb)
-
+# figures
 
 def least(measurements):
     """The measurement of lowest resistance."""
@@ -102,12 +87,6 @@ def shortfalls(measurements, required):
     short = [dict(entry, ratio=required / entry["rout_ohm"]) for entry in measurements
              if entry["rout_ohm"] < required]
     return sorted(short, key=lambda entry: entry["ratio"], reverse=True)
-
-
-def cascode_hand_ohm(gds_cs, gm_cas, gmb_cas, gds_cas):
-    """r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs."""
-    ro_cs, ro_cas = 1 / gds_cs, 1 / gds_cas
-    return ro_cs + ro_cas + (gm_cas + gmb_cas) * ro_cas * ro_cs
 
 
 def step_resistance(voltages, currents):
@@ -287,13 +266,6 @@ def _probes(views, voltages):
     return probes
 
 
-def headroom_vb(row, target):
-    """V_B of a cell at one crossing of the headroom step."""
-    # headroom imports this module for the requirement
-    from nilstar import headroom
-    return headroom.node_voltages(row, target)[1]
-
-
 def bench_deck(corner, design, size, views, bias, voltages):
     """One deck per corner: VBP and VBC from the headroom step, every unit view, a DC step and an AC run."""
     lines = [
@@ -395,7 +367,7 @@ def measure(design, size, extracted_text, workdir, bias):
     """Figures of every view at every corner with the unit's drain at its cell's V_B, keyed corner -> view -> voltage."""
     views = unit_views(design, size, extracted_text)
     result = {}
-    for name, corner in corners.load().items():
+    for name, corner in corners.of(design).items():
         voltages = (round(bias.drain_v[name], 4),)
         deck, probes = bench_deck(corner, design, size, views, bias, voltages)
         folder = Path(workdir) / f"bench-{name}"
@@ -413,7 +385,7 @@ def measure(design, size, extracted_text, workdir, bias):
 
 # report
 
-def _positive(values, option):
+def positive(values, option):
     for value in values:
         if not (math.isfinite(value) and value > 0):
             raise ImpedanceError(f"{option}: {value:g} must be above zero")
@@ -536,36 +508,3 @@ def characterise(design, size, workdir, bias):
     workdir = Path(workdir)
     extracted = extract_unit(design, size, workdir / "extract")
     return measure(design, size, extracted, workdir, bias)
-
-
-def command(arguments):
-    if arguments.share:
-        shares = tuple(arguments.share)
-    else:
-        shares = TABLE2_SHARES_LSB if arguments.table2 else SHARES_LSB
-    _positive(shares, "--share")
-    if arguments.load_ohm is not None:
-        _positive([arguments.load_ohm], "--load-ohm")
-    design = design_file.load(arguments.design)
-
-    if arguments.table2:
-        load = PAPER_LOAD_OHM if arguments.load_ohm is None else arguments.load_ohm
-        rows = table2(read_table2(PAPER_TABLE2), load, shares)
-        print(json.dumps({"load_ohm": load, "rows": rows}, indent=2) if arguments.json
-              else table2_report(rows, load))
-        return 0
-
-    load = load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
-    # refused before the headroom step, which takes minutes
-    signoff_files(design)
-    # headroom imports this module for the requirement
-    from nilstar import headroom
-    with spice.work_folder(arguments.work) as work:
-        plan = headroom.plan(design, work / "sizing")
-        size, bias = plan.unit.size, plan_bias(plan)
-        figures = characterise(plan.design, size, work, bias)
-    if arguments.json:
-        print(json.dumps(summary(plan.design, size, figures, load, shares, bias), indent=2))
-    else:
-        print(report(plan.design, size, figures, load, shares, arguments.load_ohm is None, bias))
-    return 0

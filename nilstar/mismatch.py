@@ -8,14 +8,12 @@ Pelgrom's sigma(V_T) = A_VT / sqrt(WL) over the geometries. The threshold each
 instance reports is fitted the same way, as a second reading of the kit's coefficient.
 """
 
-import json
 from dataclasses import dataclass
 from statistics import NormalDist
 
 import numpy as np
 
 from nilstar import corners, devices, kit, netlist, spice
-from nilstar import design as design_file
 
 CONFIDENCE = 0.95
 SAMPLES = 200
@@ -185,7 +183,7 @@ def inversion_levels(design):
 def measure(design, workdir, types=None, count=SAMPLES, geometries=GEOMETRIES, first_seed=FIRST_SEED):
     """Monte Carlo of every geometry of the listed device types at tt; returns {device: [Geometry]}."""
     types = list(types or geometries)
-    corner = corners.load()["tt"]
+    corner = corners.of(design)["tt"]
     vdd = design.vdd_nom
     levels = inversion_levels(design)
 
@@ -194,7 +192,7 @@ def measure(design, workdir, types=None, count=SAMPLES, geometries=GEOMETRIES, f
     for device in types:
         kit.vth_mismatch_coefficient(device)
         vds = levels[device] + devices.SATURATION_MARGIN_V
-        tables = devices.sweep("tt", vdd, [(device, w, (l,), vds, 0.0) for w, l in geometries[device]], workdir)
+        tables = devices.sweep(corner, vdd, [(device, w, (l,), vds, 0.0) for w, l in geometries[device]], workdir)
         for (width, length), table in zip(geometries[device], tables):
             vgs = table.at_vdsat(length, levels[device])["vsg"]
             deck, _ = device_deck(device, width, length, vgs, vds, count, seed, corner, vdd)
@@ -292,7 +290,7 @@ def read_currents(path, count, label):
 
 def measure_unit(design, size, bias, workdir, count=UNIT_SAMPLES, decks=UNIT_DECKS):
     """sigma(I)/I of the drawn unit at tt; bias holds vdd, vbp, vbc and vout in volts."""
-    corner = corners.load()["tt"]
+    corner = corners.of(design)["tt"]
     share = -(-count // decks)
     seeds = tuple(FIRST_UNIT_SEED + index for index in range(decks))
     jobs = [(unit_deck(design, size, bias, share, seed, corner), workdir, "mismatch-unit", "mc", "mc.txt")
@@ -366,15 +364,3 @@ def report(results):
                 lines.append(f"  finding: the kit's coefficient lies outside the {name} fit's interval")
         lines.append("")
     return "\n".join(lines).rstrip()
-
-
-def command(arguments):
-    design = design_file.load(arguments.design)
-    with spice.work_folder(arguments.work) as work:
-        results = measure(design, work)
-    if arguments.json:
-        print(json.dumps(summary(results), indent=2))
-    else:
-        print(report(results))
-    return 0
-

@@ -16,7 +16,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from nilstar import kit
+import jinja2
+
+from nilstar import corners, kit, netlist, sizing, spice
 
 RESISTOR = "sky130_fd_pr__res_high_po"
 RESISTOR_CORNERS = ("low", "typical", "high")
@@ -60,10 +62,9 @@ class ResistorError(Exception):
     """A design that no factors fit, or kit parameters that cannot be read; the message names which."""
 
 
-def supply_limit_a(path=None):
-    """The specification's limit on the AVDD current, in A."""
-    from nilstar import corners
-    return _supply_limit(Path(path) if path else corners.SPECIFICATION)
+def supply_limit_a(path):
+    """The limit on the AVDD current in a limits file, in A."""
+    return _supply_limit(Path(path))
 
 
 @functools.lru_cache(maxsize=4)
@@ -277,7 +278,6 @@ class Candidate:
 
 
 def unit_sigma(design):
-    from nilstar import sizing
     return sizing.sigma_target(design.bits, design.inl_yield, design.inl_at_lsb)
 
 
@@ -328,7 +328,7 @@ def evaluate(design, resistor, k, p, q, width=WIDTH_UM, footprint_um2=None, sigm
                           f"{label} carries {table[where]:.1f} uA/um at res {where[0]}, {where[1]:g} C, "
                           f"above {DENSITY_MAX_UA_UM:g}"))
     supply = candidate.supply_a(units)
-    limit = supply_limit_a()
+    limit = supply_limit_a(corners.specification(design))
     if supply > limit:
         fails.append(("supply", supply / limit - 1,
                       f"AVDD would carry {1e3 * supply:.3f} mA with the {k} reference units' "
@@ -602,7 +602,7 @@ def report(design, choice):
         f"with the OTA's {100 * ALLOCATION['ota']:g} % offset; R_B carries {max(chosen.rb_density_ua_um.values()):.1f} "
         f"uA/um at the most. I_REF reaches {1e6 * chosen.reference_a[highest]:.1f} uA at res {highest[0]}, "
         f"{highest[1]:g} C, and AVDD {1e3 * chosen.supply_a(design.units):.3f} mA with "
-        f"{1e3 * OTHER_BRANCHES_A:g} mA of other branches (limit {1e3 * supply_limit_a():g} mA)",
+        f"{1e3 * OTHER_BRANCHES_A:g} mA of other branches (limit {1e3 * supply_limit_a(corners.specification(design)):g} mA)",
         "",
         "order: " + " ".join(["D"] + choice.order + ["D"]) + " (P, N: R_T of OUTP, OUTN; B: R_B; D: dummy)",
         "centroids from the centre, in segment pitches: "
@@ -664,9 +664,6 @@ BENCH_COLUMNS = ("r_tp", "r_tn", "r_b", "outp_v", "outn_v", "fixed_outp_v", "fix
 
 def bench(design, choice, res):
     """The operating-point deck of the rnet cell at one resistor corner and every temperature."""
-    import jinja2
-
-    from nilstar import netlist
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCH), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(BENCH_TEMPLATE).render(
@@ -680,7 +677,6 @@ def bench(design, choice, res):
 
 def simulate(design, choice, workdir):
     """{(res, temp): {column: value}} of the rnet bench at every resistor corner and temperature."""
-    from nilstar import spice
     temps = temperatures(design)
     jobs = [(bench(design, choice, res), workdir, f"rnet-{res}", "rnet", f"{BENCH_RESULT}{len(temps) - 1}.txt")
             for res in RESISTOR_CORNERS]
@@ -702,7 +698,6 @@ MC_RESULT = "segments.txt"
 
 
 def mismatch_deck(width, length, count, seed):
-    import jinja2
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCH), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(MC_TEMPLATE).render(
@@ -713,7 +708,6 @@ def mismatch_deck(width, length, count, seed):
 
 def measured_sigma(width, length, count, seed, workdir):
     """sigma(R)/R of count segments drawn under the kit's mismatch, one ngspice run."""
-    from nilstar import spice
     folder = spice.cached(mismatch_deck(width, length, count, seed), workdir, f"segment-{seed}", "segments",
                           MC_RESULT)
     data = spice.read_columns(folder / MC_RESULT, count)

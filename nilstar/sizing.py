@@ -15,7 +15,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from nilstar import kit, mismatch
+from nilstar import corners, kit, mismatch
 from nilstar.devices import SATURATION_MARGIN_V, Sweep, sweep  # noqa: F401
 
 CS_LENGTHS_UM = tuple(np.round(np.arange(2.0, 20.01, 0.5), 3))
@@ -177,7 +177,7 @@ def predict_unit(design, workdir, target=None):
     avt_cs, avt_cas = fit_cs.current.avt, fit_cas.threshold.avt
 
     # device sweeps at the unit's bias
-    cs_sweep, cas_sweep = sweep("tt", vdd, [
+    cs_sweep, cas_sweep = sweep(corners.of(design)["tt"], vdd, [
         (kit.PMOS, CS_REFERENCE_WIDTH_UM, CS_LENGTHS_UM, cs_vsd, 0.0),
         (kit.PMOS_LVT, CAS_REFERENCE_WIDTH_UM, (cas_l,), cas_vsd, cs_vsd),
     ], workdir)

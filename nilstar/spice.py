@@ -1,7 +1,9 @@
 """Running ngspice in batch mode, one thread and one folder per run."""
 
+import functools
 import hashlib
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -57,14 +59,83 @@ def work_folder(path=None):
         shutil.rmtree(folder, ignore_errors=True)
 
 
-def cached(deck, parent, prefix, name, data):
-    """Run a deck once into a folder named by its hash, and return that folder.
+@functools.lru_cache(maxsize=1)
+def version():
+    """ngspice's own version line, which enters every cache key."""
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError("ngspice -v ran past 60 s") from None
+    found = re.search(r"ngspice-\S+", result.stdout + result.stderr)
+    if not found:
+        raise SpiceError(f"ngspice -v printed no version: {(result.stdout + result.stderr).strip()[:200]!r}")
+    return found.group(0)
 
-    The folder is reused only when it holds the data file and a marker written after a
-    clean run, so a run that failed after writing its data is run again.
+
+# .lib FILE SECTION and .include FILE; a .lib with one word opens a section of a library
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(\s+\S+)?", re.IGNORECASE)
+
+
+def _included(text, folder, lib_needs_section):
+    found = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        keyword = line.split()[0].lower()
+        if keyword == ".lib" and lib_needs_section and not match.group(2):
+            continue
+        path = Path(match.group(1).strip("\"'"))
+        found.append(path if path.is_absolute() else folder / path)
+    return found
+
+
+@functools.lru_cache(maxsize=None)
+def _read_model(path, mtime_ns, size):
+    """(hash, included files) of one model file, read once per state of the file."""
+    data = Path(path).read_bytes()
+    return hashlib.sha256(data).hexdigest(), tuple(
+        _included(data.decode(errors="replace"), Path(path).parent, lib_needs_section=True))
+
+
+def model_files(deck, folder="."):
+    """{file: hash} of every file the deck includes, and of every file those include in turn."""
+    seen, pending = {}, _included(deck, Path(folder), lib_needs_section=False)
+    while pending:
+        path = pending.pop(0).resolve()
+        if path in seen:
+            continue
+        try:
+            status = path.stat()
+            digest, included = _read_model(str(path), status.st_mtime_ns, status.st_size)
+        except OSError as error:
+            raise SpiceError(f"{path}: the deck includes a file that cannot be read ({error.strerror})") from None
+        seen[path] = digest
+        pending += included
+    return dict(sorted(seen.items()))
+
+
+def cache_key(deck, folder="."):
+    """Hash of the deck, the ngspice version and every model file it includes."""
+    digest = hashlib.sha256(deck.encode())
+    digest.update(b"\0" + version().encode())
+    for path, file_digest in model_files(deck, folder).items():
+        digest.update(f"\0{path}\0{file_digest}".encode())
+    return digest.hexdigest()[:16]
+
+
+def cached(deck, parent, prefix, name, data):
+    """Run a deck once into a folder named by its key, and return that folder.
+
+    The key covers the deck, the ngspice version and the model files the deck includes, so a
+    changed kit or simulator runs again. The folder is reused only when it holds the data file
+    and a marker written after a clean run, so a run that failed after writing its data is run
+    again.
     """
-    key = hashlib.sha256(deck.encode()).hexdigest()[:16]
-    folder = Path(parent) / f"{prefix}-{key}"
+    folder = Path(parent) / f"{prefix}-{cache_key(deck, parent)}"
     marker = folder / f"{name}.done"
     if not ((folder / data).is_file() and marker.is_file()):
         marker.unlink(missing_ok=True)

@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,15 +17,33 @@ def dac10():
 
 
 @pytest.fixture(scope="session")
-def sizing_work(tmp_path_factory):
-    """The simulation folder of the default sizing, whose cached runs other tests reuse."""
-    return tmp_path_factory.mktemp("sizing")
+def sizing_work():
+    """The build's simulation folder, so that a test sizing a design reuses the runs of make.
+
+    Its runs are keyed on the deck, the ngspice version and the kit's model files, so a run
+    left by an older kit or simulator is never taken.
+    """
+    folder = ROOT / "build" / "sweeps"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
 
 
 @pytest.fixture(scope="session")
 def dac10_plan(dac10, sizing_work):
-    """The headroom plan of the default design, sharing the sizing's simulation folder."""
+    """The headroom plan of the default design, from the build's cached runs."""
     return headroom.plan(dac10, sizing_work)
+
+
+@pytest.fixture(scope="session")
+def second_build():
+    """The second design as make builds it into build/dac10_1ua, built here when make has not run."""
+    out = ROOT / "build" / "dac10_1ua"
+    if not (out / "headroom.json").is_file():
+        result = subprocess.run(
+            [sys.executable, "-m", "nilstar", "build", "design/dac10_1ua.yaml", "--out", "build/dac10_1ua",
+             "--work", "build/sweeps"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        assert result.returncode == 0, result.stderr
+    return out
 
 
 @pytest.fixture(scope="session")

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from nilstar import cells, headroom, kit, netlist, spice
+from nilstar import cells, headroom_report, kit, netlist, spice, windows
 
 # limits of hand minus simulation. The LSB switch's hand V_SG is taken at the MSB cell's V_SB,
 # which moves the LSB cell's V_B and its M_CAS and switch margins by up to 7 mV.
@@ -37,7 +37,7 @@ def differences(dac10_plan, simulated):
 @pytest.fixture(scope="module")
 def places(dac10_plan):
     """Row of the plan at each compared crossing."""
-    summary = headroom.summary(dac10_plan)
+    summary = headroom_report.summary(dac10_plan)
     entries = summary["crossings"]
     found = {entry["corner"]: index for index, entry in enumerate(entries) if entry["corner"]}
     found["smallest margin"] = next(index for index, entry in enumerate(entries)
@@ -143,7 +143,7 @@ def test_output_currents_match_hand(where, places, differences, simulated):
 def test_printed_drops_add_up(where, places, simulated, dac10_plan):
     """The printed V_SD belong to the stack: AVDD down to V_B, and V_B down to the highest output."""
     found = simulated[places[where]]
-    vdd, vout = found["crossing"].vdd, headroom.highest_output(dac10_plan.design)
+    vdd, vout = found["crossing"].vdd, windows.highest_output(dac10_plan.design)
     for kind in cells.KINDS:
         vsd, vb = found["vsd_v"][kind], found["vb_v"][kind]
         assert vdd - vsd["cs"] - vsd["cas"] == pytest.approx(vb, abs=STACK_TOLERANCE_V)
@@ -160,7 +160,7 @@ def test_array_saturated_at_ss_cold(places, simulated):
 
 def test_switch_saturation_just_either_side():
     values = {key: 0.3 for key, _ in cells.probes(0)}
-    crossing = headroom.Crossing("tt", 27.0, 1.8, "typical")
+    crossing = windows.Crossing("tt", 27.0, 1.8, "typical")
     for vsd, saturated in ((0.3001, True), (0.2999, False)):
         values[("lsb", "switch", "vds")] = vsd
         result = cells.figures(crossing, values)

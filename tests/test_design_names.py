@@ -2,7 +2,6 @@
 
 import shutil
 import subprocess
-import sys
 
 import pytest
 
@@ -32,21 +31,6 @@ def assert_named(gds_dir, name):
     assert gds_cells(gds_dir / f"{name}_quad.gds") == {f"{name}_quad": [f"{name}_unit"]}
 
 
-@pytest.fixture(scope="module")
-def dac10_1ua_project(tmp_path_factory, sizing_work):
-    """A project copy in which nilstar build has drawn the second design, beside its sign-off configuration."""
-    project = tmp_path_factory.mktemp("dac10_1ua")
-    for folder in ("design", "netlist"):
-        shutil.copytree(ROOT / folder, project / folder)
-    (project / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "dac10_1ua.toml", project / "signoff")
-    result = subprocess.run(
-        [sys.executable, "-m", "nilstar", "build", "design/dac10_1ua.yaml", "--out", "build/dac10_1ua",
-         "--work", str(sizing_work)], cwd=project, capture_output=True, text=True, timeout=1800)
-    assert result.returncode == 0, result.stderr
-    return project
-
-
 def test_cells_of_a_design_named_other(tmp_path):
     cells = layout.build_cells(SIZE, tmp_path, "other")
     assert sorted(cells) == ["other_dummy", "other_quad", "other_unit"]
@@ -54,14 +38,14 @@ def test_cells_of_a_design_named_other(tmp_path):
     assert (tmp_path / "mag" / "other_quad.mag").read_text().count("use other_unit ") == 4
 
 
-def test_build_of_the_second_design_names_its_cells(dac10_1ua_project):
-    assert_named(dac10_1ua_project / "build" / "dac10_1ua" / "gds", "dac10_1ua")
+def test_build_of_the_second_design_names_its_cells(second_build):
+    assert_named(second_build / "gds", "dac10_1ua")
 
 
-def test_second_design_passes_drc_lvs_and_rebuilt(dac10_1ua_project):
+def test_second_design_passes_drc_lvs_and_rebuilt(second_build):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     result = subprocess.run(["signoff", "run", "signoff/dac10_1ua.toml", "--only", "drc,lvs,rebuilt"],
-                            cwd=dac10_1ua_project, capture_output=True, text=True, timeout=600)
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
     for check in ("drc", "lvs", "rebuilt"):
         assert f"PASS  {check} " in result.stdout, result.stdout + result.stderr

@@ -14,8 +14,9 @@ import numpy as np
 import pytest
 
 from nilstar import design as design_file
-from nilstar import devices, headroom, kit, spice
-from nilstar.headroom import Allocation, HeadroomError
+from nilstar import corners, devices, headroom, headroom_report, kit, spice, windows
+from nilstar.headroom import Allocation
+from nilstar.windows import HeadroomError
 
 CASES = Path(__file__).parent / "cases" / "headroom"
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,28 +26,28 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_window_by_hand():
     # bottom 0.515 + 0.11 + 0.05, top 1.62 - 0.42 - 0.12 - 0.1
-    bottom, top = headroom.window(0.515, 1.62, 0.42, 0.11, 0.12)
+    bottom, top = windows.window(0.515, 1.62, 0.42, 0.11, 0.12)
     assert bottom == pytest.approx(0.675, abs=1e-12)
     assert top == pytest.approx(0.98, abs=1e-12)
 
 
 def test_spread_by_hand():
     # 3 * hypot(2, 1.5) mV + 4 mV = 7.5 + 4 mV
-    assert headroom.spread(0.002, 0.0015, 0.004) == pytest.approx(0.0115, abs=1e-12)
+    assert windows.spread(0.002, 0.0015, 0.004) == pytest.approx(0.0115, abs=1e-12)
 
 
 def test_feasible_by_hand():
     # a cell at target + 20 mV keeps 11.5 mV from both edges of 0.675 to 0.98 V
-    low, high = headroom.feasible(0.675, 0.98, 0.02, 0.0115)
+    low, high = windows.feasible(0.675, 0.98, 0.02, 0.0115)
     assert low == pytest.approx(0.6665, abs=1e-12)
     assert high == pytest.approx(0.9485, abs=1e-12)
-    low, high = headroom.feasible(0.675, 0.98, -0.02, 0.0115)
+    low, high = windows.feasible(0.675, 0.98, -0.02, 0.0115)
     assert (low, high) == (pytest.approx(0.7065, abs=1e-12), pytest.approx(0.9885, abs=1e-12))
 
 
 def test_ripple_by_hand():
     # 78 switches of 20 fC into 180 pF is 8.67 mV
-    assert headroom.ripple(78, 20e-15, 180e-12) == pytest.approx(8.6667e-3, rel=1e-4)
+    assert windows.ripple(78, 20e-15, 180e-12) == pytest.approx(8.6667e-3, rel=1e-4)
 
 
 def device(vsg, vdsat, gm=1e-5, gmbs=0.0, gds=0.0):
@@ -54,11 +55,11 @@ def device(vsg, vdsat, gm=1e-5, gmbs=0.0, gds=0.0):
 
 
 def test_windows_of_one_row_by_hand():
-    row = {"crossing": headroom.Crossing("ss", 125.0, 1.62, "low"),
+    row = {"crossing": windows.Crossing("ss", 125.0, 1.62, "low"),
            "msb": device(0.70, 0.15), "lsb": device(0.67, 0.16), "cas": device(0.80, 0.13), "cs": device(1.30, 0.36),
            "source_v": 0.85}
     sigma = {"msb": 0.003, "lsb": 0.012, "replica": 0.004, "cas": 0.002}
-    placed = headroom.windows([row], 0.515, 0.47, sigma, 0.02, 0.006)[0]
+    placed = windows.crossing_windows([row], 0.515, 0.47, sigma, 0.02, 0.006)[0]
     # top 1.62 - 0.47 - 0.13 - 0.1 - 3 * 2 mV = 0.914; strays 3 * 5 + 20 + 6 = 41 mV, 3 * 12.649 + 26 = 63.947 mV
     msb, lsb = placed["cells"]["msb"], placed["cells"]["lsb"]
     assert (msb["bottom_v"], msb["top_v"]) == (pytest.approx(0.715), pytest.approx(0.914))
@@ -80,19 +81,19 @@ def test_common_node_with_the_body_effect_by_hand():
     # figures taken with the source at 0.85 V; eta = (0.8 + 0.2) / 4 = 0.25:
     # V_B = (0.1 + 0.70 + 0.25 * 0.85) / 1.25 = 0.81
     row = {"msb": device(0.70, 0.15, gm=4e-5, gmbs=0.8e-5, gds=0.2e-5), "source_v": 0.85}
-    assert headroom.common_node(row, 0.1) == pytest.approx(0.81, abs=1e-12)
+    assert windows.common_node(row, 0.1) == pytest.approx(0.81, abs=1e-12)
     # the VSWL that puts V_B at 0.90 V: 0.90 - (0.70 - 0.25 * 0.05) = 0.2125 V
-    assert headroom.node_voltages(row, 0.90) == (pytest.approx(0.2125, abs=1e-12), 0.90)
+    assert windows.node_voltages(row, 0.90) == (pytest.approx(0.2125, abs=1e-12), 0.90)
     # a target of 0.80 V would need VSWL 0.0875 V, below the floor, so V_B rests at 0.81 V
-    assert headroom.node_voltages(row, 0.80) == (0.1, pytest.approx(0.81, abs=1e-12))
+    assert windows.node_voltages(row, 0.80) == (0.1, pytest.approx(0.81, abs=1e-12))
     # at 0.81 V VSWL sits on the floor exactly, and at 0.8101 V just above it
-    assert headroom.node_voltages(row, 0.81) == (pytest.approx(0.1, abs=1e-12), pytest.approx(0.81, abs=1e-12))
-    assert headroom.node_voltages(row, 0.8101) == (pytest.approx(0.100125, abs=1e-12), 0.8101)
+    assert windows.node_voltages(row, 0.81) == (pytest.approx(0.1, abs=1e-12), pytest.approx(0.81, abs=1e-12))
+    assert windows.node_voltages(row, 0.8101) == (pytest.approx(0.100125, abs=1e-12), 0.8101)
 
 
 def test_target_error_by_hand():
     # 160/93 VREF: sqrt((1.7204 * 5 mV)^2 + (5 mV)^2 + (0.5 % of 0.8602 V)^2) = 10.84 mV
-    assert headroom.target_error(Fraction(160, 93), 0.5) == pytest.approx(0.010840, abs=1e-6)
+    assert windows.target_error(Fraction(160, 93), 0.5) == pytest.approx(0.010840, abs=1e-6)
 
 
 def test_replica_load_by_hand():
@@ -114,7 +115,7 @@ def test_generator_segments_by_area(length, segments):
     # 6400 um^2 in segments of (5.73 + 2) x (L + 5) um: at L = 46.745 um 16.0004 of them fit,
     # at 46.75 um 15.9990; at 24.6 um 27.97
     choice = SimpleNamespace(chosen=SimpleNamespace(width_um=5.73, length_um=length))
-    assert headroom.generator_segments(choice) == segments
+    assert windows.generator_segments(choice) == segments
 
 
 def charged(name, msb, lsb, load):
@@ -123,8 +124,8 @@ def charged(name, msb, lsb, load):
 
 def test_load_width_by_hand():
     # (40 - 4) fC at 2 fC per um of load is 18 um
-    reference = headroom.Crossing("tt", 27.0, 1.8, "typical")
-    rows = [dict(charged("ss", 50e-15, 5e-15, 3e-15), crossing=headroom.Crossing("ss", 27.0, 1.8, "typical")),
+    reference = windows.Crossing("tt", 27.0, 1.8, "typical")
+    rows = [dict(charged("ss", 50e-15, 5e-15, 3e-15), crossing=windows.Crossing("ss", 27.0, 1.8, "typical")),
             dict(charged("tt", 40e-15, 4e-15, 2e-15), crossing=reference)]
     assert headroom.load_width(rows, None, reference) == pytest.approx(18.0)
     rows[1]["lsb_charge_c"] = 41e-15
@@ -146,15 +147,15 @@ def test_full_scale_charge_in_both_orders(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_in_both_orders(order):
     entries = [{"name": "narrow", "margin_v": 0.04}, {"name": "wide", "margin_v": 0.09}][::order]
-    assert headroom.pick(entries, "margin_v")["name"] == "narrow"
-    assert headroom.pick(entries, "margin_v", least=False)["name"] == "wide"
+    assert windows.pick(entries, "margin_v")["name"] == "narrow"
+    assert windows.pick(entries, "margin_v", least=False)["name"] == "wide"
 
 
 def test_pick_keeps_the_first_of_equals_and_refuses_nothing():
     entries = [{"name": "first", "margin_v": 0.05}, {"name": "second", "margin_v": 0.05}]
-    assert headroom.pick(entries, "margin_v")["name"] == "first"
+    assert windows.pick(entries, "margin_v")["name"] == "first"
     with pytest.raises(HeadroomError, match="no crossing"):
-        headroom.pick([], "margin_v")
+        windows.pick([], "margin_v")
 
 
 def bounded(name, low, high, reach=(0.0, 2.0)):
@@ -164,7 +165,7 @@ def bounded(name, low, high, reach=(0.0, 2.0)):
 @pytest.mark.parametrize("order", [1, -1])
 def test_overlap_in_both_orders(order):
     rows = [bounded("sets low", 0.82, 0.95), bounded("sets high", 0.78, 0.88), bounded("loose", 0.70, 1.00)]
-    low, high, low_row, high_row = headroom.overlap(rows[::order])
+    low, high, low_row, high_row = windows.overlap(rows[::order])
     assert (low, high) == (0.82, 0.88)
     assert (low_row["name"], high_row["name"]) == ("sets low", "sets high")
 
@@ -177,12 +178,12 @@ def test_overlap_in_both_orders(order):
     (0.9501, (0.9501, 0.95)),     # above: no target keeps V_B in the window
 ])
 def test_target_bounds_just_past_the_vswl_floor(floor, bounds):
-    assert headroom.target_bounds(bounded("", 0.78, 0.95, (floor, floor + 0.6))) == bounds
+    assert windows.target_bounds(bounded("", 0.78, 0.95, (floor, floor + 0.6))) == bounds
 
 
 def test_target_bounds_just_past_the_vswl_top():
-    assert headroom.target_bounds(bounded("", 0.78, 0.95, (0.0, 0.9501))) == (0.78, 0.95)
-    assert headroom.target_bounds(bounded("", 0.78, 0.95, (0.0, 0.9499))) == (0.78, 0.9499)
+    assert windows.target_bounds(bounded("", 0.78, 0.95, (0.0, 0.9501))) == (0.78, 0.95)
+    assert windows.target_bounds(bounded("", 0.78, 0.95, (0.0, 0.9499))) == (0.78, 0.9499)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -190,7 +191,7 @@ def test_overlap_holds_the_vswl_reach_at_both_ends(order):
     # the first crossing's floor lies above its window, the second's VSWL top caps its targets
     rows = [bounded("floor", 0.70, 0.84, (0.85, 1.45)), bounded("top", 0.70, 0.95, (0.10, 0.83)),
             bounded("loose", 0.80, 1.00)]
-    low, high, low_row, high_row = headroom.overlap(rows[::order])
+    low, high, low_row, high_row = windows.overlap(rows[::order])
     assert (low, high) == (0.85, 0.83)
     assert (low_row["name"], high_row["name"]) == ("floor", "top")
 
@@ -199,7 +200,7 @@ def test_overlap_holds_the_vswl_reach_at_both_ends(order):
 def test_overlap_of_floors_inside_their_windows(order):
     # where every floor lies inside its window only the tops bound the target
     rows = [bounded("first", 0.70, 0.90, (0.75, 1.35)), bounded("second", 0.72, 0.88, (0.80, 1.40))]
-    low, high, _, high_row = headroom.overlap(rows[::order])
+    low, high, _, high_row = windows.overlap(rows[::order])
     assert (low, high, high_row["name"]) == (-math.inf, 0.88, "second")
 
 
@@ -207,44 +208,44 @@ def test_overlap_of_floors_inside_their_windows(order):
 
 def test_generator_factors():
     # unit copies and segments, each 16 at most
-    assert headroom.generator_factors(160) == (10, 16)
-    assert headroom.generator_factors(154) == (11, 14)
-    assert headroom.generator_factors(256) == (16, 16)
-    assert headroom.generator_factors(257) is None
-    assert headroom.generator_factors(157) is None
+    assert windows.generator_factors(160) == (10, 16)
+    assert windows.generator_factors(154) == (11, 14)
+    assert windows.generator_factors(256) == (16, 16)
+    assert windows.generator_factors(257) is None
+    assert windows.generator_factors(157) is None
     # more copies at a smaller I_u: 304 = 19 x 16
-    assert headroom.generator_factors(304) is None
-    assert headroom.generator_factors(304, copies=32) == (19, 16)
+    assert windows.generator_factors(304) is None
+    assert windows.generator_factors(304, copies=32) == (19, 16)
 
 
 @pytest.mark.parametrize("current,copies", [(2e-6, 16), (1e-6, 32), (1.0001e-6, 31), (2.0001e-6, 15), (64e-6, 1)])
 def test_generator_copies_at_32_ua(current, copies):
-    assert headroom.generator_copies(SimpleNamespace(unit_current_a=current)) == copies
+    assert windows.generator_copies(SimpleNamespace(unit_current_a=current)) == copies
 
 
 def test_choose_multiple_by_hand():
     # middle 0.86 V = 159.96 / 93 VREF, and 160 = 10 x 16
-    assert headroom.choose_multiple(0.85, 0.87, 0.5, 93) == Fraction(160, 93)
+    assert windows.choose_multiple(0.85, 0.87, 0.5, 93) == Fraction(160, 93)
     # 0.844 V = 156.98 / 93; 157 is prime, so one step down to 156 = 12 x 13, before 158 = 2 x 79
-    assert headroom.choose_multiple(0.844, 0.844, 0.5, 93) == Fraction(156, 93)
+    assert windows.choose_multiple(0.844, 0.844, 0.5, 93) == Fraction(156, 93)
     # 0.8763 V = 162.99 / 93; 163, 162, 164, 161 cannot be made, 165 = 11 x 15 can
-    assert headroom.choose_multiple(0.8763, 0.8763, 0.5, 93) == Fraction(165, 93)
+    assert windows.choose_multiple(0.8763, 0.8763, 0.5, 93) == Fraction(165, 93)
     # the resize design's k q = 186 needs more than 16 x 16 near 0.82 V: 305 = 5 x 61, so 304 = 19 x 16
-    assert headroom.choose_multiple(0.82, 0.82, 0.5, 186) == Fraction(256, 186)
-    assert headroom.choose_multiple(0.82, 0.82, 0.5, 186, copies=32) == Fraction(304, 186)
+    assert windows.choose_multiple(0.82, 0.82, 0.5, 186) == Fraction(256, 186)
+    assert windows.choose_multiple(0.82, 0.82, 0.5, 186, copies=32) == Fraction(304, 186)
 
 
 def test_choose_multiple_with_more_segments():
     # 0.82 V over k q = 341 asks for 559: 32 copies into 16 segments make 512 at most, into 30
     # segments 558 = 31 x 18
-    assert headroom.choose_multiple(0.82, 0.82, 0.5, 341, copies=32) == Fraction(512, 341)
-    assert headroom.choose_multiple(0.82, 0.82, 0.5, 341, copies=32, segments=30) == Fraction(558, 341)
+    assert windows.choose_multiple(0.82, 0.82, 0.5, 341, copies=32) == Fraction(512, 341)
+    assert windows.choose_multiple(0.82, 0.82, 0.5, 341, copies=32, segments=30) == Fraction(558, 341)
 
 
 def test_choose_multiple_beyond_the_generator_is_refused():
     # 1000 / 1 VREF needs a product above 16 x 16
     with pytest.raises(HeadroomError, match="no multiple of VREF = 0.001 V near 1.000 V"):
-        headroom.choose_multiple(1.0, 1.0, 0.001, 1)
+        windows.choose_multiple(1.0, 1.0, 0.001, 1)
 
 
 # the checks that refuse a design
@@ -319,7 +320,7 @@ def test_replica_switch_just_past_50_mv(order):
     rows = [{"name": "ff 125C 1.62V res low", "msb": {"vdsat": 0.2619}}, {"name": "tt 27C 1.80V res typical",
                                                                           "msb": {"vdsat": 0.10}}][::order]
     entries = headroom.replica_rows(rows, 0.828, 0.516)
-    assert headroom.pick(entries, "margin_v")["name"] == "ff 125C 1.62V res low"
+    assert windows.pick(entries, "margin_v")["name"] == "ff 125C 1.62V res low"
     headroom.refuse_replica(entries)
     rows[[row["name"] for row in rows].index("ff 125C 1.62V res low")]["msb"]["vdsat"] = 0.2621
     with pytest.raises(HeadroomError, match=r"VSWL replica switch has V_SD - V_dsat = 49\.9 mV at ff 125C 1\.62V"):
@@ -553,7 +554,7 @@ def test_bias_sweep_refuses_a_missing_file(tmp_path):
 # one crossing of the dac10 plan against its printed figures
 
 def test_one_crossing_by_hand(dac10_plan):
-    data = headroom.summary(dac10_plan)
+    data = headroom_report.summary(dac10_plan)
     assert dac10_plan.evaluation.settled
     crossings = data["crossings"]
     entry = next(item for item in crossings if item["name"] == data["smallest_margin_crossing"])
@@ -618,7 +619,7 @@ def test_one_crossing_by_hand(dac10_plan):
 
 
 def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
-    data = headroom.summary(dac10_plan)
+    data = headroom_report.summary(dac10_plan)
     lows, highs = [], []
     for item in data["crossings"]:
         low, high = item["targets_v"]
@@ -651,7 +652,7 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     evaluation = headroom.evaluate(design, dac10_plan.unit.size, dac10_plan.switch, sizing_work,
                                    dac10_plan.evaluation.target_v)
     assert evaluation.overlap_v == pytest.approx(overlap, abs=2e-5)
-    if overlap >= headroom.OVERLAP_MIN_V:
+    if overlap >= windows.OVERLAP_MIN_V:
         headroom.refuse(design, evaluation, [])
     else:
         with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.92 mV, under 50 mV"):
@@ -660,33 +661,32 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
 
 # design files through nilstar headroom
 
-@pytest.fixture(scope="module")
-def resize_work(tmp_path_factory):
-    """One folder for both resize files, which share the unit and its Monte Carlo at 1 uA."""
-    return tmp_path_factory.mktemp("resize")
-
-
 def headroom_command(path, workdir, *options):
     return subprocess.run([sys.executable, "-m", "nilstar", "headroom", str(path), "--work", str(workdir), *options],
                           cwd=ROOT, capture_output=True, text=True, timeout=1800)
 
 
-def test_resize_passes(resize_work):
-    design = design_file.load(CASES / "resize.yaml")
+def test_resize_passes(sizing_work):
+    # the resize example itself, whose runs make has left in the build's folder
+    path = ROOT / "design" / "dac10_1ua.yaml"
+    design = design_file.load(path)
     # 0.5 V / (1023 * 1 uA) = 488.8 ohm per output
     assert design.full_scale_v / (design.units * design.unit_current_a) == pytest.approx(488.8, abs=0.1)
-    result = headroom_command(CASES / "resize.yaml", resize_work, "--json")
+    result = headroom_command(path, sizing_work, "--json")
     assert result.returncode == 0, result.stderr
     data = json.loads(result.stdout)
-    assert data["design"] == "resize"
+    assert data["design"] == "dac10_1ua"
     assert data["overlap_v"][1] - data["overlap_v"][0] >= 0.05
     assert data["smallest_margin_v"] >= 0.05
 
 
-def test_one_volt_per_output_is_refused(resize_work):
-    result = headroom_command(CASES / "one_volt.yaml", resize_work)
+def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):
+    result = headroom_command(CASES / "one_volt.yaml", sizing_work)
     assert result.returncode == 1
     assert result.stdout == ""
     # the refusal names the crossing where the window closes, and its width
     assert re.search(r"^nilstar: V_FS = 1 V: the window closes at (ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high) "
-                     r"\(-\d+\.\d mV", result.stderr), result.stderr
+                     r"\(-\d+\.\d mV", result.stderr, re.MULTILINE), result.stderr
+    # refused at the nominal process, before the other processes and the Monte Carlo
+    assert "nominal check" in result.stderr
+    assert "Monte Carlo" not in result.stderr and "round 1" not in result.stderr, result.stderr

@@ -148,8 +148,8 @@ def test_units_carry_the_corner_unit_current(bias, figures):
 
 
 def test_bias_just_past_the_tolerance_fails(dac10):
-    corner = impedance.corners.load()["tt"]
-    names = list(impedance.corners.load())
+    corner = impedance.corners.of(dac10)["tt"]
+    names = list(impedance.corners.of(dac10))
     bias = impedance.StackBias(0.4, {name: dac10.unit_current_a for name in names}, {}, {}, {}, "a test bias")
     target = corner.vdd - 0.4
     good = {"current": dac10.unit_current_a * 1.009, "v_ncs": target + 0.0049}

@@ -123,8 +123,8 @@ def test_device_without_a_kit_coefficient_fails(dac10, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-def test_fixed_seed_repeats_and_another_seed_differs(tmp_path):
-    corner = corners.load()["tt"]
+def test_fixed_seed_repeats_and_another_seed_differs(tmp_path, dac10):
+    corner = corners.of(dac10)["tt"]
     jobs = [(mismatch.device_deck(kit.PMOS, 2.0, 4.0, 1.34, 0.4, 20, seed, corner, 1.8)[0], tmp_path / name,
              "mc", "mc", "mc.txt") for name, seed in (("first", 101), ("again", 101), ("other", 102))]
     first, again, other = (mismatch.read_instances(folder / "mc.txt", 20, "pfet_01v8")[0]

@@ -1,5 +1,7 @@
 # the resize example read as 1 V per output, which the switch window cannot hold
 name: resize
+# no limits of its own: the corners of dac10's specification
+specification: dac10
 kit: sky130
 bits: 10
 segmentation: {msb: 6, lsb: 4}

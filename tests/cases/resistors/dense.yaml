@@ -1,5 +1,7 @@
 # dense: 20 uA units into 0.3 V, more current than res_high_po segments and the supply carry at any k, p and q
 name: dense
+# no limits of its own: the corners of dac10's specification
+specification: dac10
 kit: sky130
 bits: 10
 segmentation: {msb: 6, lsb: 4}
