@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from nilstar import corners, kit, spice
+from nilstar import benches, corners, kit, spice
 
 # headroom kept above V_dsat on each device of the stack
 SATURATION_MARGIN_V = 0.1
@@ -70,37 +70,24 @@ def _sweep_deck(corner, vdd, groups):
     Voltages are magnitudes: a PMOS sits below its body at vdd, an NMOS above its body at ground.
     """
     setting = _setting(corner)
-    lines = [
-        f"nilstar device sweep at {setting.name}",
-        f".lib {kit.model_library()} {setting.process}",
-        f".option temp={setting.temp:g}",
-        f"VB body 0 {vdd}",
-        "VG gate 0 0",
-    ]
     vectors = ["v(gate)"]
+    entries = []
     index = 0
     for group, (device, width, lengths, vds, vsb) in enumerate(groups):
         nmos = kit.is_nmos(device)
         source, drain = (vsb, vsb + vds) if nmos else (vdd - vsb, vdd - vsb - vds)
-        body = "0" if nmos else "body"
-        lines.append(f"VS{group} src{group} 0 {source:.6g}")
+        entry = {"index": group, "source": f"{source:.6g}", "drain": f"{drain:.6g}", "body": "0" if nmos else "body",
+                 "model": device, "width": f"{width}", "devices": []}
         for length in lengths:
-            lines.append(f"VD{index} drain{index} 0 {drain:.6g}")
-            lines.append(f"X{index} drain{index} gate src{group} {body} {device} w={width} l={length}")
+            entry["devices"].append({"index": index, "length": f"{length}"})
             model = f"@m.x{index}.m{device}"
             vectors += [f"i(VD{index})"] + [f"{model}[{name}]" for name in ("gm", "gds", "vdsat", "vth")]
             index += 1
-    # device parameters reach the sweep's vectors only when saved by name
-    lines.append(".save " + " ".join(vectors))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"dc VG 0 {vdd} 0.002",
-        "wrdata sweep.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", len(vectors)
+        entries.append(entry)
+    deck = benches.render("devices/sweep.spice.j2", corner=setting.name, library=kit.model_library(),
+                          process=setting.process, temp=f"{setting.temp:g}", vdd=f"{vdd}", groups=entries,
+                          vectors=vectors)
+    return deck, len(vectors)
 
 
 def sweep(corner, vdd, groups, workdir):
@@ -149,30 +136,19 @@ def bias_deck(process, temps, biases):
     A VCVS puts every gate at the swept V_SG below its source (above it for an NMOS), so
     devices at any supply share one sweep, which is repeated at each temperature.
     """
-    lines = [
-        f"nilstar bias sweep at {process}",
-        f".lib {kit.model_library()} {process}",
-        "VSW sw 0 0",
-    ]
+    entries = []
     vectors = ["v(sw)"]
     for index, bias in enumerate(biases):
         sign = 1 if kit.is_nmos(bias.device) else -1
-        lines += [
-            f"VD{index} d{index} 0 {sign * bias.vsd:.6g}",
-            f"VB{index} b{index} 0 {-sign * bias.vsb:.6g}",
-            f"VO{index} o{index} 0 {sign * bias.vsg_offset:.6g}",
-            f"E{index} g{index} o{index} sw 0 {sign * bias.vsg_scale:.6g}",
-            f"X{index} d{index} g{index} 0 b{index} {bias.device} w={bias.width:.6g} l={bias.length:.6g}",
-        ]
+        entries.append({"index": index, "drain": f"{sign * bias.vsd:.6g}", "body": f"{-sign * bias.vsb:.6g}",
+                        "offset": f"{sign * bias.vsg_offset:.6g}", "scale": f"{sign * bias.vsg_scale:.6g}",
+                        "model": bias.device, "width": f"{bias.width:.6g}", "length": f"{bias.length:.6g}"})
         model = f"@m.x{index}.m{bias.device}"
         vectors += [f"i(VD{index})"] + [f"{model}[{name}]" for name in BIAS_FIGURES]
-    lines.append(".save " + " ".join(vectors))
-    lines += [".control", "set num_threads=1"]
-    for index, temp in enumerate(temps):
-        lines += [f"option temp={temp:g}", f"dc VSW 0 {GATE_SPAN_V} {GATE_STEP_V}",
-                  f"wrdata sweep{index}.txt " + " ".join(vectors)]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", len(vectors)
+    deck = benches.render("devices/bias.spice.j2", process=process, library=kit.model_library(), biases=entries,
+                          vectors=vectors, temps=[f"{temp:g}" for temp in temps], span=f"{GATE_SPAN_V}",
+                          step=f"{GATE_STEP_V}")
+    return deck, len(vectors)
 
 
 def bias_sweep(process, temps, biases, workdir):

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nilstar import corners, kit, layout, netlist, sizing, spice
+from nilstar import benches, corners, kit, layout, netlist, sizing, spice
 from nilstar import design as design_file
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -296,39 +296,18 @@ def headroom_vb(row, target):
 
 def bench_deck(corner, design, size, views, bias, voltages):
     """One deck per corner: VBP and VBC from the headroom step, every unit view, a DC step and an AC run."""
-    lines = [
-        f"nilstar unit output impedance at {corner.name}",
-        f".lib {kit.model_library()} {corner.process}",
-        f".option temp={corner.temp:g}",
-        OPTIONS,
-        *(entry["text"] for entry in views.values()),
-        "* supply and bias",
-        f"VDD avdd 0 {corner.vdd:g}",
-        f"VBP vbp 0 {bias.vbp[corner.name]:.6g}",
-        f"VBC vbc 0 {bias.vbc[corner.name]:.6g}",
-        "* step",
-        "VSTEP step 0 dc 0 ac 1",
-    ]
-    for index, voltage in enumerate(voltages):
-        lines.append(f"* units at {voltage:g} V")
-        for view, entry in views.items():
-            lines += [f"VO{view}{index} o{view}{index} step {voltage:g}",
-                      f"X{view}{index} avdd vbp vbc o{view}{index} {entry['cell']}"]
     probes = _probes(views, voltages)
     currents = [vector for key, vector in probes if key[-1] == "current"]
-    lines += [
-        ".save " + " ".join(vector for _, vector in probes),
-        ".control",
-        "set num_threads=1",
-        "set numdgt=15",
-        f"dc VSTEP {-STEP_V:g} {STEP_V:g} {STEP_V:g}",
-        "wrdata dc.txt " + " ".join(vector for _, vector in probes),
-        f"ac dec 1 {LOW_FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-        "wrdata ac.txt real(frequency) " + " ".join(f"mag({vector})" for vector in currents),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", probes
+    deck = benches.render(
+        "impedance/rout.spice.j2", corner=corner.name, library=kit.model_library(), process=corner.process,
+        temp=f"{corner.temp:g}", options=OPTIONS,
+        views=[{"name": view, "cell": entry["cell"], "text": entry["text"]} for view, entry in views.items()],
+        vdd=f"{corner.vdd:g}", vbp=f"{bias.vbp[corner.name]:.6g}", vbc=f"{bias.vbc[corner.name]:.6g}",
+        points=[{"index": index, "voltage": f"{voltage:g}"} for index, voltage in enumerate(voltages)],
+        vectors=[vector for _, vector in probes], step_start=f"{-STEP_V:g}", step=f"{STEP_V:g}",
+        low_frequency=f"{LOW_FREQUENCY_HZ:g}", frequency=f"{FREQUENCY_HZ:g}",
+        magnitudes=[f"mag({vector})" for vector in currents])
+    return deck, probes
 
 
 def read_dc(path, probes):

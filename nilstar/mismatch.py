@@ -14,7 +14,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from nilstar import corners, devices, kit, netlist, spice
+from nilstar import benches, corners, devices, kit, netlist, spice
 from nilstar import design as design_file
 
 CONFIDENCE = 0.95
@@ -120,19 +120,6 @@ class Geometry:
         return self.sigma_current / self.gm_over_i
 
 
-def _operating_point(lines, vectors):
-    """The deck's text with one operating point that writes the listed vectors to mc.txt."""
-    return "\n".join(lines + [
-        ".save " + " ".join(vectors),
-        ".control",
-        "set num_threads=1",
-        "op",
-        "wrdata mc.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
 def _read(path, count, label):
     """count values of one operating point, each a finite number."""
     try:
@@ -150,22 +137,15 @@ def device_deck(device, width, length, vgs, vds, count, seed, corner, vdd):
     nmos = kit.is_nmos(device)
     gate, drain = (vgs, vds) if nmos else (vdd - vgs, vdd - vds)
     source, body = ("0", "0") if nmos else ("avdd", "avdd")
-    lines = [
-        f"nilstar mismatch of {kit.short_name(device)} W = {width} um L = {length} um",
-        f".lib {kit.model_library()} {corner.process}_mm",
-        f".option temp={corner.temp:g} seed={seed}",
-        f"VDD avdd 0 {vdd}",
-        f"VG gate 0 {gate:.6f}",
-        f"VD drain 0 {drain:.6f}",
-    ]
     vectors = []
     for index in range(count):
-        # a zero-volt source per drain reads each instance's current
-        lines.append(f"VI{index} drain d{index} 0")
-        lines.append(f"X{index} d{index} gate {source} {body} {device} w={width} l={length}")
         model = f"@m.x{index}.m{device}"
         vectors += [f"i(VI{index})", f"{model}[gm]", f"{model}[vth]"]
-    return _operating_point(lines, vectors), len(vectors)
+    deck = benches.render("mismatch/device_mc.spice.j2", name=kit.short_name(device), width=f"{width}",
+                          length=f"{length}", library=kit.model_library(), process=corner.process,
+                          temp=f"{corner.temp:g}", seed=seed, vdd=f"{vdd}", gate=f"{gate:.6f}", drain=f"{drain:.6f}",
+                          count=count, source=source, body=body, model=device, vectors=vectors)
+    return deck, len(vectors)
 
 
 def read_instances(path, count, label):
@@ -267,20 +247,11 @@ class UnitMeasurement:
 
 def unit_deck(design, size, bias, count, seed, corner):
     """count units at one bias with their outputs held, mismatch on, in one operating point."""
-    lines = [
-        f"nilstar mismatch of the {design.name} unit",
-        f".lib {kit.model_library()} {corner.process}_mm",
-        f".option temp={corner.temp:g} seed={seed}",
-        netlist.render("unit", design, size),
-        f"VDD avdd 0 {bias['vdd']}",
-        f"VBP vbp 0 {bias['vbp']:.6f}",
-        f"VBC vbc 0 {bias['vbc']:.6f}",
-        f"VOUT out 0 {bias['vout']:.6f}",
-    ]
-    for index in range(count):
-        lines.append(f"VI{index} o{index} out 0")
-        lines.append(f"XU{index} avdd vbp vbc o{index} {design.name}_unit")
-    return _operating_point(lines, [f"i(VI{index})" for index in range(count)])
+    return benches.render("mismatch/unit_mc.spice.j2", prefix=design.name, library=kit.model_library(),
+                          process=corner.process, temp=f"{corner.temp:g}", seed=seed,
+                          unit=netlist.render("unit", design, size), vdd=f"{bias['vdd']}",
+                          vbp=f"{bias['vbp']:.6f}", vbc=f"{bias['vbc']:.6f}", vout=f"{bias['vout']:.6f}",
+                          count=count, vectors=[f"i(VI{index})" for index in range(count)])
 
 
 def read_currents(path, count, label):
