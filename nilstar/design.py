@@ -144,13 +144,13 @@ def parse(text, source=None):
     # the one optional key: a design without limits of its own takes another's corners
     specification = raw.pop("specification", None) if isinstance(raw, dict) else None
     data = _check(raw, SCHEMA, "")
+
+    if not NAME_PATTERN.fullmatch(data["name"]):
+        raise DesignError(f"name: {data['name']!r} is not a cell name (a letter, then letters, digits or _)")
     if specification is None:
         specification = data["name"]
     if not isinstance(specification, str) or not NAME_PATTERN.fullmatch(specification):
         raise DesignError(f"specification: {specification!r} is not a design name")
-
-    if not NAME_PATTERN.fullmatch(data["name"]):
-        raise DesignError(f"name: {data['name']!r} is not a cell name (a letter, then letters, digits or _)")
     if data["kit"] not in KITS:
         raise DesignError(f"kit: {data['kit']!r} is not supported (supported: {', '.join(KITS)})")
     segments = data["segmentation"]

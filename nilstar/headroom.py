@@ -15,7 +15,7 @@ from fractions import Fraction
 
 import numpy as np
 
-from nilstar import corners, devices, kit, mismatch, progress, requirement, resistors, sizing, spice
+from nilstar import benches, corners, devices, kit, mismatch, progress, requirement, resistors, sizing, spice
 from nilstar.devices import Bias
 from nilstar.windows import (OVERLAP_MIN_V, PROCESSES, RESISTOR_CORNERS, SIGMAS, STACK_MARGIN_V, TYPICAL_TEMP_C,
                              VBP_REACH_V, VSWL_REACH_V, Crossing, HeadroomError, choose_multiple, corner_name,
@@ -68,12 +68,9 @@ class SwitchSize:
 # I_u follows R_B
 
 def resistor_deck(section, temps, width, length):
-    lines = [f"nilstar R_B segment at res {section}", f".lib {kit.model_library()} {section}",
-             "V1 top 0 1", f"XR top 0 0 {resistors.RESISTOR} w={width:g} l={length:g}",
-             ".control", "set num_threads=1"]
-    for index, temp in enumerate(temps):
-        lines += [f"option temp={temp:g}", "dc V1 1 1 1", f"wrdata r{index}.txt i(V1)"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    return benches.render("resistors/segment_dc.spice.j2", section=section, library=kit.model_library(),
+                          model=resistors.RESISTOR, width=f"{width:g}", length=f"{length:g}",
+                          temps=[f"{temp:g}" for temp in temps])
 
 
 def segment_resistance(design, workdir, choice):
