@@ -7,6 +7,10 @@ SIGNOFF ?= signoff
 
 VENV := build/venv
 INSTALLED := $(VENV)/installed.stamp
+# one build for make, pytest and the sign-off; it is made again only when a source changes
+BUILT := build/built.stamp
+SOURCES := $(shell find nilstar benches layout design -type f -not -path '*/__pycache__/*') \
+	$(wildcard signoff/*.limits.toml) $(wildcard $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice)
 
 # HOME may be empty, so every cache goes under build/
 export PIP_NO_CACHE_DIR := 1
@@ -24,9 +28,12 @@ $(INSTALLED): pyproject.toml
 	$(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
-build: $(INSTALLED)
+$(BUILT): $(INSTALLED) $(SOURCES)
 	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build --work build/sweeps
 	$(VENV)/bin/python -m nilstar build design/$(SECOND).yaml --out build/$(SECOND) --work build/sweeps
+	touch $@
+
+build: $(BUILT)
 
 # refresh the committed netlists from a build
 netlists: build
@@ -34,7 +41,8 @@ netlists: build
 	mkdir -p netlist/$(SECOND)
 	cp build/$(SECOND)/netlist/*.spice netlist/$(SECOND)/
 
-pytest: $(INSTALLED)
+# pytest reads the build and its simulation folder
+pytest: build
 	$(VENV)/bin/python -m pytest -q
 
 signoff: build

@@ -114,14 +114,14 @@ def corner_points(design, size, workdir, stack=None):
     without it each device gets its V_dsat allocation plus the saturation margin.
     """
     points = []
-    table = corners.of(design)
+    specification = corners.of(design)
     for corner, corner_vdd in (("tt", design.vdd_nom), ("ss_cold", design.vdd_min)):
         if stack is None:
             cs_vsd = design.cs_vdsat_v + SATURATION_MARGIN_V
             cas_vsd = design.cas_vdsat_v + SATURATION_MARGIN_V
         else:
             cs_vsd, cas_vsd = stack[0], corner_vdd - stack[0] - stack[1]
-        cs_final, cas_final = sweep(table[corner], corner_vdd, [
+        cs_final, cas_final = sweep(specification[corner], corner_vdd, [
             (kit.PMOS, size.cs_w, (size.cs_l,), cs_vsd, 0.0),
             (kit.PMOS_LVT, size.cas_w, (size.cas_l,), cas_vsd, cs_vsd),
         ], workdir)

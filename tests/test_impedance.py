@@ -279,15 +279,24 @@ def test_missing_table2_fails_through_the_command(tmp_path, monkeypatch):
 
 # command
 
-def test_table2_command(monkeypatch):
-    monkeypatch.chdir(impedance.ROOT)
-    code, out, _ = run_cli(["impedance", "design/dac10.yaml", "--table2", "--json"])
+def test_table2_command(tmp_path, monkeypatch):
+    # the paper's table needs no design file, from any folder
+    monkeypatch.chdir(tmp_path)
+    code, out, _ = run_cli(["impedance", "--table2", "--json"])
     rows = json.loads(out)["rows"]
     assert code == 0 and [row["bits"] for row in rows] == [8, 10, 12, 14, 16]
     assert rows[1]["ours_ohm"] == pytest.approx(2**20 * 37.5 / 2)
     assert rows[1]["ratio"] == pytest.approx(rows[1]["ours_ohm"] / rows[1]["paper_ohm"])
-    code, out, _ = run_cli(["impedance", "design/dac10.yaml", "--table2"])
+    code, out, _ = run_cli(["impedance", "--table2"])
     assert code == 0 and "20.4 M" in out and "19.66 M" in out
+    assert not (tmp_path / "build").exists()
+
+
+def test_impedance_without_a_design_file_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code, out, err = run_cli(["impedance"])
+    assert code == 1 and out == ""
+    assert "nilstar: a design file is needed, except with --table2" in err
 
 
 @pytest.mark.parametrize("options,option", [
