@@ -105,17 +105,17 @@ def model_files(deck, folder="."):
     """{file: hash} of every file the deck includes, and of every file those include in turn."""
     seen, pending = {}, _included(deck, Path(folder), lib_needs_section=False)
     while pending:
-        path = pending.pop(0).resolve()
+        path = os.path.abspath(pending.pop())
         if path in seen:
             continue
         try:
-            status = path.stat()
-            digest, included = _read_model(str(path), status.st_mtime_ns, status.st_size)
+            status = os.stat(path)
+            digest, included = _read_model(path, status.st_mtime_ns, status.st_size)
         except OSError as error:
             raise SpiceError(f"{path}: the deck includes a file that cannot be read ({error.strerror})") from None
         seen[path] = digest
         pending += included
-    return dict(sorted(seen.items()))
+    return {Path(path): digest for path, digest in sorted(seen.items())}
 
 
 def cache_key(deck, folder="."):

@@ -1,9 +1,9 @@
-"""The switch window of a cell at one crossing, and the V_B,target that every window allows.
+"""The switch window of a cell and the V_B,target that every window allows.
 
-A cell's common node V_B must keep the on switch saturated at the highest output and leave
-M_CS and M_CAS their margins. These are the formulas of that window, of a cell's spread about
-the replica, of the VSWL floor and of the target's generator, free of any simulation, so that
-nilstar headroom and its tests share them.
+A cell's common node V_B keeps the on switch saturated at the highest output and leaves M_CS
+and M_CAS their margins while it lies between bottom = 1.03 V_FS + V_dsat,sw + 50 mV and
+top = AVDD - V_SD,cs - V_dsat,cas - 100 mV. These formulas, a cell's spread about the replica,
+the VSWL floor and the target's generator take device figures and run no simulation.
 """
 
 import itertools

@@ -1,6 +1,5 @@
 """Headroom windows, the checks that refuse a design, and design files at their limits."""
 
-import hashlib
 import json
 import math
 import re
@@ -505,7 +504,7 @@ def sweep_rows(count=None):
 def cached_folder(workdir, texts):
     """A cache folder that spice.cached takes as a clean run of the bias deck, holding these files."""
     deck, _ = devices.bias_deck("tt", TEMPS, BIASES)
-    folder = workdir / f"bias-tt-{hashlib.sha256(deck.encode()).hexdigest()[:16]}"
+    folder = workdir / f"bias-tt-{spice.cache_key(deck, workdir)}"
     folder.mkdir(parents=True)
     for name, text in texts.items():
         (folder / name).write_text(text)
@@ -519,6 +518,8 @@ def test_bias_sweep_reads_a_whole_file(tmp_path):
     result = devices.bias_sweep("tt", TEMPS, BIASES, tmp_path)
     assert sorted(result) == list(TEMPS)
     assert result[27.0][0].current.shape == (1, 321)
+    # the planted folder was read, not replaced by a run of ngspice
+    assert len(list(tmp_path.iterdir())) == 1 and not list(tmp_path.glob("*/sweep.sp"))
 
 
 BROKEN = {

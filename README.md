@@ -12,16 +12,18 @@ The second design, `design/dac10_1ua.yaml`, is such a resize: the same block at
 their names from the design file's `name`, so it builds into `build/dac10_1ua/`
 as `dac10_1ua_unit`, `dac10_1ua_dummy` and `dac10_1ua_quad`, and its netlists are
 committed under `netlist/dac10_1ua/`. Its configuration `signoff/dac10_1ua.toml`
-lists the drawn cells only. The specification has no rows for this design (there
-is no locked `dac10_1ua.limits.toml`), so a whole run fails at `spec`, and pytest
+lists the drawn cells only. A design's corners come from its specification,
+`signoff/NAME.limits.toml`. The specification has no rows for this design (there
+is no locked `dac10_1ua.limits.toml`), so its design file takes the corners of
+dac10's with `specification: dac10`, a whole run fails at `spec`, and pytest
 runs its DRC, LVS and rebuilt checks instead.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | builds the netlists and layouts of `dac10` into `build/` and of `dac10_1ua` into `build/dac10_1ua/` |
-| `make test` | runs pytest, then the whole sign-off, `signoff run signoff/dac10.toml` |
+| `make` | builds the netlists and layouts of `dac10` into `build/` and of `dac10_1ua` into `build/dac10_1ua/`, and again only after a source changes |
+| `make test` | runs pytest on that build, then the whole sign-off, `signoff run signoff/dac10.toml` |
 | `make netlists` | rebuilds and copies the netlists into `netlist/` and `netlist/dac10_1ua/`, where they are committed |
 | `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
 | `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, the smallest margin last |
@@ -31,11 +33,24 @@ runs its DRC, LVS and rebuilt checks instead.
 | `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | DRC, LVS and extraction of the second design's cells, and its committed netlists against the build |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
 | `nilstar impedance design/dac10.yaml` | the unit output impedance the array needs, and the unit's own at every corner, extracted through the design's own `signoff/NAME.toml` |
-| `nilstar impedance design/dac10.yaml --table2` | the paper's Table 2 recomputed beside the paper's values |
+| `nilstar impedance --table2` | the paper's Table 2 recomputed beside the paper's values; it needs no design file |
 
 `nilstar size`, `headroom`, `resistors`, `mismatch` and `impedance` take `--json` to print one JSON object
-instead of their table, and every command takes `--work DIR` to keep its
-simulation folders.
+instead of their table. Every command prints a line for each step on standard
+error, with the seconds since it started, and keeps its simulation runs in
+`build/sweeps`, the folder `make` fills, unless `--work DIR` names another. A run
+is kept under a key of its deck, the ngspice version and every kit model file the
+deck includes, so a changed kit or simulator runs it again and nothing older is
+taken.
+
+### Run times
+
+These are the times of commit XXXX on this project's machine (8 cores), each
+command alone, from the project's root.
+
+| Command | After `make` | From nothing |
+|---|---|---|
+TIMES_TABLE
 
 `nilstar size` sizes the unit current source (pfet_01v8) for the INL yield with
 Pelgrom's law. The mismatch coefficient comes from a fixed-seed Monte Carlo of
@@ -61,7 +76,10 @@ mismatch and the VSWL ripple. Where the windows overlap by less than 50 mV it
 widens the LSB switch where an LSB cell sets the limit, then the switch or the
 cascode, then lowers V_dsat of M_CS at a larger area, and says which it did. `size`, `build` and `impedance` run the same step,
 so their sizes and bias agree with it. A design it cannot fit is refused with
-the figure and the crossing, and nothing is written.
+the figure and the crossing, and nothing is written. Before the other processes
+and the Monte Carlo it sweeps the tt process alone and checks the unit's output
+resistance at the tt corner, so a design that misses it there (1 V per output,
+for example) is refused in seconds rather than minutes.
 
 `nilstar resistors` sizes R_T and R_B as segments of one res_high_po geometry,
 reading the sheet resistance, corners, temperature coefficients, heads and
