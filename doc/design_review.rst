@@ -112,14 +112,13 @@ First review
        full scale above V_B - V_dsat,sw.
      - ``nilstar size`` on both files, and a 1 V request that must be refused.
      - Done in ``nilstar headroom``. ``tests/cases/headroom/one_volt.yaml`` is
-       refused: its window closes at ff, 125 °C, 1.62 V, res low, and its output
-       resistance misses as well, and the refusal names both.
-       ``tests/cases/headroom/resize.yaml`` passes with 57.7 mV of overlap
+       refused by the nominal check at tt: its output resistance misses at the
+       tt corner, and its window closes among the tt crossings, and the refusal
+       names both. ``design/dac10_1ua.yaml`` passes with 57.7 mV of overlap
        (``tests/test_headroom.py``), once the target's generator may take 32
-       unit copies at 1 µA. Its copy ``design/dac10_1ua.yaml`` goes through
-       ``nilstar build`` to netlists and to unit, dummy and quad layouts named
-       ``dac10_1ua_*``, which pass DRC, LVS and the rebuilt check in
-       ``tests/test_design_names.py``.
+       unit copies at 1 µA, and goes through ``nilstar build`` to netlists and
+       to unit, dummy and quad layouts named ``dac10_1ua_*``, which pass DRC,
+       LVS and the rebuilt check in ``tests/test_design_names.py``.
    * - 9
      - Mismatch was measured at the typical corner only, where a device in triode
        at ss_cold can mismatch more.

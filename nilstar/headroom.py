@@ -340,9 +340,9 @@ def measured_sigmas(design, unit, switch, workdir):
             "seeds": [row.seed for row in rows], "count": rows[0].count}
 
 
-def evaluate(design, unit, switch, workdir, target_guess=None):
+def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=False):
     """Every crossing's window at one set of sizes, with V_SD,cs, V_B,target, the LSB offset and the
-    ripple iterated to rest."""
+    ripple iterated to rest; nominal_first runs the nominal check before the rest."""
     choice = resistors.choose(design)
     currents = unit_currents(design, segment_resistance(design, workdir, choice), choice)
     denominator = choice.k * choice.q
@@ -356,7 +356,8 @@ def evaluate(design, unit, switch, workdir, target_guess=None):
     target = float(multiple) * design.vref_v
     vsd_cs = design.cs_vdsat_v + STACK_MARGIN_V
     lsb_offset = 0.0
-    refuse_nominal(design, unit, switch, currents, target, vsd_cs, required, workdir)
+    if nominal_first:
+        refuse_nominal(design, unit, switch, currents, target, vsd_cs, required, workdir)
     progress.step("switch and cascode Monte Carlo")
     sigma = measured_sigmas(design, unit, switch, workdir)
     history = []
@@ -550,13 +551,13 @@ def _apply(design, allocation):
                    switch_vdsat_v=allocation.sw_vdsat)
 
 
-def _trial(design, allocation, guess, workdir):
+def _trial(design, allocation, guess, workdir, first=False):
     current = _apply(design, allocation)
     progress.step(f"trial at V_dsat {allocation.cs_vdsat:g}, {allocation.cas_vdsat:g} and {allocation.sw_vdsat:g} V "
                   f"(M_CS, M_CAS, switch), LSB switch 1/{round(1 / allocation.lsb_fraction)}: unit and switch sizes")
     prediction = sizing.predict_unit(current, workdir)
     switch = size_switch(current, allocation, guess, workdir)
-    evaluation = evaluate(current, prediction.size, switch, workdir, guess)
+    evaluation = evaluate(current, prediction.size, switch, workdir, guess, nominal_first=first)
     return {"design": current, "allocation": allocation, "prediction": prediction, "switch": switch,
             "evaluation": evaluation}
 
@@ -566,10 +567,12 @@ def plan(design, workdir):
 
     A lever that does not widen the overlap by at least IMPROVEMENT_V is undone and not tried again.
     """
-    # a design that no resistor factors fit is refused before any simulation
+    # refusals that need no simulation
     resistors.choose(design)
+    refuse_missing_corners(design)
     allocation = Allocation(design.cs_vdsat_v, design.cas_vdsat_v, design.switch_vdsat_v, LSB_FRACTIONS[0])
-    best = _trial(design, allocation, highest_output(design) + 0.3, workdir)
+    # the first trial checks the nominal process alone first, because a unit refused there costs seconds
+    best = _trial(design, allocation, highest_output(design) + 0.3, workdir, first=True)
     steps, spent = [], set()
     for _ in range(MAX_STEPS):
         evaluation = best["evaluation"]
@@ -635,6 +638,17 @@ def refuse(design, evaluation, steps):
         if vswl > VSWL_REACH_V[1]:
             raise HeadroomError(f"VSWL = {vswl:.3f} V at {row['name']} lies beyond the regulator's "
                                 f"{VSWL_REACH_V[0]:g} to {VSWL_REACH_V[1]:g} V")
+
+
+def refuse_missing_corners(design):
+    """Refuse a design whose crossings miss a corner of its specification, where the output
+    resistance is held to its requirement."""
+    held = {(crossing.process, crossing.temp, crossing.vdd, crossing.res) for crossing in crossings(design)}
+    missing = [corner.name for corner in corners.of(design).values()
+               if corner.process in PROCESSES and (corner.process, corner.temp, corner.vdd, corner.res) not in held]
+    if missing:
+        raise HeadroomError(f"supply_v and temperature_c: the crossings miss the specification's corner "
+                            f"{', '.join(missing)}, where the unit's output resistance is checked")
 
 
 def refuse_sinks(sinks):

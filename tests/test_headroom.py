@@ -691,3 +691,32 @@ def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):
     # refused at the nominal process, before the other processes and the Monte Carlo
     assert "nominal check" in result.stderr
     assert "Monte Carlo" not in result.stderr and "round 1" not in result.stderr, result.stderr
+
+
+# a specification corner outside the design's crossings
+
+@pytest.mark.parametrize("change,corner", [
+    (("temperature_c: {min: -40, max: 125}", "temperature_c: {min: -40, max: 85}"), "ff_hot"),
+    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.62, nom: 1.75, max: 1.98}"), "tt"),
+    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.65, nom: 1.8, max: 1.98}"), "ss_cold"),
+])
+def test_a_missed_corner_is_refused_before_simulating(tmp_path, change, corner):
+    text = (ROOT / "design" / "dac10.yaml").read_text()
+    assert change[0] in text
+    design = design_file.parse(text.replace(*change))
+    with pytest.raises(HeadroomError, match=f"miss the specification's corner {corner},"):
+        headroom.plan(design, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_crossings_holding_every_corner_pass_the_corner_check(dac10):
+    headroom.refuse_missing_corners(dac10)
+
+
+def test_rout_refusal_names_a_closed_window_only(dac10):
+    error = headroom.RoutError("unit output resistance at tt: 200 Mohm at best")
+    closed = [{"name": "open", "margin_v": 0.002}, {"name": "tt 125C 1.62V res low", "margin_v": -0.0001}]
+    refusal = headroom.rout_refusal(dac10, closed, 0.4, error, ", tt only")
+    assert str(refusal) == ("V_FS = 0.5 V: the window closes at tt 125C 1.62V res low (-0.1 mV at V_SD,cs = "
+                            "0.400 V, tt only), and the unit output resistance at tt: 200 Mohm at best")
+    assert headroom.rout_refusal(dac10, [dict(closed[1], margin_v=0.0)], 0.4, error) is error

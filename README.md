@@ -109,9 +109,10 @@ its Python packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest)
 into it, and installs them again after a change to `pyproject.toml`. The package
 is installed editable, because the laygo2 technology is read from the source
 tree. Every cache goes under `build/`, so an empty HOME will do. The tool itself
-is then `build/venv/bin/nilstar`. CI runs `.ci/run`, which installs
-python3-venv when `python3 -m venv` fails, runs `make` in a clean clone with an
-empty HOME and then `make test`.
+is then `build/venv/bin/nilstar`. CI runs `.ci/run` in a clean clone (it refuses
+a tree with `build/` or uncommitted changes). It installs python3-venv when
+`python3 -m venv` fails, then runs `make` and `make test` with an empty HOME, so
+both designs are built once and pytest and the sign-off read that build.
 
 `signoff` is the project's sign-off. It runs DRC, LVS and extraction of every
 listed cell, the specification's benches over corners and mismatch, and compares

@@ -244,11 +244,11 @@ ff 125C 1.98V res high    ff_hot    1.658  0.314   0.101 0.127 0.105  -48.3  0.6
 
 ### Design files at the limits
 
-`tests/test_headroom.py` runs `nilstar headroom` on the design files in
-`tests/cases/headroom/`:
+`tests/test_headroom.py` runs `nilstar headroom` on the resize example and on the
+design files in `tests/cases/headroom/`:
 
-- `resize.yaml`, the plan's resize example (0.5 V per output into 490 Ω at 1 µA),
-  passes without widening: M_CS 3.695/15 µm, M_CAS 4.51/0.5 µm, MSB switch
+- `design/dac10_1ua.yaml`, the plan's resize example (0.5 V per output into 490 Ω
+  at 1 µA), passes without widening: M_CS 3.695/15 µm, M_CAS 4.51/0.5 µm, MSB switch
   26.68/0.35 µm, LSB switch 1.67/0.35 µm (1/16), V_SD,cs = 0.490 V, V_B,target =
   560/341 VREF = 0.8211 V from 28 unit copies into 20 R_B segments (k q = 341 with
   the resistor step's (31, 3, 11)), overlap 57.7 mV, smallest margin 64.1 mV at ff,
@@ -257,16 +257,20 @@ ff 125C 1.98V res high    ff_hot    1.658  0.314   0.101 0.127 0.105  -48.3  0.6
   R_B segments may take 6400 µm² in the resistor step's area allowances (16 of
   dac10's segments, 27 of the resize example's). With 16 copies and 16 segments
   the generator could not reach the window.
-- `one_volt.yaml`, the same block read as 1 V per output, is refused: its window
-  closes at ff, 125 °C, 1.62 V, res low by 634 mV at V_SD,cs = 0.4 V, and no
-  V_SD,cs up to 0.7 V gives 1.1 × 512.5 MΩ, which its doubled R_T needs (217.3 MΩ
-  at best at tt).
+- `one_volt.yaml`, the same block read as 1 V per output, is refused by the
+  nominal check, which sweeps the tt process alone before the other processes and
+  the Monte Carlo. No V_SD,cs up to 0.7 V gives 1.1 × 512.5 MΩ at the tt corner,
+  which its doubled R_T needs (217.6 MΩ at best), and among the tt crossings its
+  window closes at tt, 125 °C, 1.62 V, res low by 476 mV at V_SD,cs = 0.4 V before
+  mismatch and ripple. The full check of the headroom step closed it at ff,
+  125 °C, 1.62 V, res low by 634 mV, and refused it for the same output resistance.
 - `overlap_inside.yaml` and `overlap_past.yaml` hold dac10's sizes at V_FS =
   0.509 V (overlap 51.05 mV, passes) and 0.510 V (49.92 mV, refused), the pair
   found by stepping V_FS from 0.5 V in 1 mV steps.
 
-These figures come from the test's own runs and from `nilstar headroom` on the
-same files with the test's work folder.
+These figures come from `nilstar headroom` on the same files at commit 5120d5e,
+with the build's folder `build/sweeps`, and the full check's refusal of
+`one_volt.yaml` from the same command at commit ffe2d5c, before the nominal check.
 
 ## Output resistance
 
@@ -406,7 +410,7 @@ will measure the row):
 
 ## The paper's Table 2
 
-`nilstar impedance design/dac10.yaml --table2` recomputes Table 2 (resolution and
+`nilstar impedance --table2` recomputes Table 2 (resolution and
 output impedance, section II.3) of "Design of a Current Steering 10-bit CMOS D/A
 Converter Based on a Self-Calibration Bias Technique" with the paper's 37.5 Ω
 termination (section II.4) and a 0.5 LSB share. The relation is not fitted to the
