@@ -43,7 +43,7 @@ netlists: build
 
 # pytest reads the build and its simulation folder
 pytest: build
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q --durations=20
 
 signoff: build
 	$(SIGNOFF) run signoff/dac10.toml

@@ -526,3 +526,37 @@ that both gradients are assumptions: case 4's 3 mV at the array's edge is about
 12 mV per mm, which with the stack on one side would make the stack line about
 1 %. Both stand in the characterisation note.
 
+The core's budget
+-----------------
+
+The plan's third round, before the core, worked the CI budget of the whole block
+on two cores. Finding 17 is taken in the step that cut Release 1's part of CI;
+findings 14 to 16 and 18 belong to the latch and bias steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 17
+     - On two cores the block's benches and faults add up to about 71 minutes
+       (63 with the plan's levers) against the 48 left after Release 1's part,
+       and Release 1 alone took 32 min 25 s of CI because both designs were built
+       three times and pytest ran the headroom step again.
+     - Release 1's part is cut: each design is built once per CI run and pytest
+       and the sign-off read that build, the simulation cache is keyed on the deck,
+       the ngspice version and the kit's model files, a design that the nominal
+       process already refuses is refused before the other processes, and the
+       copy of the resize example is dropped. The sfdr transient starts from an
+       operating point with the latch states set, and each fault is aimed at the
+       cheapest row that catches it.
+     - Timed clean-clone runs of ``.ci/run`` on two and six cores, recorded in
+       ``doc/ci_budget.md``; the static and sfdr benches timed the same way in
+       their own steps.
+     - Release 1's part: CI_TWO_CORES on two cores against the 12 minutes
+       the plan allows (``doc/ci_budget.md``). The benches wait for the core.
+
