@@ -2,10 +2,9 @@
 
 Every device figure is an ngspice operating point at the device's own source-to-body voltage,
 at every crossing of process, temperature, supply and resistor corner, with I_u following R_B.
-V_SD,cs is the larger of M_CS's own margin and what the unit's output resistance needs at the
-specification's corners. Where the windows overlap by less than 50 mV nilstar widens them: a
-wider LSB switch where an LSB cell sets the limit, then a wider switch or M_CAS, then a lower
-V_dsat,cs at a larger area. A design it cannot fit is refused with the figure and the crossing.
+Where the windows overlap by less than 50 mV nilstar widens them (a wider LSB switch where an LSB
+cell sets the limit, then a wider switch or M_CAS, then a lower V_dsat,cs at a larger area). A
+design it cannot fit is refused with the figure and the crossing.
 """
 
 import math

@@ -61,7 +61,7 @@ def work_folder(path=None):
 
 @functools.lru_cache(maxsize=1)
 def version():
-    """ngspice's own version line, which enters every cache key."""
+    """What ngspice -v prints: its release, build options and creation date, which enter every cache key."""
     try:
         result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -69,10 +69,10 @@ def version():
         raise SpiceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise SpiceError("ngspice -v ran past 60 s") from None
-    found = re.search(r"ngspice-\S+", result.stdout + result.stderr)
-    if not found:
-        raise SpiceError(f"ngspice -v printed no version: {(result.stdout + result.stderr).strip()[:200]!r}")
-    return found.group(0)
+    text = (result.stdout + result.stderr).strip()
+    if not re.search(r"ngspice-\S+", text):
+        raise SpiceError(f"ngspice -v printed no version: {text[:200]!r}")
+    return text
 
 
 # .lib FILE SECTION and .include FILE; a .lib with one word opens a section of a library
@@ -119,7 +119,8 @@ def model_files(deck, folder="."):
 
 
 def cache_key(deck, folder="."):
-    """Hash of the deck, the ngspice version and every model file it includes."""
+    """Hash of the deck, the ngspice version and every model file it includes (a relative path
+    taken from folder)."""
     digest = hashlib.sha256(deck.encode())
     digest.update(b"\0" + version().encode())
     for path, file_digest in model_files(deck, folder).items():

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from nilstar import spice
@@ -59,4 +61,25 @@ def test_a_missing_model_file_fails(tmp_path):
 
 
 def test_the_version_is_ngspice_own():
-    assert spice.version().startswith("ngspice-")
+    assert "** ngspice-" in spice.version()
+
+
+@pytest.mark.parametrize("printed,message", [("", "printed no version"), ("** some other simulator\n", "printed no version")])
+def test_a_version_that_cannot_be_read_fails(monkeypatch, printed, message):
+    spice.version.cache_clear()
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: SimpleNamespace(stdout=printed, stderr=""))
+    try:
+        with pytest.raises(spice.SpiceError, match=message):
+            spice.version()
+    finally:
+        spice.version.cache_clear()
+
+
+def test_no_ngspice_fails(monkeypatch):
+    spice.version.cache_clear()
+    monkeypatch.setenv("PATH", "/nonexistent")
+    try:
+        with pytest.raises(spice.SpiceError, match="ngspice is not on PATH"):
+            spice.version()
+    finally:
+        spice.version.cache_clear()
