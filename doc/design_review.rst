@@ -557,8 +557,8 @@ findings 14 to 16 and 18 belong to the latch and bias steps.
      - Timed clean-clone runs of ``.ci/run`` on two and six cores, recorded in
        ``doc/ci_budget.md``; the static and sfdr benches timed the same way in
        their own steps.
-     - Release 1's part takes 14 min 56 s on two cores at commit ae7a1f3 (it
-       was 32 min 25 s), about 3 minutes over the 12 the plan allows, most of
+     - Release 1's part takes 15 min 25 s on two cores at commit 24cf35f (it
+       was 32 min 25 s), about 3.5 minutes over the 12 the plan allows, most of
        it the headroom step of both designs from nothing (``doc/ci_budget.md``).
        The benches wait for the core.
 

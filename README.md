@@ -45,7 +45,7 @@ taken.
 
 ### Run times
 
-`make` from nothing takes about 10 minutes on two cores, most of it in the headroom
+`make` from nothing takes about 9 minutes on two cores, most of it in the headroom
 step of each design, with its device sweeps and Monte Carlo runs. Once it has run,
 the commands below reuse its runs. The times are of commit a45c0fb on two cores of
 this project's machine (`taskset -c 0,1`), each command alone, right after `make`.

@@ -15,60 +15,63 @@ slowest tests, so every CI log shows where its time goes.
 
 ## Current run
 
-Whole runs of `.ci/run` at commit ae7a1f3, each in a fresh clone with a copy of
+Whole runs of `.ci/run` at commit 24cf35f, each in a fresh clone with a copy of
 `shared/` beside it (so the sign-off's lock check runs), an empty HOME, CI=true
 and no standard input. The two ran side by side on this machine, one restricted
 to two cores with `taskset -c 0,1` and the other to the remaining six with
-`taskset -c 2-7`. Both were green, 415 tests passed, and the sign-off ended
-SIGNOFF OPEN with lock, drc, lvs, pex and rebuilt passing.
+`taskset -c 2-7`. Both were green, 418 tests passed, and the sign-off ended
+SIGNOFF OPEN with lock, drc, lvs, pex and rebuilt passing. The commit after it
+changes this note only.
 
 | Step | What runs | 2 cores | 6 cores |
 |---|---|---|---|
-| python3-venv | the check that `python3 -m venv` works | 5 s | 4 s |
-| make | venv and install, then dac10 and dac10_1ua from nothing | 555 s | 437 s |
-| make test | 415 tests on that build, then the dac10 sign-off | 336 s | 272 s |
-| of which pytest | 415 tests | 329 s | 267 s |
-| whole `.ci/run` | | 14 min 56 s | 11 min 53 s |
+| python3-venv | the check that `python3 -m venv` works | 3 s | 5 s |
+| make | venv and install, then dac10 and dac10_1ua from nothing | 534 s | 360 s |
+| make test | 418 tests on that build, then the dac10 sign-off | 388 s | 300 s |
+| of which pytest | 418 tests | 381 s | 293 s |
+| whole `.ci/run` | | 15 min 25 s | 11 min 5 s |
 
 History: before this step, commit 12c33f4 took 32 min 25 s on two cores (pytest
 990 s), because both designs were built three times and pytest ran the headroom
-step again from nothing.
+step again from nothing. The same pair of runs at commit ae7a1f3, one commit
+earlier, took 14 min 56 s and 11 min 53 s, so two runs of the same work differ by
+about half a minute here.
 
 ## Where the two-core time goes
 
-The two-core run misses the plan's 12 minutes by about 3 minutes. No check was
-dropped or shortened to reach it, and what is left is simulation that only
-a change of the flow itself would remove.
+The two-core run misses the plan's 12 minutes by about 3.5 minutes. No check was
+dropped or shortened to reach it, and what is left is simulation that only a
+change of the flow itself would remove.
 
-`make` (555 s) is the headroom step of each design from nothing. The progress
-lines of the two-core run give, for dac10 (323 s before its layouts):
+`make` (534 s) is the headroom step of each design from nothing. The progress
+lines of the two-core run give, for dac10 (284 s before its layouts):
 
 | Part | Time |
 |---|---|
-| first trial: the mismatch Monte Carlo of 8 pfet geometries and the unit's sweeps, then the switch size | 60 s |
-| nominal check at tt | 13 s |
-| switch and cascode Monte Carlo | 18 s |
-| rounds of device sweeps at 81 crossings and the output resistance grid, first trial | 44 s |
+| first trial: the mismatch Monte Carlo of 8 pfet geometries and the unit's sweeps, then the switch size | 46 s |
+| nominal check at tt | 8 s |
+| switch and cascode Monte Carlo | 13 s |
+| rounds of device sweeps at 81 crossings and the output resistance grid, first trial | 35 s |
 | second trial (LSB switch at 1/8), its Monte Carlo and rounds | 57 s |
-| the unit's own Monte Carlo of 1000 units | 58 s |
-| the rounds again at the resized unit | 58 s |
-| replica sinks, netlists and layouts | about 20 s |
+| the unit's own Monte Carlo of 1000 units | 50 s |
+| the rounds again at the resized unit | 61 s |
+| replica sinks and netlists | 15 s |
 
-dac10_1ua takes 208 s before its layouts, with no widening trial but the same
-unit Monte Carlo (51 s) and a second evaluation at the resized unit.
+dac10_1ua takes 230 s before its layouts, with no widening trial but a longer unit
+Monte Carlo (66 s) and a second evaluation at the resized unit.
 
 An A/B run of dac10's build alone (`nilstar build --no-layout`, new work folders),
 commit ffe2d5c on cores 2 and 3 and this step on cores 4 and 5 at the same time,
 took 354 s and 353 s, so the split, the Jinja2 decks, the cache key and the
 nominal check cost nothing on two cores.
 
-pytest (329 s on two cores) spends most of its time in tests that simulate what
-the build does not hold: the overlap pair at V_FS = 0.509 and 0.510 V (82 s, the
-evaluation at dac10's sizes from nothing), the cells' operating points at every
-crossing (33 s), the one-volt refusal (23 s, its own sizes and the nominal
-check), two sizing tests with a planted Monte Carlo (39 s), the mismatch command
-with the nfet geometries (16 s), DRC and LVS of extreme unit sizes (15 s) and the
-unit's extraction and output resistance bench (14 s).
+pytest (381 s on two cores) spends most of its time in tests that simulate what
+the build does not hold: the overlap pair at V_FS = 0.509 and 0.510 V (96 s, the
+evaluation at dac10's sizes from nothing), the one-volt refusal (33 s, its own
+sizes and the nominal check), the cells' operating points at every crossing
+(31 s), DRC and LVS of extreme unit sizes (23 s), the unit's extraction and output
+resistance bench (23 s), two sizing tests with a planted Monte Carlo (43 s) and
+the mismatch command with the nfet geometries (18 s).
 
 ## The commands
 
