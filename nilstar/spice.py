@@ -18,6 +18,18 @@ class SpiceError(Exception):
     """A simulation that did not run to its end."""
 
 
+# start-up settings the sign-off gives every run; without them the same seed draws other
+# mismatch samples, and the kit loads about five times slower
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+           "set ngbehavior=hsa")
+
+
+def startup_file(folder):
+    """Write the start-up file into a run folder and return the environment that reads it."""
+    (Path(folder) / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
+    return dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+
+
 def run(deck, workdir=None, name="run", timeout=600):
     """Run a deck in its own folder and return that folder."""
     if workdir is None:
@@ -25,7 +37,7 @@ def run(deck, workdir=None, name="run", timeout=600):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = startup_file(workdir.resolve())
     try:
         result = subprocess.run(
             ["ngspice", "-b", f"{name}.sp"], cwd=workdir, env=environment,
@@ -119,9 +131,10 @@ def model_files(deck, folder="."):
 
 
 def cache_key(deck, folder="."):
-    """Hash of the deck, the ngspice version and every model file it includes (a relative path
-    taken from folder)."""
+    """Hash of the deck, the start-up settings, the ngspice version and every model file it
+    includes (a relative path taken from folder)."""
     digest = hashlib.sha256(deck.encode())
+    digest.update(b"\0" + "\n".join(STARTUP).encode())
     digest.update(b"\0" + version().encode())
     for path, file_digest in model_files(deck, folder).items():
         digest.update(f"\0{path}\0{file_digest}".encode())
