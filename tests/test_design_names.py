@@ -42,10 +42,10 @@ def test_build_of_the_second_design_names_its_cells(second_build):
     assert_named(second_build / "gds", "dac10_1ua")
 
 
-def test_second_design_passes_drc_lvs_and_rebuilt(second_build):
+def test_second_design_passes_drc_lvs_extraction_and_rebuilt(second_build):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
-    result = subprocess.run(["signoff", "run", "signoff/dac10_1ua.toml", "--only", "drc,lvs,rebuilt"],
+    result = subprocess.run(["signoff", "run", "signoff/dac10_1ua.toml", "--only", "drc,lvs,pex,rebuilt"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-    for check in ("drc", "lvs", "rebuilt"):
+    for check in ("drc", "lvs", "pex", "rebuilt"):
         assert f"PASS  {check} " in result.stdout, result.stdout + result.stderr

@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 from nilstar import design as design_file
-from nilstar import layout, netlist
+from nilstar import layout, netlist, sizing
 from nilstar.layout import unit
 from nilstar.layout.tech import LayoutError
 from nilstar.sizing import UnitSize
@@ -15,14 +15,14 @@ from conftest import ROOT
 
 EXTREMES = {
     "small": UnitSize(cs_w=1.0, cs_l=0.35, cas_w=1.0, cas_l=0.35),
-    "large": UnitSize(cs_w=8.0, cs_l=15.0, cas_w=8.0, cas_l=15.0),
-    "crossed": UnitSize(cs_w=1.0, cs_l=15.0, cas_w=8.0, cas_l=0.35),
+    "large": UnitSize(cs_w=8.0, cs_l=20.0, cas_w=8.0, cas_l=20.0),
+    "crossed": UnitSize(cs_w=1.0, cs_l=20.0, cas_w=8.0, cas_l=0.35),
 }
 
 
 @pytest.mark.parametrize("cs_w", [1.0, 4.5, 8.0])
-@pytest.mark.parametrize("cs_l", [0.35, 10.0, 15.0])
-@pytest.mark.parametrize("cas", [(1.0, 0.35), (1.3, 0.5), (8.0, 15.0)])
+@pytest.mark.parametrize("cs_l", [0.35, 10.0, 20.0])
+@pytest.mark.parametrize("cas", [(1.0, 0.35), (1.3, 0.5), (8.0, 20.0)])
 def test_plan_over_the_size_range(cs_w, cs_l, cas):
     plan = unit.plan(UnitSize(cs_w=cs_w, cs_l=cs_l, cas_w=cas[0], cas_l=cas[1]))
     assert plan.width % 460 == 0 and plan.height % 340 == 0
@@ -40,11 +40,20 @@ def test_default_pitch():
 @pytest.mark.parametrize("size", [
     UnitSize(cs_w=4.932, cs_l=10.0, cas_w=1.3, cas_l=0.5),
     UnitSize(cs_w=0.5, cs_l=10.0, cas_w=1.3, cas_l=0.5),
-    UnitSize(cs_w=4.5, cs_l=16.0, cas_w=1.3, cas_l=0.5),
+    UnitSize(cs_w=4.5, cs_l=20.005, cas_w=1.3, cas_l=0.5),
+    UnitSize(cs_w=4.5, cs_l=10.0, cas_w=1.3, cas_l=20.005),
+    UnitSize(cs_w=8.005, cs_l=10.0, cas_w=1.3, cas_l=0.5),
 ])
 def test_sizes_off_grid_or_out_of_range_are_refused(size):
     with pytest.raises(LayoutError):
         unit.plan(size)
+
+
+def test_every_length_the_sizing_may_pick_can_be_drawn():
+    # the resize example's M_CS once came out at L = 15.5 um, past a 15 um layout limit
+    low, high = unit.LENGTH_RANGE_NM
+    assert low / 1000 <= min(sizing.CS_LENGTHS_UM) and max(sizing.CS_LENGTHS_UM) <= high / 1000
+    unit.plan(UnitSize(cs_w=3.815, cs_l=15.5, cas_w=4.505, cas_l=0.5))
 
 
 def test_extreme_sizes_pass_drc_and_lvs(tmp_path):

@@ -20,7 +20,7 @@ from nilstar.layout.tech import LayoutError
 
 PORTS = ("AVDD", "VBP", "VBC", "OUT")
 WIDTH_RANGE_NM = (1000, 8000)
-LENGTH_RANGE_NM = (350, 15000)
+LENGTH_RANGE_NM = (350, 20000)
 
 
 def _up(value, step):
