@@ -8,6 +8,8 @@ from nilstar import benches, kit, spice
 
 # headroom kept above V_dsat on each device of the stack
 SATURATION_MARGIN_V = 0.1
+# gate step of the device sweep deck (devices/sweep.spice.j2), whose gate runs from 0 to vdd
+SWEEP_STEP_V = 0.002
 
 
 class SweepError(Exception):
@@ -95,22 +97,44 @@ def _sweep_deck(corner, vdd, groups):
 def sweep(corner, vdd, groups, workdir):
     """Run the sweep (cached by its deck) and return one Sweep per group, V_GS as a magnitude."""
     deck, count = _sweep_deck(corner, vdd, groups)
-    folder = spice.cached(deck, workdir, f"sweep-{_setting(corner).name}", "sweep", "sweep.txt")
+    name = _setting(corner).name
+    folder = spice.cached(deck, workdir, f"sweep-{name}", "sweep", "sweep.txt")
     columns = spice.read_columns(folder / "sweep.txt", count)
     gate = columns[0]
+    whole_sweep(gate, vdd, SWEEP_STEP_V, name)
     result, column = [], 1
     for device, width, lengths, vds, vsb in groups:
         # gate against the device's own source
         vgs = gate - vsb if kit.is_nmos(device) else vdd - gate - vsb
-        rows = {name: [] for name in ("current", "gm", "gds", "vdsat", "vth")}
-        for _ in lengths:
-            for name in ("current", "gm", "gds", "vdsat", "vth"):
-                values = columns[column]
-                rows[name].append(np.abs(values))
+        rows = {figure: [] for figure in ("current", "gm", "gds", "vdsat", "vth")}
+        for length in lengths:
+            for figure in ("current", "gm", "gds", "vdsat", "vth"):
+                rows[figure].append(np.abs(columns[column]))
                 column += 1
+            numbers([rows[figure][-1] for figure in rows],
+                    f"{name}: the sweep of {kit.short_name(device)} {width:g}/{length:g} um")
         result.append(Sweep(device, width, tuple(lengths), vgs,
-                            *(np.array(rows[name]) for name in ("current", "gm", "gds", "vdsat", "vth"))))
+                            *(np.array(rows[figure]) for figure in ("current", "gm", "gds", "vdsat", "vth"))))
     return result
+
+
+def whole_sweep(gate, stop, step, where):
+    """Refuse a gate column that does not run from 0 to stop in steps of step.
+
+    A run cut between two rows leaves a shorter sweep, which must not pass for a whole one.
+    """
+    steps = round(stop / step) + 1
+    if gate.shape[0] != steps:
+        raise SweepError(f"{where}: the sweep holds {gate.shape[0]} gate steps, expected {steps} "
+                         f"from 0 to {stop:g} V")
+    if not np.allclose(gate, step * np.arange(steps), rtol=0, atol=step / 100):
+        raise SweepError(f"{where}: the sweep's gate does not run from 0 to {stop:g} V in steps of {step:g} V")
+
+
+def numbers(values, where):
+    """Refuse a NaN or an infinity, which would otherwise read as a point outside the sweep."""
+    if not all(np.isfinite(value).all() for value in values):
+        raise SweepError(f"{where} holds a value that is not a number")
 
 
 @dataclass(frozen=True)
@@ -165,18 +189,12 @@ def bias_sweep(process, temps, biases, workdir):
     for number, temp in enumerate(temps):
         columns = spice.read_columns(folder / f"sweep{number}.txt", count)
         gate = columns[0]
-        # a run cut between two rows leaves a shorter gate sweep, which must not pass for a whole one
-        steps = round(GATE_SPAN_V / GATE_STEP_V) + 1
-        if gate.shape[0] != steps or not np.isclose(gate[-1], GATE_SPAN_V):
-            raise SweepError(f"{process}, {temp:g} C: the bias sweep holds {gate.shape[0]} gate steps, "
-                             f"expected {steps} up to {GATE_SPAN_V:g} V")
+        whole_sweep(gate, GATE_SPAN_V, GATE_STEP_V, f"{process}, {temp:g} C")
         sweeps = []
         width = 1 + len(BIAS_FIGURES)
         for index, bias in enumerate(biases):
             values = [np.abs(columns[1 + width * index + offset])[None, :] for offset in range(width)]
-            if not all(np.isfinite(value).all() for value in values):
-                raise SweepError(f"{process}, {temp:g} C: the sweep of {describe(bias)} holds a value "
-                                 "that is not a number")
+            numbers(values, f"{process}, {temp:g} C: the sweep of {describe(bias)}")
             current, gm, gds, vdsat, vth, gmbs, _ = values
             # gate charge keeps its sign, because it crosses zero between off and on
             qg = columns[width * (index + 1)][None, :]
