@@ -20,6 +20,16 @@ class DesignError(Exception):
     """A design file that cannot be used; the message names the key."""
 
 
+class Loader(yaml.SafeLoader):
+    """YAML 1.1 reads 2e-6 and 2.0e6 as text, because it wants a decimal point and a signed
+    exponent; this loader reads them as numbers, as YAML 1.2 does."""
+
+
+Loader.add_implicit_resolver(
+    "tag:yaml.org,2002:float", re.compile(r"^[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)[eE][-+]?[0-9]+$"),
+    list("-+0123456789."))
+
+
 # key: (type, low, high, unit words); a dict is a nested section
 SCHEMA = {
     "name": (str, None, None, "a cell name prefix"),
@@ -138,7 +148,7 @@ def _check(section, schema, where):
 
 def parse(text, source=None):
     try:
-        raw = yaml.safe_load(text)
+        raw = yaml.load(text, Loader=Loader)
     except yaml.YAMLError as error:
         raise DesignError(f"the design file is not valid YAML: {error}") from None
     # the one optional key: a design without limits of its own takes another's corners
