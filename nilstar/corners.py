@@ -1,11 +1,14 @@
 """The specification's corners, read from its limits file."""
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# resistor and capacitor corners of the kit
+SPREADS = ("low", "typical", "high")
 
 
 class CornerError(Exception):
@@ -45,15 +48,29 @@ def load(path):
     entries = table.get("corner")
     if not entries:
         raise CornerError(f"{path}: no [[corner]] table")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CornerError(f"{path}: corner is not an array of tables ([[corner]])")
     found = {}
     for entry in entries:
-        try:
-            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                            temp=float(entry["temp"]), res=entry.get("res", "typical"),
-                            cap=entry.get("cap", "typical"), params=dict(entry.get("params", {})))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: corner {entry.get('name', '?')!r} lacks or garbles {error}") from None
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise CornerError(f"{path}: a corner has no name ({name!r}, expected text)")
+        for key in ("vdd", "temp"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CornerError(f"{path}: corner {name!r} lacks or garbles {key} ({value!r}, expected a number)")
+        corner = Corner(name=name, process=entry.get("process"), vdd=float(entry["vdd"]), temp=float(entry["temp"]),
+                        res=entry.get("res", "typical"), cap=entry.get("cap", "typical"),
+                        params=entry.get("params", {}))
         if corner.process not in PROCESSES:
-            raise CornerError(f"{path}: corner {corner.name!r} has unknown process {corner.process!r}")
-        found[corner.name] = corner
+            raise CornerError(f"{path}: corner {name!r} has unknown process {corner.process!r}")
+        for key in ("res", "cap"):
+            if getattr(corner, key) not in SPREADS:
+                raise CornerError(f"{path}: corner {name!r} has unknown {key} {getattr(corner, key)!r} "
+                                  f"(expected {', '.join(SPREADS)})")
+        if not isinstance(corner.params, dict):
+            raise CornerError(f"{path}: corner {name!r} has params {corner.params!r}, expected a table")
+        if name in found:
+            raise CornerError(f"{path}: corner {name!r} is given twice")
+        found[name] = corner
     return found
