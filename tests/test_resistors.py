@@ -184,6 +184,88 @@ def test_a_stack_under_eleven_units_is_refused(dac10, resistor):
     assert "stack" in [name for name, _, _ in candidate.failures]
 
 
+def failed(candidate, constraint):
+    return [words for name, _, words in candidate.failures if name == constraint]
+
+
+@pytest.mark.parametrize("k, words", [
+    (resistors.STACK_MIN - 1, "k = 10 reference units, fewer than 11"),
+    (resistors.STACK_MIN, None),
+    (resistors.STACK_MAX, None),
+    (resistors.STACK_MAX + 1, "k = 129 reference units, more than 128"),
+])
+def test_stack_beside_each_bound(dac10, resistor, k, words):
+    # STACK_MIN and STACK_MAX; the product is off, which only the ratio line answers for
+    candidate = resistors.evaluate(dac10, resistor, k, 11, 3)
+    assert failed(candidate, "stack") == ([words] if words else [])
+
+
+def design_for_length(dac10, resistor, length, p=11):
+    """dac10 with I_u scaled so that a segment of R_T with p in parallel is this long."""
+    ohm = resistor.resistance(resistors.WIDTH_UM, length)
+    return dataclasses.replace(dac10, unit_current_a=dac10.full_scale_v * p / (dac10.units * ohm))
+
+
+LOW, HIGH = resistors.LENGTH_RANGE_UM
+
+
+@pytest.mark.parametrize("length, fails", [
+    (LOW - kit.GRID_UM, True),
+    (LOW, False),
+    (LOW + kit.GRID_UM, False),
+    (HIGH - kit.GRID_UM, False),
+    (HIGH, False),
+    (HIGH + kit.GRID_UM, True),
+])
+def test_segment_length_beside_each_bound(dac10, resistor, length, fails):
+    # LENGTH_RANGE_UM, one step of the kit's grid either side of each end
+    length = kit.snap(length)
+    candidate = resistors.evaluate(design_for_length(dac10, resistor, length), resistor, 31, 11, 3)
+    if fails:
+        assert failed(candidate, "length") == [f"segment length {length:g} um is outside 2 to 250 um"]
+    else:
+        assert candidate.length_um == length
+        assert failed(candidate, "length") == []
+
+
+@pytest.mark.parametrize("error, fails", [
+    (resistors.RATIO_TOLERANCE * (1 - 1e-6), False),
+    (resistors.RATIO_TOLERANCE * (1 + 1e-6), True),
+    (-resistors.RATIO_TOLERANCE * (1 - 1e-6), False),
+    (-resistors.RATIO_TOLERANCE * (1 + 1e-6), True),
+])
+def test_ratio_beside_its_tolerance(dac10, resistor, error, fails):
+    # RATIO_TOLERANCE on either side of N VREF / V_FS, with VREF moved so that 31 11 3 is this far off
+    design = dataclasses.replace(dac10, vref_v=dac10.full_scale_v * 1023 / (dac10.units * (1 + error)))
+    candidate = resistors.evaluate(design, resistor, 31, 11, 3)
+    assert candidate.ratio_error == pytest.approx(error, rel=1e-9)
+    assert len(failed(candidate, "ratio")) == fails
+
+
+@pytest.mark.parametrize("scale, fails", [(1 - 1e-6, False), (1 + 1e-6, True)])
+def test_r_t_mismatch_beside_its_share(dac10, resistor, scale, fails):
+    # ALLOCATION["ratio"]: the kit's mismatch coefficients scaled to put R_T to R_B there
+    share = resistors.ALLOCATION["ratio"]
+    factor = share * scale / resistors.evaluate(dac10, resistor, 31, 11, 3).ratio_3sigma
+    scaled = dataclasses.replace(resistor, mismatch_body=resistor.mismatch_body * factor,
+                                 mismatch_head=resistor.mismatch_head * factor)
+    candidate = resistors.evaluate(dac10, scaled, 31, 11, 3)
+    assert candidate.ratio_3sigma == pytest.approx(share * scale, rel=1e-9)
+    assert failed(candidate, "rt_mismatch") == (
+        ["R_T to R_B mismatch 0.60 % (3 sigma) above its 0.6 %"] if fails else [])
+
+
+@pytest.mark.parametrize("scale, fails", [(1 - 1e-6, False), (1 + 1e-6, True)])
+def test_stack_mismatch_beside_its_share(dac10, resistor, scale, fails):
+    # ALLOCATION["stack"]: a unit's sigma that puts 31 reference units against the array there
+    share = resistors.ALLOCATION["stack"]
+    sigma = share * scale / (resistors.SIGMAS * math.sqrt(1 / 31 + 1 / dac10.units))
+    candidate = resistors.evaluate(dac10, resistor, 31, 11, 3, sigma_unit=sigma)
+    assert candidate.stack_3sigma == pytest.approx(share * scale, rel=1e-9)
+    assert failed(candidate, "stack_mismatch") == (
+        ["reference stack mismatch 0.50 % (3 sigma) above its 0.5 %"] if fails else [])
+
+
 def plain(k, p, q, area, ratio_error=0.0, failures=()):
     candidate = Candidate(k, p, q, 5.73, area_um2=area, ratio_error=ratio_error)
     candidate.failures = list(failures)
