@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPECIFICATION = ROOT / "signoff" / "dac10.limits.toml"
 TEXT = SPECIFICATION.read_text()
 # the specification's rows without its corners
-ROWS = TEXT[TEXT.index("# INL at most"):]
+ROWS = TEXT[TEXT.index("[[spec]]"):]
 
 
 def changed(old, new, count=1):
