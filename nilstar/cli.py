@@ -185,12 +185,14 @@ def command_impedance(arguments):
     with spice.work_folder(arguments.work) as work:
         plan = headroom.plan(design, work)
         size, bias = plan.unit.size, impedance.plan_bias(plan)
-        progress.step("unit extraction and the output resistance bench at every corner")
+        progress.step("unit extraction and the output resistance bench at every corner and the tightest crossing")
         figures = impedance.characterise(plan.design, size, work / "impedance", bias)
+    from_design = arguments.load_ohm is None
     if arguments.json:
-        print(json.dumps(impedance.summary(plan.design, size, figures, load, shares, bias), indent=2))
+        print(json.dumps(impedance.summary(plan.design, size, figures, load, shares, bias, from_design=from_design),
+                         indent=2))
     else:
-        print(impedance.report(plan.design, size, figures, load, shares, arguments.load_ohm is None, bias))
+        print(impedance.report(plan.design, size, figures, load, shares, from_design, bias))
     return 0
 
 

@@ -1,22 +1,23 @@
 """Unit output impedance: the requirement at each INL share, and the unit's own.
 
 nilstar measures the unit's output resistance by an ngspice DC step of the output at every
-corner of the design's specification, on the schematic and on Magic's RC extraction, beside
-the cascode's hand figure from the same operating point. The paper's Table 2 is recomputed
-from the same requirement (nilstar.requirement).
+corner of the design's specification and at the headroom step's tightest crossing, on the
+schematic and on Magic's RC extraction, beside the cascode's hand figure from the same operating
+point. The paper's Table 2 is recomputed from the same requirement (nilstar.requirement).
 """
 
 import math
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from nilstar import benches, corners, kit, layout, netlist, spice
 from nilstar.requirement import cascode_hand_ohm, load_ohm, required_ohm  # noqa: F401
+from nilstar.windows import corner_name, pick
 
 ROOT = Path(__file__).resolve().parents[1]
 PAPER_TABLE2 = ROOT / "tests" / "fixtures" / "paper_table2.csv"
@@ -25,6 +26,10 @@ PAPER_HEADER = ("bits", "rout_ohm")
 PAPER_LOAD_OHM = 37.5
 
 SHARES_LSB = (0.5, 0.1)
+# the specification's words for a share, with the load at the design's R_T
+SHARE_NAMES = {0.5: "the unit requirement", 0.1: "the stretch requirement"}
+STRETCH_ROW = "rout"
+TIGHTEST = "tightest"
 TABLE2_SHARES_LSB = (0.5,)
 STEP_V = 0.025
 LOW_FREQUENCY_HZ = 10.0
@@ -43,34 +48,53 @@ class ImpedanceError(Exception):
 
 @dataclass(frozen=True)
 class StackBias:
-    """M_CS's V_SD, and the unit current, VBP and VBC at each corner of the specification."""
+    """M_CS's V_SD, and the unit current, VBP, VBC and drain of every row the bench runs.
+
+    The rows are the specification's corners and, named tightest, the headroom step's crossing
+    of smallest margin, unless that crossing is one of the corners.
+    """
     vsd_cs: float
     currents: dict
     vbp: dict
     vbc: dict
     drain_v: dict   # the unit's drain, V_B of its cell
     basis: str
+    corners: dict = field(default_factory=dict)     # row name -> corners.Corner of its bench
+    crossings: dict = field(default_factory=dict)   # row name -> the headroom step's crossing name
+    tightest: str = ""                              # the row at the tightest crossing
+    tightest_margin_v: float = math.nan
 
 
 def plan_bias(plan):
-    """V_SD,cs, VBP, VBC and V_B of the headroom plan, with I_u following R_B, at each corner."""
+    """V_SD,cs, VBP, VBC and V_B of the headroom plan, with I_u following R_B, at each corner of the
+    specification and at the tightest crossing."""
     table = corners.of(plan.design)
-    rows = {}
+    if TIGHTEST in table:
+        raise ImpedanceError(f"corner {TIGHTEST}: the name is kept for the headroom step's tightest crossing")
+    found = {}
     for row in plan.evaluation.rows:
-        crossing = row["crossing"]
-        for name, corner in table.items():
-            if (corner.process, corner.temp, corner.vdd, corner.res) == (
-                    crossing.process, crossing.temp, crossing.vdd, crossing.res):
-                rows[name] = row
-    missing = sorted(set(table) - set(rows))
+        name = corner_name(row["crossing"], table)
+        if name and name not in found:
+            found[name] = row
+    missing = [name for name in table if name not in found]
     if missing:
         raise ImpedanceError(f"the headroom step holds no crossing at {', '.join(missing)}")
+    rows = {name: found[name] for name in table}
+    bench_corners = dict(table)
+    tight = pick(plan.evaluation.rows, "margin_v")
+    tightest = corner_name(tight["crossing"], table) or TIGHTEST
+    if tightest == TIGHTEST:
+        crossing = tight["crossing"]
+        rows[TIGHTEST] = tight
+        bench_corners[TIGHTEST] = corners.Corner(TIGHTEST, crossing.process, crossing.vdd, crossing.temp, crossing.res)
     return StackBias(plan.evaluation.vsd_cs_v, {name: row["unit_current_a"] for name, row in rows.items()},
                      {name: row["vbp_v"] for name, row in rows.items()},
                      {name: row["vbc_v"] for name, row in rows.items()},
                      {name: row["vb_v"] for name, row in rows.items()},
                      "VBP, VBC, V_SD,cs and the unit's drain at V_B from nilstar headroom, I_u following R_B "
-                     "at each corner")
+                     "at each crossing",
+                     bench_corners, {name: row["crossing"].name for name, row in rows.items()}, tightest,
+                     tight["margin_v"])
 
 
 # figures
@@ -301,9 +325,13 @@ def read_dc(path, probes):
     for (view, _), entry in figures.items():
         if view == "shorted":
             entry["hand_ohm"] = 1 / abs(entry["gds_cs"])
-        else:
-            entry["hand_ohm"] = cascode_hand_ohm(abs(entry["gds_cs"]), abs(entry["gm_cas"]),
-                                                 abs(entry["gmbs_cas"]), abs(entry["gds_cas"]))
+            continue
+        entry["hand_ohm"] = cascode_hand_ohm(abs(entry["gds_cs"]), abs(entry["gm_cas"]),
+                                             abs(entry["gmbs_cas"]), abs(entry["gds_cas"]))
+        # the hand figure's parts, M_CS at its own V_SD under M_CAS
+        entry["ro_cs_ohm"] = 1 / abs(entry["gds_cs"])
+        entry["ro_cas_ohm"] = 1 / abs(entry["gds_cas"])
+        entry["cascode_gain"] = (abs(entry["gm_cas"]) + abs(entry["gmbs_cas"])) / abs(entry["gds_cas"])
     return figures
 
 
@@ -343,10 +371,13 @@ def check_bias(figures, corner, bias, voltages):
 
 
 def measure(design, size, extracted_text, workdir, bias):
-    """Figures of every view at every corner with the unit's drain at its cell's V_B, keyed corner -> view -> voltage."""
+    """Figures of every view at every row of the bias with the unit's drain at its cell's V_B, keyed
+    row -> view -> voltage."""
+    if not bias.corners:
+        raise ImpedanceError("the bias names no corner or crossing to measure")
     views = unit_views(design, size, extracted_text)
     result = {}
-    for name, corner in corners.of(design).items():
+    for name, corner in bias.corners.items():
         voltages = (round(bias.drain_v[name], 4),)
         deck, probes = bench_deck(corner, design, size, views, bias, voltages)
         folder = Path(workdir) / f"bench-{name}"
@@ -370,31 +401,55 @@ def positive(values, option):
             raise ImpedanceError(f"{option}: {value:g} must be above zero")
 
 
-def summary(design, size, figures, load, shares, bias):
+def share_name(share, from_design):
+    """The specification's words for an INL share with the load at the design's R_T, or ''."""
+    return SHARE_NAMES.get(share, "") if from_design else ""
+
+
+def coverage(measurements, rows, required):
+    """The least resistance and every shortfall among the measurements of these rows."""
+    chosen = [entry for entry in measurements if entry["corner"] in rows]
+    worst = least(chosen)
+    return {
+        "rows": list(rows),
+        "least": {"corner": worst["corner"], "output_v": worst["output_v"], "netlist": worst["netlist"],
+                  "rout_mohm": worst["rout_ohm"] / 1e6, "margin": worst["rout_ohm"] / required},
+        "shortfalls": [{"corner": entry["corner"], "output_v": entry["output_v"], "netlist": entry["netlist"],
+                        "rout_mohm": entry["rout_ohm"] / 1e6, "ratio": entry["ratio"]}
+                       for entry in shortfalls(chosen, required)],
+    }
+
+
+def summary(design, size, figures, load, shares, bias, from_design=True):
     """Plain-named figures of a measurement, as printed with --json."""
-    by_voltage = lambda view, key: {
-        corner: {f"{voltage:g}": entries[view][voltage][key] / 1e6 for voltage in entries[view]}
+    specification = [name for name in bias.corners if name != TIGHTEST]
+    missing = [name for name in specification if name not in figures]
+    if missing:
+        raise ImpedanceError(f"no output resistance was measured at {', '.join(missing)}")
+    if bias.tightest not in figures:
+        raise ImpedanceError("no output resistance was measured at the headroom step's tightest crossing")
+    by_voltage = lambda view, key, scale=1e6: {
+        corner: {f"{voltage:g}": entries[view][voltage][key] / scale for voltage in entries[view]}
         for corner, entries in figures.items()}
     measurements = [{"corner": corner, "output_v": voltage, "netlist": view, "rout_ohm": entry["rout_ohm"]}
                     for corner, entries in figures.items() for view in ("schematic", "extracted")
                     for voltage, entry in entries[view].items()]
-    worst = least(measurements)
     requirement = []
     for share in shares:
         required = required_ohm(design.bits, load, share)
         requirement.append({
-            "share_lsb": share, "z_required_mohm": required / 1e6,
-            "least": {"corner": worst["corner"], "output_v": worst["output_v"], "netlist": worst["netlist"],
-                      "rout_mohm": worst["rout_ohm"] / 1e6, "margin": worst["rout_ohm"] / required},
-            "shortfalls": [{"corner": entry["corner"], "output_v": entry["output_v"], "netlist": entry["netlist"],
-                            "rout_mohm": entry["rout_ohm"] / 1e6, "ratio": entry["ratio"]}
-                           for entry in shortfalls(measurements, required)],
+            "share_lsb": share, "name": share_name(share, from_design), "z_required_mohm": required / 1e6,
+            "specification": coverage(measurements, specification, required),
+            "tightest_crossing": coverage(measurements, [bias.tightest], required),
         })
     return {
         "design": design.name,
         "size_um": {"cs_w": size.cs_w, "cs_l": size.cs_l, "cas_w": size.cas_w, "cas_l": size.cas_l},
         "vsd_cs_v": bias.vsd_cs,
         "load_ohm": load,
+        "crossings": {name: bias.crossings[name] for name in figures},
+        "tightest_crossing": {"row": bias.tightest, "crossing": bias.crossings[bias.tightest],
+                              "margin_v": bias.tightest_margin_v},
         "unit_current_a": {corner: bias.currents[corner] for corner in figures},
         "bias_basis": bias.basis,
         "z_required_mohm": {f"{entry['share_lsb']:g}": entry["z_required_mohm"] for entry in requirement},
@@ -405,11 +460,14 @@ def summary(design, size, figures, load, shares, bias):
         "rout_hand_mohm": by_voltage("schematic", "hand_ohm"),
         "rout_extracted_mohm": by_voltage("extracted", "rout_ohm"),
         "rout_extracted_hand_mohm": by_voltage("extracted", "hand_ohm"),
+        "ro_cs_at_vsd_cs_mohm": by_voltage("schematic", "ro_cs_ohm"),
+        "ro_cas_mohm": by_voltage("schematic", "ro_cas_ohm"),
+        "cascode_gain": by_voltage("schematic", "cascode_gain", 1.0),
         "z_low_frequency_mohm": by_voltage("schematic", "z_low_ohm"),
         "z_1mhz_mohm": by_voltage("schematic", "z_reported_ohm"),
         "z_1mhz_extracted_mohm": by_voltage("extracted", "z_reported_ohm"),
         "rout_shorted_cascode_mohm": by_voltage("shorted", "rout_ohm"),
-        "rout_shorted_cascode_hand_mohm": by_voltage("shorted", "hand_ohm"),
+        "ro_cs_at_vb_mohm": by_voltage("shorted", "hand_ohm"),
     }
 
 
@@ -420,51 +478,77 @@ def _engineering(value):
     return f"{value:.4g} "
 
 
+def _verdict(found):
+    if found["shortfalls"]:
+        return f"short at {len(found['shortfalls'])} points"
+    worst = found["least"]
+    return (f"met, least margin {worst['margin']:.3g}x at {worst['corner']} {worst['output_v']:.3f} V "
+            f"({worst['netlist']})")
+
+
 def report(design, size, figures, load, shares, from_design, bias):
-    data = summary(design, size, figures, load, shares, bias)
+    data = summary(design, size, figures, load, shares, bias, from_design=from_design)
     basis = f"R_T = V_FS / ({design.units} I_u)" if from_design else "--load-ohm"
+    tightest = data["tightest_crossing"]
     lines = [f"{design.name}: load {load:.4g} ohm per output ({basis}), N = 2^{design.bits}",
              f"unit: M_CS {size.cs_w:g}/{size.cs_l:g} um, M_CAS {size.cas_w:g}/{size.cas_l:g} um; VBP and VBC "
              f"from nilstar headroom for I_u at V_SD,cs = {data['vsd_cs_v']:.3g} V",
              "Z_u required for an INL share, N^2 R_L / (4 share):"]
-    lines += [f"  {entry['share_lsb']:g} LSB  {entry['z_required_mohm']:10.4g} Mohm" for entry in data["requirement"]]
+    lines += [f"  {entry['share_lsb']:g} LSB  {entry['z_required_mohm']:10.4g} Mohm  {entry['name']}".rstrip()
+              for entry in data["requirement"]]
     lines += [
         "",
         f"Unit output resistance in Mohm, DC step of +-{1e3 * STEP_V:g} mV; {bias.basis}",
-        f"{'corner':9}{'drain V':>8}{'I uA':>8}{'schematic':>11}{'hand':>9}{'extracted':>11}{'hand':>9}"
-        f"{'|Z| 1 MHz':>11}{'extracted':>11}",
+        f"{'':25}{'r_out step':>11}{'r_out step':>11}{'r_out hand':>11}{'r_out hand':>11}"
+        f"{'|Z| 1 MHz':>11}{'|Z| 1 MHz':>11}",
+        f"{'corner':9}{'drain V':>8}{'I_u uA':>8}" + f"{'schematic':>11}{'extracted':>11}" * 3,
     ]
     for corner, entries in figures.items():
         for voltage, entry in entries["schematic"].items():
             extracted = entries["extracted"][voltage]
-            lines.append(f"{corner:9}{voltage:8.2f}{entry['current'] * 1e6:8.3f}{entry['rout_ohm'] / 1e6:11.4g}"
-                         f"{entry['hand_ohm'] / 1e6:9.4g}{extracted['rout_ohm'] / 1e6:11.4g}"
-                         f"{extracted['hand_ohm'] / 1e6:9.4g}{entry['z_reported_ohm'] / 1e6:11.4g}"
-                         f"{extracted['z_reported_ohm'] / 1e6:11.4g}")
+            values = (entry["rout_ohm"], extracted["rout_ohm"], entry["hand_ohm"], extracted["hand_ohm"],
+                      entry["z_reported_ohm"], extracted["z_reported_ohm"])
+            lines.append(f"{corner:9}{voltage:8.3f}{entry['current'] * 1e6:8.3f}"
+                         + "".join(f"{value / 1e6:11.4g}" for value in values))
+    where = (f"{tightest['row']} is the headroom step's tightest crossing" if tightest["row"] != TIGHTEST
+             else "tightest is the headroom step's crossing of smallest margin")
     lines += [
-        "hand = r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs from the operating point of the same run;",
+        f"{where}, {tightest['crossing']} ({1e3 * tightest['margin_v']:.1f} mV).",
+        "r_out hand = r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas r_o,cs from the operating point of the same run;",
         "|Z| comes from an AC run with VBP and VBC held ideal; the schematic has no drain junction areas.",
         "",
-        "Shorted cascode (M_CAS drain to source in the bench's copy of the unit), in Mohm",
-        f"{'corner':9}{'drain V':>8}{'I uA':>8}{'r_out':>11}{'r_o,cs':>9}",
+        f"M_CS at its own V_SD,cs = {data['vsd_cs_v']:.3g} V under M_CAS, the hand figure's parts (schematic), and",
+        "the shorted cascode (M_CAS drain to source in the bench's copy of the unit), whose M_CS drain sits",
+        "at the unit's drain V_B; resistances in Mohm",
+        f"{'':25}{'r_o,cs':>12}{'r_o,cas':>9}{'M_CAS gain':>12}{'r_out step':>15}{'r_o,cs':>9}",
+        f"{'corner':9}{'drain V':>8}{'I_u uA':>8}{'at V_SD,cs':>12}{'':>9}{'(gm+gmb)ro':>12}"
+        f"{'M_CAS shorted':>15}{'at V_B':>9}",
     ]
     for corner, entries in figures.items():
-        for voltage, entry in entries["shorted"].items():
-            lines.append(f"{corner:9}{voltage:8.2f}{entry['current'] * 1e6:8.3f}{entry['rout_ohm'] / 1e6:11.4g}"
-                         f"{entry['hand_ohm'] / 1e6:9.4g}")
-    lines += ["", "Requirement at every corner, schematic and extracted:"]
-    short = False
+        for voltage, entry in entries["schematic"].items():
+            shorted = entries["shorted"][voltage]
+            lines.append(f"{corner:9}{voltage:8.3f}{entry['current'] * 1e6:8.3f}{entry['ro_cs_ohm'] / 1e6:12.4g}"
+                         f"{entry['ro_cas_ohm'] / 1e6:9.4g}{entry['cascode_gain']:12.4g}"
+                         f"{shorted['rout_ohm'] / 1e6:15.4g}{shorted['hand_ohm'] / 1e6:9.4g}")
+    lines += ["r_o,cs at V_B is 1/g_ds of M_CS in the shorted copy, the hand figure of its r_out.",
+              "", "Requirement, on the schematic and the extracted unit:"]
+    groups = (("specification", f"at the specification's corners "
+                                f"{', '.join(name for name in bias.corners if name != TIGHTEST)}"),
+              ("tightest_crossing", f"at the tightest crossing, {tightest['crossing']}"))
+    short = stretch = False
     for entry in data["requirement"]:
-        head = f"  {entry['share_lsb']:g} LSB ({entry['z_required_mohm']:.4g} Mohm):"
-        if not entry["shortfalls"]:
-            least_entry = entry["least"]
-            lines.append(f"{head} met, least margin {least_entry['margin']:.3g}x at {least_entry['corner']} "
-                         f"{least_entry['output_v']:g} V ({least_entry['netlist']})")
-            continue
-        short = True
-        lines.append(f"{head} short at {len(entry['shortfalls'])} points")
-        lines += [f"    {item['corner']:9}{item['output_v']:5g} V  {item['netlist']:10} "
-                  f"{item['rout_mohm']:9.4g} Mohm, {item['ratio']:.3g}x short" for item in entry["shortfalls"]]
+        name = f", {entry['name']}" if entry["name"] else ""
+        lines.append(f"  {entry['share_lsb']:g} LSB{name} ({entry['z_required_mohm']:.4g} Mohm)")
+        stretch = stretch or entry["name"] == SHARE_NAMES[0.1]
+        for key, label in groups:
+            found = entry[key]
+            lines.append(f"    {label}: {_verdict(found)}")
+            short = short or bool(found["shortfalls"])
+            lines += [f"      {item['corner']:9}{item['output_v']:6.3f} V  {item['netlist']:10} "
+                      f"{item['rout_mohm']:9.4g} Mohm, {item['ratio']:.3g}x short" for item in found["shortfalls"]]
+    if stretch:
+        lines += [f"The stretch requirement is the specification's stretch row {STRETCH_ROW}, which it sets on the",
+                  "LSB cell with its on switch; here the unit alone is held to it."]
     if short:
         lines.append("A shortfall needs more V_SD across M_CS (a higher r_o,cs) or a longer cascode.")
     return "\n".join(lines)
