@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from nilstar import cli, headroom_report, impedance, spice
+from nilstar import cli, headroom_report, impedance, resistors, spice
 from nilstar.windows import Crossing
 
 # 5 % catches a factor of 2 and also a dropped body term, which is about 15 % of the cascode gain
@@ -141,15 +141,20 @@ def test_shorted_cascode_is_the_source_alone(figures):
             assert point["rout_ohm"] == pytest.approx(point["hand_ohm"], rel=HAND_TOLERANCE), (corner, voltage)
 
 
-def test_units_carry_the_corner_unit_current(bias, figures):
-    # I_u follows R_B: above nominal at ss_cold (res low, -40 C), below at ff_hot (res high, 125 C)
-    assert bias.currents["ss_cold"] > 2.3e-6 and bias.currents["ff_hot"] < 1.7e-6
+def test_units_carry_the_current_that_r_b_sets(dac10, bias, figures):
+    # I_u = VREF / (k q R_seg) with R_seg from the kit's model parameters (nilstar resistors), not the
+    # segment's ngspice operating point that the headroom step and check_bias take
+    choice = resistors.choose(dac10)
+    assert set(figures) == ROWS
+    for corner, views in figures.items():
+        row = bias.corners[corner]
+        expected = dac10.vref_v / (choice.k * choice.r_b_at(row.res, row.temp))
+        for view in ("schematic", "extracted"):
+            assert only(views[view])["current"] == pytest.approx(expected, rel=0.01), (corner, view)
+    # the segment is sized for the design's own I_u at tt
+    assert only(figures["tt"]["schematic"])["current"] == pytest.approx(dac10.unit_current_a, rel=0.01)
     # the drain sits at the cell's V_B, near 0.85 V, not at the DAC output
     assert all(0.75 < value < 0.95 for value in bias.drain_v.values())
-    for corner, views in figures.items():
-        for view in ("schematic", "extracted"):
-            for point in views[view].values():
-                assert point["current"] == pytest.approx(bias.currents[corner], rel=impedance.BIAS_CURRENT_TOLERANCE)
 
 
 def test_hand_figure_takes_r_o_cs_at_its_own_v_sd(figures):
