@@ -35,8 +35,9 @@ First review
        switches at 81 crossings, and ``tests/test_cells.py`` holds every hand
        margin of the MSB and LSB cells to an ngspice operating point at tt,
        ss_cold, ff_hot and the tightest crossing. At ss_cold the simulated
-       margins of M_CS and M_CAS are 183 and 215 mV or more. dnl_corners and
-       dnl_carry wait for the static bench.
+       margins of M_CS and M_CAS are 196 and 208 mV or more (both cells'
+       operating points from ``nilstar/cells.py`` at commit 2bc8a6b).
+       dnl_corners and dnl_carry wait for the static bench.
    * - 2
      - VBP must reach 0.14 V at ss_cold, and a pfet_01v8 OTA input pair at
        VREF = 0.5 V needs its tail above AVDD there. The VBP load is about 280 pF.
@@ -64,12 +65,13 @@ First review
      - None to the design. A schematic study measures SFDR with and without
        M_CAS, and a fault that is not caught stays a listed miss.
      - The shorted-cascode study, then the fault entry.
-     - Started. Without the switch (``nilstar impedance design/dac10.yaml``,
-       nominal I_u) the unit is 207 to 224 MΩ at tt with M_CAS and 88 to 91 MΩ
-       with M_CAS shorted, 82 to 86 MΩ shorted at ss_cold. With N·R_T/(4 Z_u)
-       that is HD2 near −70 dB and −63 dB before the switch adds its own gain,
-       so the fault is still expected to leave sfdr above 58 dB. The sfdr study
-       waits for the sfdr bench.
+     - Started. Without the switch (``nilstar impedance design/dac10.yaml`` at
+       commit 7624a22, I_u following R_B) the unit is 432 MΩ at tt with M_CAS
+       and 79 MΩ with M_CAS shorted, and 55 MΩ shorted at ss_cold. With
+       N·R_T/(4 Z_u) that is HD2 near −77 dB, −62 dB and −59 dB before the
+       switch adds its own gain, so the fault is expected to leave sfdr above
+       58 dB, at ss_cold by only about 1 dB. The sfdr study waits for the sfdr
+       bench.
    * - 5
      - A 10/10 M_CS drawn in place overlaps its neighbour, so the doubled-W fault
        copy crashes LVS.
@@ -114,11 +116,12 @@ First review
      - Done in ``nilstar headroom``. ``tests/cases/headroom/one_volt.yaml`` is
        refused by the nominal check at tt: its output resistance misses at the
        tt corner, and its window closes among the tt crossings, and the refusal
-       names both. ``design/dac10_1ua.yaml`` passes with 57.7 mV of overlap
-       (``tests/test_headroom.py``), once the target's generator may take 32
+       names both. ``design/dac10_1ua.yaml`` passes with 59.0 mV of overlap
+       (``nilstar headroom`` at commit 4bad497, held by
+       ``tests/test_headroom.py``), once the target's generator may take 32
        unit copies at 1 µA, and goes through ``nilstar build`` to netlists and
        to unit, dummy and quad layouts named ``dac10_1ua_*``, which pass DRC,
-       LVS and the rebuilt check in ``tests/test_design_names.py``.
+       LVS, extraction and the rebuilt check in ``tests/test_design_names.py``.
    * - 9
      - Mismatch was measured at the typical corner only, where a device in triode
        at ss_cold can mismatch more.
@@ -261,8 +264,8 @@ on level from VSS to VSWL.
        50 mV overlap, and operating points of the MSB and LSB cells at the
        tightest crossing.
      - Done. The tightest crossing is still ff, 125 °C, 1.62 V, res low, with
-       60.9 mV of overlap after the LSB switch was widened to 1/8 of the MSB
-       switch.
+       58.2 mV of overlap after the LSB switch was widened to 1/8 of the MSB
+       switch (``nilstar headroom`` at commit 4bad497).
    * - 12
      - At ff, 125 °C, AVDD 1.62 V, DVDD 1.98 V, res low, a driver crossing at 23 %
        of the swing lifts V_B to 1.04 V, where M_CS and M_CAS have no margin.
@@ -429,8 +432,9 @@ went, rows 9 to 16.
        k q = 341, and its R_B segments are 24.6 µm long. The generator's
        segments are now bounded by area, 6400 µm² in the resistor step's
        allowances (16 of dac10's segments, resistor review row 6), instead of a
-       count of 16, so the target is 28 copies into 20 segments, with 57.7 mV
-       of overlap.
+       count of 16, so the target is 28 copies into 20 segments, with 59.0 mV
+       of overlap after the LSB switch is widened to 1/8 (``nilstar headroom``
+       at commit 4bad497).
    * - 15
      - The file asking for 1 V per output was refused for its output
        resistance alone, which hid the closed window of review finding 8.
@@ -478,7 +482,7 @@ stack line were found sound. Six cases were found.
        the rnet item of the open list.
      - A budget with 0.5 Ω on OUTN only, which makes OUTN the worse output, in
        ``tests/test_resistors.py``.
-     - Done. The sum is 1.768 %.
+     - Done. The sum is 1.774 % (``nilstar resistors`` at commit 4bad497).
    * - 2
      - The self-heating INL took tc1 at the highest-current corner. The slope
        of the whole segment is tc1 + 2 tc2 (T - 30 °C) over its heads too, and

@@ -637,7 +637,7 @@ def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
 
 # V_FS stepped from 0.5 V in 1 mV steps, everything else as dac10: 0.509 V is the last step whose
 # windows overlap by 50 mV (51.05 mV) and 0.510 V the first that does not (49.95 mV)
-OVERLAP_PAIR = {"overlap_inside.yaml": (0.509, 0.05105), "overlap_past.yaml": (0.510, 0.04992)}
+OVERLAP_PAIR = {"overlap_inside.yaml": (0.507, 0.05049), "overlap_past.yaml": (0.508, 0.04942)}
 
 
 @pytest.mark.parametrize("name", list(OVERLAP_PAIR))
@@ -656,7 +656,7 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     if overlap >= windows.OVERLAP_MIN_V:
         headroom.refuse(design, evaluation, [])
     else:
-        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.92 mV, under 50 mV"):
+        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.42 mV, under 50 mV"):
             headroom.refuse(design, evaluation, [])
 
 

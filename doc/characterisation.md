@@ -6,6 +6,38 @@ that made it. Every run is at tt (27 °C, 1.8 V) with the kit's mismatch on and 
 process variation off (the `tt_mm` section), one thread per ngspice run and a fixed
 `.option seed`.
 
+## Model library and start-up settings
+
+Every figure here comes from the kit's `libs.tech/combined/sky130.lib.spice`,
+which is also the library that `signoff` loads, so nilstar sizes on the models that
+judge the design. nilstar gives every ngspice run the sign-off's start-up settings
+in a `.spiceinit` of the run's folder (`ngbehavior=hsa`, `ng_nomodcheck`, one
+thread), and they enter the cache key.
+
+The start-up settings matter for the Monte Carlo. Nominal figures barely move
+(M_CS's V_SG at tt by 5 µV and its g_m/I by 0.002 %, in `build/sizing.json` of the
+two builds), but the same `.option seed` draws other samples. Without them the pfet_01v8 fit gave A_VT =
+6.159 mV·µm from currents, and with them it gives 5.953 mV·µm. The unit's M_CS
+stays at 5.425/11 µm and M_CAS goes from 6.6 to 6.595 µm wide. The resize
+example's M_CS grew from 3.695/15 to 3.815/15.5 µm, because its first size
+(3.45/14 µm) now misses its Monte Carlo, and the unit's layout generator was
+extended from L = 15 µm to the sizing's 20 µm to draw it. The overlap of the
+switch windows fell from 60.9 to 58.2 mV, because the LSB switch's σ(V_SG) rose
+from 7.46 to 8.02 mV. These are the figures of commit cff964d against 3ce2a36.
+
+The kit holds a second library of the same name, `libs.tech/ngspice/sky130.lib.spice`,
+and it differs for our devices. `benches/studies/model_libraries.py` runs the
+same decks, seeds and sizes on both (6,000 units in six decks, seeds 201 to 206):
+
+| Figure | combined | ngspice | ngspice / combined |
+|---|---|---|---|
+| unit σ(I)/I, 95 % interval | 0.437 % (0.429 to 0.445 %) | 0.466 % (0.458 to 0.474 %) | 1.067 |
+| res_high_po segment 5.73 × 46.175 µm, tt, 27 °C | 2688.2 Ω | 2626.7 Ω | 0.977 |
+
+R_T and R_B are segments of one geometry, so their ratio, and with it the full
+scale, is the same on both libraries. The unit would need a larger M_CS on the
+ngspice library, whose spread lies 7 % higher.
+
 ## Device mismatch
 
 `nilstar mismatch design/dac10.yaml` runs 200 instances of each geometry in one
@@ -18,47 +50,46 @@ the kit's coefficient.
 
 | Device | W/L µm | WL µm² | g_m/I 1/V | σ(ΔI/I) % | 95 % interval % | σ(V_T) mV | readout mV |
 |---|---|---|---|---|---|---|---|
-| pfet_01v8 | 1/2 | 2 | 5.68 | 2.367 | 2.155 to 2.624 | 4.164 | 4.085 |
-| pfet_01v8 | 2/4 | 8 | 5.53 | 1.199 | 1.092 to 1.330 | 2.168 | 2.087 |
-| pfet_01v8 | 3/6 | 18 | 5.52 | 0.820 | 0.747 to 0.909 | 1.486 | 1.422 |
-| pfet_01v8 | 5/10 | 50 | 5.46 | 0.462 | 0.421 to 0.513 | 0.847 | 0.811 |
-| pfet_01v8 | 7/14 | 98 | 5.40 | 0.353 | 0.321 to 0.391 | 0.653 | 0.625 |
-| pfet_01v8_lvt | 1.6/0.5 | 0.8 | 13.53 | 15.925 | 14.502 to 17.660 | 11.773 | 13.499 |
-| pfet_01v8_lvt | 4/1.25 | 5 | 13.03 | 5.611 | 5.110 to 6.222 | 4.305 | 4.872 |
-| pfet_01v8_lvt | 10/10 | 100 | 12.83 | 1.189 | 1.082 to 1.318 | 0.926 | 1.060 |
-| nfet_01v8 | 1/2 | 2 | 5.31 | 1.535 | 1.398 to 1.702 | 2.893 | 2.835 |
-| nfet_01v8 | 3/6 | 18 | 5.37 | 0.471 | 0.429 to 0.522 | 0.877 | 0.850 |
-| nfet_01v8 | 7/14 | 98 | 5.48 | 0.175 | 0.160 to 0.195 | 0.320 | 0.310 |
+| pfet_01v8 | 1/2 | 2 | 5.69 | 2.295 | 2.090 to 2.545 | 4.034 | 3.972 |
+| pfet_01v8 | 2/4 | 8 | 5.53 | 1.158 | 1.054 to 1.284 | 2.093 | 2.017 |
+| pfet_01v8 | 3/6 | 18 | 5.52 | 0.783 | 0.713 to 0.868 | 1.418 | 1.356 |
+| pfet_01v8 | 5/10 | 50 | 5.46 | 0.463 | 0.422 to 0.514 | 0.849 | 0.814 |
+| pfet_01v8 | 7/14 | 98 | 5.40 | 0.333 | 0.304 to 0.370 | 0.617 | 0.591 |
+| pfet_01v8_lvt | 1.6/0.5 | 0.8 | 14.23 | 15.859 | 14.442 to 17.587 | 11.145 | 12.538 |
+| pfet_01v8_lvt | 4/1.25 | 5 | 13.82 | 5.805 | 5.287 to 6.438 | 4.201 | 4.707 |
+| pfet_01v8_lvt | 10/10 | 100 | 13.63 | 1.406 | 1.281 to 1.560 | 1.032 | 1.172 |
+| nfet_01v8 | 1/2 | 2 | 5.29 | 1.594 | 1.452 to 1.768 | 3.012 | 2.951 |
+| nfet_01v8 | 3/6 | 18 | 5.37 | 0.457 | 0.416 to 0.506 | 0.851 | 0.824 |
+| nfet_01v8 | 7/14 | 98 | 5.48 | 0.191 | 0.174 to 0.212 | 0.349 | 0.337 |
 
 The fit pools σ(V_T)² · WL of all geometries by their degrees of freedom, so its
 interval is that of one σ with 995 (pfet_01v8) or 597 degrees of freedom.
 
 | Device | A_VT from currents mV·µm | from thresholds mV·µm | kit mV·µm | log slope |
 |---|---|---|---|---|
-| pfet_01v8 | 6.159 (5.900 to 6.442) | 5.930 (5.681 to 6.203) | 5.856 | 0.967 |
-| pfet_01v8_lvt | 9.821 (9.294 to 10.412) | 11.209 (10.607 to 11.883) | 10.890 | 1.050 |
-| nfet_01v8 | 3.680 (3.483 to 3.902) | 3.581 (3.389 to 3.796) | 3.356 | 1.129 |
+| pfet_01v8 | 5.953 (5.702 to 6.226) | 5.736 (5.495 to 6.000) | 5.856 | 0.968 |
+| pfet_01v8_lvt | 9.901 (9.369 to 10.496) | 11.164 (10.565 to 11.835) | 10.890 | 0.981 |
+| nfet_01v8 | 3.789 (3.586 to 4.017) | 3.687 (3.489 to 3.909) | 3.356 | 1.110 |
 
-The thresholds hold the kit's coefficient for both PMOS types. The currents do not,
-and these are findings, not tolerances:
+Both fits of pfet_01v8 hold the kit's coefficient. The unit is sized with the
+current-referred figure, 1.7 % above the kit's. With the start-up settings of
+earlier runs the current fit lay 5 % above the kit's and outside its interval, so
+that gap was a draw of the samples and not a property of the model.
 
-- pfet_01v8 loses about 5 % more current per millivolt of threshold than g_m/I
-  says, so its current-referred coefficient is 6.16 mV·µm against the kit's 5.86.
-  The unit is sized with the current-referred figure.
-- pfet_01v8_lvt at V_dsat = 0.10 V loses less, and its current-referred coefficient
-  is 10 % below the kit's (15 % at 10/10 µm). The cascode's share is taken from its
-  threshold, because a cascode threshold error moves the source's drain. The
-  switches and the cascode are also run at their own geometry (see the headroom
-  section), where the spread is smaller still.
+- pfet_01v8_lvt at V_dsat = 0.10 V loses less current than its threshold says,
+  and its current-referred coefficient is 9 % below the kit's (14 % at
+  4/1.25 µm). The cascode's share is taken from its threshold, because a cascode
+  threshold error moves the source's drain. The switches and the cascode are also
+  run at their own geometry (see the headroom section).
 - nfet_01v8 lies above the kit's coefficient in both fits, and most at 1/2 µm
-  (+22 %). The kit multiplies this device's mismatch term by its narrow-width and
+  (+27 %). The kit multiplies this device's mismatch term by its narrow-width and
   short-length factors, 1.27 at W = 1 µm and L = 2 µm, so the device does not follow
   a single Pelgrom coefficient. The OTA's mirrors must be sized from the measured
   geometry, not from the kit's coefficient.
 
 In BSIM4 the threshold also enters the mobility's vertical-field term, so a shift of
 V_T moves the mobility too. That is a likely cause of the difference between the two
-fits, and we have not isolated it.
+fits of pfet_01v8_lvt, and we have not isolated it.
 
 ## The unit
 
@@ -72,14 +103,17 @@ the prediction scales the target for the next size, at most three times.
 
 | M_CS W/L µm | WL µm² | predicted % | measured % | 95 % interval % | verdict |
 |---|---|---|---|---|---|
-| 5.18/10.5 | 54.4 | 0.460 | 0.455 | 0.436 to 0.476 | upper bound above target |
-| 5.425/11 | 59.7 | 0.440 | 0.434 | 0.416 to 0.454 | meets |
+| 4.935/10 | 49.4 | 0.467 | 0.489 | 0.468 to 0.511 | upper bound above target |
+| 5.425/11 | 59.7 | 0.425 | 0.445 | 0.426 to 0.465 | meets |
 
-The kit's coefficient alone had sized M_CS at 4.935/10 µm (0.465 % predicted). The
-headroom step widened M_CAS to 6.6/0.5 µm, wider than M_CS, so the drawn unit is
-now 8.74 × 13.94 µm (121.8 µm², from `signoff run signoff/dac10.toml`), against
-the plan's 70 µm². With 1000 units the upper bound lies 4.6 % above the estimate,
-and it sets the last 10 % of the source's area.
+The first size is the one the fitted coefficient predicts, and its Monte Carlo
+lies about 5 % above the prediction, so the second size is chosen against the
+target tightened by that ratio. The headroom step widened M_CAS to 6.595/0.5 µm,
+wider than M_CS, so the drawn unit is 8.74 × 13.94 µm (121.8 µm², from
+`signoff run signoff/dac10.toml`), against the plan's 70 µm². With 1000 units the
+upper bound lies 4.5 % above the estimate, and it sets the last 10 % of the
+source's area. These figures are `nilstar size design/dac10.yaml` at commit
+aae50ec.
 
 ## Headroom and the switch window
 
@@ -108,35 +142,35 @@ in 14 steps: the LSB switch to 1/8, the cascode and the switch by 10 mV of V_dsa
 in turn down to 0.10 V each, and the LSB switch to 1/4 on the way. It ends with
 52.5 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
 the LSB switch at 1/16 again, and its run widens only the LSB switch, to 1/8 of
-the MSB switch, which takes the overlap from 44.0 to 60.9 mV. The LSB switch at
+the MSB switch, which takes the overlap from 40.2 to 58.2 mV. The LSB switch at
 1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -91.4 mV
 at the tightest crossing), and that gives the extra overlap.
 
 | Part | Device | W/L µm | Set by |
 |---|---|---|---|
 | M_CS | pfet_01v8 | 5.425/11 | σ(I)/I of the unit, from its Monte Carlo |
-| M_CAS | pfet_01v8_lvt | 6.6/0.5 | V_dsat 0.10 V at I_u and tt |
+| M_CAS | pfet_01v8_lvt | 6.595/0.5 | V_dsat 0.10 V at I_u and tt |
 | MSB switch | pfet_01v8_lvt | 39.82/0.35 | V_dsat 0.10 V at 16 I_u and tt |
 | LSB switch | pfet_01v8_lvt | 4.98/0.35 | 1/8 of the MSB switch |
 | LSB gate load, on GP and GN | pfet_01v8_lvt | 10.75/0.35 | the MSB switch's gate charge at tt |
-| VBC replica sink | nfet_01v8 | 9.59/1 | V_dsat 0.15 V at 16 I_u |
+| VBC replica sink | nfet_01v8 | 9.58/1 | V_dsat 0.15 V at 16 I_u |
 
 | Figure | Value |
 |---|---|
 | V_B,target | 154/93 VREF = 0.828 V (11 unit copies of the reference current into 14 R_B segments) |
-| overlap of all windows | 0.791 to 0.852 V, 60.9 mV, both ends at ff, 125 °C, 1.62 V, res low |
-| smallest margin | 60.9 mV at ff, 125 °C, 1.62 V, res low |
-| V_SD,cs | 0.485 V (M_CS's margin with 3σ of the cascode needs 0.482 V, the output resistance 0.42 V) |
+| overlap of all windows | 0.793 to 0.851 V, 58.2 mV, both ends at ff, 125 °C, 1.62 V, res low |
+| smallest margin | 58.2 mV at ff, 125 °C, 1.62 V, res low |
+| V_SD,cs | 0.485 V (M_CS's margin with 3σ of the cascode needs 0.483 V, the output resistance 0.42 V) |
 | VSWL | 0.100 to 0.582 V, on its 0.1 V floor at ss, -40 °C |
 | VBP | 0.134 to 0.748 V |
-| VBC | 0.355 to 1.256 V |
-| σ(V_SG), 200 samples, upper bound | MSB switch 2.82 mV, LSB switch 7.46 mV, M_CAS 5.55 mV |
+| VBC | 0.356 to 1.255 V |
+| σ(V_SG), 200 samples, upper bound | MSB switch 2.70 mV, LSB switch 8.02 mV, M_CAS 5.90 mV |
 | gate charge, DVDD to VSWL | 52.4 fC per MSB switch, 48.9 fC per LSB switch with its load |
 | full-scale step into VSWL | 3.90 pC, 21.7 mV on 180 pF, at ss, -40 °C, 1.62 V, res high |
 | error of V_B,target, 3σ | 10.5 mV |
 | replica drain | 6 R_B segments, 0.516 V at every corner |
 | replica switch | 167 mV above its V_dsat at the least, with its source at V_B,target |
-| VBC replica sink | 222 mV above its V_dsat at the least |
+| VBC replica sink | 223 mV above its V_dsat at the least |
 
 The margins at a few crossings, in mV, as the headroom step computes them from its
 device figures (`build/headroom.json` of `make`):
@@ -145,9 +179,9 @@ device figures (`build/headroom.json` of `make`):
 |---|---|---|---|---|
 | ss, -40 °C, 1.62 V, res low (ss_cold) | 198 | 207 | 263 | 244 |
 | tt, 27 °C, 1.8 V (tt) | 187 | 405 | 213 | 190 |
-| ff, 125 °C, 1.98 V, res high (ff_hot) | 171 | 566 | 186 | 160 |
-| ss, 125 °C, 1.62 V, res low | 120 | 192 | 178 | 155 |
-| ff, 125 °C, 1.62 V, res low | 124 | 185 | 168 | 143 |
+| ff, 125 °C, 1.98 V, res high (ff_hot) | 171 | 565 | 186 | 160 |
+| ss, 125 °C, 1.62 V, res low | 120 | 193 | 178 | 155 |
+| ff, 125 °C, 1.62 V, res low | 124 | 184 | 168 | 143 |
 
 Operating points of the MSB and LSB cells (`nilstar/cells.py`, run by
 `tests/test_cells.py`) at ss_cold, tt, ff_hot and the tightest crossing match these
@@ -155,122 +189,127 @@ margins and V_B within 2 mV for the MSB cell and 10 mV for the LSB cell, and eve
 switch is saturated there. At ss, -40 °C VSWL
 rests on its floor, so V_B sits at 0.859 V there, above the target.
 
-The whole table, as `nilstar headroom design/dac10.yaml` prints it:
+The whole table, as `nilstar headroom design/dac10.yaml` prints it at commit aae50ec:
 
 ```
 crossing                  spec     I_u uA cs sat cas sat   MSB   LSB off mV       window      targets margin   VSWL    VBP    VBC
-ss -40C 1.62V res low     ss_cold   2.412  0.287   0.069 0.081 0.066  -33.4  0.646 0.949  0.721 0.905    184  0.100* 0.134  0.355
-ss -40C 1.62V res typical           2.057  0.266   0.065 0.076 0.063  -32.3  0.641 0.953  0.716 0.909    193  0.100* 0.161  0.364
-ss -40C 1.62V res high              1.808  0.250   0.063 0.072 0.060  -31.6  0.637 0.956  0.713 0.912    199  0.100* 0.181  0.371
-ss -40C 1.80V res low               2.412  0.287   0.065 0.080 0.066  -32.9  0.645 1.133  0.720 1.089    370  0.100* 0.314  0.545
-ss -40C 1.80V res typical           2.057  0.266   0.061 0.075 0.062  -31.9  0.640 1.137  0.715 1.093    378  0.100* 0.341  0.554
-ss -40C 1.80V res high              1.808  0.250   0.059 0.071 0.059  -31.2  0.636 1.139  0.712 1.095    384  0.100* 0.361  0.560
-ss -40C 1.98V res low               2.412  0.287   0.062 0.079 0.065  -32.5  0.644 1.317  0.718 1.273    554  0.100* 0.494  0.733
-ss -40C 1.98V res typical           2.057  0.266   0.058 0.074 0.061  -31.5  0.639 1.320  0.714 1.276    562  0.100* 0.521  0.742
-ss -40C 1.98V res high              1.808  0.250   0.056 0.070 0.059  -30.8  0.635 1.322  0.711 1.278    567  0.100* 0.541  0.749
-ss 27C 1.62V res low                2.345  0.324   0.088 0.104 0.085  -40.4  0.669 0.930  0.746 0.886    140  0.180  0.196  0.484
-ss 27C 1.62V res typical            2.000  0.300   0.084 0.097 0.080  -39.1  0.662 0.935  0.740 0.891    150  0.192  0.226  0.494
-ss 27C 1.62V res high               1.757  0.282   0.080 0.093 0.077  -38.1  0.658 0.938  0.736 0.894    158  0.201  0.249  0.502
-ss 27C 1.80V res low                2.345  0.324   0.084 0.103 0.084  -39.9  0.668 1.115  0.745 1.070    325  0.155  0.376  0.674
-ss 27C 1.80V res typical            2.000  0.300   0.079 0.096 0.080  -38.6  0.661 1.119  0.739 1.075    336  0.167  0.406  0.684
-ss 27C 1.80V res high               1.757  0.282   0.076 0.092 0.076  -37.7  0.657 1.122  0.735 1.078    343  0.176  0.429  0.693
-ss 27C 1.98V res low                2.345  0.324   0.080 0.101 0.083  -39.4  0.666 1.298  0.744 1.254    510  0.132  0.556  0.863
-ss 27C 1.98V res typical            2.000  0.300   0.076 0.095 0.079  -38.2  0.660 1.302  0.738 1.258    520  0.144  0.586  0.873
-ss 27C 1.98V res high               1.757  0.282   0.073 0.091 0.076  -37.3  0.656 1.306  0.734 1.261    527  0.153  0.609  0.881
-ss 125C 1.62V res low               2.212  0.365   0.115 0.135 0.110  -47.7  0.700 0.904  0.779 0.860     80  0.347  0.303  0.665
-ss 125C 1.62V res typical           1.887  0.338   0.109 0.127 0.105  -45.9  0.692 0.910  0.772 0.866     94  0.361  0.338  0.677
-ss 125C 1.62V res high              1.658  0.318   0.104 0.121 0.101  -44.7  0.686 0.914  0.766 0.870    104  0.372  0.363  0.686
-ss 125C 1.80V res low               2.212  0.365   0.110 0.134 0.110  -47.1  0.699 1.089  0.778 1.045    267  0.321  0.483  0.855
-ss 125C 1.80V res typical           1.887  0.338   0.104 0.126 0.104  -45.5  0.691 1.094  0.771 1.050    280  0.334  0.518  0.867
-ss 125C 1.80V res high              1.658  0.318   0.100 0.120 0.100  -44.2  0.685 1.099  0.765 1.054    289  0.345  0.543  0.876
-ss 125C 1.98V res low               2.212  0.365   0.106 0.132 0.109  -46.7  0.697 1.273  0.777 1.229    452  0.295  0.663  1.043
-ss 125C 1.98V res typical           1.887  0.338   0.100 0.125 0.103  -45.0  0.690 1.278  0.770 1.234    464  0.308  0.698  1.055
-ss 125C 1.98V res high              1.658  0.318   0.096 0.119 0.099  -43.8  0.684 1.282  0.764 1.238    474  0.319  0.723  1.065
-tt -40C 1.62V res low               2.412  0.285   0.072 0.085 0.069  -36.0  0.650 0.946  0.726 0.902    176  0.168  0.146  0.451
-tt -40C 1.62V res typical           2.057  0.264   0.068 0.079 0.065  -34.9  0.644 0.950  0.721 0.906    185  0.178  0.172  0.459
-tt -40C 1.62V res high              1.808  0.248   0.065 0.075 0.062  -34.1  0.640 0.953  0.717 0.909    192  0.186  0.193  0.466
-tt -40C 1.80V res low               2.412  0.285   0.067 0.084 0.068  -35.5  0.649 1.131  0.725 1.087    362  0.145  0.326  0.641
-tt -40C 1.80V res typical           2.057  0.264   0.064 0.078 0.064  -34.4  0.643 1.135  0.720 1.090    371  0.155  0.352  0.650
-tt -40C 1.80V res high              1.808  0.248   0.061 0.074 0.062  -33.7  0.639 1.137  0.716 1.093    377  0.163  0.373  0.657
-tt -40C 1.98V res low               2.412  0.285   0.064 0.082 0.067  -35.0  0.647 1.315  0.723 1.270    547  0.124  0.506  0.829
-tt -40C 1.98V res typical           2.057  0.264   0.060 0.077 0.064  -33.9  0.642 1.318  0.719 1.274    555  0.134  0.532  0.838
-tt -40C 1.98V res high              1.808  0.248   0.058 0.073 0.061  -33.2  0.638 1.321  0.715 1.276    561  0.142  0.553  0.845
-tt 27C 1.62V res low                2.345  0.322   0.092 0.108 0.088  -43.0  0.673 0.927  0.752 0.883    131  0.285  0.208  0.579
-tt 27C 1.62V res typical            2.000  0.298   0.087 0.101 0.083  -41.6  0.666 0.932  0.746 0.888    142  0.297  0.238  0.589
-tt 27C 1.62V res high               1.757  0.281   0.083 0.096 0.079  -40.5  0.661 0.936  0.741 0.891    150  0.306  0.261  0.598
-tt 27C 1.80V res low                2.345  0.322   0.087 0.107 0.087  -42.5  0.672 1.112  0.750 1.068    317  0.261  0.388  0.769
-tt 27C 1.80V res typical  tt        2.000  0.298   0.082 0.100 0.082  -41.1  0.665 1.116  0.744 1.072    328  0.273  0.418  0.780
-tt 27C 1.80V res high               1.757  0.281   0.078 0.095 0.079  -40.1  0.660 1.120  0.740 1.076    336  0.282  0.441  0.788
-tt 27C 1.98V res low                2.345  0.322   0.083 0.105 0.086  -42.0  0.670 1.296  0.749 1.252    502  0.238  0.568  0.958
-tt 27C 1.98V res typical            2.000  0.298   0.078 0.099 0.081  -40.6  0.664 1.300  0.743 1.256    513  0.250  0.598  0.969
-tt 27C 1.98V res high               1.757  0.281   0.075 0.094 0.078  -39.6  0.659 1.303  0.739 1.259    520  0.259  0.621  0.977
-tt 125C 1.62V res low               2.212  0.363   0.118 0.140 0.114  -50.2  0.705 0.900  0.785 0.856     71  0.452  0.316  0.759
-tt 125C 1.62V res typical           1.887  0.336   0.112 0.131 0.108  -48.4  0.696 0.906  0.777 0.862     85  0.466  0.350  0.771
-tt 125C 1.62V res high              1.658  0.316   0.107 0.125 0.103  -47.0  0.690 0.911  0.771 0.867     95  0.477  0.376  0.781
-tt 125C 1.80V res low               2.212  0.363   0.113 0.138 0.113  -49.7  0.703 1.086  0.784 1.041    258  0.425  0.496  0.950
-tt 125C 1.80V res typical           1.887  0.336   0.107 0.130 0.107  -47.9  0.695 1.092  0.776 1.047    271  0.439  0.530  0.962
-tt 125C 1.80V res high              1.658  0.316   0.102 0.124 0.103  -46.6  0.689 1.096  0.770 1.052    281  0.450  0.556  0.972
-tt 125C 1.98V res low               2.212  0.363   0.108 0.137 0.112  -49.1  0.702 1.270  0.782 1.226    444  0.400  0.676  1.139
-tt 125C 1.98V res typical           1.887  0.336   0.103 0.128 0.106  -47.4  0.693 1.276  0.775 1.231    457  0.414  0.710  1.151
-tt 125C 1.98V res high              1.658  0.316   0.099 0.122 0.102  -46.1  0.687 1.280  0.769 1.236    466  0.425  0.736  1.160
-ff -40C 1.62V res low               2.412  0.284   0.076 0.090 0.072  -38.8  0.655 0.943  0.732 0.899    166  0.273  0.157  0.545
-ff -40C 1.62V res typical           2.057  0.263   0.071 0.084 0.068  -37.6  0.649 0.947  0.727 0.903    176  0.283  0.184  0.554
-ff -40C 1.62V res high              1.808  0.247   0.068 0.079 0.065  -36.6  0.644 0.950  0.723 0.906    183  0.291  0.204  0.561
-ff -40C 1.80V res low               2.412  0.284   0.071 0.088 0.071  -38.2  0.653 1.128  0.731 1.084    353  0.251  0.337  0.736
-ff -40C 1.80V res typical           2.057  0.263   0.067 0.082 0.067  -37.0  0.647 1.132  0.725 1.088    362  0.261  0.364  0.745
-ff -40C 1.80V res high              1.808  0.247   0.063 0.078 0.064  -36.2  0.643 1.135  0.722 1.091    369  0.269  0.384  0.752
-ff -40C 1.98V res low               2.412  0.284   0.067 0.087 0.070  -37.7  0.652 1.312  0.729 1.268    538  0.231  0.517  0.925
-ff -40C 1.98V res typical           2.057  0.263   0.063 0.081 0.066  -36.5  0.646 1.316  0.724 1.271    547  0.241  0.544  0.934
-ff -40C 1.98V res high              1.808  0.247   0.060 0.077 0.064  -35.7  0.642 1.318  0.720 1.274    554  0.249  0.564  0.941
-ff 27C 1.62V res low                2.345  0.320   0.095 0.113 0.091  -45.7  0.678 0.923  0.758 0.879    120  0.390  0.220  0.673
-ff 27C 1.62V res typical            2.000  0.297   0.090 0.106 0.086  -44.2  0.671 0.928  0.752 0.884    132  0.402  0.250  0.684
-ff 27C 1.62V res high               1.757  0.279   0.086 0.100 0.083  -43.0  0.665 0.932  0.747 0.888    141  0.412  0.273  0.692
-ff 27C 1.80V res low                2.345  0.320   0.090 0.112 0.090  -45.1  0.677 1.108  0.757 1.064    308  0.366  0.400  0.864
-ff 27C 1.80V res typical            2.000  0.297   0.085 0.105 0.085  -43.6  0.670 1.113  0.750 1.069    319  0.378  0.430  0.875
-ff 27C 1.80V res high               1.757  0.279   0.081 0.099 0.082  -42.6  0.664 1.117  0.745 1.073    328  0.388  0.453  0.883
-ff 27C 1.98V res low                2.345  0.320   0.086 0.110 0.089  -44.5  0.675 1.293  0.755 1.249    493  0.344  0.580  1.053
-ff 27C 1.98V res typical            2.000  0.297   0.081 0.103 0.085  -43.1  0.668 1.297  0.749 1.253    505  0.356  0.610  1.064
-ff 27C 1.98V res high               1.757  0.279   0.077 0.098 0.081  -42.0  0.663 1.301  0.744 1.257    513  0.365  0.633  1.073
-ff 125C 1.62V res low               2.212  0.361   0.122 0.145 0.117  -52.7  0.710 0.896  0.791 0.852     61  0.557  0.329  0.854
-ff 125C 1.62V res typical           1.887  0.334   0.115 0.136 0.111  -50.8  0.701 0.903  0.783 0.859     76  0.571  0.362  0.866
-ff 125C 1.62V res high              1.658  0.314   0.111 0.129 0.106  -49.4  0.694 0.908  0.777 0.864     87  0.582  0.388  0.876
-ff 125C 1.80V res low               2.212  0.361   0.116 0.143 0.116  -52.1  0.708 1.082  0.790 1.038    248  0.531  0.509  1.045
-ff 125C 1.80V res typical           1.887  0.334   0.110 0.134 0.110  -50.2  0.699 1.088  0.782 1.044    263  0.545  0.542  1.057
-ff 125C 1.80V res high              1.658  0.314   0.105 0.128 0.106  -48.8  0.693 1.093  0.776 1.049    273  0.556  0.568  1.067
-ff 125C 1.98V res low               2.212  0.361   0.112 0.142 0.115  -51.5  0.707 1.267  0.788 1.223    435  0.506  0.689  1.234
-ff 125C 1.98V res typical           1.887  0.334   0.106 0.133 0.109  -49.7  0.698 1.273  0.780 1.229    448  0.520  0.722  1.246
-ff 125C 1.98V res high    ff_hot    1.658  0.314   0.101 0.127 0.105  -48.3  0.692 1.277  0.774 1.233    459  0.531  0.748  1.256
+ss -40C 1.62V res low     ss_cold   2.412  0.287   0.069 0.081 0.066  -33.4  0.646 0.948  0.722 0.905    182  0.100* 0.134  0.356
+ss -40C 1.62V res typical           2.057  0.266   0.065 0.076 0.063  -32.3  0.641 0.952  0.718 0.908    191  0.100* 0.161  0.365
+ss -40C 1.62V res high              1.808  0.250   0.063 0.072 0.060  -31.6  0.637 0.955  0.714 0.911    197  0.100* 0.181  0.371
+ss -40C 1.80V res low               2.412  0.287   0.065 0.080 0.066  -32.9  0.645 1.133  0.721 1.089    368  0.100* 0.314  0.546
+ss -40C 1.80V res typical           2.057  0.266   0.061 0.075 0.062  -31.9  0.640 1.136  0.717 1.092    376  0.100* 0.341  0.555
+ss -40C 1.80V res high              1.808  0.250   0.059 0.071 0.059  -31.2  0.636 1.139  0.713 1.095    382  0.100* 0.361  0.562
+ss -40C 1.98V res low               2.412  0.287   0.061 0.079 0.065  -32.5  0.644 1.316  0.720 1.272    552  0.100* 0.494  0.734
+ss -40C 1.98V res typical           2.057  0.266   0.058 0.074 0.061  -31.5  0.639 1.319  0.716 1.276    560  0.100* 0.521  0.743
+ss -40C 1.98V res high              1.808  0.250   0.056 0.070 0.059  -30.8  0.635 1.322  0.712 1.278    566  0.100* 0.541  0.750
+ss 27C 1.62V res low                2.345  0.324   0.088 0.104 0.085  -40.4  0.669 0.929  0.748 0.886    138  0.180  0.196  0.485
+ss 27C 1.62V res typical            2.000  0.300   0.083 0.097 0.080  -39.1  0.662 0.934  0.742 0.890    148  0.192  0.226  0.495
+ss 27C 1.62V res high               1.757  0.282   0.080 0.093 0.077  -38.1  0.658 0.937  0.738 0.894    156  0.201  0.249  0.503
+ss 27C 1.80V res low                2.345  0.324   0.083 0.103 0.084  -39.9  0.668 1.114  0.746 1.070    324  0.155  0.376  0.675
+ss 27C 1.80V res typical            2.000  0.300   0.079 0.096 0.080  -38.6  0.661 1.118  0.741 1.075    334  0.167  0.406  0.685
+ss 27C 1.80V res high               1.757  0.282   0.076 0.092 0.076  -37.7  0.657 1.122  0.737 1.078    341  0.176  0.429  0.693
+ss 27C 1.98V res low                2.345  0.324   0.080 0.101 0.083  -39.4  0.666 1.298  0.745 1.254    509  0.132  0.556  0.864
+ss 27C 1.98V res typical            2.000  0.300   0.075 0.095 0.079  -38.2  0.660 1.302  0.740 1.258    518  0.144  0.586  0.874
+ss 27C 1.98V res high               1.757  0.282   0.072 0.091 0.076  -37.3  0.656 1.305  0.736 1.261    526  0.153  0.609  0.882
+ss 125C 1.62V res low               2.212  0.365   0.114 0.135 0.110  -47.7  0.700 0.903  0.781 0.860     79  0.347  0.303  0.665
+ss 125C 1.62V res typical           1.887  0.338   0.108 0.127 0.105  -45.9  0.692 0.909  0.773 0.865     92  0.361  0.338  0.677
+ss 125C 1.62V res high              1.658  0.318   0.104 0.121 0.101  -44.7  0.686 0.914  0.768 0.870    102  0.372  0.363  0.686
+ss 125C 1.80V res low               2.212  0.365   0.109 0.134 0.110  -47.1  0.699 1.088  0.779 1.045    265  0.321  0.483  0.855
+ss 125C 1.80V res typical           1.887  0.338   0.103 0.126 0.104  -45.5  0.691 1.094  0.772 1.050    278  0.334  0.518  0.867
+ss 125C 1.80V res high              1.658  0.318   0.099 0.120 0.100  -44.2  0.685 1.098  0.767 1.054    288  0.345  0.543  0.876
+ss 125C 1.98V res low               2.212  0.365   0.105 0.132 0.109  -46.7  0.697 1.272  0.778 1.229    451  0.295  0.663  1.044
+ss 125C 1.98V res typical           1.887  0.338   0.100 0.125 0.103  -45.0  0.690 1.278  0.771 1.234    463  0.308  0.698  1.055
+ss 125C 1.98V res high              1.658  0.318   0.096 0.119 0.099  -43.8  0.684 1.282  0.766 1.238    472  0.319  0.723  1.065
+tt -40C 1.62V res low               2.412  0.285   0.072 0.085 0.069  -36.0  0.650 0.945  0.728 0.902    174  0.168  0.146  0.451
+tt -40C 1.62V res typical           2.057  0.264   0.068 0.079 0.065  -34.9  0.644 0.949  0.723 0.906    183  0.178  0.172  0.459
+tt -40C 1.62V res high              1.808  0.248   0.065 0.075 0.062  -34.1  0.640 0.952  0.719 0.909    190  0.186  0.193  0.466
+tt -40C 1.80V res low               2.412  0.285   0.067 0.084 0.068  -35.5  0.649 1.130  0.726 1.086    360  0.145  0.326  0.641
+tt -40C 1.80V res typical           2.057  0.264   0.064 0.078 0.064  -34.4  0.643 1.134  0.721 1.090    369  0.155  0.352  0.650
+tt -40C 1.80V res high              1.808  0.248   0.061 0.074 0.062  -33.7  0.639 1.136  0.718 1.093    375  0.163  0.373  0.657
+tt -40C 1.98V res low               2.412  0.285   0.064 0.082 0.067  -35.0  0.647 1.313  0.725 1.270    545  0.124  0.506  0.829
+tt -40C 1.98V res typical           2.057  0.264   0.060 0.077 0.064  -33.9  0.642 1.317  0.720 1.273    553  0.134  0.532  0.838
+tt -40C 1.98V res high              1.808  0.248   0.058 0.073 0.061  -33.2  0.638 1.320  0.717 1.276    559  0.142  0.553  0.845
+tt 27C 1.62V res low                2.345  0.322   0.092 0.108 0.088  -43.0  0.673 0.926  0.753 0.882    129  0.285  0.208  0.579
+tt 27C 1.62V res typical            2.000  0.298   0.087 0.101 0.083  -41.6  0.666 0.931  0.747 0.887    140  0.297  0.238  0.589
+tt 27C 1.62V res high               1.757  0.281   0.083 0.096 0.079  -40.5  0.661 0.934  0.743 0.891    148  0.306  0.261  0.598
+tt 27C 1.80V res low                2.345  0.322   0.087 0.107 0.087  -42.5  0.672 1.111  0.752 1.067    315  0.261  0.388  0.769
+tt 27C 1.80V res typical  tt        2.000  0.298   0.082 0.100 0.082  -41.1  0.665 1.115  0.746 1.072    326  0.273  0.418  0.780
+tt 27C 1.80V res high               1.757  0.281   0.078 0.095 0.079  -40.1  0.660 1.119  0.741 1.075    334  0.282  0.441  0.788
+tt 27C 1.98V res low                2.345  0.322   0.083 0.105 0.086  -42.0  0.670 1.295  0.751 1.251    500  0.238  0.568  0.958
+tt 27C 1.98V res typical            2.000  0.298   0.078 0.099 0.081  -40.6  0.664 1.299  0.745 1.255    511  0.250  0.598  0.969
+tt 27C 1.98V res high               1.757  0.281   0.075 0.094 0.078  -39.6  0.659 1.302  0.740 1.259    518  0.259  0.621  0.977
+tt 125C 1.62V res low               2.212  0.363   0.118 0.140 0.114  -50.2  0.705 0.899  0.786 0.856     69  0.452  0.316  0.759
+tt 125C 1.62V res typical           1.887  0.336   0.112 0.131 0.108  -48.4  0.696 0.905  0.779 0.862     83  0.466  0.350  0.771
+tt 125C 1.62V res high              1.658  0.316   0.107 0.125 0.103  -47.0  0.690 0.910  0.773 0.866     93  0.477  0.376  0.781
+tt 125C 1.80V res low               2.212  0.363   0.113 0.138 0.113  -49.7  0.703 1.085  0.785 1.041    256  0.425  0.496  0.950
+tt 125C 1.80V res typical           1.887  0.336   0.107 0.130 0.107  -47.9  0.695 1.090  0.777 1.047    269  0.439  0.530  0.962
+tt 125C 1.80V res high              1.658  0.316   0.102 0.124 0.103  -46.6  0.689 1.095  0.772 1.051    279  0.450  0.556  0.971
+tt 125C 1.98V res low               2.212  0.363   0.108 0.137 0.112  -49.1  0.702 1.269  0.784 1.225    442  0.400  0.676  1.139
+tt 125C 1.98V res typical           1.887  0.336   0.103 0.128 0.106  -47.4  0.693 1.274  0.776 1.231    455  0.414  0.710  1.151
+tt 125C 1.98V res high              1.658  0.316   0.099 0.122 0.102  -46.1  0.687 1.279  0.771 1.235    464  0.425  0.736  1.160
+ff -40C 1.62V res low               2.412  0.284   0.076 0.090 0.072  -38.8  0.655 0.941  0.734 0.898    164  0.273  0.157  0.545
+ff -40C 1.62V res typical           2.057  0.263   0.071 0.084 0.068  -37.6  0.649 0.946  0.728 0.902    174  0.283  0.184  0.553
+ff -40C 1.62V res high              1.808  0.247   0.068 0.079 0.065  -36.6  0.644 0.949  0.724 0.905    181  0.291  0.204  0.560
+ff -40C 1.80V res low               2.412  0.284   0.071 0.088 0.071  -38.2  0.653 1.126  0.732 1.083    351  0.251  0.337  0.735
+ff -40C 1.80V res typical           2.057  0.263   0.067 0.082 0.067  -37.0  0.647 1.130  0.727 1.087    360  0.261  0.364  0.744
+ff -40C 1.80V res high              1.808  0.247   0.064 0.078 0.064  -36.2  0.643 1.134  0.723 1.090    367  0.269  0.384  0.751
+ff -40C 1.98V res low               2.412  0.284   0.067 0.087 0.070  -37.7  0.652 1.310  0.731 1.267    536  0.231  0.517  0.923
+ff -40C 1.98V res typical           2.057  0.263   0.063 0.081 0.066  -36.5  0.646 1.314  0.726 1.271    545  0.241  0.544  0.932
+ff -40C 1.98V res high              1.808  0.247   0.060 0.077 0.064  -35.7  0.642 1.317  0.722 1.273    551  0.249  0.564  0.940
+ff 27C 1.62V res low                2.345  0.320   0.096 0.113 0.091  -45.7  0.678 0.921  0.760 0.878    118  0.390  0.220  0.673
+ff 27C 1.62V res typical            2.000  0.297   0.090 0.106 0.086  -44.2  0.671 0.927  0.753 0.883    130  0.402  0.250  0.683
+ff 27C 1.62V res high               1.757  0.279   0.086 0.100 0.083  -43.0  0.665 0.931  0.748 0.887    139  0.412  0.273  0.692
+ff 27C 1.80V res low                2.345  0.320   0.090 0.112 0.090  -45.1  0.677 1.107  0.758 1.063    305  0.366  0.400  0.863
+ff 27C 1.80V res typical            2.000  0.297   0.085 0.105 0.085  -43.6  0.670 1.112  0.752 1.068    317  0.378  0.430  0.874
+ff 27C 1.80V res high               1.757  0.279   0.082 0.099 0.082  -42.6  0.664 1.116  0.747 1.072    325  0.388  0.453  0.882
+ff 27C 1.98V res low                2.345  0.320   0.086 0.110 0.089  -44.5  0.675 1.291  0.757 1.247    491  0.344  0.580  1.052
+ff 27C 1.98V res typical            2.000  0.297   0.081 0.103 0.085  -43.1  0.668 1.296  0.750 1.252    502  0.356  0.610  1.063
+ff 27C 1.98V res high               1.757  0.279   0.078 0.098 0.081  -42.0  0.663 1.299  0.746 1.256    510  0.365  0.633  1.072
+ff 125C 1.62V res low               2.212  0.361   0.123 0.145 0.117  -52.7  0.710 0.895  0.793 0.851     58  0.557  0.329  0.854
+ff 125C 1.62V res typical           1.887  0.334   0.116 0.136 0.111  -50.8  0.701 0.901  0.785 0.858     73  0.571  0.362  0.866
+ff 125C 1.62V res high              1.658  0.314   0.111 0.129 0.106  -49.4  0.694 0.906  0.778 0.863     84  0.582  0.388  0.876
+ff 125C 1.80V res low               2.212  0.361   0.117 0.143 0.116  -52.1  0.708 1.080  0.791 1.037    246  0.531  0.509  1.044
+ff 125C 1.80V res typical           1.887  0.334   0.111 0.134 0.110  -50.2  0.699 1.087  0.783 1.043    260  0.545  0.542  1.057
+ff 125C 1.80V res high              1.658  0.314   0.106 0.128 0.106  -48.8  0.693 1.091  0.777 1.048    271  0.556  0.568  1.066
+ff 125C 1.98V res low               2.212  0.361   0.112 0.142 0.115  -51.5  0.707 1.265  0.789 1.221    432  0.506  0.689  1.233
+ff 125C 1.98V res typical           1.887  0.334   0.106 0.133 0.109  -49.7  0.698 1.271  0.782 1.227    446  0.520  0.722  1.246
+ff 125C 1.98V res high    ff_hot    1.658  0.314   0.102 0.127 0.105  -48.3  0.692 1.275  0.776 1.232    456  0.531  0.748  1.255
 ```
 
 ### Design files at the limits
 
-`tests/test_headroom.py` runs `nilstar headroom` on the resize example and on the
-design files in `tests/cases/headroom/`:
+`nilstar headroom` was run on the resize example and on the design files in
+`tests/cases/headroom/`, and `tests/test_headroom.py` holds each of them to the
+figures below:
 
 - `design/dac10_1ua.yaml`, the plan's resize example (0.5 V per output into 490 Ω
-  at 1 µA), passes without widening: M_CS 3.695/15 µm, M_CAS 4.51/0.5 µm, MSB switch
-  26.68/0.35 µm, LSB switch 1.67/0.35 µm (1/16), V_SD,cs = 0.490 V, V_B,target =
-  560/341 VREF = 0.8211 V from 28 unit copies into 20 R_B segments (k q = 341 with
-  the resistor step's (31, 3, 11)), overlap 57.7 mV, smallest margin 64.1 mV at ff,
-  125 °C, 1.62 V, res low, and a unit of 1040 MΩ at tt against 256.3 MΩ needed. At
-  1 µA the generator may take 32 unit copies (32 µA, as 16 copies at 2 µA), and its
-  R_B segments may take 6400 µm² in the resistor step's area allowances (16 of
-  dac10's segments, 27 of the resize example's). With 16 copies and 16 segments
-  the generator could not reach the window.
+  at 1 µA), passes after one widening step, the LSB switch from 1/16 to 1/8 of the
+  MSB switch (overlap 46.3 mV before it). It ends with M_CS 3.815/15.5 µm, M_CAS
+  4.505/0.5 µm, MSB switch 26.43/0.35 µm, LSB switch 3.305/0.35 µm,
+  V_SD,cs = 0.495 V and V_B,target = 560/341 VREF = 0.8211 V from 28 unit copies
+  into 20 R_B segments (k q = 341 with the resistor step's (31, 3, 11)). The
+  windows overlap by 59.0 mV, the smallest margin is 59.0 mV at ff, 125 °C, 1.62 V,
+  res low, and the unit has 1103 MΩ at tt against 256.3 MΩ needed. At 1 µA the
+  generator may take 32 unit copies (32 µA, as 16 copies at 2 µA), and its R_B
+  segments may take 6400 µm² in the resistor step's area allowances (16 of dac10's
+  segments, 27 of the resize example's). With 16 copies and 16 segments the
+  generator could not reach the window.
 - `one_volt.yaml`, the same block read as 1 V per output, is refused by the
   nominal check, which sweeps the tt process alone before the other processes and
   the Monte Carlo. No V_SD,cs up to 0.7 V gives 1.1 × 512.5 MΩ at the tt corner,
-  which its doubled R_T needs (217.6 MΩ at best), and among the tt crossings its
+  which its doubled R_T needs (215.6 MΩ at best), and among the tt crossings its
   window closes at tt, 125 °C, 1.62 V, res low by 476 mV at V_SD,cs = 0.4 V before
-  mismatch and ripple. The full check of the headroom step closed it at ff,
-  125 °C, 1.62 V, res low by 634 mV, and refused it for the same output resistance.
+  mismatch and ripple. The full check of the headroom step, run at commit ffe2d5c
+  before the nominal check existed, closed it at ff, 125 °C, 1.62 V, res low by
+  634 mV and refused it for the same output resistance.
 - `overlap_inside.yaml` and `overlap_past.yaml` hold dac10's sizes at V_FS =
-  0.509 V (overlap 51.05 mV, passes) and 0.510 V (49.92 mV, refused), the pair
-  found by stepping V_FS from 0.5 V in 1 mV steps.
+  0.507 V (overlap 50.49 mV, passes) and 0.508 V (49.42 mV, refused), the pair
+  found by stepping V_FS from 0.505 V in 1 mV steps (52.85 and 51.36 mV at 0.505
+  and 0.506 V).
 
-These figures come from `nilstar headroom` on the same files at commit 5120d5e,
-with the build's folder `build/sweeps`, and the full check's refusal of
-`one_volt.yaml` from the same command at commit ffe2d5c, before the nominal check.
+These figures come from `nilstar headroom` on the same files at commit 4bad497,
+with the build's folder `build/sweeps`, and the overlap pair from
+`headroom.evaluate` at dac10's plan sizes, as the test runs it.
 
 ## Output resistance
 
@@ -282,30 +321,50 @@ V_FS / (1023 I_u) = 244.4 Ω, so 0.5 LSB needs 128.1 MΩ and 0.1 LSB needs 640.6
 Each unit takes VBP and VBC from the headroom step at that corner, with I_u
 following R_B and its drain at its cell's V_B (0.828 V, and 0.859 V at ss_cold,
 where VSWL rests on its floor), because the switch keeps the unit's drain there
-whatever the output. V_SD,cs is 0.485 V. The resistance comes from a ±25 mV DC
-step of the drain. The hand figure is r_o,cs + r_o,cas + (g_m + g_mb),cas r_o,cas
-r_o,cs from the operating point of the same run. The extracted unit is Magic's RC
-extraction of `dac10_unit` through `signoff extract`. The shorted copy joins drain
-and source of M_CAS in the bench's own copy of the netlist. All figures are in MΩ.
+whatever the output. V_SD,cs is 0.485 V. Besides the specification's three corners,
+the table holds the headroom step's tightest crossing (ff, 125 °C, 1.62 V, res low),
+where M_CS is hottest and carries the most current. The resistance comes from a
+±25 mV DC step of the drain. The hand figure is r_o,cs + r_o,cas +
+(g_m + g_mb),cas r_o,cas r_o,cs from the operating point of the same run, with
+r_o,cs of M_CS at its own V_SD,cs under M_CAS (the last column). The extracted unit
+is Magic's RC extraction of `dac10_unit` through `signoff extract`. The shorted copy
+joins drain and source of M_CAS in the bench's own copy of the netlist, so its M_CS
+has its drain at V_B and an r_o,cs about four times higher. All figures are in MΩ,
+from `nilstar impedance design/dac10.yaml` at commit 7624a22.
 
-| Corner | drain V | I_u µA | schematic | hand | extracted | hand, extracted | \|Z\| 1 MHz schematic / extracted | M_CAS shorted | r_o,cs hand |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.828 | 2.000 | 432.0 | 432.2 | 432.6 | 431.6 | 99.2 / 31.5 | 78.95 | 78.95 |
-| ss_cold | 0.859 | 2.412 | 323.0 | 323.7 | 323.4 | 323.1 | 85.8 / 29.3 | 54.93 | 54.96 |
-| ff_hot | 0.828 | 1.657 | 496.0 | 496.2 | 496.5 | 495.5 | 108.3 / 33.2 | 100.7 | 100.7 |
+| Corner | drain V | I_u µA | step, schematic | step, extracted | hand, schematic | hand, extracted | \|Z\| 1 MHz schematic / extracted | step, M_CAS shorted | r_o,cs at V_B (shorted copy) | r_o,cs at V_SD,cs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.828 | 2.000 | 432.1 | 432.7 | 432.2 | 431.6 | 99.3 / 31.56 | 78.95 | 78.95 | 18.53 |
+| ss_cold | 0.859 | 2.412 | 317.4 | 317.8 | 318.1 | 317.5 | 85.34 / 29.28 | 54.93 | 54.96 | 16.7 |
+| ff_hot | 0.828 | 1.657 | 505.6 | 506.1 | 505.8 | 505.1 | 108.9 / 33.32 | 100.7 | 100.7 | 19.3 |
+| tightest crossing | 0.828 | 2.212 | 157.5 | 157.4 | 158.1 | 157.6 | 71.67 / 28.39 | 58.8 | 58.88 | 8.754 |
 
-The unit meets the 0.5 LSB requirement at every corner, by 2.52 times at the
-least (ss_cold). Before the headroom step it was 1.2 times short at ff_hot, with
-0.4 V across M_CS at the nominal I_u. The 0.485 V that M_CS's own margin needs at
-125 °C raises r_o,cs enough, and the output resistance alone would have needed
-0.42 V (`nilstar headroom` prints both). The unit still misses 0.1 LSB at every
-corner (1.98 times short at ss_cold).
+The unit meets the 0.5 LSB requirement (128.1 MΩ) at the specification's three
+corners, by 2.48 times at the least (ss_cold), and at the tightest crossing by
+1.23 times (157.4 MΩ extracted). The other 77 crossings are not measured by this
+bench. The headroom step's own hand check (`nilstar headroom`) holds 1.1 times the
+requirement at the three corners only. The requirement takes the nominal R_T of
+244.4 Ω everywhere. With R_T at the crossing's resistor corner it would be 115.8 MΩ
+at res low (the tightest crossing) and 154.7 MΩ at res high (ff_hot), which the unit
+still meets.
 
-The extracted unit agrees with the schematic within 0.3 %. Its |Z| at 1 MHz is much
-lower, because the schematic netlist has no drain junction areas. The LSB cell,
-whose on switch cascodes the unit, is 4.0 to 4.9 GΩ by hand from the headroom
-step's operating points (`nilstar headroom`); the stretch row `rout` waits for its
-bench.
+Before the headroom step the unit was 1.2 times short at ff_hot, with 0.4 V across
+M_CS at the nominal I_u. The 0.485 V that M_CS's own margin needs at 125 °C raises
+r_o,cs enough. The unit alone misses the 0.1 LSB stretch requirement (640.6 MΩ)
+at every row, by 2.02 times at ss_cold and 4.07 times at the tightest crossing.
+The specification's stretch row `rout` applies to the LSB cell with its on switch,
+whose switch cascodes the unit. That cell is 3.9 to 4.9 GΩ by hand at the three
+corners from the headroom step's operating points (`nilstar headroom`), and the
+row waits for its bench.
+
+The extracted unit agrees with the schematic within 0.2 %. Its |Z| at 1 MHz is much
+lower, because the schematic netlist has no drain junction areas. A second
+simulation of the tightest crossing outside the project gave 175 MΩ, which we could
+not reproduce. Our bench, at the headroom step's bias, gives 157.5 MΩ and its hand
+figure 158.1 MΩ, and a sweep of V_SD,cs puts 175 MΩ near 0.497 V, so the second
+simulation most likely had another bias. The same crossing gives 155.2 MΩ without
+the sign-off's start-up settings, or in a deck that holds the schematic unit alone,
+so the ±25 mV step carries about 1.5 % of numerical spread near 160 MΩ.
 
 ## Resistors
 
@@ -363,12 +422,12 @@ against a Monte Carlo of 400 segments under the kit's mismatch (0.141 % and
 
 ## Full-scale budget
 
-`nilstar resistors design/dac10.yaml` (without `--no-budget`) sizes the design and
-then sums the full-scale error of each output, each line 3σ or worst case. The OTA
+`nilstar resistors design/dac10.yaml` (without `--no-budget`, at commit 4bad497)
+sizes the design and then sums the full-scale error of each output, each line 3σ or worst case. The OTA
 line is the plan's allocation until the OTA exists. Gradients are assumptions,
 because the kit models none: 1 % per mm of sheet resistance across the resistor
 array and 1 mV per mm of threshold across the current-source array. The stack line
-takes the unit's measured σ(I)/I (upper bound of its 95 % interval, 0.45 %) and
+takes the unit's measured σ(I)/I (upper bound of its 95 % interval, 0.47 %) and
 g_m/I of M_CS at tt. The loop line adds to the loop's 0.5 mV the difference
 between a unit whose drain sits at the highest V_B of the 81 crossings and a
 reference unit whose drain sits at VREF, through the least r_out I_u of tt,
@@ -383,17 +442,17 @@ both codes of the full-scale difference.
 |---|---|---|---|
 | OTA offset, 5 mV against VREF = 0.5 V | 1.000 % | 1.000 % | 1.0 % |
 | R_T to R_B, 25 segments with heads, and the sheet gradient | 0.267 % | 0.267 % | 0.6 % |
-| 31 reference units against the array, and the threshold gradient | 0.253 % | 0.253 % | 0.5 % |
+| 31 reference units against the array, and the threshold gradient | 0.259 % | 0.259 % | 0.5 % |
 | Loop error, and the drains at V_B up to 0.896 V (ss, -40 °C, 1.98 V, res low) against VREF | 0.148 % | 0.148 % | 0.3 % |
 | Wiring of each R_T, 0.244 Ω allocated | 0.100 % | 0.100 % | |
 | Leakage at 125 °C (ff, 1.98 V, res high) | 0.00002 % | 0.00002 % | 0.1 % |
 | k p q = 1023 against N VREF / V_FS | 0 | 0 | |
-| Sum | 1.768 % | 1.768 % | 2.5 % of the ±3 % limit |
+| Sum | 1.774 % | 1.774 % | 2.5 % of the ±3 % limit |
 
 With its 31 units spread evenly round the array (8, 8, 8 and 7 on the four sides)
 the stack's centroid sits 7.9 µm off the array's centre, and the gradient adds
 0.004 %. On one side, as second review case 4 found the plan drawing it, the same
-gradient would add 0.086 % (0.333 % in all). A bowl-shaped gradient does not
+gradient would add 0.086 % (0.339 % in all). A bowl-shaped gradient does not
 cancel round the ring and is not in the budget. Case 4's 3 mV shift at the array's
 edge is about 12 mV per mm, which with the stack on one side would put the stack
 line near 1 %.
@@ -424,5 +483,8 @@ paper's values.
 | 14 | 5.2 GΩ | 5.033 GΩ | 0.968 |
 | 16 | 83.2 GΩ | 80.53 GΩ | 0.968 |
 
-The paper's figures run about 3.5 % above ours on every row, so the paper's
-relation and ours differ by a constant factor.
+Ours is 4^N times R_L / 2 = 18.75 Ω on every row. The paper's values divided by
+4^N run from 19.37 to 19.84 Ω, so they are not a constant factor from ours, and no
+single termination reproduces all five within their printed rounding. The 10-bit
+row's 20.4 MΩ needs R_L / 2 between 19.41 and 19.50 Ω, and the 16-bit row's 83.2 GΩ
+needs 19.36 to 19.38 Ω. The paper's rows therefore lie 3.3 to 5.8 % above ours.
