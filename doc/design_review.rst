@@ -164,8 +164,10 @@ Second review
        where it is loosest.
      - Holds, and it is worse than the case says. A representative MSB switch
        (lvt, L = 0.35 µm, W = 4 or 8 µm, 16 units) gives a cap of 0.71 V at
-       ss_cold, 0.51 V at tt and 0.25 to 0.26 V at ff_hot (run:
-       ``python3 benches/studies/switch_fs_cap.py``). With its gate at VSS the on
+       ss_cold, 0.51 V at tt and 0.25 to 0.26 V at ff_hot, and the MSB switch
+       that ``nilstar headroom`` sized (39.82/0.35 µm) gives 0.68, 0.48 and
+       0.24 V (``benches/studies/switch_fs_cap.py`` at commit 6229a5e, gate at
+       VSS, I_u of each corner from the build). With its gate at VSS the on
        switch leaves saturation near a 0.5 V full scale at ff_hot.
      - The headroom check compares the highest output, tolerance included, with
        V_B - V_dsat,sw at every crossing and refuses on the smallest margin. The

@@ -90,7 +90,7 @@ def _sweep_deck(corner, vdd, groups):
         entries.append(entry)
     deck = benches.render("devices/sweep.spice.j2", corner=setting.name, library=kit.model_library(),
                           process=setting.process, temp=f"{setting.temp:g}", vdd=f"{vdd}", groups=entries,
-                          vectors=vectors)
+                          vectors=vectors, step=f"{SWEEP_STEP_V:g}")
     return deck, len(vectors)
 
 

@@ -15,7 +15,7 @@ X{{ device.index }} drain{{ device.index }} gate src{{ group.index }} {{ group.b
 .save {{ vectors | join(" ") }}
 .control
 set num_threads=1
-dc VG 0 {{ vdd }} 0.002
+dc VG 0 {{ vdd }} {{ step }}
 wrdata sweep.txt {{ vectors | join(" ") }}
 .endc
 .end
