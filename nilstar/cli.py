@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -113,6 +114,21 @@ def command_size(arguments):
     return 0
 
 
+def shown(path):
+    """A written file as printed, relative to the current folder."""
+    return os.path.relpath(Path(path))
+
+
+def netlist_lines(written):
+    return [f"wrote {shown(path)}" for path in written.values()]
+
+
+def layout_lines(cells):
+    """One line for each cell, with its GDS and its .mag, each in its own folder."""
+    return [f"wrote {shown(entry['gds'])} and {shown(entry['mag'])} ({entry['width']:g} x {entry['height']:g} um)"
+            for _, entry in sorted(cells.items())]
+
+
 def command_build(arguments):
     design = design_file.load(arguments.design)
     plan = _plan(design, arguments)
@@ -124,13 +140,11 @@ def command_build(arguments):
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
     progress.step("netlists")
     written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors)
-    for path in written.values():
-        print(f"wrote {path}")
+    print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")
         cells = layout.build_cells(result.size, out, plan.design.name)
-        for name, entry in sorted(cells.items()):
-            print(f"wrote {entry['gds']} and {entry['mag'].name} ({entry['width']:g} x {entry['height']:g} um)")
+        print("\n".join(layout_lines(cells)))
     return 0
 
 
