@@ -169,8 +169,9 @@ def command_headroom(arguments):
     design = design_file.load(arguments.design)
     with spice.work_folder(arguments.work) as work:
         result = headroom.plan(design, work)
-    print(json.dumps(headroom_report.summary(result), indent=2) if arguments.json else headroom_report.report(result))
-    return 0
+    data = headroom_report.summary(result)
+    print(json.dumps(data, indent=2) if arguments.json else headroom_report.report(result))
+    return 0 if data["overlap_met"] else 1
 
 
 def command_impedance(arguments):

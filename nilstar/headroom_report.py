@@ -1,11 +1,13 @@
 """The headroom report: every crossing's window, rails and device margins, as a table or JSON."""
 
+import math
 from dataclasses import asdict
+from numbers import Real
 
 from nilstar import corners
 from nilstar.headroom import REPLICA_UNITS, ROUT_ALLOWANCE, SINK_LENGTH_UM
-from nilstar.windows import (VBP_REACH_V, VSWL_REACH_V, corner_name, generator_copies, generator_factors,
-                             highest_output, node_voltages, pick, rout_hand, switched_rout_hand)
+from nilstar.windows import (OVERLAP_MIN_V, VBP_REACH_V, VSWL_REACH_V, HeadroomError, corner_name, generator_copies,
+                             generator_factors, highest_output, node_voltages, pick, rout_hand, switched_rout_hand)
 
 
 def cell_figures(plan_):
@@ -34,6 +36,38 @@ def cell_figures(plan_):
     return result
 
 
+def _figure(value, what):
+    if isinstance(value, bool) or not isinstance(value, Real) or math.isnan(value):
+        raise HeadroomError(f"{what} is not a figure: {value!r}")
+    return float(value)
+
+
+def verdict(crossings, overlap, bar_v=OVERLAP_MIN_V):
+    """(met, crossing of the smallest margin, overlap width in V) of the figures the headroom step judges.
+
+    The bar applies to the overlap of every window, which a crossing whose VSWL rests on its floor
+    does not bound from below, so it can exceed that crossing's own margin. Met when every window
+    is open and the overlap reaches the bar.
+    """
+    try:
+        entries = [{"name": str(entry["name"]), "margin_v": _figure(entry["margin_v"], f"the margin at {entry['name']}")}
+                   for entry in crossings]
+        low, high = (_figure(value, "the overlap") for value in overlap)
+    except (KeyError, TypeError, ValueError) as error:
+        raise HeadroomError(f"the headroom figures are incomplete: {error!r}") from None
+    if not all(math.isfinite(entry["margin_v"]) for entry in entries) or not math.isfinite(high) or low == math.inf:
+        raise HeadroomError("the headroom figures hold an unbounded margin or top of the overlap")
+    smallest = pick(entries, "margin_v")
+    width = high - low
+    return smallest["margin_v"] >= 0 and width >= bar_v, smallest, width
+
+
+def verdict_lines(crossings, overlap, bar_v=OVERLAP_MIN_V):
+    met, smallest, width = verdict(crossings, overlap, bar_v)
+    return [f"smallest margin {1e3 * smallest['margin_v']:.1f} mV at {smallest['name']}",
+            f"overlap of every window {1e3 * width:.1f} mV, bar {1e3 * bar_v:g} mV: {'met' if met else 'missed'}"]
+
+
 def summary(plan_):
     """Plain figures of a plan, as printed with --json."""
     evaluation, design, switch = plan_.evaluation, plan_.design, plan_.switch
@@ -59,7 +93,8 @@ def summary(plan_):
             "charge_msb_c": row["charge_c"], "charge_lsb_c": row["lsb_charge_c"] + switch.load_w * row["load_charge_c"],
             "sink_vbc_margin_v": sink["vbc_margin_v"], "replica_switch_margin_v": replica["margin_v"],
         })
-    smallest = pick(entries, "margin_v")
+    overlap = [evaluation.low_v, evaluation.high_v]
+    met, smallest, _ = verdict(entries, overlap)
     vswl = [entry["vswl_v"] for entry in entries]
     numerator = evaluation.multiple.numerator * evaluation.denominator // evaluation.multiple.denominator
     factors = generator_factors(numerator, generator_copies(design), evaluation.generator_segments)
@@ -80,7 +115,7 @@ def summary(plan_):
         "vb_target_generator": {"unit_copies": factors[0], "segments": factors[1], "over_kq": evaluation.denominator},
         "vb_target_error_v": evaluation.target_error_v,
         "replica_drain": {"segments": plan_.replica_segments, "v": plan_.replica_drain_v},
-        "overlap_v": [evaluation.low_v, evaluation.high_v],
+        "overlap_v": overlap,
         "overlap_low_crossing": evaluation.low_row["name"], "overlap_high_crossing": evaluation.high_row["name"],
         "switch_sigma_v": {key: evaluation.sigma[key] for key in ("msb", "lsb", "replica", "cas")},
         "mismatch_seeds": evaluation.sigma["seeds"], "mismatch_samples": evaluation.sigma["count"],
@@ -96,6 +131,8 @@ def summary(plan_):
         "crossings": entries,
         "smallest_margin_v": smallest["margin_v"],
         "smallest_margin_crossing": smallest["name"],
+        "overlap_min_v": OVERLAP_MIN_V,
+        "overlap_met": met,
     }
 
 
@@ -170,5 +207,5 @@ def report(plan_):
     for corner, value in data["rout_unit_ohm"].items():
         lines.append(f"  {corner:8} unit {value / 1e6:9.4g} Mohm   LSB cell {data['rout_lsb_cell_ohm'][corner] / 1e6:11.4g} "
                      f"Mohm   MSB switch g_m r_o {data['gm_ro_msb_switch'][corner]:.1f}")
-    lines += ["", f"smallest margin {1e3 * data['smallest_margin_v']:.1f} mV at {data['smallest_margin_crossing']}"]
+    lines += [""] + verdict_lines(data["crossings"], data["overlap_v"], data["overlap_min_v"])
     return "\n".join(lines)

@@ -1,15 +1,18 @@
 """The nilstar command as a new user meets it: caches, printed paths and the headroom verdict."""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from nilstar import cli, layout, netlist
+from nilstar import cli, headroom_report, layout, netlist
 from nilstar.sizing import UnitSize
+from nilstar.windows import OVERLAP_MIN_V, HeadroomError
 
 from conftest import ROOT
 
@@ -121,3 +124,80 @@ def test_netlist_and_layout_lines_agree_on_relative_paths(tmp_path, monkeypatch,
 def test_a_layout_entry_without_its_mag_fails():
     with pytest.raises(KeyError):
         cli.layout_lines({"x": {"gds": Path("gds/x.gds"), "width": 1.0, "height": 1.0}})
+
+
+# headroom verdict
+
+def crossings(*margins):
+    return [{"name": f"crossing {index}", "margin_v": margin} for index, margin in enumerate(margins)]
+
+
+def test_the_bar_is_the_headroom_step_s_own():
+    lines = headroom_report.verdict_lines(crossings(0.07), [0.80, 0.86])
+    assert lines[-1] == f"overlap of every window 60.0 mV, bar {1e3 * OVERLAP_MIN_V:g} mV: met"
+    assert OVERLAP_MIN_V == 0.05
+
+
+@pytest.mark.parametrize("width, met", [(0.0501, True), (0.0499, False)])
+def test_an_overlap_just_past_the_bar(width, met):
+    lines = headroom_report.verdict_lines(crossings(0.07, 0.08), [0.8, 0.8 + width])
+    assert lines == ["smallest margin 70.0 mV at crossing 0",
+                     f"overlap of every window {1e3 * width:.1f} mV, bar 50 mV: {'met' if met else 'missed'}"]
+    assert headroom_report.verdict(crossings(0.07, 0.08), [0.8, 0.8 + width])[0] is met
+
+
+@pytest.mark.parametrize("margin, met", [(0.0001, True), (-0.0001, False)])
+def test_a_window_just_closed_misses_the_bar(margin, met):
+    assert headroom_report.verdict(crossings(0.07, margin), [0.8, 0.86])[0] is met
+
+
+def test_an_overlap_wider_than_the_smallest_margin():
+    # a crossing whose VSWL rests on its floor bounds the overlap from above only
+    met, smallest, width = headroom_report.verdict(crossings(0.045, 0.07), [-math.inf, 0.86])
+    assert (met, smallest["name"], width) == (True, "crossing 0", math.inf)
+
+
+@pytest.mark.parametrize("margins, name", [((0.07, 0.06), "crossing 1"), ((0.06, 0.07), "crossing 0")])
+def test_the_smallest_margin_in_either_order(margins, name):
+    met, smallest, _ = headroom_report.verdict(crossings(*margins), [0.8, 0.86])
+    assert (met, smallest["name"], smallest["margin_v"]) == (True, name, 0.06)
+
+
+@pytest.mark.parametrize("entries, overlap", [
+    ([], [0.8, 0.86]),
+    (crossings(None), [0.8, 0.86]),
+    (crossings("0.07"), [0.8, 0.86]),
+    (crossings(math.nan), [0.8, 0.86]),
+    (crossings(math.inf), [0.8, 0.86]),
+    (crossings(True), [0.8, 0.86]),
+    ([{"name": "crossing 0"}], [0.8, 0.86]),
+    ([{"margin_v": 0.07}], [0.8, 0.86]),
+    (crossings(0.07), [0.8]),
+    (crossings(0.07), None),
+    (crossings(0.07), [math.nan, 0.86]),
+    (crossings(0.07), [0.8, math.inf]),
+    (crossings(0.07), [math.inf, 0.86]),
+])
+def test_missing_or_garbled_figures_fail(entries, overlap):
+    with pytest.raises(HeadroomError):
+        headroom_report.verdict(entries, overlap)
+
+
+def test_the_report_of_the_default_design_ends_with_its_verdict(dac10_plan):
+    data = headroom_report.summary(dac10_plan)
+    lines = headroom_report.report(dac10_plan).splitlines()
+    assert re.fullmatch(r"smallest margin \d+\.\d mV at (ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high)", lines[-2])
+    assert re.fullmatch(r"overlap of every window \d+\.\d mV, bar 50 mV: met", lines[-1])
+    assert data["overlap_met"] is True and data["overlap_min_v"] == OVERLAP_MIN_V
+    assert data["smallest_margin_v"] == min(entry["margin_v"] for entry in data["crossings"])
+
+
+@pytest.mark.parametrize("met, code", [(True, 0), (False, 1)])
+def test_the_headroom_command_exits_on_its_verdict(monkeypatch, capsys, tmp_path, met, code):
+    plan = object()
+    monkeypatch.setattr(cli.design_file, "load", lambda path: SimpleNamespace(name="constructed"))
+    monkeypatch.setattr(cli.headroom, "plan", lambda design, work: plan)
+    monkeypatch.setattr(headroom_report, "summary", lambda given: {"overlap_met": met} if given is plan else None)
+    monkeypatch.setattr(headroom_report, "report", lambda given: "constructed report")
+    assert cli.main(["headroom", "constructed.yaml", "--work", str(tmp_path)]) == code
+    assert capsys.readouterr().out == "constructed report\n"
