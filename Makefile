@@ -1,8 +1,12 @@
-# nilstar: netlists, layouts and sign-off of both designs
+# nilstar: netlists, layouts and sign-off of both designs, and of any other design file
 PYTHON ?= python3
-DESIGN ?= design/dac10.yaml
+DEFAULT := design/dac10.yaml
 # the resize example, built into build/$(SECOND)
 SECOND ?= dac10_1ua
+# a design other than the default builds into build/NAME/ and commits its netlists in
+# netlist/NAME/, NAME being the file's name without .yaml, which must equal its name key
+DESIGN ?= $(DEFAULT)
+NAME := $(basename $(notdir $(DESIGN)))
 SIGNOFF ?= signoff
 
 VENV := build/venv
@@ -29,10 +33,19 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 $(BUILT): $(INSTALLED) $(SOURCES)
-	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build --work build/sweeps
+	$(VENV)/bin/python -m nilstar build $(DEFAULT) --out build --work build/sweeps
 	$(VENV)/bin/python -m nilstar build design/$(SECOND).yaml --out build/$(SECOND) --work build/sweeps
 	touch $@
 
+# any other design; a name key unlike the file's name writes no netlist of that name, so it stops here
+build/$(NAME)/built.stamp: $(DESIGN) $(INSTALLED) $(SOURCES)
+	rm -rf build/$(NAME)/netlist
+	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build/$(NAME) --work build/sweeps
+	@test -f build/$(NAME)/netlist/$(NAME)_unit.spice || \
+		{ echo "make: the name key of $(DESIGN) must be $(NAME), the file's own name" >&2; exit 1; }
+	touch $@
+
+ifeq ($(abspath $(DESIGN)),$(abspath $(DEFAULT)))
 build: $(BUILT)
 
 # refresh the committed netlists from a build
@@ -40,12 +53,19 @@ netlists: build
 	cp build/netlist/*.spice netlist/
 	mkdir -p netlist/$(SECOND)
 	cp build/$(SECOND)/netlist/*.spice netlist/$(SECOND)/
+else
+build: build/$(NAME)/built.stamp
 
-# pytest reads the build and its simulation folder
-pytest: build
+netlists: build
+	mkdir -p netlist/$(NAME)
+	cp build/$(NAME)/netlist/*.spice netlist/$(NAME)/
+endif
+
+# pytest reads the build of both designs and its simulation folder
+pytest: $(BUILT)
 	$(VENV)/bin/python -m pytest -q --durations=20
 
-signoff: build
+signoff: $(BUILT)
 	$(SIGNOFF) run signoff/dac10.toml
 
 test: pytest signoff

@@ -1,5 +1,7 @@
-"""Layout cells named after the design, and the second design's drawn cells signed off."""
+"""Layout cells named after the design, the second design's drawn cells signed off, and make with a
+design of its own."""
 
+import os
 import shutil
 import subprocess
 
@@ -49,3 +51,77 @@ def test_second_design_passes_drc_lvs_and_rebuilt(second_build):
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     for check in ("drc", "lvs", "rebuilt"):
         assert f"PASS  {check} " in result.stdout, result.stdout + result.stderr
+
+
+# make with a design of its own
+
+# stands in for nilstar build: writes the unit netlist of the cell STUB_NAME into --out
+STUB_BUILD = """#!/bin/sh
+while [ $# -gt 0 ]; do
+  [ "$1" = --out ] && out=$2
+  shift
+done
+mkdir -p "$out/netlist"
+echo "* $STUB_NAME" > "$out/netlist/${STUB_NAME}_unit.spice"
+"""
+
+
+@pytest.fixture
+def make_copy(project_copy):
+    """A copy of the project whose venv's python stands in for nilstar build."""
+    shutil.copy(ROOT / "Makefile", project_copy)
+    shutil.copy(ROOT / "pyproject.toml", project_copy)
+    shutil.copy(ROOT / "design" / "dac10_1ua.yaml", project_copy / "design" / "foo.yaml")
+    python = project_copy / "build" / "venv" / "bin" / "python"
+    python.parent.mkdir(parents=True)
+    python.write_text(STUB_BUILD)
+    python.chmod(0o755)
+    (python.parent / "pip").write_text("#!/bin/sh\nexit 1\n")
+    (python.parent / "pip").chmod(0o755)
+    (project_copy / "build" / "venv" / "installed.stamp").touch()
+    return project_copy
+
+
+def make(folder, *arguments, name="foo"):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    environment["STUB_NAME"] = name
+    return subprocess.run(["make", *arguments], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_make_netlists_of_another_design_go_into_its_own_folder(make_copy):
+    committed = {path.name: path.read_text() for path in (make_copy / "netlist").glob("*.spice")}
+    result = make(make_copy, "netlists", "DESIGN=design/foo.yaml")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "-m nilstar build design/foo.yaml --out build/foo --work build/sweeps" in result.stdout
+    assert (make_copy / "netlist" / "foo" / "foo_unit.spice").read_text() == "* foo\n"
+    # the default design's netlists stay where they are, untouched
+    assert {path.name: path.read_text() for path in (make_copy / "netlist").glob("*.spice")} == committed
+
+
+def test_make_netlists_of_the_default_design_stay_in_netlist(make_copy):
+    result = make(make_copy, "-n", "netlists")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "build/venv/bin/python -m nilstar build design/dac10.yaml --out build --work build/sweeps" in lines
+    assert "cp build/netlist/*.spice netlist/" in lines
+    assert "cp build/dac10_1ua/netlist/*.spice netlist/dac10_1ua/" in lines
+    assert not any("build/foo" in line for line in lines)
+
+
+def test_a_design_named_unlike_its_file_stops_make(make_copy):
+    assert make(make_copy, "build", "DESIGN=design/foo.yaml").returncode == 0
+    # a netlist left by the build before is not taken for this one's
+    later = (make_copy / "build" / "foo" / "built.stamp").stat().st_mtime + 10
+    os.utime(make_copy / "design" / "foo.yaml", (later, later))
+    result = make(make_copy, "netlists", "DESIGN=design/foo.yaml", name="bar")
+    assert result.returncode != 0
+    assert "the name key of design/foo.yaml must be foo, the file's own name" in result.stderr
+    assert not (make_copy / "netlist" / "foo").exists()
+
+
+def test_a_missing_design_file_stops_make(make_copy):
+    result = make(make_copy, "netlists", "DESIGN=design/missing.yaml")
+    assert result.returncode != 0
+    assert "design/missing.yaml" in result.stderr
+    assert not (make_copy / "build" / "missing").exists()

@@ -25,10 +25,11 @@ runs its DRC, LVS and rebuilt checks instead.
 | `make` | builds the netlists and layouts of `dac10` into `build/` and of `dac10_1ua` into `build/dac10_1ua/`, and again only after a source changes |
 | `make test` | runs pytest on that build, then the whole sign-off, `signoff run signoff/dac10.toml` |
 | `make netlists` | rebuilds and copies the netlists into `netlist/` and `netlist/dac10_1ua/`, where they are committed |
+| `make netlists DESIGN=design/NAME.yaml` | builds that design alone into `build/NAME/` and copies its netlists into `netlist/NAME/` (see A new design below) |
 | `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
-| `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, the smallest margin last |
+| `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, then the smallest margin and the overlap of every window against its 50 mV bar, `met` or `missed` (exit 1) |
 | `nilstar resistors design/dac10.yaml` | R_T and R_B as res_high_po segments, the factors k, p and q, the current density and self-heating of R_T, then the full-scale budget of each output (`--no-budget` skips the sizing it needs) |
-| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json` and `build/resistors.json` |
+| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json` and `build/resistors.json`, and prints each netlist, GDS and .mag it wrote, relative to the current folder |
 | `nilstar build design/dac10_1ua.yaml --out build/dac10_1ua` | the same for the second design, with cells named `dac10_1ua_*` |
 | `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | DRC, LVS and extraction of the second design's cells, and its committed netlists against the build |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
@@ -113,6 +114,39 @@ its unit, or a kit other than sky130 stops `nilstar` with a message naming the
 key, a non-zero exit and nothing written. So does a supply or temperature range
 outside what the kit's 1.8 V models cover (1.62 to 1.98 V, -40 to 125 °C).
 
+## A new design
+
+A chip that needs other figures gets a design file of its own. Say it is called
+`foo`. We start from the resize example, give it the new name and then edit its
+figures (full scale, VREF, I_u, supply, load) for the chip:
+
+```
+sed 's/^name: dac10_1ua/name: foo/' design/dac10_1ua.yaml > design/foo.yaml
+make DESIGN=design/foo.yaml
+build/venv/bin/nilstar headroom design/foo.yaml
+make netlists DESIGN=design/foo.yaml
+sed 's/dac10_1ua/foo/g' signoff/dac10_1ua.toml > signoff/foo.toml
+signoff run signoff/foo.toml --only drc,lvs,pex,rebuilt
+```
+
+The file's name must match its `name` key, because make builds into `build/foo/`
+after the file's name while the cells and netlists take the key's name (`foo_unit`,
+`foo_dummy`, `foo_quad`). make stops with a message when they differ. Keep
+`specification: dac10`, since the specification has no rows for a new design and
+the design takes dac10's corners from it.
+
+`make DESIGN=design/foo.yaml` builds this design alone, the same as
+`build/venv/bin/nilstar build design/foo.yaml --out build/foo`, and creates
+`build/venv` first in a fresh clone. A design that does not fit is refused there
+with the figure and the crossing. `nilstar headroom` then prints its windows from
+the build's runs in seconds, ending with the verdict on the 50 mV bar. `make
+netlists` copies its netlists into `netlist/foo/`, where they are committed beside
+dac10's. The sign-off configuration `signoff/foo.toml` lists the three drawn cells
+and reads the layouts from `build/foo/gds/` and the netlists from `netlist/foo/`,
+as `signoff/dac10_1ua.toml` does for the resize, and `nilstar impedance
+design/foo.yaml` needs it too. A whole sign-off run of such a design fails at
+`spec`, so only DRC, LVS, extraction and the rebuilt check apply to it.
+
 ## Tools
 
 The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout,
@@ -121,8 +155,10 @@ The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout,
 its Python packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest)
 into it, and installs them again after a change to `pyproject.toml`. The package
 is installed editable, because the laygo2 technology is read from the source
-tree. Every cache goes under `build/`, so an empty HOME will do. The tool itself
-is then `build/venv/bin/nilstar`. CI runs `.ci/run` in a clean clone (it refuses
+tree. The tool itself is then `build/venv/bin/nilstar`. matplotlib, which laygo2
+imports, keeps its font cache in `build/matplotlib` unless `MPLCONFIGDIR` names
+another folder, and make keeps pip from caching, so an empty HOME will do, with or
+without make. CI runs `.ci/run` in a clean clone (it refuses
 a tree with `build/` or uncommitted changes). It installs python3-venv when
 `python3 -m venv` fails, then runs `make` and `make test` with an empty HOME, so
 both designs are built once and pytest and the sign-off read that build.
