@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -94,6 +95,32 @@ def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_co
     printed = re.findall(r"\S+\.(?:spice|gds|mag)\b", result.stdout)
     assert len(printed) == 13
     assert all(not Path(path).is_absolute() and (project_copy / path).is_file() for path in printed), printed
+
+
+def test_make_installs_with_rustup_settings_under_build(tmp_path):
+    # pip asks rustc its version, and a rustup proxy writes its settings where RUSTUP_HOME says
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    pip = tmp_path / "build" / "venv" / "bin" / "pip"
+    pip.parent.mkdir(parents=True)
+    pip.write_text('#!/bin/sh\necho "$RUSTUP_HOME" > "$(dirname "$0")/rustup_home"\n')
+    pip.chmod(0o755)
+    home, environment = empty_home(tmp_path)
+    environment = {key: value for key, value in environment.items()
+                   if key != "RUSTUP_HOME" and not key.startswith("MAKE")}
+    result = subprocess.run(["make", "build/venv/installed.stamp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert (pip.parent / "rustup_home").read_text() == f"{tmp_path / 'build' / 'rustup'}\n"
+
+    # a RUSTUP_HOME of the user's own is kept
+    (tmp_path / "build" / "venv" / "installed.stamp").unlink()
+    environment["RUSTUP_HOME"] = str(tmp_path / "own")
+    result = subprocess.run(["make", "build/venv/installed.stamp"], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert (pip.parent / "rustup_home").read_text() == f"{tmp_path / 'own'}\n"
+    assert written_under(home) == []
 
 
 # printed paths

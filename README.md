@@ -157,8 +157,9 @@ into it, and installs them again after a change to `pyproject.toml`. The package
 is installed editable, because the laygo2 technology is read from the source
 tree. The tool itself is then `build/venv/bin/nilstar`. matplotlib, which laygo2
 imports, keeps its font cache in `build/matplotlib` unless `MPLCONFIGDIR` names
-another folder, and make keeps pip from caching, so an empty HOME will do, with or
-without make. CI runs `.ci/run` in a clean clone (it refuses
+another folder. make keeps pip from caching, and keeps under `build/rustup` the
+settings a rustup proxy writes when pip asks rustc for its version. So an empty
+HOME will do, with or without make. CI runs `.ci/run` in a clean clone (it refuses
 a tree with `build/` or uncommitted changes). It installs python3-venv when
 `python3 -m venv` fails, then runs `make` and `make test` with an empty HOME, so
 both designs are built once and pytest and the sign-off read that build.
