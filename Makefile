@@ -26,12 +26,14 @@ export OMP_NUM_THREADS := 1
 
 all: build
 
+# pip, and venv through it, run rustc --version for pip's user agent, which makes a rustup proxy
+# write its settings under RUSTUP_HOME, so that goes under build/ too unless it is set
+RUSTUP := RUSTUP_HOME=$${RUSTUP_HOME:-$(CURDIR)/build/rustup}
+
 # editable, because the laygo2 technology loads from the source tree
-# pip runs rustc --version for its user agent, which makes a rustup proxy write its settings
-# under RUSTUP_HOME, so that goes under build/ too unless it is set
 $(INSTALLED): pyproject.toml
-	test -x $(VENV)/bin/pip || $(PYTHON) -m venv $(VENV)
-	RUSTUP_HOME=$${RUSTUP_HOME:-$(CURDIR)/build/rustup} $(VENV)/bin/pip install -q -e ".[test]"
+	test -x $(VENV)/bin/pip || $(RUSTUP) $(PYTHON) -m venv $(VENV)
+	$(RUSTUP) $(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
 $(BUILT): $(INSTALLED) $(SOURCES)

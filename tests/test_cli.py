@@ -97,29 +97,37 @@ def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_co
     assert all(not Path(path).is_absolute() and (project_copy / path).is_file() for path in printed), printed
 
 
+# stands in for python3 -m venv: a pip that records its RUSTUP_HOME, and the venv's own
+STUB_VENV = """#!/bin/sh
+mkdir -p "$3/bin"
+echo "$RUSTUP_HOME" > "$3/venv_rustup_home"
+printf '#!/bin/sh\\necho "$RUSTUP_HOME" > "$(dirname "$0")/../pip_rustup_home"\\n' > "$3/bin/pip"
+chmod +x "$3/bin/pip"
+"""
+
+
+def make_install(folder, environment):
+    shutil.rmtree(folder / "build", ignore_errors=True)
+    result = subprocess.run(["make", "build/venv/installed.stamp", f"PYTHON={folder / 'python3'}"], cwd=folder,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    venv = folder / "build" / "venv"
+    return (venv / "venv_rustup_home").read_text(), (venv / "pip_rustup_home").read_text()
+
+
 def test_make_installs_with_rustup_settings_under_build(tmp_path):
-    # pip asks rustc its version, and a rustup proxy writes its settings where RUSTUP_HOME says
     shutil.copy(ROOT / "Makefile", tmp_path)
     shutil.copy(ROOT / "pyproject.toml", tmp_path)
-    pip = tmp_path / "build" / "venv" / "bin" / "pip"
-    pip.parent.mkdir(parents=True)
-    pip.write_text('#!/bin/sh\necho "$RUSTUP_HOME" > "$(dirname "$0")/rustup_home"\n')
-    pip.chmod(0o755)
+    (tmp_path / "python3").write_text(STUB_VENV)
+    (tmp_path / "python3").chmod(0o755)
     home, environment = empty_home(tmp_path)
     environment = {key: value for key, value in environment.items()
                    if key != "RUSTUP_HOME" and not key.startswith("MAKE")}
-    result = subprocess.run(["make", "build/venv/installed.stamp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    assert (pip.parent / "rustup_home").read_text() == f"{tmp_path / 'build' / 'rustup'}\n"
+    assert make_install(tmp_path, environment) == (f"{tmp_path / 'build' / 'rustup'}\n",) * 2
 
     # a RUSTUP_HOME of the user's own is kept
-    (tmp_path / "build" / "venv" / "installed.stamp").unlink()
     environment["RUSTUP_HOME"] = str(tmp_path / "own")
-    result = subprocess.run(["make", "build/venv/installed.stamp"], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    assert (pip.parent / "rustup_home").read_text() == f"{tmp_path / 'own'}\n"
+    assert make_install(tmp_path, environment) == (f"{tmp_path / 'own'}\n",) * 2
     assert written_under(home) == []
 
 
