@@ -26,8 +26,8 @@ export OMP_NUM_THREADS := 1
 
 all: build
 
-# pip, and venv through it, run rustc --version for pip's user agent, which makes a rustup proxy
-# write its settings under RUSTUP_HOME, so that goes under build/ too unless it is set
+# pip, and venv through it, ask rustc for its version, which makes a rustup proxy write its
+# settings under RUSTUP_HOME, so that goes under build/ too unless it is set
 RUSTUP := RUSTUP_HOME=$${RUSTUP_HOME:-$(CURDIR)/build/rustup}
 
 # editable, because the laygo2 technology loads from the source tree
