@@ -1,8 +1,12 @@
-# nilstar: netlists, layouts and sign-off of both designs
+# nilstar: netlists, layouts and sign-off of both designs, and of any other design file
 PYTHON ?= python3
-DESIGN ?= design/dac10.yaml
+DEFAULT := design/dac10.yaml
 # the resize example, built into build/$(SECOND)
 SECOND ?= dac10_1ua
+# a design other than the default builds into build/NAME/ and commits its netlists in
+# netlist/NAME/, NAME being the file's name without .yaml, which must equal its name key
+DESIGN ?= $(DEFAULT)
+NAME := $(basename $(notdir $(DESIGN)))
 SIGNOFF ?= signoff
 
 VENV := build/venv
@@ -22,17 +26,30 @@ export OMP_NUM_THREADS := 1
 
 all: build
 
+# pip, and venv through it, ask rustc for its version, which makes a rustup proxy write its
+# settings under RUSTUP_HOME, so that goes under build/ too unless it is set
+RUSTUP := RUSTUP_HOME=$${RUSTUP_HOME:-$(CURDIR)/build/rustup}
+
 # editable, because the laygo2 technology loads from the source tree
 $(INSTALLED): pyproject.toml
-	test -x $(VENV)/bin/pip || $(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install -q -e ".[test]"
+	test -x $(VENV)/bin/pip || $(RUSTUP) $(PYTHON) -m venv $(VENV)
+	$(RUSTUP) $(VENV)/bin/pip install -q -e ".[test]"
 	touch $@
 
 $(BUILT): $(INSTALLED) $(SOURCES)
-	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build --work build/sweeps
+	$(VENV)/bin/python -m nilstar build $(DEFAULT) --out build --work build/sweeps
 	$(VENV)/bin/python -m nilstar build design/$(SECOND).yaml --out build/$(SECOND) --work build/sweeps
 	touch $@
 
+# any other design; a name key unlike the file's name writes no netlist of that name, so it stops here
+build/$(NAME)/built.stamp: $(DESIGN) $(INSTALLED) $(SOURCES)
+	rm -rf build/$(NAME)/netlist
+	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build/$(NAME) --work build/sweeps
+	@test -f build/$(NAME)/netlist/$(NAME)_unit.spice || \
+		{ echo "make: the name key of $(DESIGN) must be $(NAME), the file's own name" >&2; exit 1; }
+	touch $@
+
+ifeq ($(abspath $(DESIGN)),$(abspath $(DEFAULT)))
 build: $(BUILT)
 
 # refresh the committed netlists from a build
@@ -40,12 +57,19 @@ netlists: build
 	cp build/netlist/*.spice netlist/
 	mkdir -p netlist/$(SECOND)
 	cp build/$(SECOND)/netlist/*.spice netlist/$(SECOND)/
+else
+build: build/$(NAME)/built.stamp
 
-# pytest reads the build and its simulation folder
-pytest: build
+netlists: build
+	mkdir -p netlist/$(NAME)
+	cp build/$(NAME)/netlist/*.spice netlist/$(NAME)/
+endif
+
+# pytest reads the build of both designs and its simulation folder
+pytest: $(BUILT)
 	$(VENV)/bin/python -m pytest -q --durations=20
 
-signoff: build
+signoff: $(BUILT)
 	$(SIGNOFF) run signoff/dac10.toml
 
 test: pytest signoff

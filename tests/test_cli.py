@@ -1,0 +1,238 @@
+"""The nilstar command as a new user meets it: caches, printed paths and the headroom verdict."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from nilstar import cli, headroom_report, layout, netlist
+from nilstar.sizing import UnitSize
+from nilstar.windows import OVERLAP_MIN_V, HeadroomError
+
+from conftest import ROOT
+
+SIZE = UnitSize(cs_w=4.5, cs_l=10.0, cas_w=1.3, cas_l=0.5)
+
+
+# caches
+
+def empty_home(tmp_path, **settings):
+    """An environment whose HOME is an empty folder and which names no cache folder of its own."""
+    home = tmp_path / "home"
+    home.mkdir(parents=True)
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MPLCONFIGDIR", "XDG_CACHE_HOME", "XDG_CONFIG_HOME", "PYTHONPYCACHEPREFIX")}
+    environment.update(HOME=str(home), PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1", **settings)
+    return home, environment
+
+
+def written_under(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+def run_python(code, environment, cwd):
+    return subprocess.run([sys.executable, "-c", code], cwd=cwd, env=environment, capture_output=True,
+                          text=True, timeout=600)
+
+
+CACHE_FOLDER = "import nilstar.cli, matplotlib; print(matplotlib.get_cachedir())"
+
+
+def test_a_command_leaves_an_empty_home_empty(tmp_path):
+    home, environment = empty_home(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "nilstar", "impedance", "--table2"], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert written_under(home) == []
+
+
+def test_the_font_cache_goes_under_build(tmp_path):
+    home, environment = empty_home(tmp_path)
+    result = run_python(CACHE_FOLDER, environment, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert Path(result.stdout.strip()) == ROOT / "build" / "matplotlib"
+    assert written_under(home) == []
+
+
+def test_a_cache_folder_the_user_names_is_kept(tmp_path):
+    own = tmp_path / "own"
+    home, environment = empty_home(tmp_path, MPLCONFIGDIR=str(own))
+    result = run_python(CACHE_FOLDER, environment, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert Path(result.stdout.strip()) == own
+    assert written_under(home) == []
+
+
+def test_an_empty_cache_setting_counts_as_unset(tmp_path):
+    home, environment = empty_home(tmp_path, MPLCONFIGDIR="")
+    result = run_python(CACHE_FOLDER, environment, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert Path(result.stdout.strip()) == ROOT / "build" / "matplotlib"
+    assert written_under(home) == []
+
+
+def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_copy, sizing_work):
+    home, environment = empty_home(project_copy / "user")
+    result = subprocess.run([sys.executable, "-m", "nilstar", "build", "design/dac10.yaml", "--out", "out",
+                             "--work", str(sizing_work)], cwd=project_copy, env=environment,
+                            capture_output=True, text=True, timeout=1800)
+    assert result.returncode == 0, result.stderr
+    assert written_under(home) == []
+
+    lines = result.stdout.splitlines()
+    for cell in netlist.CELLS + netlist.SWITCHED_CELLS + netlist.RESISTOR_CELLS:
+        assert f"wrote out/netlist/dac10_{cell}.spice" in lines
+    for cell in ("unit", "dummy", "quad"):
+        assert any(line.startswith(f"wrote out/gds/dac10_{cell}.gds and out/mag/dac10_{cell}.mag (")
+                   for line in lines), result.stdout
+    # every printed path is a file, taken from the folder the command ran in
+    printed = re.findall(r"\S+\.(?:spice|gds|mag)\b", result.stdout)
+    assert len(printed) == 13
+    assert all(not Path(path).is_absolute() and (project_copy / path).is_file() for path in printed), printed
+
+
+# stands in for python3 -m venv: a pip that records its RUSTUP_HOME, and the venv's own
+STUB_VENV = """#!/bin/sh
+mkdir -p "$3/bin"
+echo "$RUSTUP_HOME" > "$3/venv_rustup_home"
+printf '#!/bin/sh\\necho "$RUSTUP_HOME" > "$(dirname "$0")/../pip_rustup_home"\\n' > "$3/bin/pip"
+chmod +x "$3/bin/pip"
+"""
+
+
+def make_install(folder, environment):
+    shutil.rmtree(folder / "build", ignore_errors=True)
+    result = subprocess.run(["make", "build/venv/installed.stamp", f"PYTHON={folder / 'python3'}"], cwd=folder,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    venv = folder / "build" / "venv"
+    return (venv / "venv_rustup_home").read_text(), (venv / "pip_rustup_home").read_text()
+
+
+def test_make_installs_with_rustup_settings_under_build(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    (tmp_path / "python3").write_text(STUB_VENV)
+    (tmp_path / "python3").chmod(0o755)
+    home, environment = empty_home(tmp_path)
+    environment = {key: value for key, value in environment.items()
+                   if key != "RUSTUP_HOME" and not key.startswith("MAKE")}
+    assert make_install(tmp_path, environment) == (f"{tmp_path / 'build' / 'rustup'}\n",) * 2
+
+    # a RUSTUP_HOME of the user's own is kept
+    environment["RUSTUP_HOME"] = str(tmp_path / "own")
+    assert make_install(tmp_path, environment) == (f"{tmp_path / 'own'}\n",) * 2
+    assert written_under(home) == []
+
+
+# printed paths
+
+def test_layout_lines_name_each_view_in_its_own_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    # Magic's export gives absolute paths
+    cells = layout.build_cells(SIZE, tmp_path / "out", "other")
+    lines = cli.layout_lines(cells)
+    assert lines[0].startswith("wrote out/gds/other_dummy.gds and out/mag/other_dummy.mag (")
+    assert [line.split()[1] for line in lines] == ["out/gds/other_dummy.gds", "out/gds/other_quad.gds",
+                                                     "out/gds/other_unit.gds"]
+    assert [line.split()[3] for line in lines] == ["out/mag/other_dummy.mag", "out/mag/other_quad.mag",
+                                                     "out/mag/other_unit.mag"]
+
+
+def test_netlist_and_layout_lines_agree_on_relative_paths(tmp_path, monkeypatch, dac10):
+    (tmp_path / "work").mkdir()
+    monkeypatch.chdir(tmp_path / "work")
+    written = netlist.write_all(dac10, SIZE, tmp_path / "work" / "out" / "netlist")
+    assert cli.netlist_lines(written) == [f"wrote out/netlist/dac10_{cell}.spice" for cell in netlist.CELLS]
+    # a folder beside the current one is reached through ..
+    entry = {"gds": tmp_path / "other" / "gds" / "x.gds", "mag": tmp_path / "other" / "mag" / "x.mag",
+             "width": 1.5, "height": 2.0}
+    assert cli.layout_lines({"x": entry}) == ["wrote ../other/gds/x.gds and ../other/mag/x.mag (1.5 x 2 um)"]
+
+
+def test_a_layout_entry_without_its_mag_fails():
+    with pytest.raises(KeyError):
+        cli.layout_lines({"x": {"gds": Path("gds/x.gds"), "width": 1.0, "height": 1.0}})
+
+
+# headroom verdict
+
+def crossings(*margins):
+    return [{"name": f"crossing {index}", "margin_v": margin} for index, margin in enumerate(margins)]
+
+
+def test_the_bar_is_the_headroom_step_s_own():
+    lines = headroom_report.verdict_lines(crossings(0.07), [0.80, 0.86])
+    assert lines[-1] == f"overlap of every window 60.0 mV, bar {1e3 * OVERLAP_MIN_V:g} mV: met"
+    assert OVERLAP_MIN_V == 0.05
+
+
+@pytest.mark.parametrize("width, met", [(0.0501, True), (0.0499, False)])
+def test_an_overlap_just_past_the_bar(width, met):
+    lines = headroom_report.verdict_lines(crossings(0.07, 0.08), [0.8, 0.8 + width])
+    assert lines == ["smallest margin 70.0 mV at crossing 0",
+                     f"overlap of every window {1e3 * width:.1f} mV, bar 50 mV: {'met' if met else 'missed'}"]
+    assert headroom_report.verdict(crossings(0.07, 0.08), [0.8, 0.8 + width])[0] is met
+
+
+@pytest.mark.parametrize("margin, met", [(0.0001, True), (-0.0001, False)])
+def test_a_window_just_closed_misses_the_bar(margin, met):
+    assert headroom_report.verdict(crossings(0.07, margin), [0.8, 0.86])[0] is met
+
+
+def test_an_overlap_wider_than_the_smallest_margin():
+    # a crossing whose VSWL rests on its floor bounds the overlap from above only
+    met, smallest, width = headroom_report.verdict(crossings(0.045, 0.07), [-math.inf, 0.86])
+    assert (met, smallest["name"], width) == (True, "crossing 0", math.inf)
+
+
+@pytest.mark.parametrize("margins, name", [((0.07, 0.06), "crossing 1"), ((0.06, 0.07), "crossing 0")])
+def test_the_smallest_margin_in_either_order(margins, name):
+    met, smallest, _ = headroom_report.verdict(crossings(*margins), [0.8, 0.86])
+    assert (met, smallest["name"], smallest["margin_v"]) == (True, name, 0.06)
+
+
+@pytest.mark.parametrize("entries, overlap", [
+    ([], [0.8, 0.86]),
+    (crossings(None), [0.8, 0.86]),
+    (crossings("0.07"), [0.8, 0.86]),
+    (crossings(math.nan), [0.8, 0.86]),
+    (crossings(math.inf), [0.8, 0.86]),
+    (crossings(True), [0.8, 0.86]),
+    ([{"name": "crossing 0"}], [0.8, 0.86]),
+    ([{"margin_v": 0.07}], [0.8, 0.86]),
+    (crossings(0.07), [0.8]),
+    (crossings(0.07), None),
+    (crossings(0.07), [math.nan, 0.86]),
+    (crossings(0.07), [0.8, math.inf]),
+    (crossings(0.07), [math.inf, 0.86]),
+])
+def test_missing_or_garbled_figures_fail(entries, overlap):
+    with pytest.raises(HeadroomError):
+        headroom_report.verdict(entries, overlap)
+
+
+def test_the_report_of_the_default_design_ends_with_its_verdict(dac10_plan):
+    data = headroom_report.summary(dac10_plan)
+    lines = headroom_report.report(dac10_plan).splitlines()
+    assert re.fullmatch(r"smallest margin \d+\.\d mV at (ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high)", lines[-2])
+    assert re.fullmatch(r"overlap of every window \d+\.\d mV, bar 50 mV: met", lines[-1])
+    assert data["overlap_met"] is True and data["overlap_min_v"] == OVERLAP_MIN_V
+    assert data["smallest_margin_v"] == min(entry["margin_v"] for entry in data["crossings"])
+
+
+@pytest.mark.parametrize("met, code", [(True, 0), (False, 1)])
+def test_the_headroom_command_exits_on_its_verdict(monkeypatch, capsys, tmp_path, met, code):
+    plan = object()
+    monkeypatch.setattr(cli.design_file, "load", lambda path: SimpleNamespace(name="constructed"))
+    monkeypatch.setattr(cli.headroom, "plan", lambda design, work: plan)
+    monkeypatch.setattr(headroom_report, "summary", lambda given: {"overlap_met": met} if given is plan else None)
+    monkeypatch.setattr(headroom_report, "report", lambda given: "constructed report")
+    assert cli.main(["headroom", "constructed.yaml", "--work", str(tmp_path)]) == code
+    assert capsys.readouterr().out == "constructed report\n"
