@@ -38,7 +38,9 @@ def dac10_plan(dac10, sizing_work):
 def second_build():
     """The second design as make builds it into build/dac10_1ua, built here when make has not run."""
     out = ROOT / "build" / "dac10_1ua"
-    if not (out / "headroom.json").is_file():
+    # a build that stopped at the layouts leaves headroom.json behind, so its last views are asked for too
+    built = [out / "headroom.json"] + [out / "gds" / f"dac10_1ua_{cell}.gds" for cell in ("unit", "dummy", "quad")]
+    if not all(path.is_file() for path in built):
         result = subprocess.run(
             [sys.executable, "-m", "nilstar", "build", "design/dac10_1ua.yaml", "--out", "build/dac10_1ua",
              "--work", "build/sweeps"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
