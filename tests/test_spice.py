@@ -83,3 +83,28 @@ def test_no_ngspice_fails(monkeypatch):
             spice.version()
     finally:
         spice.version.cache_clear()
+
+
+# start-up settings
+
+def settings_deck():
+    return "\n".join(["start-up bench", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      "echo behaviour=$ngbehavior threads=$num_threads", ".endc", ".end"]) + "\n"
+
+
+def test_every_run_reads_the_sign_off_start_up_settings(tmp_path, monkeypatch):
+    # a start-up file in HOME must not reach the run
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text("set ngbehavior=ps\nset num_threads=4\n")
+    monkeypatch.setenv("HOME", str(home))
+    folder = spice.run(settings_deck(), tmp_path / "work", name="settings")
+    assert (folder / ".spiceinit").read_text().splitlines() == list(spice.STARTUP)
+    assert "behaviour=hsa threads=1" in (folder / "settings.out").read_text()
+
+
+def test_the_start_up_settings_enter_the_key(monkeypatch):
+    deck = settings_deck()
+    before = spice.cache_key(deck)
+    monkeypatch.setattr(spice, "STARTUP", spice.STARTUP[:-1])
+    assert spice.cache_key(deck) != before
