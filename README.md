@@ -155,7 +155,11 @@ The project needs these tools on PATH: ngspice, Magic, Netgen, KLayout,
 its Python packages (laygo2, Jinja2, NumPy, PyYAML, matplotlib, klayout, pytest)
 into it, and installs them again after a change to `pyproject.toml`. The package
 is installed editable, because the laygo2 technology is read from the source
-tree. The tool itself is then `build/venv/bin/nilstar`. matplotlib, which laygo2
+tree. The tool itself is then `build/venv/bin/nilstar`. It sizes on the kit's
+`libs.tech/combined/sky130.lib.spice`, the library the sign-off loads, and gives
+every ngspice run the sign-off's start-up settings, so that its Monte Carlo draws
+the same samples as the sign-off's (the characterisation note, section "Model
+library and start-up settings"). matplotlib, which laygo2
 imports, keeps its font cache in `build/matplotlib` unless `MPLCONFIGDIR` names
 another folder. make keeps pip from caching, and keeps under `build/rustup` the
 settings a rustup proxy writes when pip asks rustc for its version. So an empty
