@@ -611,10 +611,20 @@ def plan(design, workdir):
 
 
 def refuse(design, evaluation, steps):
-    """Refuse a design whose windows overlap by less than 50 mV, or whose VBP leaves its loop's reach."""
+    """Refuse an evaluation that did not settle, a V_SD,cs below either of its bounds, windows that overlap
+    by less than 50 mV, and a VBP or VSWL beyond its loop's reach."""
     rows = evaluation.rows
     narrow = pick(rows, "margin_v")
     levers = f" after {len(steps)} widening steps" if steps else ""
+    if not evaluation.settled:
+        raise HeadroomError(f"V_SD,cs, V_B,target and the LSB offset did not settle in {len(evaluation.rounds)} "
+                            f"rounds; the last stands at V_SD,cs = {evaluation.vsd_cs_v:.3f} V, V_B,target = "
+                            f"{evaluation.target_v:.4f} V")
+    for bound, words in ((evaluation.margin_bound_v, "M_CS margin"), (evaluation.rout_bound_v, "output resistance")):
+        # evaluate() rounds the greater bound up to 5 mV, but a bound within 5 nV over a step rounds down
+        if evaluation.vsd_cs_v < bound - VSD_QUANTUM_V * 1e-6:
+            raise HeadroomError(f"V_SD,cs = {evaluation.vsd_cs_v:.4f} V lies below the {words} bound of "
+                                f"{bound:.4f} V")
     if narrow["margin_v"] < 0:
         raise HeadroomError(f"V_FS = {design.full_scale_v:g} V: the window closes at {narrow['name']} "
                             f"({1e3 * narrow['margin_v']:.1f} mV{levers})")

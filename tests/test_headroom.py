@@ -249,15 +249,20 @@ def test_choose_multiple_beyond_the_generator_is_refused():
 
 # the checks that refuse a design
 
-def judged(overlap=0.06, vbp=0.40, vswl=0.30, margin=None):
-    """An evaluation of one crossing whose overlap starts at 0.82 V, with V_B,target at its middle."""
+def judged(overlap=0.06, vbp=0.40, vswl=0.30, margin=None, vsd_cs=0.40, margin_bound=0.38, rout_bound=0.36,
+           settled=True):
+    """A settled evaluation of one crossing whose overlap starts at 0.82 V, with V_B,target at its middle."""
     low, high = 0.82, 0.82 + overlap
     target = (low + high) / 2
     row = {"name": "ss 125C 1.62V res low", "margin_v": overlap if margin is None else margin,
            "vbp_v": vbp, "msb": device(target - vswl, 0.1), "source_v": target}
-    return SimpleNamespace(rows=[row], overlap_v=overlap, low_v=low, high_v=high, target_v=target,
-                           low_row=row, high_row=row, denominator=93,
-                           generator_segments=16)
+    return headroom.Evaluation(
+        rows=[row], vsd_cs_v=vsd_cs, margin_bound_v=margin_bound, rout_bound_v=rout_bound, target_v=target,
+        multiple=Fraction(160, 93), low_v=low, high_v=high, low_row=row, high_row=row, charge_c=2.9e-12,
+        charge_crossing=row["name"], ripple_v=0.016, target_error_v=0.011, rout_required_ohm=2.7e8, routs={},
+        sigma={"msb": 0.002, "lsb": 0.006, "replica": 0.002, "cas": 0.002}, currents={}, settled=settled,
+        rounds=((vsd_cs, target, 0.0),) * (1 if settled else headroom.TARGET_ITERATIONS), lsb_offset_v=0.0,
+        load_w=0.0, denominator=93, generator_segments=16)
 
 
 DESIGN = SimpleNamespace(full_scale_v=0.5, unit_current_a=2e-6)
@@ -300,6 +305,23 @@ def test_target_beyond_the_overlap_is_refused():
                                             r"it is the nearest multiple of VREF that 16 unit copies into 16 R_B "
                                             r"segments can make, over k q = 93"):
         headroom.refuse(DESIGN, evaluation, [])
+
+
+def test_unsettled_evaluation_is_refused():
+    headroom.refuse(DESIGN, judged(), [])
+    with pytest.raises(HeadroomError, match=r"V_SD,cs, V_B,target and the LSB offset did not settle in 6 rounds; "
+                                            r"the last stands at V_SD,cs = 0\.400 V, V_B,target = 0\.8500 V"):
+        headroom.refuse(DESIGN, judged(settled=False), [])
+
+
+@pytest.mark.parametrize("bound,words", [("margin_bound", "M_CS margin"), ("rout_bound", "output resistance")])
+def test_vsd_cs_just_past_each_bound(bound, words):
+    # the other bound lies 40 mV lower, so only this one can refuse
+    other = {"margin_bound": "rout_bound", "rout_bound": "margin_bound"}[bound]
+    for inside in (0.3999, 0.4):
+        headroom.refuse(DESIGN, judged(**{bound: inside, other: 0.36}), [])
+    with pytest.raises(HeadroomError, match=rf"V_SD,cs = 0\.4000 V lies below the {words} bound of 0\.4001 V"):
+        headroom.refuse(DESIGN, judged(**{bound: 0.4001, other: 0.36}), [])
 
 
 def sink(name, vbc):
