@@ -152,8 +152,9 @@ def test_garbled_sweep_output_fails(tmp_path):
 
 
 def test_failing_simulation_is_an_error(tmp_path):
-    with pytest.raises(spice.SpiceError):
-        spice.run("broken deck\nX1 a b nosuchmodel\n.op\n.end\n", tmp_path / "broken")
+    # ngspice's own words for the missing definition, so a run that never started cannot pass
+    with pytest.raises(spice.SpiceError, match=r"broken\.sp: Error: unknown subckt: x1 a b nosuchmodel"):
+        spice.run("broken deck\nX1 a b nosuchmodel\n.op\n.end\n", tmp_path / "broken", name="broken")
 
 
 def test_failed_run_is_not_reused_from_the_cache(tmp_path):
