@@ -77,9 +77,13 @@ def test_hand_vdsat_and_gm_over_i(dac10_sizing, points, device):
 
 
 def test_hand_sigma_of_the_source(dac10_sizing, points):
+    # A_VT is the kit's sw_mm_vth0 of pfet_01v8, 5.856 mV um; the fit to the currents lies within about 5 %
+    # of it, so 10 % holds that gap and refuses a fit off by a factor of 2
+    avt_kit = 5.856e-3
+    assert dac10_sizing.avt_cs_kit == pytest.approx(avt_kit, rel=1e-6)
     size = dac10_sizing.size
-    from_op = points["tt"]["cs"]["gm_over_i"] * dac10_sizing.avt_cs / np.sqrt(size.cs_w * size.cs_l)
-    assert dac10_sizing.sigma_cs == pytest.approx(from_op, rel=0.05)
+    from_op = points["tt"]["cs"]["gm_over_i"] * avt_kit / np.sqrt(size.cs_w * size.cs_l)
+    assert dac10_sizing.sigma_cs == pytest.approx(from_op, rel=0.10)
     assert dac10_sizing.sigma_unit <= dac10_sizing.sigma_target
 
 
