@@ -203,6 +203,51 @@ def test_overlap_of_floors_inside_their_windows(order):
     assert (low, high, high_row["name"]) == (-math.inf, 0.88, "second")
 
 
+def reach_row(res, vdd, msb_vsg, source):
+    """A crossing of hand figures: the MSB switch's eta = (0.8 + 0.2) / 4 = 0.25."""
+    return {"crossing": windows.Crossing("ss", 125.0, vdd, res),
+            "msb": device(msb_vsg, 0.10, gm=4e-5, gmbs=0.8e-5, gds=0.2e-5),
+            "lsb": device(msb_vsg - 0.03, 0.11, gm=1e-5, gmbs=0.2e-5, gds=0.05e-5),
+            "cas": device(0.80, 0.12, gm=1e-5, gmbs=0.2e-5, gds=1e-7), "cs": device(1.30, 0.30, gds=2e-8),
+            "source_v": source}
+
+
+def test_vswl_floor_binds_by_hand():
+    # a target of 0.78 V needs VSWL = 0.78 - 0.70 = 0.08 V, so VSWL rests on 0.1 V and V_B settles
+    # where V_B = 0.1 + V_SG(V_B): 0.796 V, since V_SG = 0.70 - 0.25 * (0.796 - 0.78) = 0.696 V
+    row = reach_row("low", 1.62, 0.70, 0.78)
+    placed = windows.crossing_windows([row], 0.515, 0.40, headroom.NO_SPREAD, 0.0)
+    assert placed[0]["reach_v"][0] == pytest.approx(0.796, abs=1e-12)
+    plan = SimpleNamespace(design=SimpleNamespace(full_scale_v=0.5),
+                           evaluation=SimpleNamespace(rows=placed, vsd_cs_v=0.40, target_v=0.78))
+    figures = headroom_report.cell_figures(plan)[0]
+    assert figures["vswl_floor"] and figures["vswl_v"] == 0.1
+    assert figures["vb_msb_v"] == pytest.approx(0.796, abs=1e-12)
+    assert figures["vb_lsb_v"] == pytest.approx(0.766, abs=1e-12)
+    # the devices keep their headroom from V_B, not from the target: 1.62 - 0.40 - 0.796 - 0.12 V for M_CAS,
+    # 0.796 - 0.515 - 0.10 V and 0.766 - 0.515 - 0.11 V for the switches
+    assert figures["headroom_v"] == {"cs": pytest.approx(0.10, abs=1e-12), "cas": pytest.approx(0.304, abs=1e-12),
+                                     "msb": pytest.approx(0.181, abs=1e-12), "lsb": pytest.approx(0.141, abs=1e-12)}
+    # 0.796 V lies inside the window 0.705 to 1.0 V, so this crossing sets no lowest target
+    assert windows.target_bounds(placed[0]) == (-math.inf, pytest.approx(1.0, abs=1e-12))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vswl_top_binds_by_hand(order):
+    # with its source at 0.90 V the switch reaches VSWL = 0.7 V at V_B = 1.1 V, where V_SG = 0.45 - 0.25 * 0.2
+    # = 0.40 V; the MSB window's top is 1.98 - 0.30 - 0.12 - 0.1 = 1.46 V, so the regulator sets the highest
+    # target. The second crossing's switch (V_SG 0.50 V) reaches 1.14 V.
+    rows = [reach_row("low", 1.98, 0.45, 0.90), reach_row("high", 1.98, 0.50, 0.90)][::order]
+    placed = windows.crossing_windows(rows, 0.515, 0.30, headroom.NO_SPREAD, 0.0)
+    low, high, low_row, high_row = windows.overlap(placed)
+    assert high == pytest.approx(1.1, abs=1e-12)
+    assert high_row["name"] == "ss 125C 1.98V res low"
+    assert headroom.binding(high_row, "high") == "reach"
+    # the floors 0.62 and 0.66 V lie under the bottoms 0.665 and 0.705 V, where the LSB cells set the lowest target
+    assert low == pytest.approx(0.705, abs=1e-12)
+    assert headroom.binding(low_row, "low") == "lsb"
+
+
 # the multiple of VREF
 
 def test_generator_factors():
@@ -626,12 +671,11 @@ def test_one_crossing_by_hand(dac10_plan):
     assert entry["targets_v"] == [near(low), near(high)]
     assert entry["margin_v"] == near(high - low)
 
-    # rails, V_B of both cells and the headroom each device keeps; VSWL rests on 0.1 V where it must,
-    # and V_B then sits above the target by the body effect's share (the switch's source was swept at
-    # the target)
-    eta = (msb["gmbs"] + msb["gds"]) / msb["gm"]
-    vswl = max(target - msb["vsg"], 0.1)
-    vb = target if vswl > 0.1 else (0.1 + msb["vsg"] + eta * target) / (1 + eta)
+    # rails, V_B of both cells and the headroom each device keeps; VSWL stays above its floor at this
+    # crossing, so V_B is the target
+    vswl = target - msb["vsg"]
+    vb = target
+    assert vswl > 0.1 and not entry["vswl_on_floor"]
     assert (entry["vswl_v"], entry["vb_msb_v"], entry["vb_lsb_v"]) == (near(vswl), near(vb), near(vb + offset))
     assert entry["replica_switch_margin_v"] == near(target - data["replica_drain"]["v"] - msb["vdsat"])
     assert entry["vbp_v"] == near(avdd - cs["vsg"])
