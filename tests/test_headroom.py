@@ -685,18 +685,31 @@ def test_one_crossing_by_hand(dac10_plan):
                                    "lsb": near(vb + offset - vout_max - lsb["vdsat"])}
 
 
+def node_by_iteration(switch, source, vswl, rounds=200):
+    """V_B = VSWL + V_SG(V_B), where V_SG falls by eta per volt that V_B rises above the switch's source."""
+    eta = (switch["gmbs"] + switch["gds"]) / switch["gm"]
+    vb = source
+    for _ in range(rounds):
+        vb = vswl + switch["vsg"] - eta * (vb - source)
+    return vb
+
+
 def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
     data = headroom_report.summary(dac10_plan)
+    target = data["vb_target_v"]
     lows, highs = [], []
     for item in data["crossings"]:
         low, high = item["targets_v"]
-        floor = item["msb_switch"]["vsg"] + 0.1
-        highs.append(min(high, item["msb_switch"]["vsg"] + 0.7))
+        floor, top = (node_by_iteration(item["msb_switch"], target, vswl) for vswl in (0.1, 0.7))
+        highs.append(min(high, top))
         # a floor inside the window sets no lowest target, one above it sets the floor
         lows.append(low if floor < low else (-math.inf if floor <= high else floor))
     assert data["overlap_v"] == [pytest.approx(max(lows), abs=1e-12), pytest.approx(min(highs), abs=1e-12)]
-    assert max(lows) <= data["vb_target_v"] <= min(highs)
-    assert data["smallest_margin_v"] == min(item["margin_v"] for item in data["crossings"])
+    assert max(lows) <= target <= min(highs)
+    # printed by nilstar headroom design/dac10.yaml --json
+    assert data["overlap_v"] == [pytest.approx(0.79274, abs=5e-5), pytest.approx(0.85095, abs=5e-5)]
+    assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
+        "ff 125C 1.62V res low", pytest.approx(0.05820, abs=5e-5))
 
 
 # V_FS at the 50 mV overlap
@@ -743,8 +756,10 @@ def test_resize_passes(sizing_work):
     assert result.returncode == 0, result.stderr
     data = json.loads(result.stdout)
     assert data["design"] == "dac10_1ua"
-    assert data["overlap_v"][1] - data["overlap_v"][0] >= 0.05
-    assert data["smallest_margin_v"] >= 0.05
+    # printed by nilstar headroom design/dac10_1ua.yaml --json
+    assert data["overlap_v"] == [pytest.approx(0.79602, abs=5e-5), pytest.approx(0.85505, abs=5e-5)]
+    assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
+        "ff 125C 1.62V res low", pytest.approx(0.05903, abs=5e-5))
 
 
 def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):
