@@ -766,9 +766,12 @@ def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):
     result = headroom_command(CASES / "one_volt.yaml", sizing_work)
     assert result.returncode == 1
     assert result.stdout == ""
-    # the refusal names the crossing where the window closes, and its width
-    assert re.search(r"^nilstar: V_FS = 1 V: the window closes at (ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high) "
-                     r"\(-\d+\.\d mV", result.stderr, re.MULTILINE), result.stderr
+    # the refusal names the crossing where the window closes and its width, then the output resistance the
+    # unit misses at its best V_SD,cs and the requirement
+    assert re.search(r"^nilstar: V_FS = 1 V: the window closes at tt -?\d+C \d\.\d\dV res (low|typical|high) "
+                     r"\(-\d+\.\d mV at V_SD,cs = \d\.\d{3} V, tt only, before mismatch and ripple\), and the "
+                     r"unit output resistance at tt\w*: \d+(\.\d+)? Mohm at best \(V_SD,cs = \d\.\d{3} V\), "
+                     r"under 1\.1 x \d+(\.\d+)? Mohm$", result.stderr, re.MULTILINE), result.stderr
     # refused at the nominal process, before the other processes and the Monte Carlo
     assert "nominal check" in result.stderr
     assert "Monte Carlo" not in result.stderr and "round 1" not in result.stderr, result.stderr
