@@ -617,9 +617,12 @@ def refuse(design, evaluation, steps):
     narrow = pick(rows, "margin_v")
     levers = f" after {len(steps)} widening steps" if steps else ""
     if not evaluation.settled:
-        raise HeadroomError(f"V_SD,cs, V_B,target and the LSB offset did not settle in {len(evaluation.rounds)} "
-                            f"rounds; the last stands at V_SD,cs = {evaluation.vsd_cs_v:.3f} V, V_B,target = "
-                            f"{evaluation.target_v:.4f} V")
+        rounds = len(evaluation.rounds)
+        # evaluate() stops early where the next values are those of an earlier round
+        how = (f"did not settle in {rounds} rounds" if rounds >= TARGET_ITERATIONS
+               else f"take turns after {rounds} rounds")
+        raise HeadroomError(f"V_SD,cs, V_B,target and the LSB offset {how}; the last stands at V_SD,cs = "
+                            f"{evaluation.vsd_cs_v:.3f} V, V_B,target = {evaluation.target_v:.4f} V")
     for bound, words in ((evaluation.margin_bound_v, "M_CS margin"), (evaluation.rout_bound_v, "output resistance")):
         # evaluate() rounds the greater bound up to 5 mV, but a bound within 5 nV over a step rounds down
         if evaluation.vsd_cs_v < bound - VSD_QUANTUM_V * 1e-6:

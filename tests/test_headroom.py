@@ -295,8 +295,8 @@ def test_choose_multiple_beyond_the_generator_is_refused():
 # the checks that refuse a design
 
 def judged(overlap=0.06, vbp=0.40, vswl=0.30, margin=None, vsd_cs=0.40, margin_bound=0.38, rout_bound=0.36,
-           settled=True):
-    """A settled evaluation of one crossing whose overlap starts at 0.82 V, with V_B,target at its middle."""
+           settled=True, rounds=1):
+    """An evaluation of one crossing whose overlap starts at 0.82 V, with V_B,target at its middle."""
     low, high = 0.82, 0.82 + overlap
     target = (low + high) / 2
     row = {"name": "ss 125C 1.62V res low", "margin_v": overlap if margin is None else margin,
@@ -306,7 +306,7 @@ def judged(overlap=0.06, vbp=0.40, vswl=0.30, margin=None, vsd_cs=0.40, margin_b
         multiple=Fraction(160, 93), low_v=low, high_v=high, low_row=row, high_row=row, charge_c=2.9e-12,
         charge_crossing=row["name"], ripple_v=0.016, target_error_v=0.011, rout_required_ohm=2.7e8, routs={},
         sigma={"msb": 0.002, "lsb": 0.006, "replica": 0.002, "cas": 0.002}, currents={}, settled=settled,
-        rounds=((vsd_cs, target, 0.0),) * (1 if settled else headroom.TARGET_ITERATIONS), lsb_offset_v=0.0,
+        rounds=((vsd_cs, target, 0.0),) * rounds, lsb_offset_v=0.0,
         load_w=0.0, denominator=93, generator_segments=16)
 
 
@@ -353,10 +353,13 @@ def test_target_beyond_the_overlap_is_refused():
 
 
 def test_unsettled_evaluation_is_refused():
-    headroom.refuse(DESIGN, judged(), [])
+    headroom.refuse(DESIGN, judged(rounds=headroom.TARGET_ITERATIONS), [])
     with pytest.raises(HeadroomError, match=r"V_SD,cs, V_B,target and the LSB offset did not settle in 6 rounds; "
                                             r"the last stands at V_SD,cs = 0\.400 V, V_B,target = 0\.8500 V"):
-        headroom.refuse(DESIGN, judged(settled=False), [])
+        headroom.refuse(DESIGN, judged(settled=False, rounds=headroom.TARGET_ITERATIONS), [])
+    # values that return to those of an earlier round
+    with pytest.raises(HeadroomError, match=r"V_SD,cs, V_B,target and the LSB offset take turns after 4 rounds"):
+        headroom.refuse(DESIGN, judged(settled=False, rounds=4), [])
 
 
 @pytest.mark.parametrize("bound,words", [("margin_bound", "M_CS margin"), ("rout_bound", "output resistance")])
