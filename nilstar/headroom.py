@@ -611,10 +611,23 @@ def plan(design, workdir):
 
 
 def refuse(design, evaluation, steps):
-    """Refuse a design whose windows overlap by less than 50 mV, or whose VBP leaves its loop's reach."""
+    """Refuse an evaluation that did not settle, a V_SD,cs below either of its bounds, windows that overlap
+    by less than 50 mV, and a VBP or VSWL beyond its loop's reach."""
     rows = evaluation.rows
     narrow = pick(rows, "margin_v")
     levers = f" after {len(steps)} widening steps" if steps else ""
+    if not evaluation.settled:
+        rounds = len(evaluation.rounds)
+        # evaluate() stops early where the next values are those of an earlier round
+        how = (f"did not settle in {rounds} rounds" if rounds >= TARGET_ITERATIONS
+               else f"take turns after {rounds} rounds")
+        raise HeadroomError(f"V_SD,cs, V_B,target and the LSB offset {how}; the last stands at V_SD,cs = "
+                            f"{evaluation.vsd_cs_v:.3f} V, V_B,target = {evaluation.target_v:.4f} V")
+    for bound, words in ((evaluation.margin_bound_v, "M_CS margin"), (evaluation.rout_bound_v, "output resistance")):
+        # evaluate() rounds the greater bound up to 5 mV, but a bound within 5 nV over a step rounds down
+        if evaluation.vsd_cs_v < bound - VSD_QUANTUM_V * 1e-6:
+            raise HeadroomError(f"V_SD,cs = {evaluation.vsd_cs_v:.4f} V lies below the {words} bound of "
+                                f"{bound:.4f} V")
     if narrow["margin_v"] < 0:
         raise HeadroomError(f"V_FS = {design.full_scale_v:g} V: the window closes at {narrow['name']} "
                             f"({1e3 * narrow['margin_v']:.1f} mV{levers})")
