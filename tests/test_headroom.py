@@ -722,8 +722,6 @@ def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
 OVERLAP_PAIR = {"overlap_inside.yaml": (0.507, 0.05049), "overlap_past.yaml": (0.508, 0.04942)}
 
 
-@pytest.mark.xfail(strict=True, reason="the pair's 51.05 and 49.92 mV no longer hold: at the dac10 sizes of the "
-                   "current build 0.509 V overlaps by 48.35 mV and 0.510 V by 47.21 mV")
 @pytest.mark.parametrize("name", list(OVERLAP_PAIR))
 def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     # plan() would widen the windows of the past design until they overlap by 50 mV again, and every
