@@ -656,8 +656,9 @@ def refuse_missing_corners(design):
     """Refuse a design whose crossings miss a corner of its specification, where the output
     resistance is held to its requirement."""
     held = {(crossing.process, crossing.temp, crossing.vdd, crossing.res) for crossing in crossings(design)}
+    # a corner at a process the crossings never sweep (sf, fs) is missed as well
     missing = [corner.name for corner in corners.of(design).values()
-               if corner.process in PROCESSES and (corner.process, corner.temp, corner.vdd, corner.res) not in held]
+               if (corner.process, corner.temp, corner.vdd, corner.res) not in held]
     if missing:
         raise HeadroomError(f"supply_v and temperature_c: the crossings miss the specification's corner "
                             f"{', '.join(missing)}, where the unit's output resistance is checked")

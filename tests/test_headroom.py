@@ -800,6 +800,18 @@ def test_crossings_holding_every_corner_pass_the_corner_check(dac10):
     headroom.refuse_missing_corners(dac10)
 
 
+@pytest.mark.parametrize("process,refused", [("sf", True), ("fs", True), ("ss", False)])
+def test_a_corner_at_a_process_never_swept_is_refused(dac10, monkeypatch, process, refused):
+    table = dict(corners.of(dac10))
+    table["skewed"] = corners.Corner(name="skewed", process=process, vdd=1.8, temp=27.0)
+    monkeypatch.setattr(corners, "of", lambda design: table)
+    if refused:
+        with pytest.raises(HeadroomError, match="miss the specification's corner skewed,"):
+            headroom.refuse_missing_corners(dac10)
+    else:
+        headroom.refuse_missing_corners(dac10)
+
+
 def test_rout_refusal_names_a_closed_window_only(dac10):
     error = headroom.RoutError("unit output resistance at tt: 200 Mohm at best")
     closed = [{"name": "open", "margin_v": 0.002}, {"name": "tt 125C 1.62V res low", "margin_v": -0.0001}]
