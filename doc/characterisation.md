@@ -136,14 +136,14 @@ overlap by 50 mV. The table's margin is the width of a crossing's own band of
 allowed targets, and the smallest is printed last.
 
 The plan started M_CAS at V_dsat = 0.17 V and the MSB switch at 0.15 V.
-`nilstar headroom design/dac10_plan_start.yaml` (that design file, 13 min 45 s on
-8 cores) finds their windows 210.6 mV short of overlapping at all and widens them
+`nilstar headroom design/dac10_plan_start.yaml` (that design file, at commit
+a28509d) finds their windows 214.4 mV short of overlapping at all and widens them
 in 14 steps: the LSB switch to 1/8, the cascode and the switch by 10 mV of V_dsat
 in turn down to 0.10 V each, and the LSB switch to 1/4 on the way. It ends with
-52.5 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
+50.9 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
 the LSB switch at 1/16 again, and its run widens only the LSB switch, to 1/8 of
 the MSB switch, which takes the overlap from 40.2 to 58.2 mV. The LSB switch at
-1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -91.4 mV
+1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -90.7 mV
 at the tightest crossing), and that gives the extra overlap.
 
 | Part | Device | W/L µm | Set by |
