@@ -568,3 +568,169 @@ findings 14 to 16 and 18 belong to the latch and bias steps.
        it the headroom step of both designs from nothing (``doc/ci_budget.md``).
        The benches wait for the core.
 
+
+Code reading of Release 1
+-------------------------
+
+A reading of Release 1's code, a second simulation of the unit and resistor
+figures with decks written apart from the project, and a new user's run with a
+resize the project had not seen found the cases below. Each is repaired with the
+test named, or with corrected text where it was a document. Figures that moved
+with the start-up settings (row 13) are taken from the runs named in the
+characterisation note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - The missing-model test passed with ngspice off PATH, because it matched
+       any simulation error.
+     - The test matches ngspice's own message about the unknown subcircuit.
+     - ``tests/test_sizing.py::test_failing_simulation_is_an_error``.
+   * - 2
+     - Five assertions held what the code already guarantees (the unit current
+       that ``check_bias`` enforces, two checks that ``size_unit`` makes, the
+       summary's pick against a min over the same entries, and an overlap that
+       exit status 0 implies).
+     - Each now holds an independent figure: I_u from VREF / (k R_B) with R_B
+       from the kit's model parameters, the unit's printed size and Monte Carlo
+       with its interval against a chi-square figure, and the printed overlap and
+       smallest margin of both designs.
+     - ``tests/test_impedance.py::test_units_carry_the_current_that_r_b_sets``,
+       ``tests/test_mismatch.py::test_unit_measurement_decides_and_agrees_with_the_prediction``,
+       ``tests/test_headroom.py::test_overlap_of_the_dac10_plan_by_hand`` and
+       ``::test_resize_passes``.
+   * - 3
+     - The one-volt refusal's pattern also matched the plain refusal, so the
+       output-resistance part could be dropped unnoticed.
+     - The pattern asks for both parts, the closed window and the output
+       resistance at its best V_SD,cs.
+     - ``tests/test_headroom.py::test_one_volt_per_output_is_refused_by_the_nominal_check``.
+   * - 4
+     - The hand σ of the source used the fitted A_VT on both sides, and the VSWL
+       floor was checked with a formula the code does not use, in a case where
+       the floor never binds.
+     - The hand σ takes the kit's 5.856 mV·µm, and the reach code is run on hand
+       cases where the floor binds and where the top binds. The dac10 check
+       iterates V_B = VSWL + V_SG(V_B) with the body effect.
+     - ``tests/test_sizing.py::test_hand_sigma_of_the_source``,
+       ``tests/test_headroom.py::test_vswl_floor_binds_by_hand`` and
+       ``::test_vswl_top_binds_by_hand``.
+   * - 5
+     - No cases just past the bounds of ``resistors.evaluate`` (k, segment
+       length, ratio, both mismatch shares), ``design.parse`` (supply and
+       temperature ranges and their order) or ``corners.load``, and a bad limits
+       file might give a traceback.
+     - Cases on and beside every bound. A garbled corner table (a repeated name,
+       a non-numeric or NaN supply, an unknown resistor corner and others that
+       were accepted or crashed) fails with one line naming the file.
+     - ``tests/test_resistors.py::test_stack_beside_each_bound`` and the four
+       cases after it, ``tests/test_design_file.py::test_cross_check_beside_each_bound``,
+       ``tests/test_corners.py::test_garbled_corner_table_fails`` and
+       ``::test_command_on_a_bad_limits_file_prints_one_line``. The ratio and
+       mismatch cases sit 1e-6 relative to each side, so they cannot tell ``<``
+       from ``<=``.
+   * - 6
+     - A design whose crossings miss a corner of its specification crashed after
+       minutes of simulation.
+     - Refused before any simulation, naming the corner, and now also for a
+       corner at a process the crossings never sweep (sf, fs).
+     - ``tests/test_headroom.py::test_a_missed_corner_is_refused_before_simulating``
+       and ``::test_a_corner_at_a_process_never_swept_is_refused``.
+   * - 7
+     - An evaluation that had not settled after its last round was accepted, and
+       V_SD,cs was never held to its own bounds.
+     - ``refuse()`` refuses an unsettled evaluation, saying whether its values
+       take turns, and a V_SD,cs below the M_CS margin or output-resistance bound.
+       Note that dac10 at V_FS = 0.506 V takes turns between two targets inside
+       a 51.4 mV overlap and is now refused.
+     - ``tests/test_headroom.py::test_unsettled_evaluation_is_refused`` and
+       ``::test_vsd_cs_just_past_each_bound``.
+   * - 8
+     - ``devices.sweep`` took a short sweep as whole and reported a NaN as
+       outside the sweep.
+     - The device and bias sweeps share one check of the row count and the gate
+       column and one check of non-finite values.
+     - ``tests/test_devices.py::test_sweep_refuses_a_broken_file`` and
+       ``::test_numbers_refuses_a_value_that_is_not_a_number``.
+   * - 9
+     - Documents said more than the code: the resize row of the open list
+       claimed an extraction that the test did not run, this review and the
+       characterisation note gave figures from before the headroom step and
+       credited resize figures to a test that asserted none, and the switch-cap
+       study said the switch was not sized.
+     - The resize test runs extraction, the figures are rerun and each names the
+       run that made it, the resize figures the test now holds are named so, and
+       the study takes the sized switch from the build beside the two
+       representative ones.
+     - ``tests/test_design_names.py::test_second_design_passes_drc_lvs_extraction_and_rebuilt``
+       and ``tests/test_headroom.py::test_resize_passes``.
+   * - 10
+     - The kit's two libraries named ``sky130.lib.spice`` differ for our devices.
+     - The characterisation note names the combined library, which the sign-off
+       loads, and gives the differences (σ(I)/I 0.437 against 0.466 %, the
+       segment 2688.2 against 2626.7 Ω) from a study run on both.
+     - ``benches/studies/model_libraries.py``.
+   * - 11
+     - The column "r_o,cs hand" held M_CS with its drain at V_B, the shorted
+       copy's figure, not M_CS at its own V_SD that the hand figure needs.
+     - Both are printed and named, 18.53 MΩ at V_SD,cs and 78.95 MΩ at V_B at tt.
+     - ``tests/test_impedance.py::test_r_o_cs_columns_hold_their_own_operating_points``
+       and ``::test_hand_figure_takes_r_o_cs_at_its_own_v_sd``.
+   * - 12
+     - The 0.5 LSB claim covered the specification's three corners only, and the
+       Table 2 text called the paper's values a constant factor from ours.
+     - ``nilstar impedance`` adds the headroom step's tightest crossing and names
+       the crossings each line covers (met by 1.23 times there). The second
+       simulation's 175 MΩ was not reproduced: our bench gives 157.5 MΩ at the
+       headroom step's bias, and 175 MΩ needs V_SD,cs near 0.497 V. The Table 2
+       text now gives the paper's spread of Z / 4^N.
+     - ``tests/test_impedance.py::test_tightest_crossing_is_the_headroom_steps``.
+       ``::test_rout_at_the_tightest_crossing_against_a_second_simulation`` holds
+       the schematic within 10 % of 175 MΩ, and its extracted case is a listed
+       miss at 10.1 % under.
+   * - 13
+     - nilstar ran ngspice without the sign-off's start-up settings, so the same
+       seed drew other mismatch samples (A_VT 6.159 against 5.953 mV·µm).
+     - Every run gets the sign-off's settings in its own start-up file, which a
+       file in HOME cannot override, and they enter the cache key. The unit's
+       M_CS stays at 5.425/11 µm. The resize example's M_CS came out at L =
+       15.5 µm, past the unit layout's 15 µm, so the layout now draws the
+       sizing's whole range up to 20 µm.
+     - ``tests/test_spice.py::test_every_run_reads_the_sign_off_start_up_settings``,
+       ``::test_the_start_up_settings_enter_the_key`` and
+       ``tests/test_layout_cells.py::test_every_length_the_sizing_may_pick_can_be_drawn``.
+   * - 14
+     - A new user met a number written ``2e-6`` refused as text, a font cache
+       written under HOME, paths printed two ways with the wrong folder for the
+       .mag, a headroom report without its bar or verdict, impedance columns of
+       the same name, and no recipe for a new design.
+     - The design file reads exponent numbers, caches stay under ``build/``
+       from the package itself (and rustup's settings from make), every path is
+       printed relative in its own folder, ``headroom`` ends with the 50 mV bar
+       and its verdict and exits 1 on a miss, every impedance column names what
+       it holds and the 0.1 LSB line is the stretch requirement, and the README
+       has a recipe that ``make netlists DESIGN=...`` follows.
+     - ``tests/test_design_file.py::test_unit_current_in_exponent_form``,
+       ``tests/test_cli.py::test_a_command_leaves_an_empty_home_empty``,
+       ``::test_layout_lines_name_each_view_in_its_own_folder``,
+       ``::test_an_overlap_just_past_the_bar``,
+       ``::test_the_headroom_command_exits_on_its_verdict``,
+       ``tests/test_impedance.py::test_every_column_is_named_by_what_it_holds``
+       and ``tests/test_design_names.py::test_make_netlists_of_another_design_go_into_its_own_folder``.
+   * - 15
+     - The open items named ``open:tool:*`` read like the sign-off's 'tool:'
+       reasons, and were to be renamed ``open:nilstar:*``.
+     - Not renamed, because the case does not hold on inspection. The open list
+       is locked, and the sign-off's lock check fails on any row that is not on
+       the locked list unless its reason starts with 'tool:', which would then
+       say that the sign-off is wrong. A 'tool:' reason starts the reason, not
+       the key, so the keys keep the locked names and a comment at the top of
+       the list says what they mean.
+     - ``signoff run signoff/dac10.toml --only lock`` fails with the renamed
+       rows and passes with the locked names.
