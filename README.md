@@ -46,25 +46,27 @@ taken.
 
 ### Run times
 
-`make` from nothing takes about 9 minutes on two cores, most of it in the headroom
-step of each design, with its device sweeps and Monte Carlo runs. Once it has run,
-the commands below reuse its runs. The times are of commit a45c0fb on two cores of
-this project's machine (`taskset -c 0,1`), each command alone, right after `make`.
+`make` from nothing takes about 11 minutes on two cores (638 s in CI at commit
+5d8f92b), most of it in the headroom step of each design, with its device sweeps
+and Monte Carlo runs. Once it has run, the commands below reuse its runs. The times
+are of commit 5d8f92b on two cores of this project's machine (`taskset -c 0,1`),
+each command alone, with a copy of the simulation folder as `make` left it in a
+clean clone.
 
 | Command | After `make` | What it runs then |
 |---|---|---|
-| `nilstar size design/dac10.yaml` | 7 s | nothing new: the headroom step from the build's runs |
-| `nilstar headroom design/dac10.yaml` | 6 s | the same |
-| `nilstar resistors design/dac10.yaml` | 22 s | the cells' operating points at 125 °C for the full-scale budget |
+| `nilstar size design/dac10.yaml` | 6 s | nothing new: the headroom step from the build's runs |
+| `nilstar headroom design/dac10.yaml` | 5 s | the same |
+| `nilstar resistors design/dac10.yaml` | 15 s | the cells' operating points at 125 °C for the full-scale budget |
 | `nilstar resistors design/dac10.yaml --no-budget` | 1 s | no simulation |
-| `nilstar impedance design/dac10.yaml` | 22 s | the unit's extraction and its output resistance bench at three corners |
+| `nilstar impedance design/dac10.yaml` | 29 s | the unit's extraction and its output resistance bench at three corners and the tightest crossing |
 | `nilstar impedance --table2` | 1 s | no simulation |
-| `nilstar mismatch design/dac10.yaml` | 17 s | the nfet_01v8 geometries, which the build does not measure |
-| `nilstar headroom tests/cases/headroom/one_volt.yaml` | 25 s | the unit and switch sizes and the nominal check, which refuses it |
+| `nilstar mismatch design/dac10.yaml` | 18 s | the nfet_01v8 geometries, which the build does not measure |
+| `nilstar headroom tests/cases/headroom/one_volt.yaml` | 31 s | the unit and switch sizes and the nominal check, which refuses it |
 
-From nothing (a new `--work` folder), `nilstar build design/dac10.yaml` took 353 s on
-two cores, and `size`, `headroom`, `resistors` and `impedance` spend about as long
-in the same headroom step before their own runs.
+From nothing, the headroom step of `nilstar build design/dac10.yaml` took 323 s on
+two cores in the same CI run, and `size`, `headroom`, `resistors` and `impedance`
+spend about as long in it before their own runs.
 
 `nilstar size` sizes the unit current source (pfet_01v8) for the INL yield with
 Pelgrom's law. The mismatch coefficient comes from a fixed-seed Monte Carlo of
