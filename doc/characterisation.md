@@ -279,8 +279,9 @@ ff 125C 1.98V res high    ff_hot    1.658  0.314   0.102 0.127 0.105  -48.3  0.6
 ### Design files at the limits
 
 `nilstar headroom` was run on the resize example and on the design files in
-`tests/cases/headroom/`, and `tests/test_headroom.py` holds each of them to the
-figures below:
+`tests/cases/headroom/`. `tests/test_headroom.py` holds the resize example's
+overlap and smallest margin, the form of the one-volt refusal (both its parts) and
+the overlap pair's overlaps. The other figures below are the command's alone.
 
 - `design/dac10_1ua.yaml`, the plan's resize example (0.5 V per output into 490 Ω
   at 1 µA), passes after one widening step, the LSB switch from 1/16 to 1/8 of the
