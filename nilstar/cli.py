@@ -9,7 +9,7 @@ from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import (corners, devices, fullscale, headroom, headroom_report, impedance, kit, mismatch, netlist,
+from nilstar import (corners, devices, fullscale, headroom, headroom_report, impedance, kit, latch, mismatch, netlist,
                      progress, requirement, resistors, sizing, spice)
 from nilstar.layout.tech import LayoutError
 
@@ -139,7 +139,8 @@ def command_build(arguments):
     (out / "headroom.json").write_text(json.dumps(headroom_report.summary(plan), indent=2) + "\n")
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
     progress.step("netlists")
-    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors)
+    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors,
+                                latch.size_latch(plan.switch, plan.design.msb_cells + plan.design.lsb_cells))
     print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")

@@ -1,0 +1,98 @@
+"""Sizes of the switch latch, its driver and the clock buffer.
+
+The latch is a static master-slave flip-flop of near-minimum devices on DVDD, the same in every
+design. The driver is a cross-coupled pair of NOR gates whose pull-downs return to VSWL: an
+output rises only once the other has fallen, so both switches conduct through a transition and
+the gates cross close to VSWL. Its widths follow the MSB switch's gate area, and the clock
+buffer's stages follow the clock inputs of every cell at a fixed fan-out.
+"""
+
+import math
+from dataclasses import asdict, dataclass
+
+from nilstar import kit
+
+LENGTH_UM = 0.15
+# latch and clock inputs
+LOGIC_N_W_UM = 0.42
+LOGIC_P_W_UM = 0.84
+# data delay: long-channel inverters, one for each clock buffer stage, so the data reaches the
+# latch after the clock does at every corner and the hold time at the pins stays below zero
+DELAY_N_W_UM = 0.42
+DELAY_P_W_UM = 0.42
+DELAY_L_UM = 0.5
+# driver pull-down width per um^2 of MSB switch gate; 4 um for the 13.9 um^2 gate of dac10
+PULLDOWN_PER_GATE_AREA = 0.29
+# the NOR's other pull-down only holds an output low between edges
+HOLD_W_UM = 0.42
+FANOUT = 4
+P_TO_N = 2
+# clock wiring of two rows of switch-latch cells, besides the clock inputs, for the buffer's
+# last stage
+CLOCK_WIRE_F = 100e-15
+# gate capacitance per um of width at L = 0.15 um, for the fan-out of the buffer only
+GATE_F_PER_UM = 1.5e-15
+
+
+class LatchSizeError(Exception):
+    """A switch whose driver cannot be drawn."""
+
+
+@dataclass(frozen=True)
+class LatchSize:
+    """Widths and lengths in um; clock_stages are (n_w, p_w) from the CLK pin to the latches."""
+
+    length: float
+    logic_n_w: float
+    logic_p_w: float
+    delay_n_w: float
+    delay_p_w: float
+    delay_l: float
+    delay_stages: int
+    predriver_n_w: float
+    predriver_p_w: float
+    pulldown_w: float
+    hold_w: float
+    pullup_w: float
+    clock_stages: tuple
+
+    def summary(self):
+        data = asdict(self)
+        data["clock_stages"] = [list(stage) for stage in self.clock_stages]
+        return data
+
+
+def _width(value):
+    return max(kit.snap(value), LOGIC_N_W_UM)
+
+
+def clock_stages(cells):
+    """Inverter stages of the clock buffer for cells latch clock inputs and their wiring, an even
+    count so the buffer does not invert, each FANOUT times the one before it."""
+    load = cells * (LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM + CLOCK_WIRE_F
+    first = (LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM
+    count = max(2, math.ceil(math.log(load / first) / math.log(FANOUT)))
+    count += count % 2
+    ratio = (load / first) ** (1 / count)
+    stages = []
+    for index in range(count):
+        n_w = _width(LOGIC_N_W_UM * ratio**index)
+        stages.append((n_w, kit.snap(P_TO_N * n_w)))
+    return tuple(stages)
+
+
+def size_latch(switch, cells):
+    """Sizes for a switch pair (a headroom.SwitchSize) and cells latches on one clock."""
+    if switch.msb_w <= 0 or switch.length <= 0:
+        raise LatchSizeError(f"MSB switch {switch.msb_w}/{switch.length} um has no gate to drive")
+    if cells < 1:
+        raise LatchSizeError(f"{cells} latches on the clock buffer")
+    pulldown = _width(PULLDOWN_PER_GATE_AREA * switch.msb_w * switch.length)
+    pullup = pulldown
+    predriver = _width((pulldown + pullup) / (FANOUT * (1 + P_TO_N)))
+    stages = clock_stages(cells)
+    return LatchSize(length=LENGTH_UM, logic_n_w=LOGIC_N_W_UM, logic_p_w=LOGIC_P_W_UM,
+                     delay_n_w=DELAY_N_W_UM, delay_p_w=DELAY_P_W_UM, delay_l=DELAY_L_UM,
+                     delay_stages=len(stages), predriver_n_w=predriver,
+                     predriver_p_w=kit.snap(P_TO_N * predriver), pulldown_w=pulldown, hold_w=HOLD_W_UM,
+                     pullup_w=pullup, clock_stages=stages)
