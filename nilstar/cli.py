@@ -9,8 +9,8 @@ from pathlib import Path
 
 from nilstar import design as design_file
 from nilstar import layout
-from nilstar import (corners, devices, fullscale, headroom, headroom_report, impedance, kit, latch, mismatch, netlist,
-                     progress, requirement, resistors, sizing, spice)
+from nilstar import (corners, devices, driver, fullscale, headroom, headroom_report, impedance, kit, latch,
+                     mismatch, netlist, progress, requirement, resistors, sizing, spice)
 from nilstar.layout.tech import LayoutError
 
 # the build's simulation folder, whose cached runs every command reuses
@@ -92,6 +92,32 @@ def _plan(design, arguments):
         return headroom.plan(design, work)
 
 
+def _drive(plan, arguments):
+    """The latch and driver sizes of a plan, and the driver's figures at every crossing; a driver whose
+    gates cross above the limit is refused."""
+    design = plan.design
+    size = latch.size_latch(plan.switch, design.msb_cells + design.lsb_cells, design.driver_pullup_ratio)
+    progress.step("switch drivers at every crossing")
+    with spice.work_folder(arguments.work) as work:
+        results, worst = driver.check(plan, size, work)
+    return size, results, worst
+
+
+def latch_lines(size, worst):
+    stages = ", ".join(f"{n_w:g}/{p_w:g}" for n_w, p_w in size.clock_stages)
+    return [
+        "",
+        f"latch nfet/pfet {size.logic_n_w:g}/{size.logic_p_w:g} um at L = {size.length:g} um; data delay "
+        f"{size.delay_stages} inverters {size.delay_n_w:g}/{size.delay_p_w:g} um at L = {size.delay_l:g} um",
+        f"driver pull-down {size.pulldown_w:g} um to VSWL (hold {size.hold_w:g} um), pull-up {size.pullup_w:g} um "
+        f"to DVDD, pre-driver {size.predriver_n_w:g}/{size.predriver_p_w:g} um",
+        f"clock buffer nfet/pfet {stages} um",
+        f"the gates cross at most {1e3 * (worst['limit_v'] - worst['margin_v']):.1f} mV above VSWL where the "
+        f"margin is least: {worst['name']}, DVDD {worst['dvdd_v']:g} V, {worst['kind'].upper()} cell, limit "
+        f"{1e3 * worst['limit_v']:.1f} mV",
+    ]
+
+
 def switch_lines(plan):
     switch = plan.switch
     return [
@@ -105,12 +131,15 @@ def switch_lines(plan):
 def command_size(arguments):
     design = design_file.load(arguments.design)
     plan = _plan(design, arguments)
+    size, results, worst = _drive(plan, arguments)
     if arguments.json:
         data = size_summary(plan.design, plan.unit)
         data["switch_um"] = {"msb_w": plan.switch.msb_w, "lsb_w": plan.switch.lsb_w, "l": plan.switch.length}
+        data["latch_um"] = size.summary()
+        data["driver_crossing"] = {"least_margin": worst, "points": results}
         print(json.dumps(data, indent=2))
     else:
-        print("\n".join([report(plan.design, plan.unit)] + switch_lines(plan)))
+        print("\n".join([report(plan.design, plan.unit)] + switch_lines(plan) + latch_lines(size, worst)))
     return 0
 
 
@@ -132,6 +161,7 @@ def layout_lines(cells):
 def command_build(arguments):
     design = design_file.load(arguments.design)
     plan = _plan(design, arguments)
+    size, _, _ = _drive(plan, arguments)
     result = plan.unit
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -139,8 +169,7 @@ def command_build(arguments):
     (out / "headroom.json").write_text(json.dumps(headroom_report.summary(plan), indent=2) + "\n")
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
     progress.step("netlists")
-    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors,
-                                latch.size_latch(plan.switch, plan.design.msb_cells + plan.design.lsb_cells))
+    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors, size)
     print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")
@@ -259,6 +288,6 @@ def main(argv=None):
         return arguments.run(arguments)
     except (design_file.DesignError, sizing.SizingError, kit.KitError, spice.SpiceError, corners.CornerError,
             LayoutError, mismatch.MismatchError, impedance.ImpedanceError, requirement.RequirementError,
-            devices.SweepError, headroom.HeadroomError, resistors.ResistorError) as error:
+            devices.SweepError, headroom.HeadroomError, resistors.ResistorError, latch.LatchSizeError) as error:
         print(f"nilstar: {error}", file=sys.stderr)
         return 1

@@ -68,6 +68,8 @@ SCHEMA = {
     },
 }
 
+DRIVER_PULLUP_RATIO = 1.0
+
 # what the kit's 1.8 V device models are characterised for: the nominal supply +-10 %,
 # and the temperatures of its corners
 KIT_SUPPLY_V = (1.62, 1.98)
@@ -98,6 +100,7 @@ class Design:
     switch_length_um: float
     switch_vdsat_v: float
     vswl_decoupling_f: float
+    driver_pullup_ratio: float = 1.0
     source: Path | None = None
     specification: str = ""       # whose signoff/NAME.limits.toml gives the corners; the design's own by default
 
@@ -153,7 +156,12 @@ def parse(text, source=None):
         raise DesignError(f"the design file is not valid YAML: {error}") from None
     # the one optional key: a design without limits of its own takes another's corners
     specification = raw.pop("specification", None) if isinstance(raw, dict) else None
+    # and one in the switch section: the driver's pull-up against its pull-down
+    switch = raw.get("switch") if isinstance(raw, dict) else None
+    ratio = switch.pop("driver_pullup_ratio", DRIVER_PULLUP_RATIO) if isinstance(switch, dict) else None
     data = _check(raw, SCHEMA, "")
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)) or not 0.25 <= ratio <= 8:
+        raise DesignError(f"switch.driver_pullup_ratio: {ratio!r} is not a number from 0.25 to 8")
 
     if not NAME_PATTERN.fullmatch(data["name"]):
         raise DesignError(f"name: {data['name']!r} is not a cell name (a letter, then letters, digits or _)")
@@ -196,7 +204,7 @@ def parse(text, source=None):
         cs_vdsat_v=data["unit"]["cs_vdsat_v"], cas_vdsat_v=data["unit"]["cas_vdsat_v"],
         cas_length_um=data["unit"]["cas_length_um"],
         switch_length_um=data["switch"]["length_um"], switch_vdsat_v=data["switch"]["vdsat_v"],
-        vswl_decoupling_f=data["switch"]["vswl_decoupling_f"],
+        vswl_decoupling_f=data["switch"]["vswl_decoupling_f"], driver_pullup_ratio=float(ratio),
         source=Path(source) if source else None, specification=specification,
     )
 

@@ -225,6 +225,9 @@ def device_rows(design, cells, currents, target, lsb_offset=0.0):
         where = crossing.name
         msb = figures(sweeps["msb"], lsb_ratio * iu, where + ", MSB switch")
         lsb = figures(sweeps["lsb"], iu, where + ", LSB switch")
+        # with both gates at one level each switch carries half its cell's current
+        msb["half_vsg"] = figures(sweeps["msb"], lsb_ratio * iu / 2, where + ", MSB switch at half current")["vsg"]
+        lsb["half_vsg"] = figures(sweeps["lsb"], iu / 2, where + ", LSB switch at half current")["vsg"]
         # VSWL rests on its floor where the target would need less, and V_B then sits above the target
         vswl, vb = node_voltages({"msb": msb, "source_v": target}, target)
         vb_lsb = vb + lsb["vsg"] - msb["vsg"]

@@ -6,8 +6,9 @@ from numbers import Real
 
 from nilstar import corners
 from nilstar.headroom import REPLICA_UNITS, ROUT_ALLOWANCE, SINK_LENGTH_UM
-from nilstar.windows import (OVERLAP_MIN_V, VBP_REACH_V, VSWL_REACH_V, HeadroomError, corner_name, generator_copies,
-                             generator_factors, highest_output, node_voltages, pick, rout_hand, switched_rout_hand)
+from nilstar.windows import (OVERLAP_MIN_V, VBP_REACH_V, VSWL_REACH_V, HeadroomError, corner_name, gate_limits,
+                             generator_copies, generator_factors, highest_output, node_voltages, pick, rout_hand,
+                             switched_rout_hand)
 
 
 def cell_figures(plan_):
@@ -22,6 +23,7 @@ def cell_figures(plan_):
         vswl, vb = node_voltages(row, target)
         lsb_vb = vb + row["cells"]["lsb"]["offset_v"]
         unit = rout_hand(row["cs"], row["cas"])
+        limits = gate_limits(row, target)
         result.append({
             "vswl_v": vswl, "vswl_floor": vb > target + 1e-12,
             "vb_msb_v": vb, "vb_lsb_v": lsb_vb,
@@ -32,8 +34,25 @@ def cell_figures(plan_):
             "rout_unit_ohm": unit,
             "rout_lsb_ohm": switched_rout_hand(unit, row["lsb"]),
             "gm_ro_msb": row["msb"]["gm"] / row["msb"]["gds"],
+            "crossing_limit_v": {kind: limits[kind]["crossing_v"] for kind in limits},
+            "vb_rise_limit_v": {kind: limits[kind]["vb_rise_v"] for kind in limits},
         })
     return result
+
+
+def least_crossing_limit(crossings):
+    """(limit in V, crossing) of the lowest crossing point that any cell's gates may have."""
+    try:
+        entries = [{"name": str(entry["name"]),
+                    "limit_v": min(_figure(value, f"the crossing limit at {entry['name']}")
+                                   for value in entry["crossing_limit_v"].values())}
+                   for entry in crossings]
+    except (KeyError, TypeError, AttributeError, ValueError) as error:
+        raise HeadroomError(f"the crossing limits are incomplete: {error!r}") from None
+    if not entries:
+        raise HeadroomError("no crossing holds a crossing limit")
+    least = pick(entries, "limit_v")
+    return least["limit_v"], least["name"]
 
 
 def _figure(value, what):
@@ -92,9 +111,11 @@ def summary(plan_):
             "vb_msb_v": more["vb_msb_v"], "vb_lsb_v": more["vb_lsb_v"], "headroom_v": more["headroom_v"],
             "charge_msb_c": row["charge_c"], "charge_lsb_c": row["lsb_charge_c"] + switch.load_w * row["load_charge_c"],
             "sink_vbc_margin_v": sink["vbc_margin_v"], "replica_switch_margin_v": replica["margin_v"],
+            "crossing_limit_v": more["crossing_limit_v"], "vb_rise_limit_v": more["vb_rise_limit_v"],
         })
     overlap = [evaluation.low_v, evaluation.high_v]
     met, smallest, _ = verdict(entries, overlap)
+    crossing_limit, crossing_limit_at = least_crossing_limit(entries)
     vswl = [entry["vswl_v"] for entry in entries]
     numerator = evaluation.multiple.numerator * evaluation.denominator // evaluation.multiple.denominator
     factors = generator_factors(numerator, generator_copies(design), evaluation.generator_segments)
@@ -133,6 +154,8 @@ def summary(plan_):
         "smallest_margin_crossing": smallest["name"],
         "overlap_min_v": OVERLAP_MIN_V,
         "overlap_met": met,
+        "crossing_limit_v": crossing_limit,
+        "crossing_limit_crossing": crossing_limit_at,
     }
 
 
@@ -159,9 +182,10 @@ def report(plan_):
         "Every crossing, in V unless named; I_u follows R_B. MSB and LSB columns are each switch's V_dsat;",
         "off = LSB V_SG - MSB V_SG; window = bottom and top of V_B for the MSB cell; targets = the V_B,target",
         "that every cell allows after offset, 3 sigma mismatch, ripple and the target's error; margin = its",
-        "width, mV. A VSWL marked * rests on its floor, and V_B sits above the target there.",
+        "width, mV. A VSWL marked * rests on its floor, and V_B sits above the target there. X = the",
+        "highest point, mV above VSWL, at which the gates of the MSB and the LSB cell may cross.",
         f"{'crossing':26}{'spec':8}{'I_u uA':>7}{'cs sat':>7}{'cas sat':>8}{'MSB':>6}{'LSB':>6}{'off mV':>7}"
-        f"{'window':>13}{'targets':>13}{'margin':>7}{'VSWL':>7}{'VBP':>7}{'VBC':>7}",
+        f"{'window':>13}{'targets':>13}{'margin':>7}{'VSWL':>7}{'VBP':>7}{'VBC':>7}{'X MSB':>7}{'X LSB':>6}",
     ]
     for entry in data["crossings"]:
         lines.append(
@@ -170,7 +194,8 @@ def report(plan_):
             f"{entry['lsb_switch']['vdsat']:6.3f}{1e3 * entry['lsb_offset_v']:7.1f}"
             f"{entry['window_msb_v'][0]:7.3f}{entry['window_msb_v'][1]:6.3f}"
             f"{entry['targets_v'][0]:7.3f}{entry['targets_v'][1]:6.3f}{mv(entry['margin_v']):>7}"
-            f"{entry['vswl_v']:7.3f}{'*' if entry['vswl_on_floor'] else ' '}{entry['vbp_v']:6.3f}{entry['vbc_v']:7.3f}")
+            f"{entry['vswl_v']:7.3f}{'*' if entry['vswl_on_floor'] else ' '}{entry['vbp_v']:6.3f}{entry['vbc_v']:7.3f}"
+            f"{mv(entry['crossing_limit_v']['msb']):>7}{mv(entry['crossing_limit_v']['lsb']):>6}")
     multiple = data["vb_target_multiple"]
     lines += [
         "",
@@ -208,4 +233,6 @@ def report(plan_):
         lines.append(f"  {corner:8} unit {value / 1e6:9.4g} Mohm   LSB cell {data['rout_lsb_cell_ohm'][corner] / 1e6:11.4g} "
                      f"Mohm   MSB switch g_m r_o {data['gm_ro_msb_switch'][corner]:.1f}")
     lines += [""] + verdict_lines(data["crossings"], data["overlap_v"], data["overlap_min_v"])
+    lines.append(f"lowest crossing limit of the switch gates {1e3 * data['crossing_limit_v']:.1f} mV above VSWL at "
+                 f"{data['crossing_limit_crossing']}")
     return "\n".join(lines)

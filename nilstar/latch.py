@@ -81,14 +81,15 @@ def clock_stages(cells):
     return tuple(stages)
 
 
-def size_latch(switch, cells):
-    """Sizes for a switch pair (a headroom.SwitchSize) and cells latches on one clock."""
+def size_latch(switch, cells, pullup_ratio=1.0):
+    """Sizes for a switch pair (a headroom.SwitchSize) and cells latches on one clock; the driver's
+    pull-up is pullup_ratio times its pull-down."""
     if switch.msb_w <= 0 or switch.length <= 0:
         raise LatchSizeError(f"MSB switch {switch.msb_w}/{switch.length} um has no gate to drive")
     if cells < 1:
         raise LatchSizeError(f"{cells} latches on the clock buffer")
     pulldown = _width(PULLDOWN_PER_GATE_AREA * switch.msb_w * switch.length)
-    pullup = pulldown
+    pullup = _width(pullup_ratio * pulldown)
     predriver = _width((pulldown + pullup) / (FANOUT * (1 + P_TO_N)))
     stages = clock_stages(cells)
     return LatchSize(length=LENGTH_UM, logic_n_w=LOGIC_N_W_UM, logic_p_w=LOGIC_P_W_UM,

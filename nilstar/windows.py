@@ -248,3 +248,18 @@ def node_voltages(row, target):
     if vswl >= VSWL_REACH_V[0]:
         return vswl, target
     return VSWL_REACH_V[0], common_node(row, VSWL_REACH_V[0])
+
+
+def gate_limits(row, target):
+    """Each cell's room for its gates at one crossing, from the replica's V_B there.
+
+    A transition may lift V_B up to the window's top (vb_rise_v). With both gates at V_X each
+    switch carries half the current and V_B = V_X + V_SG(I/2), so the gates may cross at most
+    that room plus V_SG(I) - V_SG(I/2) above VSWL (crossing_v).
+    """
+    vb = node_voltages(row, target)[1]
+    limits = {}
+    for kind, vb_cell in (("msb", vb), ("lsb", vb + row["cells"]["lsb"]["offset_v"])):
+        room = row["cells"][kind]["top_v"] - vb_cell
+        limits[kind] = {"vb_rise_v": room, "crossing_v": room + row[kind]["vsg"] - row[kind]["half_vsg"]}
+    return limits

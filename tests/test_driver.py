@@ -1,0 +1,187 @@
+"""The switch driver's crossing point against the headroom step's limit, and the latch sizes."""
+
+import math
+import subprocess
+import sys
+
+import pytest
+
+from nilstar import driver, latch, netlist, windows
+from nilstar.headroom import SwitchSize
+
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "driver"
+
+
+@pytest.fixture(scope="module")
+def drive(dac10_plan, sizing_work):
+    design = dac10_plan.design
+    size = latch.size_latch(dac10_plan.switch, design.msb_cells + design.lsb_cells, design.driver_pullup_ratio)
+    results, worst = driver.check(dac10_plan, size, sizing_work)
+    return size, results, worst
+
+
+def point(limit=0.1, vswl=0.5, dvdd=1.98, kind="msb", name="ff 125C 1.62V res low"):
+    return {"name": name, "kind": kind, "dvdd": dvdd, "vswl_v": vswl, "limit_v": limit}
+
+
+def values(crossing, vswl=0.5, dvdd=1.98, low=None, high=None, second=None):
+    return {"on": vswl + crossing, "off": vswl + (crossing if second is None else second),
+            "low": vswl if low is None else low, "high": dvdd if high is None else high}
+
+
+# the judge
+
+def test_crossing_just_under_the_limit_passes():
+    entry = driver.judge(point(limit=0.1), values(0.0999))
+    assert driver.refuse([entry]) is entry
+    assert entry["margin_v"] == pytest.approx(1e-4)
+
+
+def test_crossing_just_over_the_limit_is_refused_with_its_crossing():
+    entry = driver.judge(point(limit=0.1, name="tt 27C 1.80V res typical"), values(0.1001))
+    with pytest.raises(driver.DriverError, match=r"tt 27C 1\.80V res typical, DVDD 1\.98 V: the MSB cell's gates "
+                                                 r"cross 100\.1 mV above VSWL, the limit is 100\.0 mV"):
+        driver.refuse([entry])
+
+
+@pytest.mark.parametrize("on,off", [(0.02, 0.09), (0.09, 0.02)])
+def test_the_higher_transition_counts(on, off):
+    entry = driver.judge(point(limit=0.1), values(on, second=off))
+    assert entry["crossing_v"] == pytest.approx(0.09)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_margin_is_the_worst_in_either_order(order):
+    entries = [driver.judge(point(limit=0.1, name="a"), values(0.03)),
+               driver.judge(point(limit=0.2, name="b"), values(0.15))]
+    worst = driver.refuse([entries[index] for index in order])
+    assert worst["name"] == "b"
+
+
+@pytest.mark.parametrize("low,high,reached", [
+    (0.5 + 0.0499, 1.98 - 0.0499, True),
+    (0.5 + 0.0501, 1.98, False),
+    (0.5, 1.98 - 0.0501, False),
+])
+def test_levels_just_either_side(low, high, reached):
+    entry = driver.judge(point(), values(0.01, low=low, high=high))
+    assert entry["reached"] is reached
+    if not reached:
+        with pytest.raises(driver.DriverError, match="does not reach its levels at ff 125C 1.62V res low"):
+            driver.refuse([entry])
+
+
+# the result file
+
+def deck_points():
+    return [dict(point(), index=0), dict(point(kind="lsb"), index=1)]
+
+
+def write(tmp_path, lines):
+    path = tmp_path / driver.RESULT
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+GOOD = ["on0 = 5.5e-01", "off0 = 5.4e-01", "low0 = 5.0e-01", "high0 = 1.98",
+        "on1 = 5.6e-01", "off1 = 5.5e-01", "low1 = 5.0e-01", "high1 = 1.98"]
+
+
+def test_a_whole_result_reads(tmp_path):
+    found = driver.read(write(tmp_path, GOOD), deck_points())
+    assert found[1]["on"] == pytest.approx(0.56)
+
+
+@pytest.mark.parametrize("lines,message", [
+    (GOOD[:-1], "LSB cell: the result ends before high1"),
+    (GOOD[:5] + ["off1 = nan"] + GOOD[6:], "LSB cell: off is not a number"),
+    (GOOD[:1] + ["off0 = 5.4e-01 V"] + GOOD[2:], "unparsed value"),
+    (["low0 = 0.5"] + GOOD[1:], "expected on0"),
+    (GOOD + ["on2 = 0.5"], "lines past the last point"),
+])
+def test_a_garbled_result_fails_naming_the_figure(tmp_path, lines, message):
+    with pytest.raises(driver.DriverError, match=message):
+        driver.read(write(tmp_path, lines), deck_points())
+
+
+def test_a_missing_result_fails(tmp_path):
+    with pytest.raises(driver.DriverError, match="cannot read the driver figures of ff 125C 1.62V res low"):
+        driver.read(tmp_path / driver.RESULT, deck_points())
+
+
+# the sizes
+
+def test_driver_widths_follow_the_switch_gate():
+    small, large = (latch.size_latch(SwitchSize(msb_w=w, lsb_w=w / 8, length=0.35), 78) for w in (20.0, 40.0))
+    assert large.pulldown_w == pytest.approx(2 * small.pulldown_w, abs=0.01)
+    assert large.pullup_w == large.pulldown_w
+    assert large.clock_stages == small.clock_stages
+
+
+def test_clock_buffer_is_even_and_reaches_its_load():
+    stages = latch.clock_stages(78)
+    assert len(stages) % 2 == 0
+    load = 78 * (latch.LOGIC_N_W_UM + latch.LOGIC_P_W_UM) * latch.GATE_F_PER_UM + latch.CLOCK_WIRE_F
+    last = sum(stages[-1]) * latch.GATE_F_PER_UM
+    # the last stage drives its load at about the fan-out of the others
+    assert 0.5 * latch.FANOUT < load / last < 2 * latch.FANOUT
+
+
+@pytest.mark.parametrize("switch,cells,message", [
+    (SwitchSize(msb_w=0.0, lsb_w=0.0, length=0.35), 78, "has no gate"),
+    (SwitchSize(msb_w=10.0, lsb_w=1.0, length=0.35), 0, "0 latches"),
+])
+def test_a_switch_with_nothing_to_drive_is_refused(switch, cells, message):
+    with pytest.raises(latch.LatchSizeError, match=message):
+        latch.size_latch(switch, cells)
+
+
+def test_latch_netlists_need_the_latch_size(dac10_plan):
+    with pytest.raises(ValueError, match="needs the latch size"):
+        netlist.render("latch", dac10_plan.design, dac10_plan.unit.size, dac10_plan.switch)
+
+
+def test_driver_pulls_down_to_vswl_and_nothing_else(dac10_plan, drive):
+    size = drive[0]
+    text = netlist.render("latch", dac10_plan.design, dac10_plan.unit.size, dac10_plan.switch, latch=size)
+    on_vswl = [line.split()[0] for line in text.splitlines() if " VSWL " in f" {line} " and line.startswith("X")]
+    assert sorted(on_vswl) == ["XNGA", "XNGX", "XNNB", "XNNX"]
+    for line in text.splitlines():
+        if line.split()[:1] and line.split()[0] in on_vswl:
+            fields = line.split()
+            assert fields[3] == "VSWL" and fields[4] == "VSS" and "nfet" in fields[5]
+
+
+# the limit and the design
+
+def test_crossing_limit_by_hand():
+    row = {"msb": {"vsg": 0.30, "half_vsg": 0.27, "gmbs": 0.0, "gds": 0.0, "gm": 1.0},
+           "lsb": {"vsg": 0.31, "half_vsg": 0.28},
+           "source_v": 0.80, "cells": {"msb": {"top_v": 0.90}, "lsb": {"top_v": 0.95, "offset_v": -0.02}}}
+    # VSWL = 0.80 - 0.30 = 0.50 V lies above its floor, so V_B = 0.80 V
+    limits = windows.gate_limits(row, 0.80)
+    assert limits["msb"]["vb_rise_v"] == pytest.approx(0.10)
+    assert limits["msb"]["crossing_v"] == pytest.approx(0.10 + 0.03)
+    assert limits["lsb"]["vb_rise_v"] == pytest.approx(0.95 - 0.78)
+    assert limits["lsb"]["crossing_v"] == pytest.approx(0.17 + 0.03)
+
+
+def test_dac10_gates_cross_inside_the_limit_everywhere(dac10_plan, drive):
+    _, results, worst = drive
+    crossings = {entry["name"] for entry in results}
+    assert len(crossings) == len(dac10_plan.evaluation.rows)
+    assert len(results) == 2 * 2 * len(crossings)
+    assert all(entry["reached"] and math.isfinite(entry["crossing_v"]) for entry in results)
+    assert worst["margin_v"] == min(entry["margin_v"] for entry in results) > 0
+
+
+def test_a_driver_that_crosses_too_high_is_refused_and_writes_nothing(tmp_path):
+    out = tmp_path / "build"
+    result = subprocess.run(
+        [sys.executable, "-m", "nilstar", "build", str(CASES / "strong_pullup.yaml"), "--out", str(out),
+         "--work", str(ROOT / "build" / "sweeps")], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert result.returncode != 0
+    assert "cannot reach the crossing limit at ff 125C 1.62V res low, DVDD 1.98 V" in result.stderr
+    assert not out.exists()
