@@ -221,10 +221,14 @@ def test_missing_or_garbled_figures_fail(entries, overlap):
 def test_the_report_of_the_default_design_ends_with_its_verdict(dac10_plan):
     data = headroom_report.summary(dac10_plan)
     lines = headroom_report.report(dac10_plan).splitlines()
-    assert re.fullmatch(r"smallest margin \d+\.\d mV at (ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high)", lines[-2])
-    assert re.fullmatch(r"overlap of every window \d+\.\d mV, bar 50 mV: met", lines[-1])
+    crossing = r"(ss|tt|ff) -?\d+C \d\.\d\dV res (low|typical|high)"
+    assert re.fullmatch(r"smallest margin \d+\.\d mV at " + crossing, lines[-3])
+    assert re.fullmatch(r"overlap of every window \d+\.\d mV, bar 50 mV: met", lines[-2])
+    assert re.fullmatch(r"lowest crossing limit of the switch gates \d+\.\d mV above VSWL at " + crossing, lines[-1])
     assert data["overlap_met"] is True and data["overlap_min_v"] == OVERLAP_MIN_V
     assert data["smallest_margin_v"] == min(entry["margin_v"] for entry in data["crossings"])
+    assert data["crossing_limit_v"] == min(min(entry["crossing_limit_v"].values()) for entry in data["crossings"])
+    assert data["crossing_limit_crossing"] in lines[-1]
 
 
 @pytest.mark.parametrize("met, code", [(True, 0), (False, 1)])
@@ -236,3 +240,22 @@ def test_the_headroom_command_exits_on_its_verdict(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(headroom_report, "report", lambda given: "constructed report")
     assert cli.main(["headroom", "constructed.yaml", "--work", str(tmp_path)]) == code
     assert capsys.readouterr().out == "constructed report\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_crossing_limit_in_either_order(order):
+    entries = [{"name": "a", "crossing_limit_v": {"msb": 0.13, "lsb": 0.16}},
+               {"name": "b", "crossing_limit_v": {"msb": 0.14, "lsb": 0.12}}][::order]
+    assert headroom_report.least_crossing_limit(entries) == (0.12, "b")
+
+
+@pytest.mark.parametrize("entries", [
+    [],
+    [{"name": "a"}],
+    [{"name": "a", "crossing_limit_v": {"msb": math.nan, "lsb": 0.1}}],
+    [{"name": "a", "crossing_limit_v": {"msb": "0.1", "lsb": 0.1}}],
+    [{"name": "a", "crossing_limit_v": None}],
+])
+def test_missing_or_garbled_crossing_limits_fail(entries):
+    with pytest.raises(HeadroomError):
+        headroom_report.least_crossing_limit(entries)

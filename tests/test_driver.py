@@ -185,3 +185,33 @@ def test_a_driver_that_crosses_too_high_is_refused_and_writes_nothing(tmp_path):
     assert result.returncode != 0
     assert "cannot reach the crossing limit at ff 125C 1.62V res low, DVDD 1.98 V" in result.stderr
     assert not out.exists()
+
+
+def test_crossing_limit_against_a_second_simulation(dac10_plan, tmp_path):
+    """At the tightest crossing, an MSB switch on half its cell's current with its gate at VSWL plus the
+    crossing limit (both gates there) must put V_B at the window's top, or a little below it: the limit
+    takes V_SG(I/2) at V_B,target's body bias, where the threshold sits higher than at the top."""
+    from nilstar import kit, spice
+    from nilstar.windows import highest_output, node_voltages
+
+    target = dac10_plan.evaluation.target_v
+    row = min(dac10_plan.evaluation.rows, key=lambda row: windows.gate_limits(row, target)["msb"]["crossing_v"])
+    crossing, switch = row["crossing"], dac10_plan.switch
+    vswl, vb = node_voltages(row, target)
+    limit = windows.gate_limits(row, target)["msb"]
+    top = row["cells"]["msb"]["top_v"]
+    half = 2**dac10_plan.design.lsb_bits * row["unit_current_a"] / 2
+    deck = "\n".join([
+        "switch at half current with its gate at the crossing limit",
+        f".lib {kit.model_library()} {crossing.process}",
+        f".option temp={crossing.temp:g}",
+        f"VB B 0 {crossing.vdd}", f"VG G 0 {vswl + limit['crossing_v']:.6f}",
+        f"VD D 0 {highest_output(dac10_plan.design):.6f}",
+        f"XH D G S B {kit.PMOS_LVT} w={switch.msb_w} l={switch.length}", f"IH 0 S {half:.6e}",
+        ".control", "op", "print v(s) > op.txt", ".endc", ".end", ""])
+    folder = spice.run(deck, tmp_path / "op", name="switch")
+    printed = dict(line.split(" = ") for line in (folder / "op.txt").read_text().splitlines() if " = " in line)
+    simulated = float(printed["v(s)"])
+    step = row["msb"]["vsg"] - row["msb"]["half_vsg"]
+    assert 0.02 < step < 0.1
+    assert top - 0.3 * step < simulated <= top + 0.001

@@ -206,8 +206,8 @@ def test_overlap_of_floors_inside_their_windows(order):
 def reach_row(res, vdd, msb_vsg, source):
     """A crossing of hand figures: the MSB switch's eta = (0.8 + 0.2) / 4 = 0.25."""
     return {"crossing": windows.Crossing("ss", 125.0, vdd, res),
-            "msb": device(msb_vsg, 0.10, gm=4e-5, gmbs=0.8e-5, gds=0.2e-5),
-            "lsb": device(msb_vsg - 0.03, 0.11, gm=1e-5, gmbs=0.2e-5, gds=0.05e-5),
+            "msb": dict(device(msb_vsg, 0.10, gm=4e-5, gmbs=0.8e-5, gds=0.2e-5), half_vsg=msb_vsg - 0.04),
+            "lsb": dict(device(msb_vsg - 0.03, 0.11, gm=1e-5, gmbs=0.2e-5, gds=0.05e-5), half_vsg=msb_vsg - 0.06),
             "cas": device(0.80, 0.12, gm=1e-5, gmbs=0.2e-5, gds=1e-7), "cs": device(1.30, 0.30, gds=2e-8),
             "source_v": source}
 
@@ -230,6 +230,11 @@ def test_vswl_floor_binds_by_hand():
                                      "msb": pytest.approx(0.181, abs=1e-12), "lsb": pytest.approx(0.141, abs=1e-12)}
     # 0.796 V lies inside the window 0.705 to 1.0 V, so this crossing sets no lowest target
     assert windows.target_bounds(placed[0]) == (-math.inf, pytest.approx(1.0, abs=1e-12))
+    # the gates' room is taken from V_B, not from the target: 1.0 - 0.796 V, and 0.04 V more for the MSB
+    # switch at half current; the LSB cell sits 0.03 V lower with 0.03 V more of V_SG to give
+    assert figures["vb_rise_limit_v"] == {"msb": pytest.approx(0.204, abs=1e-12), "lsb": pytest.approx(0.234, abs=1e-12)}
+    assert figures["crossing_limit_v"] == {"msb": pytest.approx(0.244, abs=1e-12),
+                                           "lsb": pytest.approx(0.264, abs=1e-12)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
