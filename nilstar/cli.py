@@ -139,12 +139,13 @@ def command_build(arguments):
     (out / "headroom.json").write_text(json.dumps(headroom_report.summary(plan), indent=2) + "\n")
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
     progress.step("netlists")
+    latch_size = latch.size_latch(plan.switch, plan.design.msb_cells + plan.design.lsb_cells)
     written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors,
-                                latch.size_latch(plan.switch, plan.design.msb_cells + plan.design.lsb_cells))
+                                latch_size)
     print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")
-        cells = layout.build_cells(result.size, out, plan.design.name)
+        cells = layout.build_cells(result.size, out, plan.design.name, plan.switch, latch_size)
         print("\n".join(layout_lines(cells)))
     return 0
 

@@ -47,9 +47,21 @@ def _number_ports(script, ports):
     return re.sub(r"^_laygo2_generate_pin (\S+) (\S+) .*?\} (\d+) ;", renumber, script, flags=re.M)
 
 
+def _number_ports_by_cell(script, library, ports):
+    """The same for ports given as {cell: port order}, each cell's section on its own."""
+    parts = re.split(r"(?m)^(?=# exporting )", script)
+    numbered = []
+    for part in parts:
+        match = re.match(rf"# exporting {re.escape(library)}__(\S+)", part)
+        order = ports.get(match.group(1), ()) if match else ()
+        numbered.append(_number_ports(part, order))
+    return "".join(numbered)
+
+
 def export(library, cells, outdir, ports=()):
     """Write every cell of a laygo2 library, listed children first, to outdir/mag and outdir/gds.
 
+    ports is one port order for every cell, or {cell: port order}.
     Returns {cell: {"mag": path, "gds": path}} for the Magic cell names (library_cell).
     """
     outdir = Path(outdir).resolve()
@@ -63,7 +75,10 @@ def export(library, cells, outdir, ports=()):
     script = laygo2.interface.magic.export(
         library, cellname=list(cells), libpath=_tcl_path(work), scale=params["scale"],
         tech_library=params["tech"])
-    script = _number_ports(script, ports)
+    if isinstance(ports, dict):
+        script = _number_ports_by_cell(script, library.name, ports)
+    else:
+        script = _number_ports(script, ports)
     (work / "laygo2.tcl").write_text(script)
 
     names = [f"{library.name}_{cell}" for cell in cells]

@@ -1,4 +1,5 @@
-"""Primitive templates: the pfet pair of the unit cell, the n-well tap and via stacks.
+"""Primitive templates: the pfet pair of the unit cell, fingered nfets and pfets for rows of
+logic and switches, n-well and substrate taps, and via stacks.
 
 Each template is a laygo2 UserDefinedTemplate whose instances are VirtualInstances of
 plain rectangles on Magic layer types, so Magic composes the devices itself (poly over
@@ -115,19 +116,26 @@ class Pfet:
 
 
 class Ntap:
-    """n+ tap in the n-well with one contact row, origin at its lower-left corner."""
+    """n+ tap in the n-well, origin at its lower-left corner.
+
+    A square tap holds one contact, a tall one a contact column and a wide one a contact
+    row, whose li runs the tap's whole length so that strips of abutting cells join.
+    """
+
+    cellname, diffusion, contact_type = "ntap", "nsubdiff", "nsubdiffcont"
 
     def __init__(self, rules):
         self.rules = rules
 
     def contact(self, params):
-        """One contact in a square tap, a contact column in a tall one."""
         rules = self.rules
         w, h = params["w"], params["h"]
         half = rules["licon"] // 2
+        inset = rules["licon_tap_enclose"]
         if h > 2 * w:
-            inset = rules["licon_tap_enclose"]
             return (w // 2 - half, inset, w // 2 + half, h - inset)
+        if w > 2 * h:
+            return (inset, h // 2 - half, w - inset, h // 2 + half)
         return (w // 2 - half, h // 2 - half, w // 2 + half, h // 2 + half)
 
     def bbox(self, params):
@@ -135,6 +143,8 @@ class Ntap:
 
     def pins(self, params):
         x0, y0, x1, y1 = self.contact(params)
+        if params["w"] > 2 * params["h"]:
+            return {"T": _pin("T", "locali", 0, y0, params["w"], y1)}
         extend = self.rules["li_enclose"]
         return {"T": _pin("T", "locali", x0, y0 - extend, x1, y1 + extend)}
 
@@ -146,11 +156,181 @@ class Ntap:
             raise ValueError(f"tap {params['w']} x {params['h']} nm is too small for its contact")
         pins = self.pins(params)
         elements = {
-            "tap": _rect("nsubdiff", 0, 0, params["w"], params["h"]),
-            "contact": _rect("nsubdiffcont", *contact),
+            "tap": _rect(self.diffusion, 0, 0, params["w"], params["h"]),
+            "contact": _rect(self.contact_type, *contact),
             "li": _rect("locali", *pins["T"].xy.flatten()),
         }
-        return _virtual(name, "ntap", elements, pins, (params["w"], params["h"]), params)
+        return _virtual(name, self.cellname, elements, pins, (params["w"], params["h"]), params)
+
+
+class Ptap(Ntap):
+    """p+ tap to the substrate, drawn as the n-well tap is."""
+
+    cellname, diffusion, contact_type = "ptap", "psubdiff", "psubdiffcont"
+
+
+class Mos:
+    """nfet_01v8, pfet_01v8 or pfet_01v8_lvt in fingers with vertical gates.
+
+    Parameters: kind ("n" or "p"), lvt, w (total width), l, nf (fingers), toward ("top" or
+    "bottom"), columns ({"S", "D", "G": x of each contact to met1}) and tie ({"S" or "D":
+    distance from the diffusion to the centre of the tap's li}). The origin is the lower-left
+    corner of the diffusion. Fingers alternate source and drain contacts from the left. The
+    gate bar, the drain strap and their met1 pads face `toward`; the source strap faces the
+    tap, and a tied terminal's contacts run in li to the tap instead. A width that does not
+    split evenly is drawn as two islands whose fingers differ by one grid step.
+    """
+
+    def __init__(self, rules, step, via):
+        self.rules = rules
+        self.step = step
+        self.via = via
+
+    def pitch(self, params):
+        rules = self.rules
+        return rules["licon"] + 2 * rules["licon_gate_space"] + params["l"]
+
+    def islands(self, params):
+        """(fingers, finger width) of each island, wider fingers first."""
+        steps = params["w"] // self.step
+        if steps * self.step != params["w"] or params["nf"] < 1:
+            raise ValueError(f"w = {params['w']} nm in {params['nf']} fingers is off the grid")
+        base, extra = divmod(steps, params["nf"])
+        islands = [(extra, (base + 1) * self.step), (params["nf"] - extra, base * self.step)]
+        return [(count, width) for count, width in islands if count]
+
+    def layout(self, params):
+        """Contacts (x0, x1, role, island width) and gates (x0, x1, island width) in x."""
+        rules = self.rules
+        pitch = self.pitch(params)
+        contacts, gates, x = [], [], 0
+        for count, width in self.islands(params):
+            start = x + rules["licon_diff_enclose"]
+            for k in range(count + 1):
+                left = start + k * pitch
+                contacts.append((left, left + rules["licon"], "S" if k % 2 == 0 else "D", width))
+            for k in range(count):
+                left = start + rules["licon"] + rules["licon_gate_space"] + k * pitch
+                gates.append((left, left + params["l"], width))
+            x = start + count * pitch + rules["licon"] + rules["licon_diff_enclose"] + rules["diff_space"]
+        return contacts, gates, x - rules["diff_space"]
+
+    def offsets(self):
+        """y of the straps, the gate bar and the pads above a diffusion of height 0 (toward top)."""
+        rules = self.rules
+        li = rules["li_space"]
+        over = rules["li_enclose"] - rules["licon_diff_enclose"]
+        strap = (over + li, over + li + rules["li_width"])
+        contact_bottom = strap[1] + li
+        contact = (contact_bottom, contact_bottom + rules["licon"])
+        bar = (contact[0] - rules["licon_poly_enclose"], contact[1] + rules["licon_poly_enclose"])
+        return {"over": over, "strap": strap, "contact": contact, "bar": bar,
+                "pad": rules["licon"] // 2 + self.via["top"][2]}
+
+    def defaults(self, params):
+        merged = {"lvt": False, "toward": "top", "columns": {}, "tie": {}}
+        merged.update(params)
+        return merged
+
+    def height(self, params):
+        return max(width for _, width in self.islands(params))
+
+    def bbox(self, params):
+        params = self.defaults(params)
+        return np.array([[0, 0], [self.layout(params)[2], self.height(params)]])
+
+    def _boxes(self, params):
+        """Every shape as (layer, x0, y0, x1, y1) toward top, and the pads as pins."""
+        rules = self.rules
+        params = self.defaults(params)
+        contacts, gates, width = self.layout(params)
+        height = self.height(params)
+        at = self.offsets()
+        over = at["over"]
+        half = rules["licon"] // 2
+        columns, tie = params["columns"], params["tie"]
+        diffusion = "ndiff" if params["kind"] == "n" else "pdiff"
+        channel = "nfet" if params["kind"] == "n" else ("pfetlvt" if params["lvt"] else "pfet")
+        shapes, pads = [], {}
+
+        x = 0
+        for count, island in self.islands(params):
+            island_width = 2 * rules["licon_diff_enclose"] + rules["licon"] + count * self.pitch(params)
+            shapes.append((diffusion, x, 0, x + island_width, island))
+            x += island_width + rules["diff_space"]
+
+        gate_columns = columns.get("G", [])
+        bar_top = height + at["bar"][1]
+        for x0, x1, island in gates:
+            shapes.append(("poly", x0, -rules["poly_endcap"], x1,
+                           bar_top if gate_columns else island + rules["poly_endcap"]))
+            shapes.append((channel, x0, 0, x1, island))
+        if gate_columns:
+            left = min([gates[0][0]] + [c - half - rules["licon_poly_enclose_side"] for c in gate_columns])
+            right = max([gates[-1][1]] + [c + half + rules["licon_poly_enclose_side"] for c in gate_columns])
+            shapes.append(("poly", left, height + at["bar"][0], right, bar_top))
+
+        contact_layer = diffusion + "c"
+        straps = {}
+        for x0, x1, role, island in contacts:
+            low, high = rules["licon_diff_enclose"], island - rules["licon_diff_enclose"]
+            shapes.append((contact_layer, x0, low, x1, high))
+            if role in tie:
+                bottom = -tie[role] - half
+            elif role == "S":
+                bottom = -at["strap"][1]
+            else:
+                bottom = -over
+            top = height + at["strap"][1] if role == "D" and role not in tie else island + over
+            shapes.append(("locali", x0, bottom, x1, top))
+            straps.setdefault(role, []).append((x0, x1))
+
+        levels = {"S": (-at["strap"][1], -at["strap"][0]),
+                  "D": (height + at["strap"][0], height + at["strap"][1])}
+        for role, (y0, y1) in levels.items():
+            if role in tie or role not in straps:
+                continue
+            spans = straps[role] + [(c - half, c + half) for c in columns.get(role, [])]
+            if len(spans) > 1:
+                shapes.append(("locali", min(s[0] for s in spans), y0, max(s[1] for s in spans), y1))
+
+        pad = at["pad"]
+        for role, xs in columns.items():
+            if role == "G":
+                y0, y1 = height + at["contact"][0], height + at["contact"][1]
+            else:
+                y0, y1 = levels[role]
+            middle = (y0 + y1) // 2
+            for index, c in enumerate(xs):
+                if role == "G":
+                    shapes.append(("polycont", c - half, y0, c + half, y1))
+                    shapes.append(("locali", c - half - rules["li_enclose"], y0, c + half + rules["li_enclose"], y1))
+                shapes.append(("viali", c - half, y0, c + half, y1))
+                box = (c - half - self.via["top"][1], middle - pad, c + half + self.via["top"][1], middle + pad)
+                shapes.append(("M1", *box))
+                pads[f"{role}{index}"] = box
+        return shapes, pads, height
+
+    def _flip(self, box, params, height):
+        if self.defaults(params)["toward"] == "top":
+            return box
+        x0, y0, x1, y1 = box
+        return (x0, height - y1, x1, height - y0)
+
+    def pins(self, params):
+        shapes, pads, height = self._boxes(params)
+        return {name: _pin(name, "M1", *self._flip(box, params, height)) for name, box in pads.items()}
+
+    def generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        params = self.defaults(params)
+        if params["toward"] not in ("top", "bottom") or params["kind"] not in ("n", "p"):
+            raise ValueError(f"toward {params['toward']!r} or kind {params['kind']!r} is not known")
+        shapes, pads, height = self._boxes(params)
+        elements = {}
+        for index, (layer, *box) in enumerate(shapes):
+            elements[f"{layer}{index}"] = _rect(layer, *self._flip(box, params, height))
+        cellname = "nfet" if params["kind"] == "n" else ("pfet_lvt_fingers" if params["lvt"] else "pfet_fingers")
+        return _virtual(name, cellname, elements, self.pins(params), tuple(self.bbox(params)[1]), params)
 
 
 class Via:
@@ -201,6 +381,8 @@ def load_templates(params=None):
     library = TemplateLibrary(name="sky130_templates")
     library.append(_template("pfet", Pfet(rules)))
     library.append(_template("ntap", Ntap(rules)))
+    library.append(_template("ptap", Ptap(rules)))
+    library.append(_template("mos", Mos(rules, params["resolution"], params["vias"]["via_li_m1"])))
     for name, spec in params["vias"].items():
         library.append(_template(name, Via(name, spec)))
     return library
