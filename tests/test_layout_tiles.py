@@ -1,4 +1,5 @@
-"""DRC of small tiles holding every abutment of the current-source array."""
+"""DRC of small tiles holding every abutment of the current-source array and of the row of
+switch-latch cells."""
 
 import json
 import re
@@ -11,7 +12,10 @@ import pytest
 from laygo2.object.database import Design
 from laygo2.object.template import NativeInstanceTemplate
 
+from nilstar import latch as latch_sizing
 from nilstar import layout
+from nilstar.headroom import SwitchSize
+from nilstar.layout import latch as latch_layout
 from nilstar.layout import magic, quad, readback, unit
 from nilstar.sizing import UnitSize
 
@@ -130,3 +134,64 @@ def test_tiles_pass_drc(tmp_path, size):
     report = json.loads((tmp_path / "build" / "signoff" / "dac10" / "report.json").read_text())
     items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
     assert items == {tile: "pass" for tile in tiles}, output
+
+
+# switch-latch cells: both designs' switch sizes, on the clock of 78 latches
+SWITCH_SIZES = {
+    "dac10": SwitchSize(msb_w=39.82, lsb_w=4.98, length=0.35, load_w=10.75),
+    "dac10_1ua": SwitchSize(msb_w=26.43, lsb_w=3.305, length=0.35, load_w=7.125),
+}
+LATCHES = 78
+# a row of the two kinds in both mirrors that the floorplan uses, holding each of the
+# sixteen ordered pairs of neighbours once (a de Bruijn sequence of the four variants)
+VARIANTS = [("swlatch_msb", "R0"), ("swlatch_msb", "MY"), ("swlatch_lsb", "R0"), ("swlatch_lsb", "MY")]
+ROW = [0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0]
+
+
+def test_switch_latch_row_holds_every_pair_of_neighbours():
+    pairs = {(VARIANTS[a], VARIANTS[b]) for a, b in zip(ROW, ROW[1:])}
+    assert len(pairs) == len(VARIANTS) ** 2 and len(ROW) == len(pairs) + 1
+
+
+@pytest.mark.parametrize("name", list(SWITCH_SIZES))
+def test_switch_latch_row_passes_drc(tmp_path, name):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    switch = SWITCH_SIZES[name]
+    latch_plan = latch_layout.plan(layout.LIBRARY, switch, latch_sizing.size_latch(switch, LATCHES))
+    msb, lsb = latch_plan.placed["swlatch_msb"], latch_plan.placed["swlatch_lsb"]
+    assert (msb.width, msb.top) == (lsb.width, lsb.top)
+    width, height = msb.width, msb.top
+
+    cells = layout.latch_library(latch_plan)
+    tile = Design(name="swlatch_row", libname=layout.LIBRARY)
+    expected = {"swlatch_msb": {}, "swlatch_lsb": {}}
+    overhang = latch_layout.rows.WELL_PAST_SIDE
+    for index, variant in enumerate(ROW):
+        cell, orientation = VARIANTS[variant]
+        template = NativeInstanceTemplate(libname=layout.LIBRARY, cellname=cell,
+                                          bbox=np.array([[0, 0], [width, height]]))
+        instance = template.generate(name=f"I{index}", transform=orientation)
+        x = index * width
+        instance.xy = np.array(origin((x, 0, x + width, height), orientation))
+        tile.append(instance)
+        expected[cell][f"I{index}"] = ((x - overhang, 0, x + width + overhang, height), orientation)
+    cells.append(tile)
+    ports = {cell: latch_plan.ports[cell] for cell in latch_layout.CELLS}
+    written = magic.export(cells, [*latch_layout.CELLS, "swlatch_row"], tmp_path / "build", ports=ports)
+
+    top = f"{layout.LIBRARY}_swlatch_row"
+    for cell, boxes in expected.items():
+        found = readback.read(written[top]["gds"], top, f"{layout.LIBRARY}_{cell}")
+        assert sorted((placement.box, placement.orientation) for placement in found) == sorted(boxes.values())
+
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "dac10.toml").write_text(tile_config([top]))
+    shutil.copy(ROOT / "signoff" / "dac10.limits.toml", tmp_path / "signoff")
+    result = subprocess.run(["signoff", "run", "signoff/dac10.toml", "--only", "drc"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "PASS  drc" in result.stdout, output
+    report = json.loads((tmp_path / "build" / "signoff" / "dac10" / "report.json").read_text())
+    items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
+    assert items == {top: "pass"}, output

@@ -230,11 +230,26 @@ def _tracks(intervals, count_limit=None):
     return assigned
 
 
+class _NoRiser(LayoutError):
+    pass
+
+
 def place(block):
-    """Lay out a block: rows, devices, columns, tracks, risers and rails."""
-    rules = tech.load().rules
+    """Lay out a block: rows, devices, columns, tracks, risers and rails. A block of no given
+    width takes its widest row's, widened a column at a time until its risers fit."""
     width = block.width or max(row_width(row) for row in block.rows)
     width = -(-width // 10) * 10
+    while True:
+        try:
+            return _place(block, width)
+        except _NoRiser:
+            if block.width:
+                raise
+            width += COLUMN_PITCH
+
+
+def _place(block, width):
+    rules = tech.load().rules
 
     # columns of every slot
     row_columns = []
@@ -294,7 +309,7 @@ def place(block):
         middle = sum(xs) / len(xs) if xs else width / 2
         free = [x for x in slots if all(high < a or low > b for a, b in taken[x])]
         if not free:
-            raise LayoutError(f"no met3 riser is left for {net} in a block {width} nm wide")
+            raise _NoRiser(f"no met3 riser is left for {net} in a block {width} nm wide")
         choice = min(free, key=lambda x: (abs(x - middle), x))
         taken[choice].append((low, high))
         risers[net] = choice
