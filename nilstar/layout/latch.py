@@ -24,6 +24,10 @@ from nilstar.layout.tech import LayoutError
 CELLS = ("clkbuf", "latch", "swlatch_msb", "swlatch_lsb")
 LATCH_ROWS = 4
 LOGIC_FINGER_NM = 2100
+# every pdiff of the switch row within this distance of its n-tap (LU.3 is 15 um), which
+# caps the height of the switches' fingers
+TAP_REACH_NM = 14000
+LVT_LENGTH_MIN_NM = 350
 # the latch's nets that run edge to edge, so that cells side by side share them
 BUSES = ("CK", "VSWL")
 SUPPLIES = {"n": ("VSS",), "p": ("DVDD", "AVDD")}
@@ -55,6 +59,9 @@ def parse(text):
         if "w" not in values or "l" not in values:
             raise LayoutError(f"{words[0]}: no w and l")
         kind = "n" if "nfet" in model else "p"
+        if model.endswith("_lvt") and _nm(values["l"], f"{words[0]} l") < LVT_LENGTH_MIN_NM:
+            raise LayoutError(f"{words[0]}: l = {values['l']} um is under the lvt device's "
+                              f"{LVT_LENGTH_MIN_NM / 1000} um")
         d, g, s = words[1:4]
         if d in SUPPLIES[kind] and s not in SUPPLIES[kind]:
             d, s = s, d
@@ -112,12 +119,22 @@ def _latch_block(devices):
     return Block(rows=latch_rows, buses=BUSES, edge_pins={"D": "bottom", "GP": "top", "GN": "top"}, base=base)
 
 
-def _switch_row(devices, width, min_height=0):
+def _finger_cap():
+    return TAP_REACH_NM - rows.DEVICE_FROM_RAIL + rows.TAP_HALF
+
+
+def _switch_width(devices):
+    """The narrowest switch row whose fingers stay within reach of the n-tap."""
+    slots = [Slot(p=device) for device in devices]
+    return rows.row_width(Row(slots=slots, bottom="VSS", top="AVDD", finger_max=_finger_cap()))
+
+
+def _switch_row(devices, width):
     """The switch row's pfets in fingers no taller than needed to fit the width."""
     slots = [Slot(p=device) for device in devices]
-    low, high = 420, max(device.w for device in devices)
+    low, high = 420, min(max(device.w for device in devices), _finger_cap())
     if rows.row_width(Row(slots=slots, bottom="VSS", top="AVDD", finger_max=high)) > width:
-        raise LayoutError(f"the switches do not fit in {width} nm even as single fingers")
+        raise LayoutError(f"the switches do not fit in {width} nm with fingers in reach of their tap")
     while high - low > 5:
         middle = (low + high) // 2
         middle -= middle % 5
@@ -125,7 +142,7 @@ def _switch_row(devices, width, min_height=0):
             high = middle
         else:
             low = middle
-    return Row(slots=slots, bottom="VSS", top="AVDD", finger_max=high, min_height=min_height)
+    return Row(slots=slots, bottom="VSS", top="AVDD", finger_max=high)
 
 
 def plan(name, switch, latch_size):
@@ -137,6 +154,7 @@ def plan(name, switch, latch_size):
                              finger_max=LOGIC_FINGER_NM)],
                    labelled=("CLK", "CK"), base=rows.RAIL_HALF + rows.WELL_PAST_TAP + 10)
     latch = _latch_block(parsed["latch"][1])
+    latch.min_width = max(_switch_width(parsed[f"swlatch_{kind}"][1]) for kind in ("msb", "lsb"))
     placed = {"clkbuf": rows.place(clkbuf), "latch": rows.place(latch)}
     latch_placed = placed["latch"]
 

@@ -79,7 +79,8 @@ class Block:
     """Rows from the bottom up, their width, and where ports leave them."""
 
     rows: list
-    width: int = 0
+    width: int = 0                    # the exact width, or 0 to take the rows' own
+    min_width: int = 0
     substrate: str = "VSS"
     buses: tuple = ()                 # nets whose tracks run edge to edge
     edge_pins: dict = field(default_factory=dict)     # net: "bottom" or "top", labelled there
@@ -237,7 +238,7 @@ class _NoRiser(LayoutError):
 def place(block):
     """Lay out a block: rows, devices, columns, tracks, risers and rails. A block of no given
     width takes its widest row's, widened a column at a time until its risers fit."""
-    width = block.width or max(row_width(row) for row in block.rows)
+    width = block.width or max([block.min_width] + [row_width(row) for row in block.rows])
     width = -(-width // 10) * 10
     while True:
         try:

@@ -1,0 +1,4 @@
+* a device without its width
+.subckt pair A Y DVDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15
+.ends pair
