@@ -86,14 +86,16 @@ def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_co
     assert written_under(home) == []
 
     lines = result.stdout.splitlines()
-    for cell in netlist.CELLS + netlist.SWITCHED_CELLS + netlist.RESISTOR_CELLS:
+    for cell in netlist.CELLS + netlist.SWITCHED_CELLS + netlist.RESISTOR_CELLS + netlist.LATCH_CELLS:
         assert f"wrote out/netlist/dac10_{cell}.spice" in lines
-    for cell in ("unit", "dummy", "quad"):
+    drawn = ("unit", "dummy", "quad", "clkbuf", "latch", "swlatch_msb", "swlatch_lsb")
+    for cell in drawn:
         assert any(line.startswith(f"wrote out/gds/dac10_{cell}.gds and out/mag/dac10_{cell}.mag (")
                    for line in lines), result.stdout
     # every printed path is a file, taken from the folder the command ran in
     printed = re.findall(r"\S+\.(?:spice|gds|mag)\b", result.stdout)
-    assert len(printed) == 13
+    assert len(printed) == len(netlist.CELLS + netlist.SWITCHED_CELLS + netlist.RESISTOR_CELLS
+                               + netlist.LATCH_CELLS) + 2 * len(drawn)
     assert all(not Path(path).is_absolute() and (project_copy / path).is_file() for path in printed), printed
 
 

@@ -25,12 +25,16 @@ def gds_cells(path):
             for top in cells.top_cells()}
 
 
-def assert_named(gds_dir, name):
-    assert sorted(path.name for path in gds_dir.glob("*.gds")) == [
-        f"{name}_dummy.gds", f"{name}_quad.gds", f"{name}_unit.gds"]
+def assert_named(gds_dir, name, latch=False):
+    drawn = ["dummy", "quad", "unit"] + (["clkbuf", "latch", "swlatch_lsb", "swlatch_msb"] if latch else [])
+    assert sorted(path.name for path in gds_dir.glob("*.gds")) == sorted(f"{name}_{cell}.gds" for cell in drawn)
     assert gds_cells(gds_dir / f"{name}_unit.gds") == {f"{name}_unit": []}
     assert gds_cells(gds_dir / f"{name}_dummy.gds") == {f"{name}_dummy": []}
     assert gds_cells(gds_dir / f"{name}_quad.gds") == {f"{name}_quad": [f"{name}_unit"]}
+    if latch:
+        assert gds_cells(gds_dir / f"{name}_latch.gds") == {f"{name}_latch": []}
+        for cell in ("swlatch_msb", "swlatch_lsb"):
+            assert gds_cells(gds_dir / f"{name}_{cell}.gds") == {f"{name}_{cell}": [f"{name}_latch"]}
 
 
 def test_cells_of_a_design_named_other(tmp_path):
@@ -41,7 +45,7 @@ def test_cells_of_a_design_named_other(tmp_path):
 
 
 def test_build_of_the_second_design_names_its_cells(second_build):
-    assert_named(second_build / "gds", "dac10_1ua")
+    assert_named(second_build / "gds", "dac10_1ua", latch=True)
 
 
 def test_second_design_passes_drc_lvs_extraction_and_rebuilt(second_build):

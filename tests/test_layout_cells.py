@@ -1,5 +1,6 @@
 """Unit geometry over the whole size range, and DRC and LVS of the extreme sizes."""
 
+import re
 import shutil
 import subprocess
 
@@ -63,8 +64,13 @@ def test_extreme_sizes_pass_drc_and_lvs(tmp_path):
     for name, size in EXTREMES.items():
         project = tmp_path / name
         (project / "signoff").mkdir(parents=True)
-        for config in ("dac10.toml", "dac10.limits.toml"):
-            shutil.copy(ROOT / "signoff" / config, project / "signoff" / config)
+        shutil.copy(ROOT / "signoff" / "dac10.limits.toml", project / "signoff")
+        # the unit's cells alone, since these sizes draw no latch
+        config = (ROOT / "signoff" / "dac10.toml").read_text()
+        unit_cells = 'cells = ["dac10_unit", "dac10_dummy", "dac10_quad"]'
+        config, count = re.subn(r"^cells = \[.*\]$", unit_cells, config, flags=re.M)
+        assert count == 1
+        (project / "signoff" / "dac10.toml").write_text(config)
         netlist.write_all(design, size, project / "netlist")
         cells = layout.build_cells(size, project / "build")
         assert {entry["gds"].parent for entry in cells.values()} == {project / "build" / "gds"}
