@@ -179,9 +179,7 @@ def plan(name, switch, latch_size):
     for kind, block in switches.items():
         block.rows[0].min_height = height
         placed[f"swlatch_{kind}"] = rows.place(block)
-    edges = {(placed[f"swlatch_{kind}"].top, tuple(sorted(placed[f"swlatch_{kind}"].risers.items())))
-             for kind in ("msb", "lsb")}
-    if len({edge[0] for edge in edges}) != 1:
+    if placed["swlatch_msb"].top != placed["swlatch_lsb"].top:
         raise LayoutError("the MSB and LSB cells came out at different heights")
     for kind, subcells in ((kind, parsed[f"swlatch_{kind}"][2]) for kind in ("msb", "lsb")):
         if [cell for _, _, cell in subcells] != [f"{name}_latch"]:

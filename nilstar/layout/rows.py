@@ -14,7 +14,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from nilstar.layout import tech
@@ -39,6 +38,7 @@ ROW_GAP = 170               # between the gate bars of the two device rows
 SLOT_SPACE = 270            # diffusion space across a slot edge
 SLOT_EXTRA = 40
 TRACK_FROM_RAIL = 525
+SUBSTRATE = "VSS"
 
 
 @dataclass(frozen=True)
@@ -81,7 +81,6 @@ class Block:
     rows: list
     width: int = 0                    # the exact width, or 0 to take the rows' own
     min_width: int = 0
-    substrate: str = "VSS"
     buses: tuple = ()                 # nets whose tracks run edge to edge
     edge_pins: dict = field(default_factory=dict)     # net: "bottom" or "top", labelled there
     through: dict = field(default_factory=dict)       # net: edge its riser reaches, unlabelled
@@ -110,10 +109,9 @@ def _terminals(device, row_nets):
 
 def _rail_net(row, kind):
     """Net of the rail next to a device kind in a row: nfets beside the p-tap."""
-    substrate = row.bottom == "VSS"
     if kind == "n":
-        return "VSS"
-    return row.top if substrate else row.bottom
+        return SUBSTRATE
+    return row.top if row.bottom == SUBSTRATE else row.bottom
 
 
 def slot_columns(slot, row):
@@ -207,7 +205,7 @@ class Placed:
     rows: list              # (bottom rail y, height)
     width: int
     tracks: dict            # (row, net): (y, x0, x1)
-    risers: dict            # net: (x, y0, y1)
+    risers: dict            # net: met3 box
     top: int                # cell edges
     bottom: int
     shapes: list            # (layer, box)
@@ -215,7 +213,7 @@ class Placed:
     instances: list         # (template name, name, params, (x, y))
 
 
-def _tracks(intervals, count_limit=None):
+def _tracks(intervals):
     """Left-edge packing: {net: track index} for intervals {net: (x0, x1)}."""
     ends = []
     assigned = {}
@@ -277,8 +275,8 @@ def _place(block, width):
         if net not in nets_in:
             raise LayoutError(f"port {net} has no terminal in the block")
     spans = {}
-    for net, rows in nets_in.items():
-        low, high = min(rows), max(rows)
+    for net, members in nets_in.items():
+        low, high = min(members), max(members)
         if edges.get(net) == "bottom":
             low = 0
         if edges.get(net) == "top":
@@ -363,10 +361,9 @@ def _place(block, width):
         tracks[(index, net)] = (track_y, x0, x1)
         shapes.append(("M2", (x0, track_y - TRACK_WIDTH // 2, x1, track_y + TRACK_WIDTH // 2)))
 
-    vias = tech.load().params["vias"]
     for index, (row, placed) in enumerate(zip(block.rows, row_columns)):
         base, height = geometry[index]
-        substrate_low = row.bottom == block.substrate
+        substrate_low = row.bottom == SUBSTRATE
         for slot, x, slot_w, columns, xs in placed:
             for device in slot.devices():
                 low = (device.kind == "n") == substrate_low
@@ -425,7 +422,7 @@ def _place(block, width):
     for y in sorted(set(rail_y)):
         index = rail_y.index(y)
         net = block.rows[index].bottom if index < len(block.rows) else block.rows[-1].top
-        kind = "ptap" if net == block.substrate else "ntap"
+        kind = "ptap" if net == SUBSTRATE else "ntap"
         instances.append((kind, f"TAP{index}", {"w": width, "h": 2 * TAP_HALF}, (0, y - TAP_HALF)))
         shapes.append(("viali_row", (y, width)))
         box = (0, y - RAIL_HALF, width, y + RAIL_HALF)
@@ -436,7 +433,7 @@ def _place(block, width):
                                      width + WELL_PAST_SIDE, y + TAP_HALF + WELL_PAST_TAP)))
     for index, row in enumerate(block.rows):
         base, height = geometry[index]
-        substrate_low = row.bottom == block.substrate
+        substrate_low = row.bottom == SUBSTRATE
         p_devices = [slot.p for slot in row.slots if slot.p]
         n_devices = [slot.n for slot in row.slots if slot.n]
         p_height = max([device_height(device, row.finger_max) for device in p_devices], default=0)
@@ -469,7 +466,6 @@ def draw(design, placed, labels=True):
     for kind, name, params, (x, y) in placed.instances:
         instance = templates[kind].generate(name=name, params=params)
         design.place(instance, grid, mn=[x // step, y // step])
-    vias = technology.params["vias"]
     for layer, box in placed.shapes:
         if layer in ("via1", "via2"):
             via = templates[layer].generate(params={})
