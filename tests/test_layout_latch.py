@@ -168,3 +168,16 @@ def test_cells_pass_drc_lvs_and_extraction(tmp_path, name, switch):
     for check in ("drc", "lvs", "pex"):
         items = {item["name"]: item["status"] for item in report["checks"][check]["items"]}
         assert items == {cell: "pass" for cell in cells}, (check, output)
+
+
+def test_a_latch_placed_on_other_nets_is_refused(monkeypatch):
+    render = latch_layout._render
+
+    def swapped(cell, name, switch, latch):
+        text = render(cell, name, switch, latch)
+        return text.replace("XL D CK GP GN ", "XL D CK GN GP ") if cell == "swlatch_lsb" else text
+
+    monkeypatch.setattr(latch_layout, "_render", swapped)
+    switch = DESIGNS["dac10"]
+    with pytest.raises(LayoutError, match="swlatch_lsb must hold the latch once"):
+        latch_layout.plan("dac10", switch, latch_sizing.size_latch(switch, LATCHES))

@@ -161,15 +161,13 @@ def plan(name, switch, latch_size):
     # switch rows: the same width as the latch, the same height in both cells
     width = latch_placed.width
     fixed = {net: (box[0] + box[2]) // 2 for net, box in latch_placed.risers.items() if net in ("GP", "GN")}
-    grid = list(range(rows.RISER_OFFSET, width - rows.RISER_WIDTH // 2 - 140, rows.RISER_PITCH))
-    free = [x for x in grid if all(abs(x - value) >= rows.RISER_PITCH for value in fixed.values())]
+    free = [x for x in rows.riser_grid(width) if all(abs(x - value) >= rows.RISER_PITCH for value in fixed.values())]
     if len(free) < len(TOP_PORTS):
         raise LayoutError(f"no room for the switch row's {len(TOP_PORTS)} top pins in {width} nm")
     top = {net: free[[0, len(free) // 2, -1][index]] for index, net in enumerate(TOP_PORTS)}
     switches = {}
     for kind in ("msb", "lsb"):
-        devices = [device for device in parsed[f"swlatch_{kind}"][1]]
-        switches[kind] = Block(rows=[_switch_row(devices, width)], width=width,
+        switches[kind] = Block(rows=[_switch_row(parsed[f"swlatch_{kind}"][1], width)], width=width,
                                edge_pins={net: "top" for net in TOP_PORTS},
                                fixed_risers={**fixed, **top}, through={"GP": "bottom", "GN": "bottom"},
                                base=latch_placed.rail_y[-1])
@@ -181,9 +179,11 @@ def plan(name, switch, latch_size):
         placed[f"swlatch_{kind}"] = rows.place(block)
     if placed["swlatch_msb"].top != placed["swlatch_lsb"].top:
         raise LayoutError("the MSB and LSB cells came out at different heights")
-    for kind, subcells in ((kind, parsed[f"swlatch_{kind}"][2]) for kind in ("msb", "lsb")):
-        if [cell for _, _, cell in subcells] != [f"{name}_latch"]:
-            raise LayoutError(f"swlatch_{kind} must hold the latch once, not {subcells}")
+    # the cells join the latch's ports by name, so the netlist must connect them so too
+    for kind in ("msb", "lsb"):
+        subcells = [(nets, cell) for _, nets, cell in parsed[f"swlatch_{kind}"][2]]
+        if subcells != [(ports["latch"], f"{name}_latch")]:
+            raise LayoutError(f"swlatch_{kind} must hold the latch once, on its own port names, not {subcells}")
     return LatchPlan(ports=ports, clkbuf=clkbuf, latch=latch, switches=switches, placed=placed)
 
 

@@ -229,6 +229,11 @@ def _tracks(intervals):
     return assigned
 
 
+def riser_grid(width):
+    """x of every met3 riser position in a block of this width."""
+    return list(range(RISER_OFFSET, width - RISER_WIDTH // 2 - tech.load().rules["m3_space"] // 2 + 1, RISER_PITCH))
+
+
 class _NoRiser(LayoutError):
     pass
 
@@ -291,7 +296,7 @@ def _place(block, width):
         spans[net] = (0, last)
 
     # risers: met3 columns on a grid, shared by nets whose rows do not meet
-    slots = list(range(RISER_OFFSET, width - RISER_WIDTH // 2 - rules["m2_space"], RISER_PITCH))
+    slots = riser_grid(width)
     taken = {x: [] for x in slots}
     risers = {}
     for net, x in block.fixed_risers.items():
