@@ -173,7 +173,7 @@ def command_build(arguments):
     print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")
-        cells = layout.build_cells(result.size, out, plan.design.name)
+        cells = layout.build_cells(result.size, out, plan.design.name, plan.switch, size)
         print("\n".join(layout_lines(cells)))
     return 0
 
