@@ -39,7 +39,8 @@ def second_build():
     """The second design as make builds it into build/dac10_1ua, built here when make has not run."""
     out = ROOT / "build" / "dac10_1ua"
     # a build that stopped at the layouts leaves headroom.json behind, so its last views are asked for too
-    built = [out / "headroom.json"] + [out / "gds" / f"dac10_1ua_{cell}.gds" for cell in ("unit", "dummy", "quad")]
+    cells = ("unit", "dummy", "quad", "clkbuf", "latch", "swlatch_msb", "swlatch_lsb")
+    built = [out / "headroom.json"] + [out / "gds" / f"dac10_1ua_{cell}.gds" for cell in cells]
     if not all(path.is_file() for path in built):
         result = subprocess.run(
             [sys.executable, "-m", "nilstar", "build", "design/dac10_1ua.yaml", "--out", "build/dac10_1ua",
