@@ -61,7 +61,7 @@ class SwitchSize:
     msb_w: float
     lsb_w: float
     length: float
-    load_w: float | None = None   # the LSB cell's gate loads, once the gate charge has sized them
+    load_w: float | None = None   # the LSB cell's gate loads, once the headroom step has sized them
 
 
 # I_u follows R_B
@@ -116,9 +116,10 @@ def cell_biases(unit, switch, vdd, vsd_cs, target, vout_max, dvdd, lsb_offset=0.
     """M_CS, M_CAS, the MSB and LSB switches at one supply, each at its real V_SD and V_SB.
 
     The LSB switch's source sits lsb_offset from V_B,target. The last three are the MSB and LSB
-    switches again and a 1 um gate load (source, drain and body on AVDD), their gates swept from
-    DVDD (off) to VSS for the gate charge; the switches' sweeps reach CHARGE_EDGE_V past both ends,
-    because a cell's V_B lies up to some tens of mV from the source they are swept at.
+    switches again and a 1 um gate load (source and drain on the LSB cell's common node, body on
+    AVDD), their gates swept from DVDD (off) to VSS for the gate charge; the sweeps reach
+    CHARGE_EDGE_V past both ends, because a cell's V_B lies up to some tens of mV from the source
+    they are swept at.
     """
     vsd_cas = max(vdd - vsd_cs - target, 0.01)
     vsd_sw = max(target - vout_max, 0.01)
@@ -133,7 +134,9 @@ def cell_biases(unit, switch, vdd, vsd_cs, target, vout_max, dvdd, lsb_offset=0.
         Bias(kit.PMOS_LVT, switch.lsb_w, switch.length, max(lsb_source - vout_max, 0.01), vdd - lsb_source,
              vsg_offset=lsb_source - dvdd - CHARGE_EDGE_V,
              vsg_scale=(dvdd + 2 * CHARGE_EDGE_V) / devices.GATE_SPAN_V),
-        Bias(kit.PMOS_LVT, 1.0, switch.length, 0.0, 0.0, vsg_offset=vdd - dvdd, vsg_scale=dvdd / devices.GATE_SPAN_V),
+        Bias(kit.PMOS_LVT, 1.0, switch.length, 0.0, vdd - lsb_source,
+             vsg_offset=lsb_source - dvdd - CHARGE_EDGE_V,
+             vsg_scale=(dvdd + 2 * CHARGE_EDGE_V) / devices.GATE_SPAN_V),
     ]
 
 
@@ -239,16 +242,16 @@ def device_rows(design, cells, currents, target, lsb_offset=0.0):
                                                where + ", MSB switch gate charge"),
                      "lsb_charge_c": switch_charge(sweeps["lsb_charge"], vb_lsb - vswl, vb_lsb - design.vdd_max,
                                                    where + ", LSB switch gate charge"),
-                     "load_charge_c": switch_charge(sweeps["load_charge"], crossing.vdd - vswl,
-                                                    crossing.vdd - design.vdd_max, where + ", gate load charge")})
+                     "load_charge_c": switch_charge(sweeps["load_charge"], vb_lsb - vswl,
+                                                    vb_lsb - design.vdd_max, where + ", gate load charge")})
     return rows
 
 
-def load_width(rows, switch, reference):
-    """Width of the LSB cell's gate load that gives its driver the MSB switch's charge at the reference crossing."""
-    row = next(row for row in rows if row["crossing"] == reference)
-    width = (row["charge_c"] - row["lsb_charge_c"]) / row["load_charge_c"]
-    return max(kit.snap(width), 0.0)
+def load_width(switch):
+    """Width of each of the LSB cell's gate loads: with source and drain on the cell's common node they
+    see the switch's own gate voltages, so the MSB switch's gate area less the LSB switch's gives its
+    driver the MSB load over the whole swing and at every supply."""
+    return max(kit.snap(switch.msb_w - switch.lsb_w), 0.0)
 
 
 def full_scale_charge(design, rows, load_w):
@@ -351,7 +354,6 @@ def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=Fal
     segments = generator_segments(choice)
     vout_max = highest_output(design)
     required = requirement.required_ohm(design.bits, requirement.load_ohm(design), ROUT_SHARE_LSB)
-    reference = Crossing("tt", TYPICAL_TEMP_C, float(design.vdd_nom), "typical")
     target_guess = vout_max + 0.3 if target_guess is None else target_guess
     copies = generator_copies(design)
     multiple = choose_multiple(target_guess, target_guess, design.vref_v, denominator, copies, segments)
@@ -368,7 +370,7 @@ def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=Fal
                       "output resistance grid")
         cells = sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset)
         rows = device_rows(design, cells, currents, target, lsb_offset)
-        load_w = load_width(rows, switch, reference)
+        load_w = load_width(switch)
         charge = full_scale_charge(design, rows, load_w)
         ripple_v = ripple(1, charge["charge_c"], design.vswl_decoupling_f)
         error_v = target_error(multiple, design.vref_v)

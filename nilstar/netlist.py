@@ -39,8 +39,7 @@ class _Switch:
         self.msb_w = _format(switch.msb_w)
         self.lsb_w = _format(switch.lsb_w)
         self.length = _format(switch.length)
-        # the LSB cell's gate loads make up the MSB switch's gate charge, once the headroom step has sized
-        # them, or else its gate area
+        # the LSB cell's gate loads make up the MSB switch's gate area
         load = switch.load_w if switch.load_w is not None else switch.msb_w - switch.lsb_w
         self.load_w = _format(load)
 

@@ -5,6 +5,6 @@ XL D CK GP GN DVDD VSWL VSS {{ prefix }}_latch
 XSWP OUTP GP NB AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.lsb_w }} l={{ switch.length }}
 XSWN OUTN GN NB AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.lsb_w }} l={{ switch.length }}
 * gate loads
-XLP AVDD GP AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.load_w }} l={{ switch.length }}
-XLN AVDD GN AVDD AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.load_w }} l={{ switch.length }}
+XLP NB GP NB AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.load_w }} l={{ switch.length }}
+XLN NB GN NB AVDD sky130_fd_pr__pfet_01v8_lvt w={{ switch.load_w }} l={{ switch.length }}
 .ends {{ prefix }}_swlatch_lsb
