@@ -97,3 +97,30 @@ def size_latch(switch, cells, pullup_ratio=1.0):
                      delay_stages=len(stages), predriver_n_w=predriver,
                      predriver_p_w=kit.snap(P_TO_N * predriver), pulldown_w=pulldown, hold_w=HOLD_W_UM,
                      pullup_w=pullup, clock_stages=stages)
+
+
+CORNERS_TEMPLATE = "latch/corners.spi.j2"
+CORNERS_FILE = "latch_corners.spi"
+
+
+def bench_corners(headroom, resistors):
+    """The latch bench's bias, R_T and limits at each corner of the specification, as a deck include, from
+    the headroom step's summary (headroom_report.summary) and the resistor choice."""
+    from nilstar import benches
+
+    corners = []
+    for entry in headroom["crossings"]:
+        if not entry["corner"]:
+            continue
+        corners.append({"name": entry["corner"], "vdd": entry["avdd_v"], "temp": entry["temp_c"],
+                        "vbp": entry["vbp_v"], "vbc": entry["vbc_v"], "vswl": entry["vswl_v"],
+                        "crossing_limit_msb": entry["crossing_limit_v"]["msb"],
+                        "crossing_limit_lsb": entry["crossing_limit_v"]["lsb"],
+                        "vb_rise_limit_msb": entry["vb_rise_limit_v"]["msb"],
+                        "vb_rise_limit_lsb": entry["vb_rise_limit_v"]["lsb"],
+                        "r_t": resistors.r_t_at(entry["res"], entry["temp_c"])})
+    supplies = [corner["vdd"] for corner in corners]
+    if not corners or len(set(supplies)) != len(supplies):
+        raise LatchSizeError("the latch bench picks its corner by the supply, so the specification's corners "
+                             f"need supplies of their own, not {supplies}")
+    return benches.render(CORNERS_TEMPLATE, corners=corners)

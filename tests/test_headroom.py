@@ -715,16 +715,16 @@ def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
     assert data["overlap_v"] == [pytest.approx(max(lows), abs=1e-12), pytest.approx(min(highs), abs=1e-12)]
     assert max(lows) <= target <= min(highs)
     # printed by nilstar headroom design/dac10.yaml --json
-    assert data["overlap_v"] == [pytest.approx(0.79274, abs=5e-5), pytest.approx(0.85095, abs=5e-5)]
+    assert data["overlap_v"] == [pytest.approx(0.79367, abs=5e-5), pytest.approx(0.85003, abs=5e-5)]
     assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
-        "ff 125C 1.62V res low", pytest.approx(0.05820, abs=5e-5))
+        "ff 125C 1.62V res low", pytest.approx(0.05636, abs=5e-5))
 
 
 # V_FS at the 50 mV overlap
 
-# V_FS stepped from 0.5 V in 1 mV steps, everything else as dac10: 0.509 V is the last step whose
-# windows overlap by 50 mV (51.05 mV) and 0.510 V the first that does not (49.95 mV)
-OVERLAP_PAIR = {"overlap_inside.yaml": (0.507, 0.05049), "overlap_past.yaml": (0.508, 0.04942)}
+# V_FS from 0.5 V at the dac10 sizes: 0.505 V overlaps by 51.03 mV, 0.5055 V by 50.57 mV, 0.506 V by 49.52 mV
+# but with values that take turns (refused as unsettled), and 0.507 V by 48.66 mV, settled
+OVERLAP_PAIR = {"overlap_inside.yaml": (0.5055, 0.050565), "overlap_past.yaml": (0.507, 0.048658)}
 
 
 @pytest.mark.parametrize("name", list(OVERLAP_PAIR))
@@ -743,7 +743,7 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     if overlap >= windows.OVERLAP_MIN_V:
         headroom.refuse(design, evaluation, [])
     else:
-        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.42 mV, under 50 mV"):
+        with pytest.raises(HeadroomError, match=r"the windows overlap by 48\.66 mV, under 50 mV"):
             headroom.refuse(design, evaluation, [])
 
 
@@ -765,9 +765,9 @@ def test_resize_passes(sizing_work):
     data = json.loads(result.stdout)
     assert data["design"] == "dac10_1ua"
     # printed by nilstar headroom design/dac10_1ua.yaml --json
-    assert data["overlap_v"] == [pytest.approx(0.79602, abs=5e-5), pytest.approx(0.85505, abs=5e-5)]
+    assert data["overlap_v"] == [pytest.approx(0.79663, abs=5e-5), pytest.approx(0.85445, abs=5e-5)]
     assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
-        "ff 125C 1.62V res low", pytest.approx(0.05903, abs=5e-5))
+        "ff 125C 1.62V res low", pytest.approx(0.05783, abs=5e-5))
 
 
 def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):

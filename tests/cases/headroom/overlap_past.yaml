@@ -1,9 +1,9 @@
-# dac10 at V_FS = 0.508 V, the first 1 mV step from 0.5 V whose windows overlap by less than 50 mV
+# dac10 at V_FS = 0.507 V, whose windows overlap by less than 50 mV
 name: dac10
 kit: sky130
 bits: 10
 segmentation: {msb: 6, lsb: 4}
-full_scale_v: 0.508        # each output, code 1023 minus code 0
+full_scale_v: 0.507        # each output, code 1023 minus code 0
 vref_v: 0.5
 unit_current_a: 2.0e-6
 supply_v: {min: 1.62, nom: 1.8, max: 1.98}
