@@ -1,5 +1,6 @@
 * {{ header }}
-* the latch bench's bias at each corner of the specification, picked by the corner's supply
+* the latch bench's bias and nilstar's limits at each corner of the specification, picked by the
+* corner's supply
 {%- macro pick(key) -%}
 { {%- for corner in corners %}latch_corner == {{ loop.index }} ? {{ corner[key] }} : {% endfor %}0}
 {%- endmacro %}
@@ -9,6 +10,10 @@
 .param vbp = {{ pick("vbp") }}
 .param vbc = {{ pick("vbc") }}
 .param vswl = {{ pick("vswl") }}
+.param latch_crossing_limit = {{ pick("crossing_limit") }}
+.param latch_vb_rise_limit = {{ pick("vb_rise_limit") }}
 .param r_t = {{ r_t }}
 .csparam latch_corner = {latch_corner}
 .csparam latch_temp = {latch_temp}
+.csparam latch_crossing_limit = {latch_crossing_limit}
+.csparam latch_vb_rise_limit = {latch_vb_rise_limit}

@@ -39,21 +39,21 @@ XNC2 CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.42} l=0.15 nf={count}
 XPC2 CKI CKB DVDD DVDD sky130_fd_pr__pfet_01v8 w={count * 0.84} l=0.15 nf={count}
 .ends clock_inputs
 
-* data: a nominal rise and fall, then trials at e3, e5, e7 and e9 with their own offsets
+* data: trials at e1, e3, e5 and e7 with their own offsets, then a nominal rise and fall at e9 and e10
 .param ramp = {t_edge / 2}
 .param h = {period / 2}
-VTM TM 0 PWL(0 0 {e0 + h - ramp} 0 {e0 + h + ramp} {dvdd}
-+ {e0 + period + h - ramp} {dvdd} {e0 + period + h + ramp} 0
-+ {e0 + 3 * period + x0 - ramp} 0 {e0 + 3 * period + x0 + ramp} {dvdd}
-+ {e0 + 5 * period + x1 - ramp} {dvdd} {e0 + 5 * period + x1 + ramp} 0
-+ {e0 + 7 * period + x2 - ramp} 0 {e0 + 7 * period + x2 + ramp} {dvdd}
-+ {e0 + 9 * period + x3 - ramp} {dvdd} {e0 + 9 * period + x3 + ramp} 0)
-VTL TL 0 PWL(0 0 {e0 + h - ramp} 0 {e0 + h + ramp} {dvdd}
-+ {e0 + period + h - ramp} {dvdd} {e0 + period + h + ramp} 0
-+ {e0 + 3 * period + x4 - ramp} 0 {e0 + 3 * period + x4 + ramp} {dvdd}
-+ {e0 + 5 * period + x5 - ramp} {dvdd} {e0 + 5 * period + x5 + ramp} 0
-+ {e0 + 7 * period + x6 - ramp} 0 {e0 + 7 * period + x6 + ramp} {dvdd}
-+ {e0 + 9 * period + x7 - ramp} {dvdd} {e0 + 9 * period + x7 + ramp} 0)
+VTM TM 0 PWL(0 0 {e0 + period + x0 - ramp} 0 {e0 + period + x0 + ramp} {dvdd}
++ {e0 + 3 * period + x1 - ramp} {dvdd} {e0 + 3 * period + x1 + ramp} 0
++ {e0 + 5 * period + x2 - ramp} 0 {e0 + 5 * period + x2 + ramp} {dvdd}
++ {e0 + 7 * period + x3 - ramp} {dvdd} {e0 + 7 * period + x3 + ramp} 0
++ {e0 + 8 * period + h - ramp} 0 {e0 + 8 * period + h + ramp} {dvdd}
++ {e0 + 9 * period + h - ramp} {dvdd} {e0 + 9 * period + h + ramp} 0)
+VTL TL 0 PWL(0 0 {e0 + period + x4 - ramp} 0 {e0 + period + x4 + ramp} {dvdd}
++ {e0 + 3 * period + x5 - ramp} {dvdd} {e0 + 3 * period + x5 + ramp} 0
++ {e0 + 5 * period + x6 - ramp} 0 {e0 + 5 * period + x6 + ramp} {dvdd}
++ {e0 + 7 * period + x7 - ramp} {dvdd} {e0 + 7 * period + x7 + ramp} 0
++ {e0 + 8 * period + h - ramp} 0 {e0 + 8 * period + h + ramp} {dvdd}
++ {e0 + 9 * period + h - ramp} {dvdd} {e0 + 9 * period + h + ramp} 0)
 
 * DUT
 XM TM CK NBM OUTPM OUTNM AVDD DVDD_M VSWL 0 dac10_swlatch_msb
@@ -72,15 +72,74 @@ RNM OUTNM 0 {r_t}
 RPL OUTPL 0 {r_t}
 RNL OUTNL 0 {r_t}
 
+.option method=gear
+
 .control
-* each trial's record goes to the log for the measure script, which judges it again
-let early = x_early
-let late = x_late
-let lo = vector(8) * 0 + early
-let hi = vector(8) * 0 + late
-let run = 0
+* vectors made before the first run stay in sight of every later one
 let fraction = near
-let stop = e0 + 10 * period
+let lo = vector(8) * 0 + x_early
+let hi = vector(8) * 0 + x_late
+let x = lo
+let run = 0
+let stop = e0 + 11 * period
+
+* nominal edges, at a tenth of the project's tolerance
+let tolerance = 1e-3
+if $?reltol
+  let tolerance = $reltol
+end
+let tight = tolerance / 10
+option reltol=$&tight
+tran 1n $&stop
+meas tran top find v(dvdd) at=e0 > /dev/null
+meas tran bottom find v(vswl) at=e0 > /dev/null
+meas tran tnow find v(temp) at=e0 > /dev/null
+echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit $&latch_vb_rise_limit"
+let mid = (top + bottom) / 2
+let cell = 0
+foreach name msb lsb
+  if cell = 0
+    set gp = xm.gp
+    set gn = xm.gn
+    set nb = nbm
+    set supply = vdmsb
+  else
+    set gp = xl.gp
+    set gn = xl.gn
+    set nb = nbl
+    set supply = vdlsb
+  end
+  let edge = 9
+  foreach way rise fall
+    let at = e0 + edge * period
+    let from = at - period / 4
+    let to = at + period / 2
+    if edge = 9
+      meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
+      meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
+    else
+      meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
+      meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
+    end
+    meas tran vx find v($gp) when v($gp)=v($gn) td=$&at cross=1 > /dev/null
+    meas tran vb find v($nb) at=$&at > /dev/null
+    meas tran vbpeak max v($nb) from=$&at to=$&to > /dev/null
+    meas tran charge integ i($supply) from=$&at to=$&to > /dev/null
+    echo "latch_nominal $name $way $&dp $&dn $&vx $&vb $&vbpeak $&charge"
+    let edge = edge + 1
+  end
+  let cell = cell + 1
+end
+let from = e0 + 9 * period - period / 4
+let to = from + period
+meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
+meas tran other integ i(vdother) from=$&from to=$&to > /dev/null
+meas tran buffer trig v(clk) val=$&mid td=$&from rise=1 targ v(ck) val=$&mid td=$&from rise=1 > /dev/null
+echo "latch_clock $&clock $&other $&buffer"
+option reltol=$&tolerance
+
+* search: each trial's record goes to the log, where the measure script judges it again
+let stop = e0 + 8.25 * period
 while run < halvings
   let x = (lo + hi) / 2
   let v0 = x[0]
@@ -101,62 +160,11 @@ while run < halvings
   alterparam x7 = $&v7
   reset
   tran 1n $&stop
-
-  * levels
   meas tran top find v(dvdd) at=e0 > /dev/null
   meas tran bottom find v(vswl) at=e0 > /dev/null
   let swing = top - bottom
   let high = top - fraction * swing
   let low = bottom + fraction * swing
-  let mid = (top + bottom) / 2
-
-  if run = 0
-    meas tran tnow find v(temp) at=e0 > /dev/null
-    echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom"
-
-    * nominal edges
-    let cell = 0
-    foreach name msb lsb
-      if cell = 0
-        set gp = xm.gp
-        set gn = xm.gn
-        set nb = nbm
-        set supply = vdmsb
-      else
-        set gp = xl.gp
-        set gn = xl.gn
-        set nb = nbl
-        set supply = vdlsb
-      end
-      let edge = 1
-      foreach way rise fall
-        let at = e0 + edge * period
-        let from = at - period / 4
-        let to = at + period / 2
-        if edge = 1
-          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
-          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
-        else
-          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
-          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
-        end
-        meas tran vx find v($gp) when v($gp)=v($gn) td=$&at cross=1 > /dev/null
-        meas tran vb find v($nb) at=$&at > /dev/null
-        meas tran vbpeak max v($nb) from=$&at to=$&to > /dev/null
-        meas tran charge integ i($supply) from=$&at to=$&to > /dev/null
-        echo "latch_nominal $name $way $&dp $&dn $&vx $&vb $&vbpeak $&charge"
-        let edge = edge + 1
-      end
-      let cell = cell + 1
-    end
-    let from = e0 + period - period / 4
-    let to = from + period
-    meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
-    meas tran other integ i(vdother) from=$&from to=$&to > /dev/null
-    echo "latch_clock $&clock $&other"
-  end
-
-  * trials
   let cell = 0
   foreach name msb lsb
     if cell = 0
@@ -170,7 +178,7 @@ while run < halvings
     foreach series setup_rise setup_fall hold_rise hold_fall
       let index = 4 * cell + trial
       let offset = x[index]
-      let at = e0 + (3 + 2 * trial) * period
+      let at = e0 + (1 + 2 * trial) * period
       let from = at - period / 4
       let to = at + period
       meas tran gpend find v($gp) at=$&to > /dev/null
@@ -195,9 +203,9 @@ while run < halvings
         let holds = (gpmax gt low) or (gnmin lt high)
       end
       if holds
-          let lo[$&index] = offset
-        else
-          let hi[$&index] = offset
+        let lo[$&index] = offset
+      else
+        let hi[$&index] = offset
       end
       let trial = trial + 1
     end

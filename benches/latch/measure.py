@@ -22,9 +22,9 @@ RESOLUTION_S = 5e-12
 TEMPERATURE_TOLERANCE_C = 0.01
 
 FIELDS = {
-    "latch_bias": ("corner", "temp", "temp_now", "top", "bottom"),
+    "latch_bias": ("corner", "temp", "temp_now", "top", "bottom", "crossing_limit", "vb_rise_limit"),
     "latch_nominal": ("delay_gp", "delay_gn", "crossing", "vb", "vb_peak", "charge"),
-    "latch_clock": ("buffer_charge", "other_charge"),
+    "latch_clock": ("buffer_charge", "other_charge", "buffer_delay"),
     "latch_trial": ("offset", "gp_end", "gn_end", "gp_min", "gp_max", "gn_min", "gn_max"),
 }
 
@@ -171,6 +171,22 @@ def nominal(records, cell, way, figure):
     return found[0]
 
 
+def limit(records, name, figure):
+    """One of nilstar's limits at the run's corner, as the deck read it; it must lie above zero."""
+    levels(records, figure)
+    value = _one(records, "bias", figure)[name]
+    if value <= 0:
+        raise MeasureError(figure, f"nilstar's {name.replace('_', ' ')} is {value:g} V")
+    return value
+
+
+def margin(records, name, value, figure):
+    """A limit minus its figure, where the figure was measured."""
+    if value is None:
+        raise MeasureError(figure, "its figure was not measured")
+    return limit(records, name, figure) - value
+
+
 def figures(records):
     """Every figure that the records give, and a MeasureError for each that they do not."""
     values, errors = {}, []
@@ -201,6 +217,10 @@ def figures(records):
         attempt(f"vb_rise_{cell}_v", lambda cell=cell: max(
             edge["vb_peak"] - edge["vb"]
             for edge in (nominal(records, cell, way, f"vb_rise_{cell}_v") for way in WAYS)))
+        attempt(f"crossing_margin_{cell}_v", lambda cell=cell: margin(
+            records, "crossing_limit", values.get(f"crossing_{cell}_v"), f"crossing_margin_{cell}_v"))
+        attempt(f"vb_rise_margin_{cell}_v", lambda cell=cell: margin(
+            records, "vb_rise_limit", values.get(f"vb_rise_{cell}_v"), f"vb_rise_margin_{cell}_v"))
         attempt(f"charge_{cell}_fc", lambda cell=cell: 1e15 * max(
             nominal(records, cell, way, f"charge_{cell}_fc")["charge"] for way in WAYS))
 
@@ -212,8 +232,11 @@ def figures(records):
             gaps += [abs(msb[gate] - lsb[gate]) for gate in ("delay_gp", "delay_gn")]
         return 1e12 * max(gaps)
     attempt("delay_diff_ps", difference)
+    attempt("crossing_limit_v", lambda: limit(records, "crossing_limit", "crossing_limit_v"))
+    attempt("vb_rise_limit_v", lambda: limit(records, "vb_rise_limit", "vb_rise_limit_v"))
     attempt("clock_charge_fc", lambda: 1e15 * _one(records, "clock", "clock_charge_fc")["buffer_charge"])
     attempt("clock_load_charge_fc", lambda: 1e15 * _one(records, "clock", "clock_load_charge_fc")["other_charge"])
+    attempt("clock_buffer_ns", lambda: 1e9 * _one(records, "clock", "clock_buffer_ns")["buffer_delay"])
     return values, errors
 
 
