@@ -145,20 +145,18 @@ def boundary(trials, series, top, bottom, figure):
     return max(early), min(late)
 
 
-def setup_hold(records, cell, top, bottom):
-    """Setup and hold of one cell's data pin in ns: the larger over both data directions."""
-    setups, holds_ = [], []
-    for series in SERIES:
-        figure = f"{'setup' if series.startswith('setup') else 'hold'}_{cell}_ns"
+def search(records, cell, kind):
+    """Setup or hold (kind) of one cell's data pin in ns: the larger over both data directions."""
+    figure = f"{kind}_{cell}_ns"
+    top, bottom = levels(records, figure)
+    results = []
+    for series in (f"{kind}_rise", f"{kind}_fall"):
         problem = _error_for(records, "latch_trial", (cell, series))
         if problem:
             raise MeasureError(figure, problem)
         early, late = boundary(records["trials"].get((cell, series), []), series, top, bottom, figure)
-        if series.startswith("setup"):
-            setups.append(-early)
-        else:
-            holds_.append(late)
-    return max(setups) * 1e9, max(holds_) * 1e9
+        results.append(-early if kind == "setup" else late)
+    return max(results) * 1e9
 
 
 def nominal(records, cell, way, figure):
@@ -198,16 +196,8 @@ def figures(records):
             errors.append(error)
 
     for cell in CELLS:
-        def both(cell=cell):
-            top, bottom = levels(records, f"setup_{cell}_ns")
-            return setup_hold(records, cell, top, bottom)
-        try:
-            setup, hold = both()
-            values[f"setup_{cell}_ns"] = setup
-            values[f"hold_{cell}_ns"] = hold
-        except MeasureError as error:
-            errors.append(error)
-
+        attempt(f"setup_{cell}_ns", lambda cell=cell: search(records, cell, "setup"))
+        attempt(f"hold_{cell}_ns", lambda cell=cell: search(records, cell, "hold"))
         attempt(f"delay_{cell}_ns", lambda cell=cell: 1e9 * max(
             max(edge["delay_gp"], edge["delay_gn"])
             for edge in (nominal(records, cell, way, f"delay_{cell}_ns") for way in WAYS)))
