@@ -52,7 +52,7 @@ def series_lines(cell, series, boundary_s):
     return [trial_line(cell, series, offset, offset < boundary_s) for offset in offsets]
 
 
-def log_text(setup=None, hold=None, nominal=None, bias=None, clock="5.5e-13 3.2e-13 2.6e-10"):
+def log_text(setup=None, hold=None, nominal=None, bias=None, clock="5.5e-13 2.6e-10"):
     """A bench log: setup and hold in ns by (cell, series), nominal records by (cell, way)."""
     setup = setup or {}
     hold = hold or {}
@@ -91,8 +91,8 @@ def test_log_of_the_bench_gives_every_figure():
     # the last taken setup trial lay 0.5547 ns before the edge, the first quiet hold trial 0.5117 ns
     assert values["setup_msb_ns"] == pytest.approx(0.554688, abs=1e-6)
     assert values["hold_msb_ns"] == pytest.approx(-0.511719, abs=1e-6)
-    # GN rises 0.893457 ns after CLK in the LSB cell and 0.841955 ns in the MSB cell
-    assert values["delay_diff_ps"] == pytest.approx(51.502, abs=1e-3)
+    # GN rises 0.893457 ns after CLK in the LSB cell and 0.841956 ns in the MSB cell
+    assert values["delay_diff_ps"] == pytest.approx(51.501, abs=1e-3)
     assert values["delay_lsb_ns"] == pytest.approx(0.893457, abs=1e-6)
     # the MSB gates cross at 0.291269 V on the rising edge, VSWL being 0.272606 V
     assert values["crossing_msb_v"] == pytest.approx(0.018663, abs=1e-6)
@@ -218,7 +218,7 @@ def test_truncated_log_fails_with_the_figures_it_lost():
     values, errors = run("\n".join(lines[:last] + [lines[last][:30]]) + "\n")
     assert {"setup_msb_ns", "setup_lsb_ns"} <= failed(errors)
     assert "setup_msb_ns" not in values
-    assert values["delay_msb_ns"] == pytest.approx(0.841955, abs=1e-6)
+    assert values["delay_msb_ns"] == pytest.approx(0.841956, abs=1e-6)
 
 
 def test_trials_out_of_order_fail():

@@ -1,6 +1,9 @@
 latch bench: clock buffer and its load, the MSB and LSB switch-latch cells over their units
+* DVDD follows AVDD where a row's at does not set it
 .param dvdd = {vdd}
 .param x0 = 0 x1 = 0 x2 = 0 x3 = 0 x4 = 0 x5 = 0 x6 = 0 x7 = 0
+
+* values
 .include $ROOT/benches/latch/values.spi
 .include $ROOT/build/latch_corners.spi
 .param e0 = {t_first}
@@ -15,7 +18,6 @@ latch bench: clock buffer and its load, the MSB and LSB switch-latch cells over 
 VAVDD AVDD 0 {vdd}
 VDVDD DVDD 0 {dvdd}
 VDCLK DVDD DVDD_C 0
-VDOTHER DVDD DVDD_O 0
 VDMSB DVDD DVDD_M 0
 VDLSB DVDD DVDD_L 0
 VVSWL VSWL 0 {vswl}
@@ -29,7 +31,7 @@ XBUF CLK CKB DVDD_C 0 dac10_clkbuf
 CWB CKB 0 {c_wire / 2}
 RW CKB CK {r_wire}
 CWE CK 0 {c_wire / 2}
-XOTHER CK DVDD_O 0 clock_inputs count={others}
+XOTHER CK DVDD 0 clock_inputs count={others}
 
 .subckt clock_inputs CK DVDD VSS count=1
 * count inputs in parallel, as fingers of one device each
@@ -66,12 +68,13 @@ XUM2 AVDD VBP VBC NBM dac10_quad
 XUM3 AVDD VBP VBC NBM dac10_quad
 XUL AVDD VBP VBC NBL dac10_unit
 
-* loads
+* loads: R_T as an ideal resistor, since the bench signs off no resistor
 RPM OUTPM 0 {r_t}
 RNM OUTNM 0 {r_t}
 RPL OUTPL 0 {r_t}
 RNL OUTNL 0 {r_t}
 
+* gear, because trapezoidal steps ring on the ammeters' currents through the quiet half periods
 .option method=gear
 
 .control
@@ -133,9 +136,8 @@ end
 let from = e0 + 9 * period - period / 4
 let to = from + period
 meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
-meas tran other integ i(vdother) from=$&from to=$&to > /dev/null
 meas tran buffer trig v(clk) val=$&mid td=$&from rise=1 targ v(ck) val=$&mid td=$&from rise=1 > /dev/null
-echo "latch_clock $&clock $&other $&buffer"
+echo "latch_clock $&clock $&buffer"
 option reltol=$&tolerance
 
 * search: each trial's record goes to the log, where the measure script judges it again

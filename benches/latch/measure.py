@@ -24,7 +24,7 @@ TEMPERATURE_TOLERANCE_C = 0.01
 FIELDS = {
     "latch_bias": ("corner", "temp", "temp_now", "top", "bottom", "crossing_limit", "vb_rise_limit"),
     "latch_nominal": ("delay_gp", "delay_gn", "crossing", "vb", "vb_peak", "charge"),
-    "latch_clock": ("buffer_charge", "other_charge", "buffer_delay"),
+    "latch_clock": ("buffer_charge", "buffer_delay"),
     "latch_trial": ("offset", "gp_end", "gn_end", "gp_min", "gp_max", "gn_min", "gn_max"),
 }
 
@@ -225,7 +225,6 @@ def figures(records):
     attempt("crossing_limit_v", lambda: limit(records, "crossing_limit", "crossing_limit_v"))
     attempt("vb_rise_limit_v", lambda: limit(records, "vb_rise_limit", "vb_rise_limit_v"))
     attempt("clock_charge_fc", lambda: 1e15 * _one(records, "clock", "clock_charge_fc")["buffer_charge"])
-    attempt("clock_load_charge_fc", lambda: 1e15 * _one(records, "clock", "clock_load_charge_fc")["other_charge"])
     attempt("clock_buffer_ns", lambda: 1e9 * _one(records, "clock", "clock_buffer_ns")["buffer_delay"])
     return values, errors
 
