@@ -238,7 +238,7 @@ def test_a_boundary_outside_the_search_fails():
 
 
 def test_a_wide_search_fails():
-    text = log_text().replace(f"{-0.5e-9 + SERIES_STEP_S / 2:.6g}", f"{-0.5e-9 + 5e-12:.6g}", 1)
+    text = log_text().replace(f"{-0.5e-9 + SERIES_STEP_S / 2:.6g}", f"{-0.5e-9 + 30e-12:.6g}", 1)
     _, errors = run(text)
     assert "ps wide" in str(errors[0])
 

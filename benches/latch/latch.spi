@@ -84,64 +84,16 @@ let lo = vector(8) * 0 + x_early
 let hi = vector(8) * 0 + x_late
 let x = lo
 let run = 0
-let stop = e0 + 11 * period
-
-* nominal edges, at a tenth of the project's tolerance
+let stop = 0
 let tolerance = 1e-3
 if $?reltol
   let tolerance = $reltol
 end
 let tight = tolerance / 10
-option reltol=$&tight
-tran 1n $&stop
-meas tran top find v(dvdd) at=e0 > /dev/null
-meas tran bottom find v(vswl) at=e0 > /dev/null
-meas tran tnow find v(temp) at=e0 > /dev/null
-echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit $&latch_vb_rise_limit"
-let mid = (top + bottom) / 2
-let cell = 0
-foreach name msb lsb
-  if cell = 0
-    set gp = xm.gp
-    set gn = xm.gn
-    set nb = nbm
-    set supply = vdmsb
-  else
-    set gp = xl.gp
-    set gn = xl.gn
-    set nb = nbl
-    set supply = vdlsb
-  end
-  let edge = 9
-  foreach way rise fall
-    let at = e0 + edge * period
-    let from = at - period / 4
-    let to = at + period / 2
-    if edge = 9
-      meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
-      meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
-    else
-      meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
-      meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
-    end
-    meas tran vx find v($gp) when v($gp)=v($gn) td=$&at cross=1 > /dev/null
-    meas tran vb find v($nb) at=$&at > /dev/null
-    meas tran vbpeak max v($nb) from=$&at to=$&to > /dev/null
-    meas tran charge integ i($supply) from=$&at to=$&to > /dev/null
-    echo "latch_nominal $name $way $&dp $&dn $&vx $&vb $&vbpeak $&charge"
-    let edge = edge + 1
-  end
-  let cell = cell + 1
-end
-let from = e0 + 9 * period - period / 4
-let to = from + period
-meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
-meas tran buffer trig v(clk) val=$&mid td=$&from rise=1 targ v(ck) val=$&mid td=$&from rise=1 > /dev/null
-echo "latch_clock $&clock $&buffer"
-option reltol=$&tolerance
 
-* search: each trial's record goes to the log, where the measure script judges it again
-let stop = e0 + 8.25 * period
+* each trial's record goes to the log, where the measure script judges it again; the first run
+* goes on to the nominal edges at a tenth of the project's tolerance, and its trials lie halfway
+* through the search, far from either boundary
 while run < halvings
   let x = (lo + hi) / 2
   let v0 = x[0]
@@ -161,12 +113,65 @@ while run < halvings
   alterparam x6 = $&v6
   alterparam x7 = $&v7
   reset
+  let stop = e0 + 8.25 * period
+  if run = 0
+    option reltol=$&tight
+    let stop = e0 + 11 * period
+  end
   tran 1n $&stop
   meas tran top find v(dvdd) at=e0 > /dev/null
   meas tran bottom find v(vswl) at=e0 > /dev/null
   let swing = top - bottom
   let high = top - fraction * swing
   let low = bottom + fraction * swing
+
+  if run = 0
+    * nominal edges
+    meas tran tnow find v(temp) at=e0 > /dev/null
+    echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit $&latch_vb_rise_limit"
+    let mid = (top + bottom) / 2
+    let cell = 0
+    foreach name msb lsb
+      if cell = 0
+        set gp = xm.gp
+        set gn = xm.gn
+        set nb = nbm
+        set supply = vdmsb
+      else
+        set gp = xl.gp
+        set gn = xl.gn
+        set nb = nbl
+        set supply = vdlsb
+      end
+      let edge = 9
+      foreach way rise fall
+        let at = e0 + edge * period
+        let from = at - period / 4
+        let to = at + period / 2
+        if edge = 9
+          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
+          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
+        else
+          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
+          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
+        end
+        meas tran vx find v($gp) when v($gp)=v($gn) td=$&at cross=1 > /dev/null
+        meas tran vb find v($nb) at=$&at > /dev/null
+        meas tran vbpeak max v($nb) from=$&at to=$&to > /dev/null
+        meas tran charge integ i($supply) from=$&at to=$&to > /dev/null
+        echo "latch_nominal $name $way $&dp $&dn $&vx $&vb $&vbpeak $&charge"
+        let edge = edge + 1
+      end
+      let cell = cell + 1
+    end
+    let from = e0 + 9 * period - period / 4
+    let to = from + period
+    meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
+    meas tran buffer trig v(clk) val=$&mid td=$&from rise=1 targ v(ck) val=$&mid td=$&from rise=1 > /dev/null
+    echo "latch_clock $&clock $&buffer"
+    option reltol=$&tolerance
+  end
+
   let cell = 0
   foreach name msb lsb
     if cell = 0

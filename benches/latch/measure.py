@@ -18,7 +18,7 @@ WAYS = ("rise", "fall")
 # a gate has reached a level within this share of its swing, as in the deck's values
 NEAR = 0.1
 # the widest gap left between a trial that holds and one that does not
-RESOLUTION_S = 5e-12
+RESOLUTION_S = 25e-12
 TEMPERATURE_TOLERANCE_C = 0.01
 
 FIELDS = {

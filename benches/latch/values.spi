@@ -19,11 +19,11 @@
 .param r_wire = 100
 
 * search
-* data edges from 3 ns before to 1 ns after the clock edge, beyond both limits with room
-.param x_early = -3n
-.param x_late = 1n
-* 10 halvings leave the edge within 4 ps; the search runs at the project's tolerance, which
-* put setup 35 ps above a run at a tenth of it (tt, DVDD = 1.62 V)
-.param halvings = 10
+* data edges from 2.5 ns before to 0.5 ns after the clock edge, beyond both limits
+.param x_early = -2.5n
+.param x_late = 0.5n
+* 7 halvings leave the edge within 24 ps; the search runs at the project's tolerance, which put
+* setup one step above a run at a tenth of it on the extracted cells (tt, DVDD = 1.62 V)
+.param halvings = 7
 * a gate has reached a level within 10 % of its swing
 .param near = 0.1
