@@ -88,9 +88,9 @@ def failed(errors):
 def test_log_of_the_bench_gives_every_figure():
     values, errors = run((CASES / "tt_dvdd_1.62.txt").read_text())
     assert errors == []
-    # the last taken setup trial lay 0.5547 ns before the edge, the first quiet hold trial 0.5117 ns
+    # the last taken setup trial lay 0.5547 ns before the edge, the first quiet hold trial 0.5078 ns
     assert values["setup_msb_ns"] == pytest.approx(0.554688, abs=1e-6)
-    assert values["hold_msb_ns"] == pytest.approx(-0.511719, abs=1e-6)
+    assert values["hold_msb_ns"] == pytest.approx(-0.507812, abs=1e-6)
     # GN rises 0.893457 ns after CLK in the LSB cell and 0.841956 ns in the MSB cell
     assert values["delay_diff_ps"] == pytest.approx(51.501, abs=1e-3)
     assert values["delay_lsb_ns"] == pytest.approx(0.893457, abs=1e-6)
@@ -185,6 +185,18 @@ def test_crossing_rise_and_charge_take_the_worse_edge(rise, fall):
     assert values["crossing_msb_v"] == pytest.approx(0.06)
     assert values["vb_rise_msb_v"] == pytest.approx(0.03)
     assert values["charge_msb_fc"] == pytest.approx(90)
+
+
+def test_trials_in_any_order_give_the_same_boundary():
+    text = log_text(setup={("lsb", "setup_rise"): 0.61})
+    lines = text.splitlines()
+    trials = [line for line in lines if line.startswith("latch_trial")]
+    others = [line for line in lines if not line.startswith("latch_trial")]
+    forward, _ = run(text)
+    backward, errors = run("\n".join(others + trials[::-1]) + "\n")
+    assert errors == []
+    assert backward == forward
+    assert forward["setup_lsb_ns"] == pytest.approx(0.611)
 
 
 # bad input

@@ -23,7 +23,7 @@
 .param x_early = -2.5n
 .param x_late = 0.5n
 * 7 halvings leave the edge within 24 ps; the search runs at the project's tolerance, which put
-* setup one step above a run at a tenth of it on the extracted cells (tt, DVDD = 1.62 V)
+* setup 31 ps above a run at a tenth of it on the extracted cells (tt, DVDD = 1.62 V)
 .param halvings = 7
 * a gate has reached a level within 10 % of its swing
 .param near = 0.1
