@@ -25,12 +25,12 @@ VVBP VBP 0 {vbp}
 VVBC VBC 0 {vbc}
 BTEMP TEMP 0 V = temper
 
-* clock
+* clock: the wire as a pi, with both measured cells and the other inputs at its far end
 VCLK CLK 0 PULSE(0 {dvdd} {t_first - t_edge / 2} {t_edge} {t_edge} {period / 2 - t_edge} {period})
-XBUF CLK CKB DVDD_C 0 dac10_clkbuf
-CWB CKB 0 {c_wire / 2}
-RW CKB CK {r_wire}
-CWE CK 0 {c_wire / 2}
+XBUF CLK CKNEAR DVDD_C 0 dac10_clkbuf
+CWN CKNEAR 0 {c_wire / 2}
+RW CKNEAR CK {r_wire}
+CWF CK 0 {c_wire / 2}
 XOTHER CK DVDD 0 clock_inputs count={others}
 
 .subckt clock_inputs CK DVDD VSS count=1
