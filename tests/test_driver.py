@@ -26,9 +26,10 @@ def point(limit=0.1, vswl=0.5, dvdd=1.98, kind="msb", name="ff 125C 1.62V res lo
     return {"name": name, "kind": kind, "dvdd": dvdd, "vswl_v": vswl, "limit_v": limit}
 
 
-def values(crossing, vswl=0.5, dvdd=1.98, low=None, high=None, second=None):
+def values(crossing, vswl=0.5, dvdd=1.98, low=None, high=None, second=None, charge=(8e-14, -2e-15)):
     return {"on": vswl + crossing, "off": vswl + (crossing if second is None else second),
-            "low": vswl if low is None else low, "high": dvdd if high is None else high}
+            "low": vswl if low is None else low, "high": dvdd if high is None else high,
+            "qon": charge[0], "qoff": charge[1]}
 
 
 # the judge
@@ -85,8 +86,8 @@ def write(tmp_path, lines):
     return path
 
 
-GOOD = ["on0 = 5.5e-01", "off0 = 5.4e-01", "low0 = 5.0e-01", "high0 = 1.98",
-        "on1 = 5.6e-01", "off1 = 5.5e-01", "low1 = 5.0e-01", "high1 = 1.98"]
+GOOD = ["on0 = 5.5e-01", "off0 = 5.4e-01", "low0 = 5.0e-01", "high0 = 1.98", "qon0 = 8.1e-14", "qoff0 = -2e-15",
+        "on1 = 5.6e-01", "off1 = 5.5e-01", "low1 = 5.0e-01", "high1 = 1.98", "qon1 = 8.0e-14", "qoff1 = -2e-15"]
 
 
 def test_a_whole_result_reads(tmp_path):
@@ -95,8 +96,8 @@ def test_a_whole_result_reads(tmp_path):
 
 
 @pytest.mark.parametrize("lines,message", [
-    (GOOD[:-1], "LSB cell: the result ends before high1"),
-    (GOOD[:5] + ["off1 = nan"] + GOOD[6:], "LSB cell: off is not a number"),
+    (GOOD[:-1], "LSB cell: the result ends before qoff1"),
+    (GOOD[:7] + ["off1 = nan"] + GOOD[8:], "LSB cell: off is not a number"),
     (GOOD[:1] + ["off0 = 5.4e-01 V"] + GOOD[2:], "unparsed value"),
     (["low0 = 0.5"] + GOOD[1:], "expected on0"),
     (GOOD + ["on2 = 0.5"], "lines past the last point"),

@@ -31,9 +31,11 @@ meas tran on{{ point.index }} find v(x{{ point.index }}.gp) when v(x{{ point.ind
 meas tran off{{ point.index }} find v(x{{ point.index }}.gp) when v(x{{ point.index }}.gp)=v(x{{ point.index }}.gn) from={{ edge_ns[2] }}n to={{ stop_ns }}n
 meas tran low{{ point.index }} find v(x{{ point.index }}.gp) at={{ edge_ns[2] }}n
 meas tran high{{ point.index }} find v(x{{ point.index }}.gn) at={{ edge_ns[2] }}n
+meas tran qon{{ point.index }} integ i(vvswl{{ point.index }}) from={{ edge_ns[1] }}n to={{ edge_ns[2] }}n
+meas tran qoff{{ point.index }} integ i(vvswl{{ point.index }}) from={{ edge_ns[2] }}n to={{ stop_ns }}n
 {%- endfor %}
 {%- for point in points %}
-{%- for name in ("on", "off", "low", "high") %}
+{%- for name in figures %}
 print {{ name }}{{ point.index }} {{ ">" if loop.first and point.index == 0 else ">>" }} {{ result }}
 {%- endfor %}
 {%- endfor %}
