@@ -100,7 +100,8 @@ def _drive(plan, arguments):
     progress.step("switch drivers at every crossing")
     with spice.work_folder(arguments.work) as work:
         results, worst = driver.check(plan, size, work)
-    return size, results, worst
+    return size, results, dict(worst, full_scale=driver.full_scale(design, results),
+                               budget_c=plan.evaluation.charge_c)
 
 
 def latch_lines(size, worst):
@@ -115,6 +116,9 @@ def latch_lines(size, worst):
         f"the gates cross at most {1e3 * (worst['limit_v'] - worst['margin_v']):.1f} mV above VSWL where the "
         f"margin is least: {worst['name']}, DVDD {worst['dvdd_v']:g} V, {worst['kind'].upper()} cell, limit "
         f"{1e3 * worst['limit_v']:.1f} mV",
+        f"a full-scale step puts {1e12 * worst['full_scale']['charge_c']:.2f} pC into VSWL at "
+        f"{worst['full_scale']['name']}, DVDD {worst['full_scale']['dvdd_v']:g} V, within the "
+        f"{1e12 * worst['budget_c']:.2f} pC of the ripple budget",
     ]
 
 

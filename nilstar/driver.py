@@ -140,6 +140,33 @@ def refuse(results):
     return worst
 
 
+def full_scale(design, results):
+    """The largest charge a full-scale step puts into VSWL by the driver check, and its crossing and DVDD:
+    every MSB and every LSB cell's charge per edge at one crossing and DVDD."""
+    cells = {}
+    for entry in results:
+        key = (entry["name"], entry["dvdd_v"])
+        cells.setdefault(key, {})[entry["kind"]] = entry["charge_c"]
+    totals = []
+    for (name, dvdd), charges in cells.items():
+        if set(charges) != set(KINDS):
+            raise DriverError(f"{name}, DVDD {dvdd:g} V: the charge of a cell kind is missing")
+        totals.append({"name": name, "dvdd_v": dvdd,
+                       "charge_c": design.msb_cells * charges["msb"] + design.lsb_cells * charges["lsb"]})
+    if not totals:
+        raise DriverError("the driver check holds no charge")
+    return pick(totals, "charge_c", least=False)
+
+
+def refuse_charge(measured, budget_c):
+    """Refuse a full-scale step whose measured charge exceeds what the headroom step's ripple budgets."""
+    if not measured["charge_c"] <= budget_c:
+        raise DriverError(
+            f"the drivers put {1e12 * measured['charge_c']:.2f} pC into VSWL at a full-scale step at "
+            f"{measured['name']}, DVDD {measured['dvdd_v']:g} V, over the {1e12 * budget_c:.2f} pC that the "
+            f"headroom step's ripple allows")
+
+
 def check(plan, size, workdir):
     """Every point's figures and the one of least margin; a driver that misses is refused.
 
@@ -156,4 +183,5 @@ def check(plan, size, workdir):
             deck_points = points(plan.design, grouped[key])
             results += [judge(point, values) for point, values in zip(deck_points, read(folder / RESULT, deck_points))]
         worst = refuse(results)
+    refuse_charge(full_scale(plan.design, results), plan.evaluation.charge_c)
     return results, worst

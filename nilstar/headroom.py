@@ -108,6 +108,10 @@ def figures(sweep, current, where):
 
 
 CELL_DEVICES = ("cs", "cas", "msb", "lsb", "charge", "lsb_charge", "load_charge")
+# a cell's charge into VSWL per edge, its driver's own with its switch gate's, over the gate's alone;
+# nilstar's driver check measures 1.54 to 1.79 at the crossings of dac10 and dac10_1ua and refuses a
+# full-scale step above the budget this gives
+DRIVER_CHARGE_FACTOR = 1.7
 # the switches' gate charge sweeps reach this far past DVDD and past their source voltage
 CHARGE_EDGE_V = 0.15
 
@@ -255,10 +259,13 @@ def load_width(switch):
 
 
 def full_scale_charge(design, rows, load_w):
-    """The largest charge a full-scale step puts into VSWL, and its crossing: every cell's on switch, loads included."""
+    """The largest charge a full-scale step puts into VSWL, and its crossing: every cell's on switch, loads
+    included, and its driver's own charge as DRIVER_CHARGE_FACTOR of that."""
     totals = [{"name": row["crossing"].name,
-               "charge_c": design.msb_cells * row["charge_c"]
-               + design.lsb_cells * (row["lsb_charge_c"] + load_w * row["load_charge_c"])} for row in rows]
+               "charge_c": DRIVER_CHARGE_FACTOR * (design.msb_cells * row["charge_c"]
+                                                   + design.lsb_cells * (row["lsb_charge_c"]
+                                                                         + load_w * row["load_charge_c"]))}
+              for row in rows]
     return pick(totals, "charge_c", least=False)
 
 

@@ -5,7 +5,7 @@ from dataclasses import asdict
 from numbers import Real
 
 from nilstar import corners
-from nilstar.headroom import REPLICA_UNITS, ROUT_ALLOWANCE, SINK_LENGTH_UM
+from nilstar.headroom import DRIVER_CHARGE_FACTOR, REPLICA_UNITS, ROUT_ALLOWANCE, SINK_LENGTH_UM
 from nilstar.windows import (OVERLAP_MIN_V, VBP_REACH_V, VSWL_REACH_V, HeadroomError, corner_name, gate_limits,
                              generator_copies, generator_factors, highest_output, node_voltages, pick, rout_hand,
                              switched_rout_hand)
@@ -212,7 +212,8 @@ def report(plan_):
         f"M_CAS {1e3 * data['switch_sigma_v']['cas']:.2f} mV",
         f"gate charge DVDD to VSWL: MSB switch {1e15 * max(e['charge_msb_c'] for e in data['crossings']):.1f} fC, "
         f"LSB switch with its {size['lsb_load_w']:g} um load {1e15 * max(e['charge_lsb_c'] for e in data['crossings']):.1f} fC "
-        f"at most; a full-scale step gives VSWL {1e12 * data['full_scale_charge_c']:.2f} pC "
+        f"at most; a full-scale step, with the drivers' own charge ({DRIVER_CHARGE_FACTOR:g} times the gates'), "
+        f"gives VSWL {1e12 * data['full_scale_charge_c']:.2f} pC "
         f"({data['full_scale_charge_crossing']}), a ripple of {1e3 * data['vswl_ripple_v']:.1f} mV on "
         f"{1e12 * plan_.design.vswl_decoupling_f:g} pF",
         f"VSWL {data['vswl_range_v'][0]:.3f} to {data['vswl_range_v'][1]:.3f} V (regulator {VSWL_REACH_V[0]:g} to "

@@ -72,16 +72,16 @@ def test_cell_netlists_carry_the_plan_sizes(dac10_plan):
         ["XSWP", "OUTP", "GP", "NB", "AVDD", kit.PMOS_LVT, *sized(switch.msb_w)],
         ["XSWN", "OUTN", "GN", "NB", "AVDD", kit.PMOS_LVT, *sized(switch.msb_w)]]
 
-    # the gate load is sized for the MSB switch's gate charge (headroom.load_width), not its area
+    # the gate loads sit on the common node and make up the MSB switch's gate area
     load = switch.load_w
-    assert 0 < load < switch.msb_w
+    assert load == pytest.approx(switch.msb_w - switch.lsb_w, abs=0.005)
     assert f".subckt {design.name}_lsb AVDD VBP VBC GP GN OUTP OUTN" in lsb
     assert instances(lsb) == [
         ["XU", "AVDD", "VBP", "VBC", "NB", f"{design.name}_unit"],
         ["XSWP", "OUTP", "GP", "NB", "AVDD", kit.PMOS_LVT, *sized(switch.lsb_w)],
         ["XSWN", "OUTN", "GN", "NB", "AVDD", kit.PMOS_LVT, *sized(switch.lsb_w)],
-        ["XLP", "AVDD", "GP", "AVDD", "AVDD", kit.PMOS_LVT, *sized(load)],
-        ["XLN", "AVDD", "GN", "AVDD", "AVDD", kit.PMOS_LVT, *sized(load)]]
+        ["XLP", "NB", "GP", "NB", "AVDD", kit.PMOS_LVT, *sized(load)],
+        ["XLN", "NB", "GN", "NB", "AVDD", kit.PMOS_LVT, *sized(load)]]
 
 
 def test_no_multiplier_on_our_own_cells(dac10_plan, cell_work):

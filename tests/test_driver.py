@@ -3,6 +3,7 @@
 import math
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -176,6 +177,8 @@ def test_dac10_gates_cross_inside_the_limit_everywhere(dac10_plan, drive):
     assert len(results) == 2 * 2 * len(crossings)
     assert all(entry["reached"] and math.isfinite(entry["crossing_v"]) for entry in results)
     assert worst["margin_v"] == min(entry["margin_v"] for entry in results) > 0
+    measured = driver.full_scale(dac10_plan.design, results)
+    assert measured["charge_c"] <= dac10_plan.evaluation.charge_c
 
 
 def test_a_driver_that_crosses_too_high_is_refused_and_writes_nothing(tmp_path):
@@ -216,3 +219,33 @@ def test_crossing_limit_against_a_second_simulation(dac10_plan, tmp_path):
     step = row["msb"]["vsg"] - row["msb"]["half_vsg"]
     assert 0.02 < step < 0.1
     assert top - 0.3 * step < simulated <= top + 0.001
+
+
+# the charge into VSWL
+
+def charge_entry(name, kind, dvdd, charge):
+    return {"name": name, "kind": kind, "dvdd_v": dvdd, "charge_c": charge}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_full_scale_charge_takes_the_largest_step_in_either_order(order):
+    # 63 * 80 + 15 * 80 fC = 6.24 pC at a against 63 * 81 + 15 * 70 fC = 6.153 pC at b
+    results = [charge_entry("a", "msb", 1.98, 80e-15), charge_entry("a", "lsb", 1.98, 80e-15),
+               charge_entry("b", "msb", 1.62, 81e-15), charge_entry("b", "lsb", 1.62, 70e-15)][::order]
+    design = SimpleNamespace(msb_cells=63, lsb_cells=15)
+    measured = driver.full_scale(design, results)
+    assert (measured["name"], measured["charge_c"]) == ("a", pytest.approx(6.24e-12))
+
+
+def test_a_charge_just_over_the_budget_is_refused():
+    measured = {"name": "ss -40C 1.62V res low", "dvdd_v": 1.98, "charge_c": 6.9201e-12}
+    driver.refuse_charge(dict(measured, charge_c=6.9199e-12), 6.92e-12)
+    with pytest.raises(driver.DriverError, match=r"6\.92 pC into VSWL at a full-scale step at ss -40C 1\.62V "
+                                                 r"res low, DVDD 1\.98 V, over the 6\.92 pC"):
+        driver.refuse_charge(measured, 6.92e-12)
+
+
+@pytest.mark.parametrize("results", [[], [charge_entry("a", "msb", 1.98, 80e-15)]])
+def test_a_missing_charge_fails(results):
+    with pytest.raises(driver.DriverError):
+        driver.full_scale(SimpleNamespace(msb_cells=63, lsb_cells=15), results)

@@ -122,23 +122,20 @@ def charged(name, msb, lsb, load):
 
 
 def test_load_width_by_hand():
-    # (40 - 4) fC at 2 fC per um of load is 18 um
-    reference = windows.Crossing("tt", 27.0, 1.8, "typical")
-    rows = [dict(charged("ss", 50e-15, 5e-15, 3e-15), crossing=windows.Crossing("ss", 27.0, 1.8, "typical")),
-            dict(charged("tt", 40e-15, 4e-15, 2e-15), crossing=reference)]
-    assert headroom.load_width(rows, None, reference) == pytest.approx(18.0)
-    rows[1]["lsb_charge_c"] = 41e-15
-    assert headroom.load_width(rows, None, reference) == 0.0
+    # 39.82 - 4.98 um of gate on each of GP and GN makes up the MSB switch's gate area
+    assert headroom.load_width(SimpleNamespace(msb_w=39.82, lsb_w=4.98)) == pytest.approx(34.84)
+    assert headroom.load_width(SimpleNamespace(msb_w=4.98, lsb_w=4.98)) == 0.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_full_scale_charge_in_both_orders(order):
-    # 63 * 40 fC + 15 * (4 + 10 * 2) fC = 2.88 pC against 63 * 38 + 15 * (4 + 10 * 1) = 2.604 pC
+    # 63 * 40 fC + 15 * (4 + 10 * 2) fC = 2.88 pC against 63 * 38 + 15 * (4 + 10 * 1) = 2.604 pC, each
+    # 1.7 times that with the drivers' own charge
     rows = [charged("larger", 40e-15, 4e-15, 2e-15), charged("smaller", 38e-15, 4e-15, 1e-15)][::order]
     design = SimpleNamespace(msb_cells=63, lsb_cells=15)
     total = headroom.full_scale_charge(design, rows, 10.0)
     assert total["name"] == "larger"
-    assert total["charge_c"] == pytest.approx(2.88e-12)
+    assert total["charge_c"] == pytest.approx(1.7 * 2.88e-12)
 
 
 # least and greatest
@@ -638,14 +635,16 @@ def test_one_crossing_by_hand(dac10_plan):
     sigma, vsd_cs, target, avdd = data["switch_sigma_v"], data["vsd_cs_v"], data["vb_target_v"], entry["avdd_v"]
     assert sigma["replica"] == sigma["msb"]
 
-    # highest output; the full-scale charge of 63 MSB and 15 LSB switches into 180 pF at its crossing
+    # highest output; the full-scale charge of 63 MSB and 15 LSB cells, 1.7 times their switches' gate
+    # charge, into 306 pF at its crossing
     vout_max = 1.03 * 0.5
     assert data["highest_output_v"] == pytest.approx(vout_max, abs=1e-12)
     worst = next(item for item in crossings if item["name"] == data["full_scale_charge_crossing"])
-    charge = 63 * worst["charge_msb_c"] + 15 * worst["charge_lsb_c"]
-    assert charge == max(63 * item["charge_msb_c"] + 15 * item["charge_lsb_c"] for item in crossings)
+    charge = 1.7 * (63 * worst["charge_msb_c"] + 15 * worst["charge_lsb_c"])
+    assert charge == pytest.approx(max(1.7 * (63 * item["charge_msb_c"] + 15 * item["charge_lsb_c"])
+                                       for item in crossings), rel=1e-12)
     assert data["full_scale_charge_c"] == pytest.approx(charge, rel=1e-9)
-    ripple = charge / 180e-12
+    ripple = charge / 306e-12
     assert data["vswl_ripple_v"] == pytest.approx(ripple, rel=1e-9)
 
     # the target's own error: 5 mV of OTA offset times the multiple, 5 mV of loop offset, 0.5 % of V_B

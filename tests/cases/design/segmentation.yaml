@@ -20,4 +20,4 @@ unit:
 switch:
   length_um: 0.35
   vdsat_v: 0.15
-  vswl_decoupling_f: 180.0e-12
+  vswl_decoupling_f: 306.0e-12
