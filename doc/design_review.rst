@@ -273,8 +273,12 @@ on level from VSS to VSWL.
        of the swing lifts V_B to 1.04 V, where M_CS and M_CAS have no margin.
      - The crossing point is specified in volts above VSWL and checked at every
        crossing with DVDD at both ends.
-     - The latch and driver cell's bench at every crossing.
-     - Waits for the latch cell, listed under it.
+     - The driver check of ``nilstar size`` and ``build`` at every crossing with
+       DVDD at both ends, which refuses a driver whose gates cross above the
+       limit ``nilstar headroom`` prints, and the latch bench's crossing and
+       V_B rise rows at the specification's corners on the extracted cells.
+     - Done. The limit is 125.7 mV at the tightest crossing, and the gates
+       cross at most 57.0 mV above VSWL there (DVDD 1.98 V, MSB cell).
    * - 13
      - V_SG of the switch was taken with the gate at VSS, where V_B is near
        0.45 V, so the body effect was overstated.
@@ -312,9 +316,11 @@ went, rows 9 to 16.
        highest.
      - The gate charge of every device in the headroom sweep, the ripple in
        the window, and a hand case of the ripple in ``tests/test_headroom.py``.
-     - Done. The load is 10.75 µm for an LSB switch of 4.98 µm. The LSB
-       cell's charge is 48.9 fC against 52.4 fC for the MSB switch. A transient
-       of the cell's gate charge is not run.
+     - Done, then changed by the latch step's review (its row 1): the loads now
+       sit on the cell's common node at the MSB switch's gate area less the LSB
+       switch's (34.84 µm), and the LSB cell's charge is 51.4 fC against 52.4 fC
+       for the MSB switch. The latch step's driver check measures each cell's
+       charge into VSWL in a transient.
    * - 2
      - A current sink under the VSWL replica cannot hold the replica switch's
        drain at the highest output, because it sits in series with the
@@ -734,3 +740,82 @@ characterisation note.
        the list says what they mean.
      - ``signoff run signoff/dac10.toml --only lock`` fails with the renamed
        rows and passes with the locked names.
+
+
+Review of the latch step
+------------------------
+
+A reviewer who had no part in the latch step read the plan's sections on ports,
+the switch drive and VSWL, findings 10 to 16, the specification's corners and the
+issue, then the new netlists and sizing rules. The reviewer ran 23 decks of the
+clock buffer with its full load and one cell of each kind on its units, at the
+specification's corners and the tightest crossing with DVDD at both ends, and
+reported four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The MSB and LSB cells' clock-to-gate delays differ by 23 to 53 ps at five
+       of the six corner and DVDD pairs, against 20 ps. The LSB cell's rising
+       gate is late, because its gate loads (source, drain and body on AVDD) stay
+       inverted until the gate nears AVDD - |V_T|, while the switch's channel
+       goes once the gate passes V_B - |V_T|. A load matched in charge at one
+       crossing cannot match in time once AVDD and DVDD move apart.
+     - The loads have source and drain on the cell's common node NB, so they see
+       the switch's own gate voltages, and each is W_MSB - W_LSB wide (34.84 µm),
+       which makes up the MSB switch's gate area. A schematic run of the latch
+       bench at tt, DVDD 1.62 V gave 1.3 ps (51.5 ps before).
+     - The latch bench's delay-difference row at every corner and both ends of
+       DVDD, on the extracted cells, and
+       ``tests/test_headroom.py::test_load_width_by_hand`` and
+       ``tests/test_cells.py::test_cell_netlists_carry_the_plan_sizes``.
+     - See the latch figures in the characterisation note. The loads add about
+       100 fF to the LSB cell's common node (the reviewer's figure), so its V_B
+       dips further during its own transition (row 4).
+   * - 2
+     - Each cell puts more charge into VSWL per edge than its switch's gate
+       charge, because the driver's own output node and its crossover current
+       return there too (22.6 fC per edge from a driver with no switch). At
+       ss, -40 °C with DVDD 1.98 V the MSB cell gives 81 fC against 52 fC, so a
+       full-scale step puts about 6.1 pC into 180 pF, 34 mV of ripple, and the
+       overlap of the windows falls from 58 to about 34 mV.
+     - The headroom step budgets each cell's charge at 1.7 times its switch's
+       gate charge, the driver check of ``nilstar size`` and ``build`` measures
+       every cell's charge into VSWL at every crossing and both ends of DVDD
+       and refuses a full-scale step above the budget, and the VSWL decoupling
+       grows to 306 pF in both design files, which keeps the ripple the plan had
+       (22.6 mV).
+     - ``tests/test_driver.py::test_a_charge_just_over_the_budget_is_refused``,
+       ``::test_full_scale_charge_takes_the_largest_step_in_either_order`` and
+       ``::test_dac10_gates_cross_inside_the_limit_everywhere``, and
+       ``tests/test_headroom.py::test_full_scale_charge_in_both_orders``.
+     - Done. The driver check measures 1.54 to 1.79 times the gate charge at
+       the crossings of both designs, and 6.30 pC for dac10's largest step
+       (ss, -40 °C, 1.62 V, res low, DVDD 1.98 V) against the 6.92 pC budget.
+       The bias step must draw at least 306 pF, counted from the kit's C(V) at
+       the lowest VSWL (finding 15).
+   * - 3
+     - The first description of the driver said its gates cross within about
+       10 mV of VSWL. The reviewer measured 17 to 26 mV for the MSB cell and
+       27 to 39 mV for the LSB cell at tt.
+     - The documents quote the bench's and the driver check's figures only.
+     - The latch bench's crossing rows and the driver check at every crossing.
+     - Done.
+   * - 4
+     - V_B dips by 58 to 116 mV while a cell's switches hand over, and has no
+       limit. At ff, 125 °C, AVDD 1.62 V, res low the LSB cell reaches 0.696 V
+       against a window bottom of 0.682 V before any offset or mismatch, so its
+       on switch may leave saturation for a moment.
+     - Not fixed here. The dip lasts while both switches conduct and does not
+       change the current a cell steers, but a switch out of saturation lets
+       the output see the common node's capacitance for that moment, which is
+       the settling bench's business.
+     - The settling bench, which the open list now asks to show it.
+     - Open, under ``dac10:spec:settling``.

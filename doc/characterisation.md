@@ -142,7 +142,8 @@ in 14 steps: the LSB switch to 1/8, the cascode and the switch by 10 mV of V_dsa
 in turn down to 0.10 V each, and the LSB switch to 1/4 on the way. It ends with
 50.9 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
 the LSB switch at 1/16 again, and its run widens only the LSB switch, to 1/8 of
-the MSB switch, which takes the overlap from 40.2 to 58.2 mV. The LSB switch at
+the MSB switch, which takes the overlap from 38.1 to 56.4 mV (at commit dd4993c,
+with the LSB cell's gate loads on its common node). The LSB switch at
 1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -90.7 mV
 at the tightest crossing), and that gives the extra overlap.
 
@@ -152,25 +153,30 @@ at the tightest crossing), and that gives the extra overlap.
 | M_CAS | pfet_01v8_lvt | 6.595/0.5 | V_dsat 0.10 V at I_u and tt |
 | MSB switch | pfet_01v8_lvt | 39.82/0.35 | V_dsat 0.10 V at 16 I_u and tt |
 | LSB switch | pfet_01v8_lvt | 4.98/0.35 | 1/8 of the MSB switch |
-| LSB gate load, on GP and GN | pfet_01v8_lvt | 10.75/0.35 | the MSB switch's gate charge at tt |
+| LSB gate load, on GP and GN, source and drain on NB | pfet_01v8_lvt | 34.84/0.35 | the MSB switch's gate area less the LSB switch's |
 | VBC replica sink | nfet_01v8 | 9.58/1 | V_dsat 0.15 V at 16 I_u |
 
 | Figure | Value |
 |---|---|
 | V_B,target | 154/93 VREF = 0.828 V (11 unit copies of the reference current into 14 R_B segments) |
-| overlap of all windows | 0.793 to 0.851 V, 58.2 mV, both ends at ff, 125 °C, 1.62 V, res low |
-| smallest margin | 58.2 mV at ff, 125 °C, 1.62 V, res low |
+| overlap of all windows | 0.794 to 0.850 V, 56.4 mV, both ends at ff, 125 °C, 1.62 V, res low |
+| smallest margin | 56.4 mV at ff, 125 °C, 1.62 V, res low |
 | V_SD,cs | 0.485 V (M_CS's margin with 3σ of the cascode needs 0.483 V, the output resistance 0.42 V) |
 | VSWL | 0.100 to 0.582 V, on its 0.1 V floor at ss, -40 °C |
 | VBP | 0.134 to 0.748 V |
 | VBC | 0.356 to 1.255 V |
 | σ(V_SG), 200 samples, upper bound | MSB switch 2.70 mV, LSB switch 8.02 mV, M_CAS 5.90 mV |
-| gate charge, DVDD to VSWL | 52.4 fC per MSB switch, 48.9 fC per LSB switch with its load |
-| full-scale step into VSWL | 3.90 pC, 21.7 mV on 180 pF, at ss, -40 °C, 1.62 V, res high |
+| gate charge, DVDD to VSWL | 52.4 fC per MSB switch, 51.4 fC per LSB switch with its loads |
+| full-scale step into VSWL, budget | 6.92 pC (1.7 times the gate charge, for the drivers' own), 22.6 mV on 306 pF, at ss, -40 °C, 1.62 V, res high |
+| full-scale step into VSWL, driver check | 6.30 pC at ss, -40 °C, 1.62 V, res low, DVDD 1.98 V |
+| lowest crossing limit of the gates | 125.7 mV above VSWL at ff, 125 °C, 1.62 V, res low |
 | error of V_B,target, 3σ | 10.5 mV |
 | replica drain | 6 R_B segments, 0.516 V at every corner |
 | replica switch | 167 mV above its V_dsat at the least, with its source at V_B,target |
 | VBC replica sink | 223 mV above its V_dsat at the least |
+
+Both tables are from `nilstar headroom design/dac10.yaml` and `nilstar size
+design/dac10.yaml` at commit dd4993c.
 
 The margins at a few crossings, in mV, as the headroom step computes them from its
 device figures (`build/headroom.json` of `make`):
@@ -285,12 +291,13 @@ the overlap pair's overlaps. The other figures below are the command's alone.
 
 - `design/dac10_1ua.yaml`, the plan's resize example (0.5 V per output into 490 Ω
   at 1 µA), passes after one widening step, the LSB switch from 1/16 to 1/8 of the
-  MSB switch (overlap 46.3 mV before it). It ends with M_CS 3.815/15.5 µm, M_CAS
+  MSB switch (overlap 44.9 mV before it at commit dd4993c). It ends with M_CS 3.815/15.5 µm, M_CAS
   4.505/0.5 µm, MSB switch 26.43/0.35 µm, LSB switch 3.305/0.35 µm,
   V_SD,cs = 0.495 V and V_B,target = 560/341 VREF = 0.8211 V from 28 unit copies
   into 20 R_B segments (k q = 341 with the resistor step's (31, 3, 11)). The
-  windows overlap by 59.0 mV, the smallest margin is 59.0 mV at ff, 125 °C, 1.62 V,
-  res low, and the unit has 1103 MΩ at tt against 256.3 MΩ needed. At 1 µA the
+  windows overlap by 57.8 mV (at commit dd4993c, 59.0 mV before its gate loads
+  moved to the common node), the smallest margin is the same at ff, 125 °C,
+  1.62 V, res low, and the unit has 1103 MΩ at tt against 256.3 MΩ needed. At 1 µA the
   generator may take 32 unit copies (32 µA, as 16 copies at 2 µA), and its R_B
   segments may take 6400 µm² in the resistor step's area allowances (16 of dac10's
   segments, 27 of the resize example's). With 16 copies and 16 segments the
@@ -304,13 +311,89 @@ the overlap pair's overlaps. The other figures below are the command's alone.
   before the nominal check existed, closed it at ff, 125 °C, 1.62 V, res low by
   634 mV and refused it for the same output resistance.
 - `overlap_inside.yaml` and `overlap_past.yaml` hold dac10's sizes at V_FS =
-  0.507 V (overlap 50.49 mV, passes) and 0.508 V (49.42 mV, refused), the pair
-  found by stepping V_FS from 0.505 V in 1 mV steps (52.85 and 51.36 mV at 0.505
-  and 0.506 V).
+  0.5055 V (overlap 50.57 mV, passes) and 0.507 V (48.66 mV, refused), from
+  `headroom.evaluate` at commit c6568d2, after the LSB cell's gate loads moved to
+  its common node. On the way, 0.505 V gave 51.03 mV, and 0.506 V gave 49.52 mV
+  with values that take turns, which the headroom step refuses as unsettled.
 
 These figures come from `nilstar headroom` on the same files at commit 4bad497,
 with the build's folder `build/sweeps`, and the overlap pair from
 `headroom.evaluate` at dac10's plan sizes, as the test runs it.
+
+## Switch latch and driver
+
+Every thermometer cell takes its bit in `dac10_latch`, a static master-slave
+flip-flop on DVDD that takes D on the rising edge of CK, with a driver of two
+cross-coupled NOR gates (GP = NOR(A, GN), GN = NOR(B, GP)). The driver's
+pull-downs return to VSWL and its pull-ups go to DVDD, so an output rises only
+once the other has fallen. Both switches conduct through a transition and the
+gates cross close to VSWL, which is what the window's top asks for. The latch's
+own current never reaches VSWL. One clock buffer, `dac10_clkbuf`, drives all 78
+latches, and each latch delays its data by four long-channel inverters so that
+the data arrives after the buffered clock and the hold time at the pins stays
+below zero. `dac10_swlatch_msb` and `dac10_swlatch_lsb` hold the latch with the
+cell's switch pair. The LSB cell's two gate loads sit on its common node NB, each
+as wide as the MSB switch less the LSB switch, so its driver sees the MSB
+switch's gate at every voltage of the swing (review of the latch step, row 1).
+
+| Part | W/L µm | Set by |
+|---|---|---|
+| latch, clock phases and transmission gates | 0.42/0.15 nfet, 0.84/0.15 pfet | near the minimum, the same in every design |
+| data delay, 4 inverters | 0.42/0.5 nfet and pfet | one stage for each stage of the clock buffer |
+| pre-driver | 0.675/0.15 nfet, 1.35/0.15 pfet | a fan-out of 4 into the driver |
+| driver pull-down to VSWL | 4.04/0.15 nfet | 0.29 µm per µm² of MSB switch gate |
+| driver hold pull-down | 0.42/0.15 nfet | holds an output low between edges |
+| driver pull-up, two in series | 4.04/0.15 pfet | the pull-down's width (the design file's `switch.driver_pullup_ratio`, 1 by default) |
+| clock buffer, 4 inverters | 0.42/0.84, 1.42/2.84, 4.805/9.61, 16.255/32.51 (nfet/pfet, L 0.15) | a fan-out of 3.4 from the CLK pin into 78 clock inputs and 100 fF of wire |
+
+`nilstar headroom` prints at every crossing the highest point, in volts above
+VSWL, at which each cell's gates may cross. With both gates at V_X each switch
+carries half the cell's current, so V_B rises to V_X + V_SG(I/2), and V_X - VSWL
+may be at most the room between V_B and the window's top plus V_SG(I) -
+V_SG(I/2). V_SG is taken at V_B,target's body bias, where the threshold sits a
+little higher than at the top, so the limit errs low. At the tightest crossing
+an MSB switch on half its current, with its gate at VSWL plus the limit, puts V_B
+at 0.881 V against the top's 0.895 V, 14 mV under it
+(`tests/test_driver.py::test_crossing_limit_against_a_second_simulation`, which
+holds it within 30 % of V_SG(I) - V_SG(I/2) under the top).
+
+| Crossing | MSB cell | LSB cell |
+|---|---|---|
+| ss, -40 °C, 1.62 V, res low (ss_cold) | 130 mV | 160 mV |
+| tt, 27 °C, 1.8 V (tt) | 335 mV | 372 mV |
+| ff, 125 °C, 1.98 V, res high (ff_hot) | 502 mV | 544 mV |
+| ff, 125 °C, 1.62 V, res low, the lowest | 125.7 mV | 171 mV |
+
+`nilstar size` and `nilstar build` then run the driver check. One deck per process
+and temperature holds an MSB and an LSB switch-latch cell for each crossing there
+and each end of DVDD, on an ideal cell current, with VSWL and AVDD of that
+crossing and the outputs at the highest output voltage. Three clock edges take a
+0, a 1 and a 0, and the check reads where the gates cross on each transition,
+the levels they reach and the charge each cell puts into VSWL. A driver whose
+gates cross above the limit anywhere, or that misses a level, is refused with the
+crossing named, and so is a full-scale step that puts more charge into VSWL than
+the headroom step's ripple allows. `tests/cases/driver/strong_pullup.yaml`, dac10
+with a pull-up eight times its pull-down, is refused at ff, 125 °C, 1.62 V, res
+low, DVDD 1.98 V, where its MSB cell's gates cross 333.7 mV above VSWL against
+125.7 mV.
+
+| Figure, over 81 crossings and DVDD 1.62 and 1.98 V | dac10 | dac10_1ua |
+|---|---|---|
+| MSB cell's crossing above VSWL | 9.7 to 57.7 mV | 11.0 to 58.6 mV |
+| LSB cell's crossing above VSWL | 10.3 to 59.5 mV | 11.4 to 60.0 mV |
+| least margin to the limit | 68.7 mV, MSB cell at ff, 125 °C, 1.62 V, res low, DVDD 1.98 V | 71.4 mV, the same |
+| charge into VSWL per cell and edge | 43.7 to 80.8 fC | 28.4 to 54.5 fC |
+| largest full-scale step into VSWL | 6.30 pC against a budget of 6.92 pC | 4.25 pC against 4.59 pC |
+
+The crossing moves by less than 2 mV when the check's time step goes from 10 to
+5 ps (ff, 125 °C). The driver's own output node and its crossover current put
+more charge into VSWL than the switch's gate alone, 1.54 to 1.79 times as much at
+these crossings. The headroom step therefore budgets 1.7 times the gate charge,
+and the VSWL decoupling is 306 pF in both design files, which keeps dac10's
+ripple at 22.6 mV (review of the latch step, row 2).
+
+These figures are from `nilstar size` on both design files at commit dd4993c, and
+the crossing table from `nilstar headroom design/dac10.yaml` at the same commit.
 
 ## Output resistance
 
