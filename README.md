@@ -10,7 +10,8 @@ chip by editing `design/dac10.yaml` instead of redrawing it.
 The second design, `design/dac10_1ua.yaml`, is such a resize: the same block at
 0.5 V per output into 490 ohm, with I_u = 1 µA. Cells, netlists and layouts take
 their names from the design file's `name`, so it builds into `build/dac10_1ua/`
-as `dac10_1ua_unit`, `dac10_1ua_dummy` and `dac10_1ua_quad`, and its netlists are
+as `dac10_1ua_unit`, `dac10_1ua_dummy`, `dac10_1ua_quad`, `dac10_1ua_latch` and
+so on, and its netlists are
 committed under `netlist/dac10_1ua/`. Its configuration `signoff/dac10_1ua.toml`
 lists the drawn cells only. A design's corners come from its specification,
 `signoff/NAME.limits.toml`. The specification has no rows for this design (there
@@ -26,10 +27,10 @@ runs its DRC, LVS and rebuilt checks instead.
 | `make test` | runs pytest on that build, then the whole sign-off, `signoff run signoff/dac10.toml` |
 | `make netlists` | rebuilds and copies the netlists into `netlist/` and `netlist/dac10_1ua/`, where they are committed |
 | `make netlists DESIGN=design/NAME.yaml` | builds that design alone into `build/NAME/` and copies its netlists into `netlist/NAME/` (see A new design below) |
-| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, and the switch sizes |
-| `nilstar headroom design/dac10.yaml` | the unit stack's headroom and the switch window at every crossing, then the smallest margin and the overlap of every window against its 50 mV bar, `met` or `missed` (exit 1) |
+| `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, the switch sizes, the latch, driver and clock buffer sizes, then the driver check's least margin and its largest full-scale charge into VSWL |
+| `nilstar headroom design/dac10.yaml` | the unit stack's headroom, the switch window and the gates' crossing limit at every crossing, then the smallest margin, the overlap of every window against its 50 mV bar, `met` or `missed` (exit 1), and the lowest crossing limit |
 | `nilstar resistors design/dac10.yaml` | R_T and R_B as res_high_po segments, the factors k, p and q, the current density and self-heating of R_T, then the full-scale budget of each output (`--no-budget` skips the sizing it needs) |
-| `nilstar build design/dac10.yaml` | writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json` and `build/resistors.json`, and prints each netlist, GDS and .mag it wrote, relative to the current folder |
+| `nilstar build design/dac10.yaml` | runs the driver check, then writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json`, `build/resistors.json` and the latch bench's corner values `build/latch_corners.spi`, and prints each netlist, GDS and .mag it wrote, relative to the current folder |
 | `nilstar build design/dac10_1ua.yaml --out build/dac10_1ua` | the same for the second design, with cells named `dac10_1ua_*` |
 | `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | DRC, LVS and extraction of the second design's cells, and its committed netlists against the build |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
@@ -97,6 +98,19 @@ and the Monte Carlo it sweeps the tt process alone and checks the unit's output
 resistance at the tt corner, so a design that misses it there (1 V per output,
 for example) is refused in seconds rather than minutes.
 
+`nilstar size` and `build` then size the latch, its driver and the clock buffer
+and run the driver check. The latch is near-minimum logic on DVDD, the driver's
+pull-down width follows the MSB switch's gate area, and the clock buffer is a
+chain of inverters at a fan-out of about 3.4 into the 78 latches' clock inputs.
+The check runs an MSB and an LSB switch-latch cell at every crossing with DVDD at
+both ends of its range, and refuses a driver whose gates cross above the limit
+`nilstar headroom` prints there, or whose cells put more charge into VSWL at a
+full-scale step than the headroom step's ripple allows, with the crossing named
+and nothing written. The design file's optional `switch.driver_pullup_ratio` sets
+the driver's pull-up against its pull-down (1 by default). The latch bench
+(`benches/latch/`) holds the extracted cells to the latch rows of
+`signoff/dac10.toml` at the specification's corners.
+
 `nilstar resistors` sizes R_T and R_B as segments of one res_high_po geometry,
 reading the sheet resistance, corners, temperature coefficients, heads and
 mismatch from the kit's model files. The loop holds VREF across R_B, so each
@@ -133,7 +147,7 @@ signoff run signoff/foo.toml --only drc,lvs,pex,rebuilt
 
 The file's name must match its `name` key, because make builds into `build/foo/`
 after the file's name while the cells and netlists take the key's name (`foo_unit`,
-`foo_dummy`, `foo_quad`). make stops with a message when they differ. Keep
+`foo_dummy`, `foo_quad`, `foo_latch` and so on). make stops with a message when they differ. Keep
 `specification: dac10`, since the specification has no rows for a new design and
 the design takes dac10's corners from it.
 
@@ -143,7 +157,7 @@ the design takes dac10's corners from it.
 with the figure and the crossing. `nilstar headroom` then prints its windows from
 the build's runs in seconds, ending with the verdict on the 50 mV bar. `make
 netlists` copies its netlists into `netlist/foo/`, where they are committed beside
-dac10's. The sign-off configuration `signoff/foo.toml` lists the three drawn cells
+dac10's. The sign-off configuration `signoff/foo.toml` lists the seven drawn cells
 and reads the layouts from `build/foo/gds/` and the netlists from `netlist/foo/`,
 as `signoff/dac10_1ua.toml` does for the resize, and `nilstar impedance
 design/foo.yaml` needs it too. A whole sign-off run of such a design fails at
