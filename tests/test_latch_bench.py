@@ -23,6 +23,8 @@ _spec.loader.exec_module(measure)
 TOP = 1.8
 BOTTOM = 0.3
 SERIES_STEP_S = 2e-12
+# crossing limits of MSB and LSB, V_B rise limits of MSB and LSB, then R_T
+LIMITS = "0.2 0.25 0.1 0.12 244.4"
 
 
 def rows():
@@ -58,7 +60,7 @@ def log_text(setup=None, hold=None, nominal=None, bias=None, clock="5.5e-13 2.6e
     hold = hold or {}
     nominal = nominal or {}
     lines = ["Circuit: * run at tt, 1.8 V, 27 C",
-             bias if bias is not None else f"latch_bias 2 27 27 {TOP} {BOTTOM} 0.2 0.1"]
+             bias if bias is not None else f"latch_bias 2 27 27 {TOP} {BOTTOM} {LIMITS}"]
     for cell in measure.CELLS:
         for way in measure.WAYS:
             values = nominal.get((cell, way), "6e-10 8e-10 0.33 0.8 0.805 8e-14")
@@ -91,12 +93,30 @@ def test_log_of_the_bench_gives_every_figure():
     # the last taken setup trial lay 0.5547 ns before the edge, the first quiet hold trial 0.5078 ns
     assert values["setup_msb_ns"] == pytest.approx(0.554688, abs=1e-6)
     assert values["hold_msb_ns"] == pytest.approx(-0.507812, abs=1e-6)
-    # GN rises 0.893457 ns after CLK in the LSB cell and 0.841956 ns in the MSB cell
+    # on falling data GP rises 0.783734 ns after CLK in the MSB cell and 0.782406 ns in the LSB cell
+    assert values["delay_diff_ps"] == pytest.approx(1.328, abs=1e-3)
+    assert values["delay_lsb_ns"] == pytest.approx(0.840959, abs=1e-6)
+    # the MSB gates cross at 0.290893 V on the rising edge, VSWL being 0.272606 V
+    assert values["crossing_msb_v"] == pytest.approx(0.018287, abs=1e-6)
+    # each cell against its own limits at tt
+    assert values["crossing_margin_msb_v"] == pytest.approx(0.335175 - 0.018287, abs=1e-6)
+    assert values["crossing_margin_lsb_v"] == pytest.approx(0.371643 - 0.017436, abs=1e-6)
+    assert values["vb_rise_margin_msb_v"] == pytest.approx(0.287417 - 0.004354, abs=1e-6)
+    assert values["vb_rise_margin_lsb_v"] == pytest.approx(0.328543 - 0.002667, abs=1e-6)
+    assert values["r_t_ohm"] == pytest.approx(244.382)
+
+
+def test_log_of_the_deck_before_per_cell_limits_fails_on_its_bias():
+    """A log whose bias record holds one crossing limit and one V_B rise limit for both cells."""
+    values, errors = run((CASES / "tt_dvdd_1.62_one_limit.txt").read_text())
+    needing_bias = {f"{name}_{cell}_{unit}" for cell in measure.CELLS for name, unit in (
+        ("setup", "ns"), ("hold", "ns"), ("crossing", "v"), ("crossing_limit", "v"), ("crossing_margin", "v"),
+        ("vb_rise_limit", "v"), ("vb_rise_margin", "v"))} | {"r_t_ohm"}
+    assert failed(errors) == needing_bias
+    assert all("expected 10 numbers" in str(error) or "not measured" in str(error) for error in errors)
+    # the LSB cell's gate loads were still on AVDD, and its GN rose 51.5 ps after the MSB cell's
     assert values["delay_diff_ps"] == pytest.approx(51.501, abs=1e-3)
-    assert values["delay_lsb_ns"] == pytest.approx(0.893457, abs=1e-6)
-    # the MSB gates cross at 0.291269 V on the rising edge, VSWL being 0.272606 V
-    assert values["crossing_msb_v"] == pytest.approx(0.018663, abs=1e-6)
-    assert values["crossing_margin_msb_v"] == pytest.approx(values["crossing_limit_v"] - values["crossing_msb_v"])
+    assert values["delay_msb_ns"] == pytest.approx(0.841956, abs=1e-6)
 
 
 def test_every_row_names_a_figure_the_script_prints():
@@ -143,13 +163,32 @@ def test_delay_and_difference_just_past_their_limits():
     assert difference < values["delay_diff_ps"] < difference + 1.5
 
 
-def test_crossing_and_rise_just_past_their_limits():
-    # crossing limit 0.2 V, V_B rise limit 0.1 V in the log's bias record
-    values, errors = run(log_text(nominal={("lsb", "fall"): f"6e-10 8e-10 {BOTTOM + 0.201} 0.8 0.901 8e-14"}))
+@pytest.mark.parametrize("cell, crossing_limit, vb_rise_limit, other", [("msb", 0.2, 0.1, "lsb"),
+                                                                        ("lsb", 0.25, 0.12, "msb")])
+@pytest.mark.parametrize("past", [0.001, -0.001])
+def test_crossing_and_rise_just_past_their_limits(cell, crossing_limit, vb_rise_limit, other, past):
+    # the cell's own limits in LIMITS, V_B being 0.8 V just before the edge
+    record = f"6e-10 8e-10 {BOTTOM + crossing_limit + past:.6g} 0.8 {0.8 + vb_rise_limit + past:.6g} 8e-14"
+    values, errors = run(log_text(nominal={(cell, "fall"): record}))
     assert errors == []
-    assert -0.002 < values["crossing_margin_lsb_v"] < 0
-    assert -0.002 < values["vb_rise_margin_lsb_v"] < 0
-    assert values["crossing_margin_msb_v"] > 0
+    for name in ("crossing_margin", "vb_rise_margin"):
+        assert values[f"{name}_{cell}_v"] == pytest.approx(-past, abs=1e-6)
+        assert values[f"{name}_{other}_v"] > 0.05
+
+
+@pytest.mark.parametrize("msb, lsb", [(0.2, 0.25), (0.25, 0.2)])
+def test_each_cell_is_held_to_its_own_limits(msb, lsb):
+    # both cells cross 0.22 V above VSWL and lift V_B by 0.22 V, between the two limits
+    record = f"6e-10 8e-10 {BOTTOM + 0.22} 0.8 1.02 8e-14"
+    bias = f"latch_bias 2 27 27 {TOP} {BOTTOM} {msb} {lsb} {msb} {lsb} 244.4"
+    values, errors = run(log_text(bias=bias, nominal={(cell, way): record for cell in measure.CELLS
+                                                      for way in measure.WAYS}))
+    assert errors == []
+    for cell, limit in (("msb", msb), ("lsb", lsb)):
+        assert values[f"crossing_limit_{cell}_v"] == limit
+        assert values[f"vb_rise_limit_{cell}_v"] == limit
+        assert values[f"crossing_margin_{cell}_v"] == pytest.approx(limit - 0.22)
+        assert values[f"vb_rise_margin_{cell}_v"] == pytest.approx(limit - 0.22)
 
 
 # worst cases in both orders
@@ -230,7 +269,7 @@ def test_truncated_log_fails_with_the_figures_it_lost():
     values, errors = run("\n".join(lines[:last] + [lines[last][:30]]) + "\n")
     assert {"setup_msb_ns", "setup_lsb_ns"} <= failed(errors)
     assert "setup_msb_ns" not in values
-    assert values["delay_msb_ns"] == pytest.approx(0.841956, abs=1e-6)
+    assert values["delay_msb_ns"] == pytest.approx(0.841812, abs=1e-6)
 
 
 def test_trials_out_of_order_fail():
@@ -256,21 +295,31 @@ def test_a_wide_search_fails():
 
 
 @pytest.mark.parametrize("bias, reason", [
-    (f"latch_bias 0 0 27 {TOP} {BOTTOM} 0.2 0.1", "no bias"),
-    (f"latch_bias 2 -40 27 {TOP} {BOTTOM} 0.2 0.1", "-40 C"),
-    (f"latch_bias 2 27 27 {BOTTOM} {TOP} 0.2 0.1", "below VSWL"),
-    (f"latch_bias 2 27 27 {TOP} {BOTTOM} 0.2", "7 numbers"),
+    (f"latch_bias 0 0 27 {TOP} {BOTTOM} {LIMITS}", "no bias"),
+    (f"latch_bias 2 -40 27 {TOP} {BOTTOM} {LIMITS}", "-40 C"),
+    (f"latch_bias 2 27 27 {BOTTOM} {TOP} {LIMITS}", "below VSWL"),
+    (f"latch_bias 2 27 27 {TOP} {BOTTOM} 0.2 0.1", "10 numbers"),
+    (f"latch_bias 2 27 27 {TOP} {BOTTOM} {LIMITS} 0.1", "10 numbers"),
+    (f"latch_bias 2 27 27 {TOP} {BOTTOM} 0.2 0.25 0.1 nan 244.4", "vb_rise_limit_lsb is nan"),
 ])
 def test_a_run_without_its_corners_bias_fails(bias, reason):
     values, errors = run(log_text(bias=bias))
-    assert {"setup_msb_ns", "crossing_msb_v", "crossing_limit_v"} <= failed(errors)
+    assert {"setup_msb_ns", "crossing_msb_v", "crossing_limit_lsb_v", "vb_rise_margin_msb_v", "r_t_ohm"} <= failed(errors)
     assert any(reason in str(error) for error in errors)
 
 
-@pytest.mark.parametrize("limits", ["0 0.1", "0.2 -0.1"])
-def test_a_limit_at_or_below_zero_fails(limits):
-    _, errors = run(log_text(bias=f"latch_bias 2 27 27 {TOP} {BOTTOM} {limits}"))
-    assert failed(errors) & {"crossing_limit_v", "vb_rise_limit_v"}
+@pytest.mark.parametrize("position, figure", [(0, "crossing_limit_msb_v"), (1, "crossing_limit_lsb_v"),
+                                              (2, "vb_rise_limit_msb_v"), (3, "vb_rise_limit_lsb_v"),
+                                              (4, "r_t_ohm")])
+@pytest.mark.parametrize("value", ["0", "-0.1"])
+def test_a_limit_or_r_t_at_or_below_zero_fails(position, figure, value):
+    numbers = LIMITS.split()
+    numbers[position] = value
+    values, errors = run(log_text(bias=f"latch_bias 2 27 27 {TOP} {BOTTOM} {' '.join(numbers)}"))
+    margin = figure.replace("_limit", "_margin")
+    expected = {figure, margin} if margin != figure else {figure}
+    assert failed(errors) == expected
+    assert values["setup_msb_ns"] == pytest.approx(0.501)
 
 
 def test_the_script_exits_non_zero_naming_the_figure(tmp_path):
@@ -305,28 +354,34 @@ def test_clock_inputs_are_the_latchs_own():
         assert ours.groups() == theirs.groups()
 
 
+# the MSB limit lies below the LSB limit at one corner and above it at the other
 CORNERS = [
-    {"name": "tt", "vdd": 1.8, "temp": 27.0, "vbp": 0.41, "vbc": 0.78, "vswl": 0.27, "crossing_limit": 0.2,
-     "vb_rise_limit": 0.1},
-    {"name": "ss_cold", "vdd": 1.62, "temp": -40.0, "vbp": 0.13, "vbc": 0.35, "vswl": 0.1, "crossing_limit": 0.09,
-     "vb_rise_limit": 0.08},
+    {"name": "tt", "vdd": 1.8, "temp": 27.0, "vbp": 0.41, "vbc": 0.78, "vswl": 0.27, "crossing_limit_msb": 0.2,
+     "crossing_limit_lsb": 0.25, "vb_rise_limit_msb": 0.1, "vb_rise_limit_lsb": 0.12, "r_t": 244.4},
+    {"name": "ss_cold", "vdd": 1.62, "temp": -40.0, "vbp": 0.13, "vbc": 0.35, "vswl": 0.1, "crossing_limit_msb": 0.09,
+     "crossing_limit_lsb": 0.07, "vb_rise_limit_msb": 0.08, "vb_rise_limit_lsb": 0.06, "r_t": 202.6},
 ]
 
 
-@pytest.mark.parametrize("vdd, expected", [(1.62, "2 -40 0.13 0.35 0.1 0.09 0.08"),
-                                           (1.8, "1 27 0.41 0.78 0.27 0.2 0.1"),
-                                           (1.7, "0 0 0 0 0 0 0")])
+@pytest.mark.parametrize("vdd, expected", [(1.62, "2 -40 0.13 0.35 0.1 0.09 0.07 0.08 0.06 202.6 202.6"),
+                                           (1.8, "1 27 0.41 0.78 0.27 0.2 0.25 0.1 0.12 244.4 244.4"),
+                                           (1.7, "0 0 0 0 0 0 0 0 0 0 0")])
 def test_corner_values_follow_the_supply(tmp_path, vdd, expected):
-    values = benches.render("latch/corners.spi.j2", corners=CORNERS, r_t=244.4)
+    values = benches.render("latch/corners.spi.j2", corners=CORNERS)
+    # R_T is read back as the drop across the load it sets, at 1 mA
     deck = (f"corner values\n.param vdd = {vdd}\n{values}\n"
             "V1 a 0 {vbp}\nV2 b 0 {vbc}\nV3 c 0 {vswl}\nR1 a 0 1\nR2 b 0 1\nR3 c 0 1\n"
-            ".control\nop\nlet pa = v(a)\nlet pb = v(b)\nlet pc = v(c)\n"
-            'echo "values $&latch_corner $&latch_temp $&pa $&pb $&pc $&latch_crossing_limit '
-            '$&latch_vb_rise_limit"\n.endc\n.end\n')
+            "I4 0 d 1m\nR4 d 0 {r_t}\n"
+            ".control\nop\nlet pa = v(a)\nlet pb = v(b)\nlet pc = v(c)\nlet pd = v(d) * 1000\n"
+            'echo "values $&latch_corner $&latch_temp $&pa $&pb $&pc $&latch_crossing_limit_msb '
+            '$&latch_crossing_limit_lsb $&latch_vb_rise_limit_msb $&latch_vb_rise_limit_lsb $&r_t $&pd"\n'
+            ".endc\n.end\n")
     folder = spice.run(deck, tmp_path, name="corners")
     found = [line for line in (folder / "corners.out").read_text().splitlines() if line.startswith("values ")]
     assert len(found) == 1
-    assert [float(word) for word in found[0].split()[1:]] == [float(word) for word in expected.split()]
+    # without a corner ngspice puts a resistor of zero at 1e-12 ohm
+    assert [float(word) for word in found[0].split()[1:]] == pytest.approx([float(word) for word in expected.split()],
+                                                                           abs=1e-9)
     assert not any(math.isnan(float(word)) for word in found[0].split()[1:])
 
 
@@ -354,6 +409,7 @@ def test_clock_to_gate_delay_agrees_with_buffer_and_cell_apart(tmp_path):
     buffer, _, gp_rise, gn_rise, gp_fall, gn_fall = (float(word) for word in found[0])
 
     records = measure.parse((CASES / "tt_dvdd_1.62.txt").read_text())
+    assert records["bias"][0]["r_t"] == pytest.approx(r_t, rel=1e-5)
     rise = records["nominal"][("msb", "rise")][0]
     fall = records["nominal"][("msb", "fall")][0]
     pairs = {"GP, rising data": (rise["delay_gp"], buffer + gp_rise),

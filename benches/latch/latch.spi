@@ -128,7 +128,7 @@ while run < halvings
   if run = 0
     * nominal edges
     meas tran tnow find v(temp) at=e0 > /dev/null
-    echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit $&latch_vb_rise_limit"
+    echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit_msb $&latch_crossing_limit_lsb $&latch_vb_rise_limit_msb $&latch_vb_rise_limit_lsb $&r_t"
     let mid = (top + bottom) / 2
     let cell = 0
     foreach name msb lsb

@@ -22,7 +22,8 @@ RESOLUTION_S = 25e-12
 TEMPERATURE_TOLERANCE_C = 0.01
 
 FIELDS = {
-    "latch_bias": ("corner", "temp", "temp_now", "top", "bottom", "crossing_limit", "vb_rise_limit"),
+    "latch_bias": ("corner", "temp", "temp_now", "top", "bottom", "crossing_limit_msb", "crossing_limit_lsb",
+                   "vb_rise_limit_msb", "vb_rise_limit_lsb", "r_t"),
     "latch_nominal": ("delay_gp", "delay_gn", "crossing", "vb", "vb_peak", "charge"),
     "latch_clock": ("buffer_charge", "buffer_delay"),
     "latch_trial": ("offset", "gp_end", "gn_end", "gp_min", "gp_max", "gn_min", "gn_max"),
@@ -178,6 +179,15 @@ def limit(records, name, figure):
     return value
 
 
+def r_t(records, figure):
+    """R_T at the run's corner in ohm, as the deck loaded the outputs with it."""
+    levels(records, figure)
+    value = _one(records, "bias", figure)["r_t"]
+    if value <= 0:
+        raise MeasureError(figure, f"R_T is {value:g} ohm")
+    return value
+
+
 def margin(records, name, value, figure):
     """A limit minus its figure, where the figure was measured."""
     if value is None:
@@ -207,10 +217,14 @@ def figures(records):
         attempt(f"vb_rise_{cell}_v", lambda cell=cell: max(
             edge["vb_peak"] - edge["vb"]
             for edge in (nominal(records, cell, way, f"vb_rise_{cell}_v") for way in WAYS)))
+        attempt(f"crossing_limit_{cell}_v", lambda cell=cell: limit(
+            records, f"crossing_limit_{cell}", f"crossing_limit_{cell}_v"))
+        attempt(f"vb_rise_limit_{cell}_v", lambda cell=cell: limit(
+            records, f"vb_rise_limit_{cell}", f"vb_rise_limit_{cell}_v"))
         attempt(f"crossing_margin_{cell}_v", lambda cell=cell: margin(
-            records, "crossing_limit", values.get(f"crossing_{cell}_v"), f"crossing_margin_{cell}_v"))
+            records, f"crossing_limit_{cell}", values.get(f"crossing_{cell}_v"), f"crossing_margin_{cell}_v"))
         attempt(f"vb_rise_margin_{cell}_v", lambda cell=cell: margin(
-            records, "vb_rise_limit", values.get(f"vb_rise_{cell}_v"), f"vb_rise_margin_{cell}_v"))
+            records, f"vb_rise_limit_{cell}", values.get(f"vb_rise_{cell}_v"), f"vb_rise_margin_{cell}_v"))
         attempt(f"charge_{cell}_fc", lambda cell=cell: 1e15 * max(
             nominal(records, cell, way, f"charge_{cell}_fc")["charge"] for way in WAYS))
 
@@ -222,8 +236,7 @@ def figures(records):
             gaps += [abs(msb[gate] - lsb[gate]) for gate in ("delay_gp", "delay_gn")]
         return 1e12 * max(gaps)
     attempt("delay_diff_ps", difference)
-    attempt("crossing_limit_v", lambda: limit(records, "crossing_limit", "crossing_limit_v"))
-    attempt("vb_rise_limit_v", lambda: limit(records, "vb_rise_limit", "vb_rise_limit_v"))
+    attempt("r_t_ohm", lambda: r_t(records, "r_t_ohm"))
     attempt("clock_charge_fc", lambda: 1e15 * _one(records, "clock", "clock_charge_fc")["buffer_charge"])
     attempt("clock_buffer_ns", lambda: 1e9 * _one(records, "clock", "clock_buffer_ns")["buffer_delay"])
     return values, errors
