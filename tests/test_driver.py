@@ -249,3 +249,28 @@ def test_a_charge_just_over_the_budget_is_refused():
 def test_a_missing_charge_fails(results):
     with pytest.raises(driver.DriverError):
         driver.full_scale(SimpleNamespace(msb_cells=63, lsb_cells=15), results)
+
+
+# the latch bench's corner values
+
+def corner_entry(corner, avdd, res="typical", temp=27.0):
+    return {"corner": corner, "avdd_v": avdd, "temp_c": temp, "res": res, "vbp_v": 0.4, "vbc_v": 0.8,
+            "vswl_v": 0.27, "crossing_limit_v": {"msb": 0.30, "lsb": 0.35},
+            "vb_rise_limit_v": {"msb": 0.25, "lsb": 0.30}}
+
+
+def test_bench_corners_take_each_corner_and_its_own_r_t():
+    resistors = SimpleNamespace(r_t_at=lambda res, temp: {"low": 200.0, "typical": 244.0}[res])
+    text = latch.bench_corners({"crossings": [corner_entry("tt", 1.8), corner_entry("", 1.62),
+                                              corner_entry("ss_cold", 1.62, "low", -40.0)]}, resistors)
+    assert "* 1 tt, 2 ss_cold" in text
+    assert "latch_corner == 1 ? 244.0 : latch_corner == 2 ? 200.0" in text
+    assert "latch_crossing_limit_lsb = {latch_corner == 1 ? 0.35" in text
+
+
+@pytest.mark.parametrize("crossings", [[corner_entry("tt", 1.8), corner_entry("ss_cold", 1.8)],
+                                       [corner_entry("", 1.8)]])
+def test_bench_corners_need_one_supply_per_corner(crossings):
+    resistors = SimpleNamespace(r_t_at=lambda res, temp: 244.0)
+    with pytest.raises(latch.LatchSizeError, match="supplies of their own"):
+        latch.bench_corners({"crossings": crossings}, resistors)
