@@ -10,7 +10,7 @@ buffer's stages follow the clock inputs of every cell at a fixed fan-out.
 import math
 from dataclasses import asdict, dataclass
 
-from nilstar import kit
+from nilstar import benches, kit
 
 LENGTH_UM = 0.15
 # latch and clock inputs
@@ -106,8 +106,6 @@ CORNERS_FILE = "latch_corners.spi"
 def bench_corners(headroom, resistors):
     """The latch bench's bias, R_T and limits at each corner of the specification, as a deck include, from
     the headroom step's summary (headroom_report.summary) and the resistor choice."""
-    from nilstar import benches
-
     corners = []
     for entry in headroom["crossings"]:
         if not entry["corner"]:

@@ -7,8 +7,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from nilstar import driver, latch, netlist, windows
+from nilstar import driver, kit, latch, netlist, spice, windows
 from nilstar.headroom import SwitchSize
+from nilstar.windows import highest_output, node_voltages
 
 from conftest import ROOT
 
@@ -195,9 +196,6 @@ def test_crossing_limit_against_a_second_simulation(dac10_plan, tmp_path):
     """At the tightest crossing, an MSB switch on half its cell's current with its gate at VSWL plus the
     crossing limit (both gates there) must put V_B at the window's top, or a little below it: the limit
     takes V_SG(I/2) at V_B,target's body bias, where the threshold sits higher than at the top."""
-    from nilstar import kit, spice
-    from nilstar.windows import highest_output, node_voltages
-
     target = dac10_plan.evaluation.target_v
     row = min(dac10_plan.evaluation.rows, key=lambda row: windows.gate_limits(row, target)["msb"]["crossing_v"])
     crossing, switch = row["crossing"], dac10_plan.switch

@@ -1,4 +1,4 @@
-latch second opinion: clock buffer into a hand-figure load, then the MSB cell from an ideal clock ramp
+nilstar latch second opinion: clock buffer into a hand-figure load, then the MSB cell from an ideal clock ramp
 * {{ header }}
 .lib {{ library }} {{ process }}
 .option temp={{ temp }} reltol=1e-4 method=gear
