@@ -22,6 +22,7 @@ from nilstar.layout.tech import LayoutError
 COLUMN_PITCH = 460
 COLUMN_INSET = 250          # first column's centre from a slot's left edge
 COLUMN_WIDTH = 230
+STRAPPED_COLUMN = 320
 TRACK_PITCH = 510
 TRACK_WIDTH = 370           # holds the met2 pad of via1 and via2
 RISER_PITCH = 690
@@ -34,6 +35,7 @@ WELL_PAST_TAP = 180
 # well of the same net overlaps them
 WELL_PAST_SIDE = 200
 DEVICE_FROM_RAIL = 800      # diffusion edge from a rail's centre
+BAR_REACH = 900             # a device's gate bar and pads past its diffusion, toward the tracks
 ROW_GAP = 170               # between the gate bars of the two device rows
 SLOT_SPACE = 270            # diffusion space across a slot edge
 SLOT_EXTRA = 40
@@ -179,7 +181,7 @@ def split(slots, count, width_of):
 
 def _side_height(devices, finger_max):
     heights = [device_height(device, finger_max) for device in devices]
-    return 2 * DEVICE_FROM_RAIL + max(heights) if heights else RAIL_HALF
+    return DEVICE_FROM_RAIL + BAR_REACH + max(heights) if heights else RAIL_HALF
 
 
 def min_height(row):
@@ -227,6 +229,24 @@ def _tracks(intervals):
             ends.append(x1)
             assigned[net] = len(ends) - 1
     return assigned
+
+
+def _straps(device, params, origin, wires):
+    """Roles whose li a device doubles in met1: those no column of another net, nor its via1 pad
+    (as wide as a strapped column), comes near."""
+    space = tech.load().rules["m1_space"]
+    aside = space + (STRAPPED_COLUMN - COLUMN_WIDTH) // 2
+    roles = {"S": device.s, "D": device.d}
+    chosen = []
+    for role, boxes in _mos().strap_boxes(params).items():
+        clear = True
+        for box in boxes:
+            x0, y0, x1, y1 = box[0] + origin[0], box[1] + origin[1], box[2] + origin[0], box[3] + origin[1]
+            clear = clear and all(net == roles[role] or wire[2] + aside <= x0 or wire[0] >= x1 + aside
+                                  or wire[3] + space <= y0 or wire[1] >= y1 + space for net, wire in wires)
+        if clear:
+            chosen.append(role)
+    return tuple(chosen)
 
 
 def riser_grid(width):
@@ -370,6 +390,7 @@ def _place(block, width):
         base, height = geometry[index]
         substrate_low = row.bottom == SUBSTRATE
         for slot, x, slot_w, columns, xs in placed:
+            drawn = []
             for device in slot.devices():
                 low = (device.kind == "n") == substrate_low
                 nf = fingers(device, row.finger_max)
@@ -383,15 +404,26 @@ def _place(block, width):
                 own = {role: [value - dx for value in values] for role, values in own.items()}
                 params["columns"] = own
                 dy = base + DEVICE_FROM_RAIL if low else base + height - DEVICE_FROM_RAIL - int(box[1][1])
-                instances.append(("mos", device.name, params, (dx, dy)))
                 pads = _mos().pins(params)
+                wires = []
                 for role, net in needs:
                     pad = pads[f"{role}0"].xy + np.array([dx, dy])
                     track_y = tracks[(index, net)][0]
                     column_x = xs[net]
                     y0 = min(pad[0][1], track_y - 130)
                     y1 = max(pad[1][1], track_y + 130)
-                    shapes.append(("M1", (column_x - COLUMN_WIDTH // 2, y0, column_x + COLUMN_WIDTH // 2, y1)))
+                    wires.append((role, net, (column_x - COLUMN_WIDTH // 2, y0, column_x + COLUMN_WIDTH // 2, y1)))
+                drawn.append((device, params, (dx, dy), wires))
+            wires = [(net, box) for _, _, _, own_wires in drawn for _, net, box in own_wires]
+            for device, params, (dx, dy), own_wires in drawn:
+                params["straps"] = _straps(device, params, (dx, dy), wires)
+                instances.append(("mos", device.name, params, (dx, dy)))
+                for role, _, box in own_wires:
+                    # as wide as the via1 pad, so a track just past the strap leaves no notch
+                    if role in params["straps"]:
+                        middle = (box[0] + box[2]) // 2
+                        box = (middle - STRAPPED_COLUMN // 2, box[1], middle + STRAPPED_COLUMN // 2, box[3])
+                    shapes.append(("M1", box))
             for net, column_x in xs.items():
                 shapes.append(("via1", (column_x, tracks[(index, net)][0])))
 

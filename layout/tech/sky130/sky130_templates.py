@@ -169,16 +169,22 @@ class Ptap(Ntap):
     cellname, diffusion, contact_type = "ptap", "psubdiff", "psubdiffcont"
 
 
+# a poly contact's nitride cut (npc) past its edge, plus half the cut's spacing
+NPC_REACH = 100 + 85 + 135
+
+
 class Mos:
     """nfet_01v8, pfet_01v8 or pfet_01v8_lvt in fingers with vertical gates.
 
     Parameters: kind ("n" or "p"), lvt, w (total width), l, nf (fingers), toward ("top" or
     "bottom"), columns ({"S", "D", "G": x of each contact to met1}) and tie ({"S" or "D":
-    distance from the diffusion to the centre of the tap's li}). The origin is the lower-left
-    corner of the diffusion. Fingers alternate source and drain contacts from the left. The
-    gate bar, the drain strap and their met1 pads face `toward`; the source strap faces the
-    tap, and a tied terminal's contacts run in li to the tap instead. A width that does not
-    split evenly is drawn as two islands whose fingers differ by one grid step.
+    distance from the diffusion to the centre of the tap's li}) and straps (the roles whose li
+    strap is doubled in met1). The origin is the lower-left corner of the diffusion. Fingers
+    alternate source and drain contacts from the left. The gate bar, the drain strap and their
+    met1 pads face `toward`; the source strap faces the tap, and a tied terminal's contacts
+    run in li and met1 to the tap instead. The gate bar is contacted over every source and
+    drain contact and strapped in li, so no gate current runs far in poly. A width that does
+    not split evenly is drawn as two islands whose fingers differ by one grid step.
     """
 
     def __init__(self, rules, step, via):
@@ -221,14 +227,15 @@ class Mos:
         li = rules["li_space"]
         over = rules["li_enclose"] - rules["licon_diff_enclose"]
         strap = (over + li, over + li + rules["li_width"])
-        contact_bottom = strap[1] + li
+        # the gate pads keep a met1 space from a met1 drain strap
+        contact_bottom = strap[1] + li + self.via["top"][2]
         contact = (contact_bottom, contact_bottom + rules["licon"])
         bar = (contact[0] - rules["licon_poly_enclose"], contact[1] + rules["licon_poly_enclose"])
         return {"over": over, "strap": strap, "contact": contact, "bar": bar,
                 "pad": rules["licon"] // 2 + self.via["top"][2]}
 
     def defaults(self, params):
-        merged = {"lvt": False, "toward": "top", "columns": {}, "tie": {}}
+        merged = {"lvt": False, "toward": "top", "columns": {}, "tie": {}, "straps": ()}
         merged.update(params)
         return merged
 
@@ -265,10 +272,20 @@ class Mos:
             shapes.append(("poly", x0, -rules["poly_endcap"], x1,
                            bar_top if gate_columns else island + rules["poly_endcap"]))
             shapes.append((channel, x0, 0, x1, island))
+        # a device of one finger keeps its single contacts, whose resistance is small beside its own
+        many = len(gates) > 1
+        bar_contacts = contacts if many else []
         if gate_columns:
-            left = min([gates[0][0]] + [c - half - rules["licon_poly_enclose_side"] for c in gate_columns])
-            right = max([gates[-1][1]] + [c + half + rules["licon_poly_enclose_side"] for c in gate_columns])
-            shapes.append(("poly", left, height + at["bar"][0], right, bar_top))
+            side = half + rules["licon_poly_enclose_side"]
+            centres = [(x0 + x1) // 2 for x0, x1, _, _ in bar_contacts] + list(gate_columns)
+            left = min([gates[0][0]] + [c - side for c in centres])
+            right = max([gates[-1][1]] + [c + side for c in centres])
+            bar = (height + at["bar"][0], height + at["bar"][1])
+            shapes.append(("poly", left, bar[0], right, bar[1]))
+            for x0, x1, _, _ in bar_contacts:
+                shapes.append(("polycont", x0, height + at["contact"][0], x1, height + at["contact"][1]))
+            if many:
+                shapes.append(("locali", left, bar[0], right, bar[1]))
 
         contact_layer = diffusion + "c"
         straps = {}
@@ -285,6 +302,7 @@ class Mos:
             shapes.append(("locali", x0, bottom, x1, top))
             straps.setdefault(role, []).append((x0, x1))
 
+        strap_boxes = {}
         levels = {"S": (-at["strap"][1], -at["strap"][0]),
                   "D": (height + at["strap"][0], height + at["strap"][1])}
         for role, (y0, y1) in levels.items():
@@ -293,6 +311,30 @@ class Mos:
             spans = straps[role] + [(c - half, c + half) for c in columns.get(role, [])]
             if len(spans) > 1:
                 shapes.append(("locali", min(s[0] for s in spans), y0, max(s[1] for s in spans), y1))
+            if not many:
+                continue
+            middle = (y0 + y1) // 2
+            grow = rules["m1_enclose_mcon"]
+            strap_boxes[role] = [(min(s[0] for s in spans) - grow, middle - half - self.via["top"][1],
+                                  max(s[1] for s in spans) + grow, middle + half + self.via["top"][1])]
+            if role in params["straps"]:
+                # a column's own via stands in for any contact's via too near it
+                reach = rules["mcon"] + rules["mcon_space"]
+                for x0, x1 in straps[role]:
+                    if all(abs((x0 + x1) // 2 - c) >= reach for c in columns.get(role, [])):
+                        shapes.append(("viali", x0, y0, x1, y1))
+                shapes.append(("M1", *strap_boxes[role][0]))
+
+        # tied contacts: a via on each contact and met1 down to the rail beside the li
+        low = rules["licon_diff_enclose"]
+        for x0, x1, role, island in bar_contacts:
+            if role in tie:
+                grow = self.via["top"][1]
+                box = (x0 - grow, -tie[role], x1 + grow, low + rules["licon"] + rules["m1_enclose_mcon"])
+                strap_boxes.setdefault(role, []).append(box)
+                if role in params["straps"]:
+                    shapes.append(("viali", x0, low, x1, low + rules["licon"]))
+                    shapes.append(("M1", *box))
 
         pad = at["pad"]
         for role, xs in columns.items():
@@ -302,14 +344,17 @@ class Mos:
                 y0, y1 = levels[role]
             middle = (y0 + y1) // 2
             for index, c in enumerate(xs):
-                if role == "G":
+                # a pad's own contact only where its nitride cut stays clear of the bar's contacts
+                if role == "G" and all(abs(c - (x0 + x1) // 2) >= 2 * NPC_REACH
+                                       for x0, x1, _, _ in bar_contacts):
                     shapes.append(("polycont", c - half, y0, c + half, y1))
+                if role == "G":
                     shapes.append(("locali", c - half - rules["li_enclose"], y0, c + half + rules["li_enclose"], y1))
                 shapes.append(("viali", c - half, y0, c + half, y1))
                 box = (c - half - self.via["top"][1], middle - pad, c + half + self.via["top"][1], middle + pad)
                 shapes.append(("M1", *box))
                 pads[f"{role}{index}"] = box
-        return shapes, pads, height
+        return shapes, pads, height, strap_boxes
 
     def _flip(self, box, params, height):
         if self.defaults(params)["toward"] == "top":
@@ -318,14 +363,20 @@ class Mos:
         return (x0, height - y1, x1, height - y0)
 
     def pins(self, params):
-        shapes, pads, height = self._boxes(params)
+        shapes, pads, height, _ = self._boxes(params)
         return {name: _pin(name, "M1", *self._flip(box, params, height)) for name, box in pads.items()}
+
+    def strap_boxes(self, params):
+        """{role: [met1 box]} of every strap or tie the device can draw in met1, whether drawn or not."""
+        _, _, height, boxes = self._boxes(params)
+        return {role: [self._flip(box, params, height) for box in role_boxes] for role, role_boxes in boxes.items()}
+
 
     def generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
         params = self.defaults(params)
         if params["toward"] not in ("top", "bottom") or params["kind"] not in ("n", "p"):
             raise ValueError(f"toward {params['toward']!r} or kind {params['kind']!r} is not known")
-        shapes, pads, height = self._boxes(params)
+        shapes, pads, height, _ = self._boxes(params)
         elements = {}
         for index, (layer, *box) in enumerate(shapes):
             elements[f"{layer}{index}"] = _rect(layer, *self._flip(box, params, height))
@@ -369,8 +420,11 @@ class Via:
 
 
 def _template(name, primitive):
-    return UserDefinedTemplate(name=name, bbox_func=primitive.bbox, pins_func=primitive.pins,
-                               generate_func=primitive.generate)
+    template = UserDefinedTemplate(name=name, bbox_func=primitive.bbox, pins_func=primitive.pins,
+                                   generate_func=primitive.generate)
+    if hasattr(primitive, "strap_boxes"):
+        template.strap_boxes = primitive.strap_boxes
+    return template
 
 
 def load_templates(params=None):
