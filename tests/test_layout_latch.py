@@ -12,7 +12,7 @@ from nilstar import latch as latch_sizing
 from nilstar import layout, netlist
 from nilstar.headroom import SwitchSize
 from nilstar.layout import latch as latch_layout
-from nilstar.layout import magic, rows, tech
+from nilstar.layout import magic, parasitics, rows, tech
 from nilstar.layout.rows import Device, Row, Slot
 from nilstar.layout.tech import LayoutError
 
@@ -168,6 +168,8 @@ def test_cells_pass_drc_lvs_and_extraction(tmp_path, name, switch):
     for check in ("drc", "lvs", "pex"):
         items = {item["name"]: item["status"] for item in report["checks"][check]["items"]}
         assert items == {cell: "pass" for cell in cells}, (check, output)
+    extracted = parasitics.read(tmp_path / "build" / "signoff" / "cells" / "netlists" / f"{name}_clkbuf.spice")
+    assert parasitics.misses(extracted, parasitics.CLOCK_BUFFER_BOUNDS) == []
 
 
 def test_a_latch_placed_on_other_nets_is_refused(monkeypatch):
@@ -181,3 +183,47 @@ def test_a_latch_placed_on_other_nets_is_refused(monkeypatch):
     switch = DESIGNS["dac10"]
     with pytest.raises(LayoutError, match="swlatch_lsb must hold the latch once"):
         latch_layout.plan("dac10", switch, latch_sizing.size_latch(switch, LATCHES))
+
+
+def test_terminal_resistance_of_a_hand_worked_net():
+    text = (CASES / "net_pieces.spice").read_text()
+    # C3: 200 + 600 || 600 between the second and third gates; CK: one piece of 1k
+    assert parasitics.terminal_resistance(text, "C3") == pytest.approx(500.0)
+    assert parasitics.terminal_resistance(text, "CK") == pytest.approx(1000.0)
+
+
+def test_terminal_resistance_in_either_line_order():
+    lines = (CASES / "net_pieces.spice").read_text().splitlines()
+    for order in (lines, lines[:2] + lines[2:-1][::-1] + lines[-1:]):
+        assert parasitics.terminal_resistance("\n".join(order), "C3") == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("net", sorted(parasitics.CLOCK_BUFFER_BOUNDS))
+def test_clock_buffer_bound_just_past(net):
+    bound = parasitics.CLOCK_BUFFER_BOUNDS[net]
+
+    def two_ends(ohms):
+        return (f"X1 {net}__a G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                f"X2 {net}__b G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                f"R1 {net}__a {net}__b {ohms}\n")
+
+    assert parasitics.misses(two_ends(bound * 0.999), {net: bound}) == []
+    assert [miss[0] for miss in parasitics.misses(two_ends(bound * 1.001), {net: bound})] == [net]
+
+
+@pytest.mark.parametrize("text, net", [
+    ("X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR1 B B__x ohm\n", "B"),
+    ("X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR1 B\n", "B"),
+    ("X1 A B__1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+     "X2 A B__2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "B"),
+    ("X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "C3"),
+    ("", "CK"),
+], ids=["garbled value", "no value", "pieces apart", "no such net", "empty"])
+def test_terminal_resistance_refuses(text, net):
+    with pytest.raises(parasitics.ParasiticsError):
+        parasitics.terminal_resistance(text, net)
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(parasitics.ParasiticsError):
+        parasitics.read(tmp_path / "dac10_clkbuf.spice")
