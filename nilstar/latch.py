@@ -1,7 +1,7 @@
 """Sizes of the switch latch, its driver and the clock buffer.
 
-The latch is a static master-slave flip-flop of near-minimum devices on DVDD, the same in every
-design. The driver is a cross-coupled pair of NOR gates whose pull-downs return to VSWL: an
+The latch is a static master-slave flip-flop on DVDD, the same in every design, at twice the
+minimum width because the extracted wiring of minimum devices doubled its delay. The driver is a cross-coupled pair of NOR gates whose pull-downs return to VSWL: an
 output rises only once the other has fallen, so both switches conduct through a transition and
 the gates cross close to VSWL. Its widths follow the MSB switch's gate area, and the clock
 buffer's stages follow the clock inputs of every cell at a fixed fan-out.
@@ -14,18 +14,22 @@ from nilstar import benches, kit
 
 LENGTH_UM = 0.15
 # latch and clock inputs
-LOGIC_N_W_UM = 0.42
-LOGIC_P_W_UM = 0.84
-# data delay: long-channel inverters, one for each clock buffer stage, so the data reaches the
-# latch after the clock does at every corner and the hold time at the pins stays below zero
+LOGIC_N_W_UM = 0.84
+LOGIC_P_W_UM = 1.68
+# data delay: long-channel inverters, so the data reaches the latch after the clock does at every
+# corner and the hold time at the pins stays below zero; two leave the extracted cells 0.37 to
+# 1.0 ns of hold and keep setup under 2 ns, where four took setup to 2.2 ns at ss_cold
 DELAY_N_W_UM = 0.42
 DELAY_P_W_UM = 0.42
 DELAY_L_UM = 0.5
+DELAY_STAGES = 2
 # driver pull-down width per um^2 of MSB switch gate; 4 um for the 13.9 um^2 gate of dac10
 PULLDOWN_PER_GATE_AREA = 0.29
 # the NOR's other pull-down only holds an output low between edges
 HOLD_W_UM = 0.42
 FANOUT = 4
+# the pre-driver sits on the clock-to-gate path, so it takes a lower fan-out
+PREDRIVER_FANOUT = 2
 P_TO_N = 2
 # clock wiring of two rows of switch-latch cells, besides the clock inputs, for the buffer's
 # last stage
@@ -67,9 +71,10 @@ def _width(value):
 
 
 def clock_stages(cells):
-    """Inverter stages of the clock buffer for cells latch clock inputs and their wiring, an even
+    """Inverter stages of the clock buffer for the clock inputs of cells latches and their wiring, an even
     count so the buffer does not invert, each FANOUT times the one before it."""
-    load = cells * (LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM + CLOCK_WIRE_F
+    # a latch's CK drives its first clock-phase inverter and the slave's pass nfet
+    load = cells * (2 * LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM + CLOCK_WIRE_F
     first = (LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM
     count = max(2, math.ceil(math.log(load / first) / math.log(FANOUT)))
     count += count % 2
@@ -90,11 +95,11 @@ def size_latch(switch, cells, pullup_ratio=1.0):
         raise LatchSizeError(f"{cells} latches on the clock buffer")
     pulldown = _width(PULLDOWN_PER_GATE_AREA * switch.msb_w * switch.length)
     pullup = _width(pullup_ratio * pulldown)
-    predriver = _width((pulldown + pullup) / (FANOUT * (1 + P_TO_N)))
+    predriver = _width((pulldown + pullup) / (PREDRIVER_FANOUT * (1 + P_TO_N)))
     stages = clock_stages(cells)
     return LatchSize(length=LENGTH_UM, logic_n_w=LOGIC_N_W_UM, logic_p_w=LOGIC_P_W_UM,
                      delay_n_w=DELAY_N_W_UM, delay_p_w=DELAY_P_W_UM, delay_l=DELAY_L_UM,
-                     delay_stages=len(stages), predriver_n_w=predriver,
+                     delay_stages=DELAY_STAGES, predriver_n_w=predriver,
                      predriver_p_w=kit.snap(P_TO_N * predriver), pulldown_w=pulldown, hold_w=HOLD_W_UM,
                      pullup_w=pullup, clock_stages=stages)
 

@@ -126,7 +126,7 @@ def test_driver_widths_follow_the_switch_gate():
 def test_clock_buffer_is_even_and_reaches_its_load():
     stages = latch.clock_stages(78)
     assert len(stages) % 2 == 0
-    load = 78 * (latch.LOGIC_N_W_UM + latch.LOGIC_P_W_UM) * latch.GATE_F_PER_UM + latch.CLOCK_WIRE_F
+    load = 78 * (2 * latch.LOGIC_N_W_UM + latch.LOGIC_P_W_UM) * latch.GATE_F_PER_UM + latch.CLOCK_WIRE_F
     last = sum(stages[-1]) * latch.GATE_F_PER_UM
     # the last stage drives its load at about the fan-out of the others
     assert 0.5 * latch.FANOUT < load / last < 2 * latch.FANOUT

@@ -352,6 +352,11 @@ def test_clock_inputs_are_the_latchs_own():
         theirs = re.search(rf"^{name} (\S+ \S+ \S+ \S+ \S+) w=([\d.]+) l=([\d.]+)", latch, re.M)
         assert ours and theirs, name
         assert ours.groups() == theirs.groups()
+    # the slave's pass nfet takes CK on its gate in both, and its size
+    ours = re.search(r"^XNT3 \S+ CK \S+ VSS (\S+) w={count \* ([\d.]+)} l=([\d.]+)", model, re.M)
+    theirs = re.search(r"^XNT3 \S+ CK \S+ VSS (\S+) w=([\d.]+) l=([\d.]+)", latch, re.M)
+    assert ours and theirs
+    assert ours.groups() == theirs.groups()
 
 
 # the MSB limit lies below the LSB limit at one corner and above it at the other

@@ -1,6 +1,5 @@
 latch bench: clock buffer and its load, the MSB and LSB switch-latch cells over their units
-* DVDD follows AVDD where a row's at does not set it
-.param dvdd = {vdd}
+* DVDD comes from the rows' at (dvdd), never from AVDD; a run without it stops on the undefined parameter
 .param x0 = 0 x1 = 0 x2 = 0 x3 = 0 x4 = 0 x5 = 0 x6 = 0 x7 = 0
 
 * values
@@ -34,11 +33,13 @@ CWF CK 0 {c_wire / 2}
 XOTHER CK DVDD 0 clock_inputs count={others}
 
 .subckt clock_inputs CK DVDD VSS count=1
-* count inputs in parallel, as fingers of one device each
-XNC1 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.42} l=0.15 nf={count}
-XPC1 CKB CK DVDD DVDD sky130_fd_pr__pfet_01v8 w={count * 0.84} l=0.15 nf={count}
-XNC2 CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.42} l=0.15 nf={count}
-XPC2 CKI CKB DVDD DVDD sky130_fd_pr__pfet_01v8 w={count * 0.84} l=0.15 nf={count}
+* count inputs in parallel, as fingers of one device each: the clock-phase inverters and the slave's
+* pass nfet, whose source and drain sit on logic levels in a latch and on VSS here
+XNC1 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.84} l=0.15 nf={count}
+XPC1 CKB CK DVDD DVDD sky130_fd_pr__pfet_01v8 w={count * 1.68} l=0.15 nf={count}
+XNC2 CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.84} l=0.15 nf={count}
+XPC2 CKI CKB DVDD DVDD sky130_fd_pr__pfet_01v8 w={count * 1.68} l=0.15 nf={count}
+XNT3 VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w={count * 0.84} l=0.15 nf={count}
 .ends clock_inputs
 
 * data: trials at e1, e3, e5 and e7 with their own offsets, then a nominal rise and fall at e9 and e10
@@ -130,6 +131,8 @@ while run < halvings
     meas tran tnow find v(temp) at=e0 > /dev/null
     echo "latch_bias $&latch_corner $&latch_temp $&tnow $&top $&bottom $&latch_crossing_limit_msb $&latch_crossing_limit_lsb $&latch_vb_rise_limit_msb $&latch_vb_rise_limit_lsb $&r_t"
     let mid = (top + bottom) / 2
+    * CLK and CK swing from VSS to DVDD, the gates from VSWL
+    let clkmid = top / 2
     let cell = 0
     foreach name msb lsb
       if cell = 0
@@ -149,11 +152,11 @@ while run < halvings
         let from = at - period / 4
         let to = at + period / 2
         if edge = 9
-          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
-          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
+          meas tran dp trig v(clk) val=$&clkmid td=$&from rise=1 targ v($gp) val=$&mid td=$&from fall=1 > /dev/null
+          meas tran dn trig v(clk) val=$&clkmid td=$&from rise=1 targ v($gn) val=$&mid td=$&from rise=1 > /dev/null
         else
-          meas tran dp trig v(clk) val=$&mid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
-          meas tran dn trig v(clk) val=$&mid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
+          meas tran dp trig v(clk) val=$&clkmid td=$&from rise=1 targ v($gp) val=$&mid td=$&from rise=1 > /dev/null
+          meas tran dn trig v(clk) val=$&clkmid td=$&from rise=1 targ v($gn) val=$&mid td=$&from fall=1 > /dev/null
         end
         meas tran vx find v($gp) when v($gp)=v($gn) td=$&at cross=1 > /dev/null
         meas tran vb find v($nb) at=$&at > /dev/null
@@ -167,7 +170,7 @@ while run < halvings
     let from = e0 + 9 * period - period / 4
     let to = from + period
     meas tran clock integ i(vdclk) from=$&from to=$&to > /dev/null
-    meas tran buffer trig v(clk) val=$&mid td=$&from rise=1 targ v(ck) val=$&mid td=$&from rise=1 > /dev/null
+    meas tran buffer trig v(clk) val=$&clkmid td=$&from rise=1 targ v(ck) val=$&clkmid td=$&from rise=1 > /dev/null
     echo "latch_clock $&clock $&buffer"
     option reltol=$&tolerance
   end

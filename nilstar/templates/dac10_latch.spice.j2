@@ -24,12 +24,12 @@ XP{{ name }} {{ a }} {{ on_low }} {{ b }} DVDD sky130_fd_pr__pfet_01v8 w={{ latc
 {{- inv("M2", "M2", "M3", latch.logic_n_w, latch.logic_p_w, latch.length) }}
 {{- gate("T2", "M3", "M1", "CKI", "CKB") }}
 * slave, open while CK is high
-{{- gate("T3", "M2", "S1", "CKI", "CKB") }}
+{{- gate("T3", "M2", "S1", "CK", "CKB") }}
 {{- inv("S1", "S1", "S2", latch.logic_n_w, latch.logic_p_w, latch.length) }}
 {{- inv("S2", "S2", "S3", latch.logic_n_w, latch.logic_p_w, latch.length) }}
 {{- gate("T4", "S3", "S1", "CKB", "CKI") }}
-* pre-driver: A follows the data, B its complement
-{{- inv("A", "S3", "A", latch.predriver_n_w, latch.predriver_p_w, latch.length) }}
+* pre-driver: A follows the data straight from the slave's node, a stage ahead of B, its complement
+{{- inv("A", "S1", "A", latch.predriver_n_w, latch.predriver_p_w, latch.length) }}
 {{- inv("B", "S2", "B", latch.predriver_n_w, latch.predriver_p_w, latch.length) }}
 * driver: GP = NOR(A, GN), GN = NOR(B, GP), pulled down to VSWL
 XNGA GP A VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.pulldown_w }} l={{ latch.length }}
