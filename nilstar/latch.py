@@ -70,11 +70,16 @@ def _width(value):
     return max(kit.snap(value), LOGIC_N_W_UM)
 
 
+def clock_load_f(cells):
+    """The clock buffer's load: each latch's CK drives its first clock-phase inverter and the slave's
+    pass nfet, and the rows' wiring adds CLOCK_WIRE_F."""
+    return cells * (2 * LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM + CLOCK_WIRE_F
+
+
 def clock_stages(cells):
     """Inverter stages of the clock buffer for the clock inputs of cells latches and their wiring, an even
     count so the buffer does not invert, each FANOUT times the one before it."""
-    # a latch's CK drives its first clock-phase inverter and the slave's pass nfet
-    load = cells * (2 * LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM + CLOCK_WIRE_F
+    load = clock_load_f(cells)
     first = (LOGIC_N_W_UM + LOGIC_P_W_UM) * GATE_F_PER_UM
     count = max(2, math.ceil(math.log(load / first) / math.log(FANOUT)))
     count += count % 2

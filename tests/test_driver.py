@@ -126,7 +126,9 @@ def test_driver_widths_follow_the_switch_gate():
 def test_clock_buffer_is_even_and_reaches_its_load():
     stages = latch.clock_stages(78)
     assert len(stages) % 2 == 0
-    load = 78 * (2 * latch.LOGIC_N_W_UM + latch.LOGIC_P_W_UM) * latch.GATE_F_PER_UM + latch.CLOCK_WIRE_F
+    # 78 clock inputs of 0.84 + 1.68 um and a pass nfet of 0.84 um at 1.5 fF/um, and 100 fF of wire
+    load = latch.clock_load_f(78)
+    assert load == pytest.approx(78 * 3.36 * 1.5e-15 + 100e-15)
     last = sum(stages[-1]) * latch.GATE_F_PER_UM
     # the last stage drives its load at about the fan-out of the others
     assert 0.5 * latch.FANOUT < load / last < 2 * latch.FANOUT

@@ -401,7 +401,7 @@ def test_clock_to_gate_delay_agrees_with_buffer_and_cell_apart(tmp_path):
     assert (build / "headroom.json").is_file() and (build / "resistors.json").is_file(), "run make first"
     tt = next(row for row in json.loads((build / "headroom.json").read_text())["crossings"] if row["corner"] == "tt")
     r_t = json.loads((build / "resistors.json").read_text())["r_t_ohm"]
-    load = 78 * (latch.LOGIC_N_W_UM + latch.LOGIC_P_W_UM) * latch.GATE_F_PER_UM + latch.CLOCK_WIRE_F
+    load = latch.clock_load_f(78)
     cells = "".join((ROOT / "netlist" / f"dac10_{name}.spice").read_text()
                     for name in ("clkbuf", "latch", "swlatch_msb", "unit", "quad"))
     deck = benches.render("latch/second.spice.j2", library=kit.model_library(), process="tt", temp=27,
@@ -413,7 +413,7 @@ def test_clock_to_gate_delay_agrees_with_buffer_and_cell_apart(tmp_path):
     assert len(found) == 1
     buffer, _, gp_rise, gn_rise, gp_fall, gn_fall = (float(word) for word in found[0])
 
-    records = measure.parse((CASES / "tt_dvdd_1.62.txt").read_text())
+    records = measure.parse((CASES / "tt_dvdd_1.62_current.txt").read_text())
     assert records["bias"][0]["r_t"] == pytest.approx(r_t, rel=1e-5)
     rise = records["nominal"][("msb", "rise")][0]
     fall = records["nominal"][("msb", "fall")][0]

@@ -42,14 +42,14 @@ RN OUTN 0 {{ r_t }}
 let clocked = 0
 let ramptime = 0
 let mid = {{ dvdd }} / 2
-let low = {{ dvdd }} * 0.2
-let high = {{ dvdd }} * 0.8
+let high = {{ dvdd }} * 0.9
 let stop = {{ t_first }} + 2.5 * {{ period }}
 tran 1n $&stop
 meas tran buffer trig v(clk) val=$&mid rise=1 targ v(ck) val=$&mid rise=1 > /dev/null
-meas tran ckslew trig v(ck) val=$&low rise=1 targ v(ck) val=$&high rise=1 > /dev/null
-* a linear ramp spends 60 % of its time between 20 and 80 %
-let ramptime = ckslew / 0.6
+meas tran ckslew trig v(ck) val=$&mid rise=1 targ v(ck) val=$&high rise=1 > /dev/null
+* the slave's pass nfet takes CK itself, so the ramp follows the upper half of the buffer's edge,
+* from 50 to 90 %, where a linear ramp spends 40 % of its time
+let ramptime = ckslew / 0.4
 let clocked = buffer
 alterparam slew = $&ramptime
 reset
