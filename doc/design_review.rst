@@ -278,7 +278,9 @@ on level from VSS to VSWL.
        limit ``nilstar headroom`` prints, and the latch bench's crossing and
        V_B rise rows at the specification's corners on the extracted cells.
      - Done. The limit is 125.7 mV at the tightest crossing, and the gates
-       cross at most 57.0 mV above VSWL there (DVDD 1.98 V, MSB cell).
+       cross at most 51.6 mV above VSWL there (DVDD 1.98 V, MSB cell, ``nilstar
+       size`` at commit ebcc3c0). The extracted cells keep 62 mV of margin at
+       the specification's corners (``signoff run`` at commit 8d3b77d).
    * - 13
      - V_SG of the switch was taken with the gate at VSS, where V_B is near
        0.45 V, so the body effect was overstated.
@@ -542,8 +544,8 @@ The core's budget
 -----------------
 
 The plan's third round, before the core, worked the CI budget of the whole block
-on two cores. Finding 17 is taken in the step that cut Release 1's part of CI;
-findings 14 to 16 and 18 belong to the latch and bias steps.
+on two cores. Finding 17 is taken in the step that cut Release 1's part of CI and
+finding 16 in the latch step; findings 14, 15 and 18 belong to the bias step.
 
 .. list-table::
    :header-rows: 1
@@ -554,6 +556,18 @@ findings 14 to 16 and 18 belong to the latch and bias steps.
      - Fix
      - Covered by
      - State
+   * - 16
+     - One buffer drives 78 latch clock inputs and two rows of wire, so its
+       insertion delay (0.3 to 0.6 ns) would make the hold time at the pins
+       positive with undelayed data, and a bench of one cell without that load
+       would pass while the sfdr and settling benches race.
+     - Each latch delays its data by two long-channel inverters, and the latch
+       bench carries the clock buffer with every clock input and the wire.
+     - The latch bench's setup and hold rows at every corner with DVDD at both
+       ends, on the extracted cells.
+     - Done. Hold is -0.39 to -0.88 ns and setup 0.56 to 1.66 ns on the
+       extracted cells (``signoff run`` at commit 8d3b77d). The buffer takes
+       0.29 to 0.45 ns there.
    * - 17
      - On two cores the block's benches and faults add up to about 71 minutes
        (63 with the plan's levers) against the 48 left after Release 1's part,
@@ -796,8 +810,8 @@ reported four cases.
        ``::test_full_scale_charge_takes_the_largest_step_in_either_order`` and
        ``::test_dac10_gates_cross_inside_the_limit_everywhere``, and
        ``tests/test_headroom.py::test_full_scale_charge_in_both_orders``.
-     - Done. The driver check measures 1.54 to 1.79 times the gate charge at
-       the crossings of both designs, and 6.30 pC for dac10's largest step
+     - Done. The driver check measures 1.54 to 1.81 times the gate charge at
+       the crossings of both designs, and 6.36 pC for dac10's largest step
        (ss, -40 °C, 1.62 V, res low, DVDD 1.98 V) against the 6.92 pC budget.
        The bias step must draw at least 306 pF, counted from the kit's C(V) at
        the lowest VSWL (finding 15).

@@ -109,7 +109,7 @@ def figures(sweep, current, where):
 
 CELL_DEVICES = ("cs", "cas", "msb", "lsb", "charge", "lsb_charge", "load_charge")
 # a cell's charge into VSWL per edge, its driver's own with its switch gate's, over the gate's alone;
-# nilstar's driver check measures 1.54 to 1.79 at the crossings of dac10 and dac10_1ua and refuses a
+# nilstar's driver check measures 1.54 to 1.81 at the crossings of dac10 and dac10_1ua and refuses a
 # full-scale step above the budget this gives
 DRIVER_CHARGE_FACTOR = 1.7
 # the switches' gate charge sweeps reach this far past DVDD and past their source voltage

@@ -17,8 +17,8 @@ LENGTH_UM = 0.15
 LOGIC_N_W_UM = 0.84
 LOGIC_P_W_UM = 1.68
 # data delay: long-channel inverters, so the data reaches the latch after the clock does at every
-# corner and the hold time at the pins stays below zero; two leave the extracted cells 0.37 to
-# 1.0 ns of hold and keep setup under 2 ns, where four took setup to 2.2 ns at ss_cold
+# corner and the hold time at the pins stays below zero; two leave the extracted cells 0.39 to
+# 0.88 ns of hold margin and setup under 2 ns, where four took setup to 2.2 ns at ss_cold
 DELAY_N_W_UM = 0.42
 DELAY_P_W_UM = 0.42
 DELAY_L_UM = 0.5

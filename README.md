@@ -99,9 +99,10 @@ resistance at the tt corner, so a design that misses it there (1 V per output,
 for example) is refused in seconds rather than minutes.
 
 `nilstar size` and `build` then size the latch, its driver and the clock buffer
-and run the driver check. The latch is near-minimum logic on DVDD, the driver's
-pull-down width follows the MSB switch's gate area, and the clock buffer is a
-chain of inverters at a fan-out of about 3.4 into the 78 latches' clock inputs.
+and run the driver check. The latch is logic at twice the minimum width on DVDD,
+the driver's pull-down width follows the MSB switch's gate area, and the clock
+buffer is a chain of inverters at a fan-out of about 3.4 into the 78 latches'
+clock inputs.
 The check runs an MSB and an LSB switch-latch cell at every crossing with DVDD at
 both ends of its range, and refuses a driver whose gates cross above the limit
 `nilstar headroom` prints there, or whose cells put more charge into VSWL at a

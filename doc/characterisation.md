@@ -329,22 +329,27 @@ pull-downs return to VSWL and its pull-ups go to DVDD, so an output rises only
 once the other has fallen. Both switches conduct through a transition and the
 gates cross close to VSWL, which is what the window's top asks for. The latch's
 own current never reaches VSWL. One clock buffer, `dac10_clkbuf`, drives all 78
-latches, and each latch delays its data by four long-channel inverters so that
-the data arrives after the buffered clock and the hold time at the pins stays
-below zero. `dac10_swlatch_msb` and `dac10_swlatch_lsb` hold the latch with the
-cell's switch pair. The LSB cell's two gate loads sit on its common node NB, each
-as wide as the MSB switch less the LSB switch, so its driver sees the MSB
-switch's gate at every voltage of the swing (review of the latch step, row 1).
+latches, and each latch delays its data by two long-channel inverters so that the
+data arrives after the buffered clock and the hold time at the pins stays below
+zero. `dac10_swlatch_msb` and `dac10_swlatch_lsb` hold the latch with the cell's
+switch pair. The LSB cell's two gate loads sit on its common node NB, each as wide
+as the MSB switch less the LSB switch, so its driver sees the MSB switch's gate at
+every voltage of the swing (review of the latch step, row 1).
+
+Three details of the latch serve the clock-to-gate delay. The slave's pass nfet
+takes CK itself rather than the second clock phase, the pre-driver A takes the
+slave's node directly, a stage ahead of B, and the pre-driver works at a fan-out
+of 2 into the driver.
 
 | Part | W/L µm | Set by |
 |---|---|---|
-| latch, clock phases and transmission gates | 0.42/0.15 nfet, 0.84/0.15 pfet | near the minimum, the same in every design |
-| data delay, 4 inverters | 0.42/0.5 nfet and pfet | one stage for each stage of the clock buffer |
-| pre-driver | 0.675/0.15 nfet, 1.35/0.15 pfet | a fan-out of 4 into the driver |
+| latch, clock phases and pass gates | 0.84/0.15 nfet, 1.68/0.15 pfet | twice the minimum, because the extracted wiring of minimum devices doubled the delay |
+| data delay, 2 inverters | 0.42/0.5 nfet and pfet | hold below zero at the pins, setup under 2 ns, on the extracted cells |
+| pre-driver | 1.345/0.15 nfet, 2.69/0.15 pfet | a fan-out of 2 into the driver |
 | driver pull-down to VSWL | 4.04/0.15 nfet | 0.29 µm per µm² of MSB switch gate |
 | driver hold pull-down | 0.42/0.15 nfet | holds an output low between edges |
 | driver pull-up, two in series | 4.04/0.15 pfet | the pull-down's width (the design file's `switch.driver_pullup_ratio`, 1 by default) |
-| clock buffer, 4 inverters | 0.42/0.84, 1.42/2.84, 4.805/9.61, 16.255/32.51 (nfet/pfet, L 0.15) | a fan-out of 3.4 from the CLK pin into 78 clock inputs and 100 fF of wire |
+| clock buffer, 4 inverters | 0.84/1.68, 2.84/5.68, 9.595/19.19, 32.425/64.85 (nfet/pfet, L 0.15) | a fan-out of about 3.4 from the CLK pin into 78 clock inputs (each 3.36 µm of gate) and 100 fF of wire |
 
 `nilstar headroom` prints at every crossing the highest point, in volts above
 VSWL, at which each cell's gates may cross. With both gates at V_X each switch
@@ -374,26 +379,75 @@ gates cross above the limit anywhere, or that misses a level, is refused with th
 crossing named, and so is a full-scale step that puts more charge into VSWL than
 the headroom step's ripple allows. `tests/cases/driver/strong_pullup.yaml`, dac10
 with a pull-up eight times its pull-down, is refused at ff, 125 °C, 1.62 V, res
-low, DVDD 1.98 V, where its MSB cell's gates cross 333.7 mV above VSWL against
-125.7 mV.
+low, DVDD 1.98 V, where its MSB cell's gates cross far above the limit of
+125.7 mV (333.7 mV with the first latch).
 
 | Figure, over 81 crossings and DVDD 1.62 and 1.98 V | dac10 | dac10_1ua |
 |---|---|---|
-| MSB cell's crossing above VSWL | 9.7 to 57.7 mV | 11.0 to 58.6 mV |
-| LSB cell's crossing above VSWL | 10.3 to 59.5 mV | 11.4 to 60.0 mV |
-| least margin to the limit | 68.7 mV, MSB cell at ff, 125 °C, 1.62 V, res low, DVDD 1.98 V | 71.4 mV, the same |
-| charge into VSWL per cell and edge | 43.7 to 80.8 fC | 28.4 to 54.5 fC |
-| largest full-scale step into VSWL | 6.30 pC against a budget of 6.92 pC | 4.25 pC against 4.59 pC |
+| MSB cell's crossing above VSWL | 6.7 to 52.5 mV | 7.3 to 53.4 mV |
+| LSB cell's crossing above VSWL | 7.0 to 53.5 mV | 7.3 to 54.1 mV |
+| least margin to the limit | 74.1 mV, MSB cell at ff, 125 °C, 1.62 V, res low, DVDD 1.98 V | 76.7 mV, the same |
+| charge into VSWL per cell and edge | 44.2 to 81.5 fC | 28.9 to 54.8 fC |
+| largest full-scale step into VSWL | 6.36 pC against a budget of 6.92 pC | 4.27 pC against 4.59 pC |
 
 The crossing moves by less than 2 mV when the check's time step goes from 10 to
-5 ps (ff, 125 °C). The driver's own output node and its crossover current put
-more charge into VSWL than the switch's gate alone, 1.54 to 1.79 times as much at
-these crossings. The headroom step therefore budgets 1.7 times the gate charge,
-and the VSWL decoupling is 306 pF in both design files, which keeps dac10's
-ripple at 22.6 mV (review of the latch step, row 2).
+5 ps (ff, 125 °C, first latch). The driver's own output node and its crossover
+current put more charge into VSWL than the switch's gate alone, 1.54 to 1.81
+times as much at these crossings and 1.54 and 1.57 times at the largest steps.
+The headroom step therefore budgets 1.7 times the gate charge, and the VSWL
+decoupling is 306 pF in both design files, which keeps dac10's ripple at 22.6 mV
+(review of the latch step, row 2). These figures are from `nilstar size` on both
+design files at commit ebcc3c0, and the crossing limits from `nilstar headroom
+design/dac10.yaml` at the same commit.
 
-These figures are from `nilstar size` on both design files at commit dd4993c, and
-the crossing table from `nilstar headroom design/dac10.yaml` at the same commit.
+### The latch bench
+
+The latch bench (`benches/latch/`) runs the clock buffer with the clock inputs of
+all 78 latches and 100 fF and 100 Ω of wire, one switch-latch cell of each kind
+over its units on VBP and VBC, VSWL from a source, R_T at the outputs, and data at
+the pins. Its rows hold the extracted cells at the specification's three corners
+with DVDD at both ends of its range. `signoff run signoff/dac10.toml` at commit
+8d3b77d gave:
+
+| Corner, DVDD | setup | hold | delay MSB, LSB | difference | crossing MSB, LSB | V_B rise MSB, LSB | charge MSB, LSB | buffer |
+|---|---|---|---|---|---|---|---|---|
+| limit | at most 2 ns | at most 0 ns | at most 1.5 ns | at most 20 ps | at most the limit above | at most the window's top less V_B | | |
+| tt, 1.62 V | 1.164 ns | -0.742 ns | 1.379, 1.392 ns | 12.7 ps | 34.1, 33.8 mV | 5.9, 8.1 mV | 162, 164 fC | 0.391 ns |
+| tt, 1.98 V | 0.625 ns | -0.414 ns | 0.980, 0.989 ns | 9.4 ps | 79.1, 77.4 mV | 6.3, 7.4 mV | 208, 210 fC | 0.306 ns |
+| ss_cold, 1.62 V | 1.656 ns | -0.883 ns | **1.596, 1.611 ns** | 15.4 ps | 23.2, 23.2 mV | 6.4, 10.0 mV | 170, 172 fC | 0.450 ns |
+| ss_cold, 1.98 V | 0.719 ns | -0.461 ns | 1.066, 1.076 ns | 10.2 ps | 68.4, 68.4 mV | 6.9, 8.5 mV | 216, 218 fC | 0.329 ns |
+| ff_hot, 1.62 V | 0.859 ns | -0.578 ns | 1.291, 1.303 ns | 12.1 ps | 68.4, 66.8 mV | 4.6, 5.5 mV | 164, 166 fC | 0.350 ns |
+| ff_hot, 1.98 V | 0.555 ns | -0.391 ns | 0.939, 0.947 ns | 8.5 ps | 95.8, 87.5 mV | 5.5, 5.7 mV | 223, 226 fC | 0.290 ns |
+
+Setup and hold are the same for TM and TL, because both cells hold the same
+flip-flop, and the search resolves them to 23 ps. The delay is to the later of the
+two gates. The charge is what one cell draws from DVDD in the half period after
+its edge. The least crossing margin is 62 mV (MSB cell, ss_cold, DVDD 1.98 V, limit
+130 mV), and the least V_B rise margin 83 mV.
+
+The clock-to-gate delay misses its 1.5 ns at ss_cold with DVDD 1.62 V in both
+cells, and stands in the open list with its figure. On the schematic the same
+latch takes 0.77 ns at tt with DVDD 1.62 V. The extracted wiring of the latch's
+logic, several fF on every internal net against a few fF of gate, accounts for
+most of the difference, more than its resistance does. These were the attempts,
+each a `signoff sim` of the extracted cells at ss_cold with DVDD 1.62 V:
+
+| Attempt | Delay MSB, LSB | Outcome |
+|---|---|---|
+| first latch: minimum devices, four delay stages, first layout | 2.305, 2.322 ns | setup 2.08 ns missed too |
+| the same after the layout's gates and straps were reworked | 2.247, 2.265 ns | setup 2.20 ns |
+| latch at twice the minimum width, two delay stages | 1.729, 1.743 ns | setup 1.82 ns |
+| and A from the slave's node | 1.654, 1.670 ns | |
+| and the slave's pass nfet on CK | 1.561, 1.577 ns | see the note below |
+| and the pull-up at 1.3 times the pull-down | 1.509, 1.517 ns | the drivers' charge came to 6.80 of 6.92 pC and the crossing margin to 32 mV at ss_cold, DVDD 1.98 V; at 2 times the driver check refused 7.82 pC; not kept |
+| and the pre-driver at a fan-out of 2 (pull-up back at 1) | 1.517, 1.533 ns | see the note below |
+| the same with the bench's clock load brought to the new latch | 1.596, 1.611 ns | the design above |
+
+In the last three attempts before the final row, the bench still modelled the
+other 76 latches' clock inputs at the first latch's widths, so CK carried less
+load than it does and those delays read low. The next lever is a latch drawn with
+shorter local wiring (li and met1 inside each gate, fewer met2 tracks and met3
+risers), which needs a layout step of its own.
 
 ## Output resistance
 
