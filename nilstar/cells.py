@@ -7,9 +7,6 @@ V_SD and V_dsat of one unit and the on switch of each cell, and the result must 
 crossing's lines, in order and finite.
 """
 
-import math
-from pathlib import Path
-
 from nilstar import benches, headroom_report, kit, netlist, spice, windows
 
 TEMPLATE = "cells/cell_op.spice.j2"
@@ -74,32 +71,10 @@ def deck(plan, process, temp, entries):
 
 def read(path, crossings):
     """[{key: value}] per crossing of one deck's result; every line must be the expected vector, in order."""
-    path = Path(path)
-    try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise CellError(f"{path}: cannot read the result of {crossings[0].name} ({error.strerror})") from None
-    found, position = [], 0
-    for index, crossing in enumerate(crossings):
-        values = {}
-        for key, vector in probes(index):
-            if position >= len(lines):
-                raise CellError(f"{path}: {crossing.name}: the result ends before {vector}")
-            name, equals, text = lines[position].partition(" = ")
-            if not equals or name.strip().lower() != vector:
-                raise CellError(f"{path}: {crossing.name}: expected {vector}, found {lines[position]!r}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise CellError(f"{path}: {crossing.name}: unparsed value in {lines[position]!r}") from None
-            if not math.isfinite(value):
-                raise CellError(f"{path}: {crossing.name}: {vector} is not a number")
-            values[key] = value
-            position += 1
-        found.append(values)
-    if position != len(lines):
-        raise CellError(f"{path}: {len(lines) - position} lines past the last crossing ({crossings[-1].name})")
-    return found
+    groups = [(crossing.name, [(key, vector, vector) for key, vector in probes(index)])
+              for index, crossing in enumerate(crossings)]
+    return spice.read_printed(path, groups, CellError,
+                              f"the result of {crossings[0].name} to {crossings[-1].name}")
 
 
 def figures(crossing, values):

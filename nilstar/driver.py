@@ -3,11 +3,9 @@
 One deck per process and temperature holds an MSB and an LSB switch-latch cell for each
 crossing there and each end of the DVDD range, on an ideal cell current, VSWL and AVDD of that
 crossing, with the outputs at the highest output voltage. Three clock edges take a 0, a 1 and a
-0, and ngspice prints where the gates cross on each transition and the levels they reach.
+0, and ngspice prints where the gates cross on each transition, the levels they reach and the
+charge each cell puts into VSWL.
 """
-
-import math
-from pathlib import Path
 
 from nilstar import benches, headroom_report, kit, netlist, spice, windows
 from nilstar.windows import HeadroomError, pick
@@ -82,35 +80,9 @@ def deck(plan, size, process, temp, entries):
 
 def read(path, entries):
     """[{figure: value}] per point of one deck; every line must be the expected figure, in order."""
-    path = Path(path)
-    try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise DriverError(f"{path}: cannot read the driver figures of {entries[0]['name']} "
-                          f"({error.strerror})") from None
-    found, position = [], 0
-    for point in entries:
-        where = f"{point['name']}, DVDD {point['dvdd']:g} V, {point['kind'].upper()} cell"
-        values = {}
-        for figure in FIGURES:
-            expected = f"{figure}{point['index']}"
-            if position >= len(lines):
-                raise DriverError(f"{path}: {where}: the result ends before {expected}")
-            name, equals, text = lines[position].partition(" = ")
-            if not equals or name.strip().lower() != expected:
-                raise DriverError(f"{path}: {where}: expected {expected}, found {lines[position]!r}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise DriverError(f"{path}: {where}: unparsed value in {lines[position]!r}") from None
-            if not math.isfinite(value):
-                raise DriverError(f"{path}: {where}: {figure} is not a number")
-            values[figure] = value
-            position += 1
-        found.append(values)
-    if position != len(lines):
-        raise DriverError(f"{path}: {len(lines) - position} lines past the last point")
-    return found
+    groups = [(f"{point['name']}, DVDD {point['dvdd']:g} V, {point['kind'].upper()} cell",
+               [(figure, f"{figure}{point['index']}", figure) for figure in FIGURES]) for point in entries]
+    return spice.read_printed(path, groups, DriverError, f"the driver figures of {entries[0]['name']}")
 
 
 def judge(point, values):

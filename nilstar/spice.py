@@ -2,6 +2,7 @@
 
 import functools
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -185,3 +186,38 @@ def read_columns(path, count):
     if data.shape[1] != 2 * count:
         raise SpiceError(f"{path}: expected {2 * count} columns, found {data.shape[1]}")
     return [data[:, 2 * index + 1] for index in range(count)]
+
+
+def read_printed(path, groups, error, what):
+    """[{key: value}] per group of a file of "name = value" lines that ngspice printed in order.
+
+    groups holds (where, [(key, name, shown)]) in the order of the lines; every line must be the
+    expected name with a finite number, and nothing may follow the last group. Any other file
+    raises error, naming the file, the group's where and the figure as shown.
+    """
+    path = Path(path)
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as failure:
+        raise error(f"{path}: cannot read {what} ({failure.strerror})") from None
+    found, position = [], 0
+    for where, expected in groups:
+        values = {}
+        for key, name, shown in expected:
+            if position >= len(lines):
+                raise error(f"{path}: {where}: the result ends before {name}")
+            printed, equals, text = lines[position].partition(" = ")
+            if not equals or printed.strip().lower() != name:
+                raise error(f"{path}: {where}: expected {name}, found {lines[position]!r}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise error(f"{path}: {where}: unparsed value in {lines[position]!r}") from None
+            if not math.isfinite(value):
+                raise error(f"{path}: {where}: {shown} is not a number")
+            values[key] = value
+            position += 1
+        found.append(values)
+    if position != len(lines):
+        raise error(f"{path}: {len(lines) - position} lines past the last of {what}")
+    return found

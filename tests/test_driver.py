@@ -102,7 +102,7 @@ def test_a_whole_result_reads(tmp_path):
     (GOOD[:7] + ["off1 = nan"] + GOOD[8:], "LSB cell: off is not a number"),
     (GOOD[:1] + ["off0 = 5.4e-01 V"] + GOOD[2:], "unparsed value"),
     (["low0 = 0.5"] + GOOD[1:], "expected on0"),
-    (GOOD + ["on2 = 0.5"], "lines past the last point"),
+    (GOOD + ["on2 = 0.5"], "lines past the last of the driver figures"),
 ])
 def test_a_garbled_result_fails_naming_the_figure(tmp_path, lines, message):
     with pytest.raises(driver.DriverError, match=message):

@@ -132,23 +132,14 @@ def test_every_row_names_a_figure_the_script_prints():
 # limits
 
 @pytest.mark.parametrize("cell", measure.CELLS)
-def test_setup_just_past_its_limit(cell):
-    limit = rows()[f"latch_setup_{cell}"]["max"]
-    values, errors = run(log_text(setup={(cell, "setup_fall"): limit + 0.003}))
+@pytest.mark.parametrize("figure, series", [("setup", "setup_fall"), ("hold", "hold_rise")])
+def test_setup_and_hold_just_past_their_limits(cell, figure, series):
+    limit = rows()[f"latch_{figure}_{cell}"]["max"]
+    values, errors = run(log_text(**{figure: {(cell, series): limit + 0.003}}))
     assert errors == []
-    assert limit < values[f"setup_{cell}_ns"] < limit + 0.005
-    values, _ = run(log_text(setup={(cell, "setup_fall"): limit - 0.003}))
-    assert values[f"setup_{cell}_ns"] <= limit
-
-
-@pytest.mark.parametrize("cell", measure.CELLS)
-def test_hold_just_past_its_limit(cell):
-    limit = rows()[f"latch_hold_{cell}"]["max"]
-    values, errors = run(log_text(hold={(cell, "hold_rise"): limit + 0.003}))
-    assert errors == []
-    assert limit < values[f"hold_{cell}_ns"] < limit + 0.005
-    values, _ = run(log_text(hold={(cell, "hold_rise"): limit - 0.003}))
-    assert values[f"hold_{cell}_ns"] <= limit
+    assert limit < values[f"{figure}_{cell}_ns"] < limit + 0.005
+    values, _ = run(log_text(**{figure: {(cell, series): limit - 0.003}}))
+    assert values[f"{figure}_{cell}_ns"] <= limit
 
 
 def test_delay_and_difference_just_past_their_limits():

@@ -107,6 +107,20 @@ def tile_config(cells):
     return changed
 
 
+def drc_passes(folder, tiles):
+    """Run the sign-off's DRC on the tiles, drawn under folder/build, and hold every one to a pass."""
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "dac10.toml").write_text(tile_config(tiles))
+    shutil.copy(ROOT / "signoff" / "dac10.limits.toml", folder / "signoff")
+    result = subprocess.run(["signoff", "run", "signoff/dac10.toml", "--only", "drc"], cwd=folder,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "PASS  drc" in result.stdout, output
+    report = json.loads((folder / "build" / "signoff" / "dac10" / "report.json").read_text())
+    items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
+    assert items == {tile: "pass" for tile in tiles}, output
+
+
 @pytest.mark.parametrize("size", list(SIZES.values()), ids=list(SIZES))
 def test_tiles_pass_drc(tmp_path, size):
     if shutil.which("signoff") is None:
@@ -123,17 +137,7 @@ def test_tiles_pass_drc(tmp_path, size):
             problems = readback.check(written[tile]["gds"], tile, f"{layout.LIBRARY}_{child}", expected)
             assert problems == [], (tile, problems)
 
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "dac10.toml").write_text(tile_config(tiles))
-    shutil.copy(ROOT / "signoff" / "dac10.limits.toml", tmp_path / "signoff")
-    result = subprocess.run(["signoff", "run", "signoff/dac10.toml", "--only", "drc"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "PASS  drc" in result.stdout, output
-
-    report = json.loads((tmp_path / "build" / "signoff" / "dac10" / "report.json").read_text())
-    items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
-    assert items == {tile: "pass" for tile in tiles}, output
+    drc_passes(tmp_path, tiles)
 
 
 # switch-latch cells: both designs' switch sizes, on the clock of 78 latches
@@ -185,13 +189,4 @@ def test_switch_latch_row_passes_drc(tmp_path, name):
         found = readback.read(written[top]["gds"], top, f"{layout.LIBRARY}_{cell}")
         assert sorted((placement.box, placement.orientation) for placement in found) == sorted(boxes.values())
 
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "dac10.toml").write_text(tile_config([top]))
-    shutil.copy(ROOT / "signoff" / "dac10.limits.toml", tmp_path / "signoff")
-    result = subprocess.run(["signoff", "run", "signoff/dac10.toml", "--only", "drc"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "PASS  drc" in result.stdout, output
-    report = json.loads((tmp_path / "build" / "signoff" / "dac10" / "report.json").read_text())
-    items = {item["name"]: item["status"] for item in report["checks"]["drc"]["items"]}
-    assert items == {top: "pass"}, output
+    drc_passes(tmp_path, [top])
