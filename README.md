@@ -47,16 +47,17 @@ taken.
 
 ### Run times
 
-`make` from nothing takes about 11 minutes on two cores (638 s in CI at commit
-5d8f92b), most of it in the headroom step of each design, with its device sweeps
-and Monte Carlo runs. Once it has run, the commands below reuse its runs. The times
+`make` from nothing takes about 13 minutes on two cores (790 s in CI at commit
+ebcc3c0), most of it in the headroom step of each design, with its device sweeps
+and Monte Carlo runs, and in the driver check of each (about 140 s). Once it has
+run, the commands below reuse its runs. The times
 are of commit 5d8f92b on two cores of this project's machine (`taskset -c 0,1`),
 each command alone, with a copy of the simulation folder as `make` left it in a
 clean clone.
 
 | Command | After `make` | What it runs then |
 |---|---|---|
-| `nilstar size design/dac10.yaml` | 6 s | nothing new: the headroom step from the build's runs |
+| `nilstar size design/dac10.yaml` | 7 s | nothing new: the headroom step and the driver check from the build's runs (with the driver check, measured in a working tree after make) |
 | `nilstar headroom design/dac10.yaml` | 5 s | the same |
 | `nilstar resistors design/dac10.yaml` | 15 s | the cells' operating points at 125 °C for the full-scale budget |
 | `nilstar resistors design/dac10.yaml --no-budget` | 1 s | no simulation |

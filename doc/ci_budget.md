@@ -15,32 +15,55 @@ slowest tests, so every CI log shows where its time goes.
 
 ## Current run
 
-Whole runs of `.ci/run` at commit 5d8f92b, each in a fresh clone with a copy of
+Whole runs of `.ci/run` at commit ebcc3c0, each in a fresh clone with a copy of
 `shared/` beside it (so the sign-off's lock check runs), an empty HOME, CI=true
 and no standard input. The two ran side by side on this machine, one restricted
 to two cores with `taskset -c 0,1` and the other to the remaining six with
-`taskset -c 2-7`. Both were green, 605 tests passed with one listed miss, and the
-sign-off ended SIGNOFF OPEN with lock, drc, lvs, pex and rebuilt passing. The
-commits after it change documents and the open list only.
+`taskset -c 2-7`, while other work used some of those six. Both were green, 764
+tests passed with one listed miss, and the sign-off ended SIGNOFF OPEN with lock,
+drc, lvs, pex and rebuilt passing on seven cells and the latch rows run on the
+extracted cells (two of them unmet and on the open list).
 
 | Step | What runs | 2 cores | 6 cores |
 |---|---|---|---|
-| python3-venv | the check that `python3 -m venv` works | 4 s | 4 s |
-| make | venv and install, then dac10 and dac10_1ua from nothing | 638 s | 488 s |
-| make test | 606 tests on that build, then the dac10 sign-off | 381 s | 323 s |
-| of which pytest | 606 tests | 374 s | 318 s |
-| whole `.ci/run` | | 17 min 3 s | 13 min 35 s |
+| python3-venv | the check that `python3 -m venv` works | 4 s | 3 s |
+| make | venv and install, then dac10 and dac10_1ua from nothing | 790 s | 530 s |
+| make test | 765 tests on that build, then the dac10 sign-off | 828 s | 490 s |
+| of which pytest | 765 tests | 448 s | 342 s |
+| of which the sign-off's spec check | the latch bench, six extracted runs | 379 s | 148 s |
+| whole `.ci/run` | | 27 min 2 s | 17 min 3 s |
+
+The run is 10 minutes longer on two cores than at commit 5d8f92b (17 min 3 s).
+The latch step added:
+
+| Part | 2 cores | 6 cores |
+|---|---|---|
+| driver check of both designs in make (9 decks each, at every crossing and both ends of DVDD) | 284 s | 166 s |
+| layouts of the four latch cells for both designs, in make | about 10 s | about 10 s |
+| DRC, LVS and extraction of the four cells in the sign-off | about 5 s | about 5 s |
+| the latch bench on the extracted cells, in the sign-off | 379 s | 148 s |
+| new tests: the driver's refusal (31 s), the latch cells' DRC, LVS and extraction at four sizes, the tile rows, the bench's measure script and second opinion | about 75 s | about 60 s |
+
+The latch bench spends most of its time in the first of its seven runs, which also
+carries the nominal edges at a tenth of the project's tolerance, then about 10 s
+in each halving of the setup and hold search. The 76 clock inputs that it does
+not hold as whole cells are their clock-phase inverters and pass nfets: at tt the
+buffer's delay differed by 0.5 ps from 76 whole cells, and the run took 7 s
+instead of 168 s of CPU (measured on the first latch). The two-core run leaves 33
+of the 60 minutes for the rest of the core's benches and faults.
 
 History: commit 12c33f4 took 32 min 25 s on two cores (pytest 990 s), because
 both designs were built three times and pytest ran the headroom step again from
 nothing. Commit 24cf35f, which built each design once, took 15 min 25 s on two
 cores and 11 min 5 s on six (make 534 and 360 s). The same pair of runs at commit
 ae7a1f3, one commit before it, took 14 min 56 s and 11 min 53 s, so two runs of the
-same work differ by about half a minute here.
+same work differ by about half a minute here. Commit 5d8f92b took 17 min 3 s and
+13 min 35 s.
 
 ## Where the two-core time goes
 
-The two-core run misses the plan's 12 minutes by about 5 minutes. No check was
+Release 1's part of the two-core run at commit 5d8f92b missed the plan's 12
+minutes by about 5 minutes. No check was
 dropped or shortened to reach it, and what is left is simulation that only a
 change of the flow itself would remove.
 
@@ -82,7 +105,7 @@ the same table.
 
 | Command | Time | What it runs then |
 |---|---|---|
-| `nilstar size design/dac10.yaml` | 6 s | nothing new |
+| `nilstar size design/dac10.yaml` | 6 s, and 7 s with the driver check (a working tree after make) | nothing new |
 | `nilstar headroom design/dac10.yaml` | 5 s | nothing new |
 | `nilstar resistors design/dac10.yaml` | 15 s | the cells' operating points at 125 °C |
 | `nilstar impedance design/dac10.yaml` | 29 s | extraction and the output resistance bench, with the tightest crossing |
