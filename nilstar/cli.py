@@ -167,13 +167,15 @@ def command_build(arguments):
     plan = _plan(design, arguments)
     size, _, _ = _drive(plan, arguments)
     result = plan.unit
+    # a refusal comes before the first file is written
+    summary = headroom_report.summary(plan)
+    corners_deck = latch.bench_corners(summary, plan.resistors)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")
-    summary = headroom_report.summary(plan)
     (out / "headroom.json").write_text(json.dumps(summary, indent=2) + "\n")
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
-    (out / latch.CORNERS_FILE).write_text(latch.bench_corners(summary, plan.resistors))
+    (out / latch.CORNERS_FILE).write_text(corners_deck)
     progress.step("netlists")
     written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors, size)
     print("\n".join(netlist_lines(written)))
