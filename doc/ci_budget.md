@@ -58,7 +58,9 @@ nothing. Commit 24cf35f, which built each design once, took 15 min 25 s on two
 cores and 11 min 5 s on six (make 534 and 360 s). The same pair of runs at commit
 ae7a1f3, one commit before it, took 14 min 56 s and 11 min 53 s, so two runs of the
 same work differ by about half a minute here. Commit 5d8f92b took 17 min 3 s and
-13 min 35 s.
+13 min 35 s. The same pair at commit 911e87a, the latch step's last change to code,
+took 28 min 23 s on two cores (make 850 s, make test 849 s) and 18 min 9 s on six,
+both green.
 
 ## Where the two-core time goes
 
