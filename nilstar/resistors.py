@@ -8,6 +8,7 @@ nilstar tries every k, p and q whose product sets V_FS, sizes the segment for I_
 drops the sets that break a constraint and keeps the one of least area.
 """
 
+import dataclasses
 import functools
 import itertools
 import math
@@ -35,6 +36,11 @@ PARALLEL_MAX = 64
 SERIES_MAX = 64
 RATIO_TOLERANCE = 1e-3         # k p q against N VREF / V_FS
 LENGTH_RANGE_UM = (2.0, 250.0) # short: heads dominate; long: taller than the array
+# the specification's row that limits the AVDD current
+SUPPLY_ROW = "supply_dc"
+# past it, the largest I_u that fits is sought in at most this many steps down of this factor
+FIT_TRIALS = 8
+FIT_STEP_DOWN = 0.9
 # full-scale allocations of the plan (3 sigma or worst case, fraction of V_FS); the search
 # holds the resistor and stack lines to theirs
 ALLOCATION = {"ota": 0.010, "ratio": 0.006, "stack": 0.005, "loop": 0.003, "leakage": 0.001}
@@ -71,9 +77,9 @@ def _supply_limit(path):
         table = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResistorError(f"{path}: cannot read the supply limit ({error})") from None
-    found = [entry for entry in table.get("spec", []) if entry.get("name") == "supply_dc"]
+    found = [entry for entry in table.get("spec", []) if entry.get("name") == SUPPLY_ROW]
     if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0].get("unit") != "mA":
-        raise ResistorError(f"{path}: no supply_dc limit in mA")
+        raise ResistorError(f"{path}: no {SUPPLY_ROW} limit in mA")
     return found[0]["max"] * 1e-3
 
 
@@ -367,10 +373,71 @@ def best(candidates):
     passing = [candidate for candidate in candidates if candidate.passes]
     if passing:
         return min(passing, key=rank)
-    closest = min(candidates, key=lambda candidate: (candidate.excess(), rank(candidate)))
-    words = "; ".join(words for _, _, words in closest.failures)
-    raise ResistorError(f"no k, p, q meets every constraint; closest k = {closest.k}, p = {closest.p}, "
-                        f"q = {closest.q}: {words}")
+    near = closest(candidates)
+    words = "; ".join(words for _, _, words in near.failures)
+    raise ResistorError(f"no k, p, q meets every constraint; closest k = {near.k}, p = {near.p}, "
+                        f"q = {near.q}: {words}")
+
+
+def closest(candidates):
+    """The candidate least far past its worst constraint."""
+    return min(candidates, key=lambda candidate: (candidate.excess(), rank(candidate)))
+
+
+def fits(design, resistor, unit_current_a):
+    """Whether some k, p and q meets every constraint at this unit current."""
+    design = dataclasses.replace(design, unit_current_a=unit_current_a)
+    return any(candidate.passes for candidate in candidates(design, resistor))
+
+
+def largest_unit_current(design, resistor, supply_a):
+    """The largest I_u under the design's, to three significant figures, at which some k, p and q meets
+    every constraint, and the least I_u tried; the first is None where none fits within FIT_TRIALS steps.
+
+    The search starts where the closest set's AVDD current, less the other branches, scales to the
+    limit, and then halves the interval between a unit current that fits and one that does not.
+    """
+    limit = supply_limit_a(corners.specification(design))
+    if isinstance(supply_a, bool) or not isinstance(supply_a, (int, float)) or not limit < supply_a < math.inf:
+        raise ResistorError(f"AVDD current {supply_a!r} A is not a number above the {1e3 * limit:g} mA limit, "
+                            f"so no lower unit current is sought")
+    exponent = math.floor(math.log10(design.unit_current_a)) - 2
+
+    def at(steps):
+        return float(f"{steps}e{exponent}")
+
+    # the grid step at or above the design's I_u, which does not fit
+    high = math.ceil(design.unit_current_a / at(1) - 1e-6)
+    low = min(high - 1, math.floor(high * (limit - OTHER_BRANCHES_A) / (supply_a - OTHER_BRANCHES_A) + 1e-6))
+    for _ in range(FIT_TRIALS):
+        if low < 1:
+            return None, at(high)
+        if fits(design, resistor, at(low)):
+            break
+        high, low = low, math.floor(low * FIT_STEP_DOWN + 1e-6)
+    else:
+        return None, at(high)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if fits(design, resistor, at(middle)):
+            low = middle
+        else:
+            high = middle
+    return at(low), at(low)
+
+
+def supply_refusal(design, resistor, near):
+    """The words that follow a refusal whose closest set draws more AVDD current than the specification
+    allows: the row that sets the limit and the largest unit current that fits."""
+    limit = supply_limit_a(corners.specification(design))
+    row = (f"The limit is the {SUPPLY_ROW} row of signoff/{corners.specification(design).name}, AVDD at most "
+           f"{1e3 * limit:g} mA")
+    largest, least = largest_unit_current(design, resistor, near.supply_a(design.units))
+    if largest is None:
+        return (f"{row}, and no k, p and q meets every constraint at the unit currents tried from "
+                f"{1e6 * design.unit_current_a:.3g} down to {1e6 * least:.3g} uA")
+    return (f"{row}. The largest unit current at which a k, p and q meets every constraint is "
+            f"{1e6 * largest:.3g} uA (unit_current_a: {1e6 * largest:.3g}e-6)")
 
 
 def candidates(design, resistor, width=WIDTH_UM, footprint_um2=None):
@@ -551,7 +618,12 @@ def choose(design, resistor=None):
     if WIDTH_UM < resistor.narrow_width_um:
         raise ResistorError(f"segment width {WIDTH_UM:g} um is below the kit's {resistor.narrow_width_um:g} um")
     found = candidates(design, resistor)
-    chosen = best(found)
+    try:
+        chosen = best(found)
+    except ResistorError as error:
+        if not found or "supply" not in (name for name, _, _ in closest(found).failures):
+            raise
+        raise ResistorError(f"{error}. {supply_refusal(design, resistor, closest(found))}") from None
     passing = sorted((candidate for candidate in found if candidate.passes), key=rank)
     failing = sorted((candidate for candidate in found if not candidate.passes and abs(candidate.ratio_error)
                       <= RATIO_TOLERANCE), key=rank)

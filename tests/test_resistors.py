@@ -12,7 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from nilstar import fullscale, kit, netlist, resistors
+from nilstar import corners, fullscale, kit, netlist, resistors
+from nilstar import design as design_file
 from nilstar.resistors import Candidate, ResistorError
 
 CASES = Path(__file__).parent / "cases" / "resistors"
@@ -312,6 +313,9 @@ def test_a_design_no_factors_fit_is_refused_naming_the_constraint(tmp_path):
                      result.stderr)
     assert "uA/um at res low, -40 C, above 100" in result.stderr
     assert "above 3 mA" in result.stderr
+    # the supply's row, and no lower unit current that meets the rest
+    assert ("The limit is the supply_dc row of signoff/dac10.limits.toml, AVDD at most 3 mA, and no k, p and q "
+            "meets every constraint at the unit currents tried from 20 down to ") in result.stderr
     assert result.stdout == ""
     built = nilstar("build", CASES / "dense.yaml", "--out", tmp_path / "build", "--no-layout")
     assert built.returncode == 1 and "closest k = " in built.stderr
@@ -508,3 +512,83 @@ def test_segment_mismatch_against_monte_carlo(resistor, tmp_path, length, seed):
     # term (58.8 of its 101 ohm), the long one the body
     measured = resistors.measured_sigma(5.73, length, 400, seed, tmp_path)
     assert measured == pytest.approx(resistor.sigma(5.73, length), rel=0.2)
+
+
+# a design past the supply limit is told the limit's row and the largest unit current that fits
+
+SUPPLY_2U5 = CASES / "supply_2u5.yaml"
+
+
+def test_a_design_past_the_supply_row_is_told_the_largest_unit_current(resistor):
+    design = design_file.load(SUPPLY_2U5)
+    with pytest.raises(ResistorError) as refusal:
+        resistors.choose(design, resistor)
+    assert str(refusal.value) == (
+        "no k, p, q meets every constraint; closest k = 11, p = 31, q = 3: AVDD would carry 3.371 mA with the 11 "
+        "reference units' 34 uA, above 3 mA. The limit is the supply_dc row of signoff/dac10.limits.toml, AVDD at "
+        "most 3 mA. The largest unit current at which a k, p and q meets every constraint is 2.2 uA "
+        "(unit_current_a: 2.2e-6)")
+    # 2.2 uA fits and one step of the grid above it does not
+    assert resistors.fits(design, resistor, 2.2e-6)
+    assert not resistors.fits(design, resistor, 2.21e-6)
+    assert resistors.choose(dataclasses.replace(design, unit_current_a=2.2e-6), resistor).chosen.passes
+
+
+def threshold(monkeypatch, largest):
+    """fits() that passes every unit current up to largest, and a record of the currents it was asked for."""
+    asked = []
+
+    def fits(design, resistor, unit_current_a):
+        asked.append(unit_current_a)
+        return unit_current_a <= largest
+
+    monkeypatch.setattr(resistors, "fits", fits)
+    return asked
+
+
+def supply_for(dac10, unit_current_a):
+    """An AVDD current whose scaling from dac10's I_u to the limit lands on unit_current_a."""
+    limit = resistors.supply_limit_a(corners.specification(dac10))
+    return resistors.OTHER_BRANCHES_A + (limit - resistors.OTHER_BRANCHES_A) * dac10.unit_current_a / unit_current_a
+
+
+@pytest.mark.parametrize("largest, found", [
+    (1.8e-6, 1.8e-6),            # on the grid
+    (1.8099e-6, 1.8e-6),         # just under the next step
+    (1.81e-6, 1.81e-6),
+    (1.999e-6, 1.99e-6),         # one step under the design's own
+])
+def test_largest_unit_current_on_its_grid(dac10, monkeypatch, largest, found):
+    asked = threshold(monkeypatch, largest)
+    # the search starts from the scaled estimate, 1.7 uA
+    assert resistors.largest_unit_current(dac10, None, supply_for(dac10, 1.7e-6)) == (found, found)
+    assert asked[0] == pytest.approx(1.7e-6) and max(asked) < dac10.unit_current_a
+
+
+def test_largest_unit_current_steps_down_past_an_estimate_that_does_not_fit(dac10, monkeypatch):
+    asked = threshold(monkeypatch, 1.2e-6)
+    assert resistors.largest_unit_current(dac10, None, supply_for(dac10, 1.7e-6)) == (1.2e-6, 1.2e-6)
+    # 1.7, then 10 % less each step, 1.53 and 1.37, then 1.23 and 1.1 uA
+    assert asked[:5] == pytest.approx([1.7e-6, 1.53e-6, 1.37e-6, 1.23e-6, 1.1e-6])
+
+
+def test_largest_unit_current_gives_up_after_its_count_of_steps(dac10, monkeypatch):
+    asked = threshold(monkeypatch, 0.0)
+    largest, least = resistors.largest_unit_current(dac10, None, supply_for(dac10, 1.7e-6))
+    assert largest is None and len(asked) == resistors.FIT_TRIALS and least == min(asked)
+
+
+@pytest.mark.parametrize("supply_a", [3e-3, 2.9e-3, math.nan, math.inf, "3.4e-3", None, True])
+def test_largest_unit_current_needs_a_supply_above_the_limit(dac10, monkeypatch, supply_a):
+    threshold(monkeypatch, 1.0)
+    with pytest.raises(ResistorError, match="is not a number above the 3 mA limit"):
+        resistors.largest_unit_current(dac10, None, supply_a)
+
+
+def test_a_refusal_of_other_constraints_names_no_unit_current(dac10, resistor, monkeypatch):
+    # VREF off every exact product, with the ratio held to nothing: the ratio breaks and the supply holds
+    monkeypatch.setattr(resistors, "RATIO_TOLERANCE", 1e-9)
+    with pytest.raises(ResistorError) as refusal:
+        resistors.choose(dataclasses.replace(dac10, vref_v=0.51), resistor)
+    assert "off N VREF / V_FS" in str(refusal.value)
+    assert "supply_dc" not in str(refusal.value) and "largest unit current" not in str(refusal.value)

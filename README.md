@@ -125,7 +125,12 @@ R_B share one centroid, and the netlists `dac10_rnet` and `dac10_refstack` follo
 It then sums the full-scale error of each output and prints the error that a
 fixed reference current would give. A design that no factors fit is refused with
 the closest set and the constraint it breaks, and a kit file without a
-res_high_po parameter fails naming it.
+res_high_po parameter fails naming it. Where the closest set draws more AVDD
+current than the `supply_dc` row of the specification allows (3 mA in
+`signoff/dac10.limits.toml`), the refusal names that row and the largest unit
+current at which a set fits, before any simulation. dac10 at I_u = 2.5 µA
+(`nilstar resistors tests/cases/resistors/supply_2u5.yaml --no-budget`), for
+example, would draw 3.371 mA and is told that 2.2 µA fits.
 
 A design file with a missing, unknown or mistyped key, a value out of range for
 its unit, or a kit other than sky130 stops `nilstar` with a message naming the
