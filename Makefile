@@ -37,16 +37,15 @@ $(INSTALLED): pyproject.toml
 	touch $@
 
 $(BUILT): $(INSTALLED) $(SOURCES)
+	rm -f $@
 	$(VENV)/bin/python -m nilstar build $(DEFAULT) --out build --work build/sweeps
 	$(VENV)/bin/python -m nilstar build design/$(SECOND).yaml --out build/$(SECOND) --work build/sweeps
 	touch $@
 
-# any other design; a name key unlike the file's name writes no netlist of that name, so it stops here
+# any other design, whose name key must be the file's own name; the build checks it before it simulates
 build/$(NAME)/built.stamp: $(DESIGN) $(INSTALLED) $(SOURCES)
-	rm -rf build/$(NAME)/netlist
-	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build/$(NAME) --work build/sweeps
-	@test -f build/$(NAME)/netlist/$(NAME)_unit.spice || \
-		{ echo "make: the name key of $(DESIGN) must be $(NAME), the file's own name" >&2; exit 1; }
+	rm -f $@
+	$(VENV)/bin/python -m nilstar build $(DESIGN) --out build/$(NAME) --work build/sweeps --expect-name $(NAME)
 	touch $@
 
 ifeq ($(abspath $(DESIGN)),$(abspath $(DEFAULT)))

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import shutil
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -86,6 +87,13 @@ def size_summary(design, result):
     }
 
 
+def load_design(path):
+    """A design file, and the specification it takes its corners from, or the refusal of either."""
+    design = design_file.load(path)
+    corners.specification(design)
+    return design
+
+
 def _plan(design, arguments):
     """Size the unit and the switches through the headroom step in the work folder."""
     with spice.work_folder(arguments.work) as work:
@@ -133,7 +141,7 @@ def switch_lines(plan):
 
 
 def command_size(arguments):
-    design = design_file.load(arguments.design)
+    design = load_design(arguments.design)
     plan = _plan(design, arguments)
     size, results, worst = _drive(plan, arguments)
     if arguments.json:
@@ -162,10 +170,49 @@ def layout_lines(cells):
             for _, entry in sorted(cells.items())]
 
 
+# what a build writes into its folder
+BUILT_KINDS = {"netlist": "*.spice", "gds": "*.gds", "mag": "*.mag"}
+MAGIC_WORK = "magic"
+BUILT_FILES = ("sizing.json", "headroom.json", "resistors.json", latch.CORNERS_FILE)
+
+
+def remove_outputs(out):
+    """Remove what an earlier build wrote into out, and nothing else of that folder."""
+    out = Path(out)
+    for folder, pattern in BUILT_KINDS.items():
+        for path in (out / folder).glob(pattern):
+            path.unlink()
+        if (out / folder).is_dir() and not any((out / folder).iterdir()):
+            (out / folder).rmdir()
+    shutil.rmtree(out / MAGIC_WORK, ignore_errors=True)
+    for name in BUILT_FILES:
+        (out / name).unlink(missing_ok=True)
+
+
+def size_lines(plan, size, worst):
+    """The sizes of the cells a build drew."""
+    design, unit, choice = plan.design, plan.unit.size, plan.resistors
+    chosen = choice.chosen
+    return [
+        "",
+        f"{design.name}: M_CS pfet_01v8 {unit.cs_w:.3f}/{unit.cs_l:.3f} um, M_CAS pfet_01v8_lvt "
+        f"{unit.cas_w:.3f}/{unit.cas_l:.3f} um",
+    ] + switch_lines(plan)[1:] + latch_lines(size, worst)[1:4] + [
+        f"R_T {chosen.p} segments in parallel, R_B {chosen.q} in series, {resistors.RESISTOR} "
+        f"{chosen.width_um:g} x {chosen.length_um:g} um, k = {chosen.k} reference units",
+    ]
+
+
 def command_build(arguments):
-    design = design_file.load(arguments.design)
+    # removed first, so that a refused build leaves no earlier layout to be signed off
+    remove_outputs(arguments.out)
+    design = load_design(arguments.design)
+    if arguments.expect_name is not None and design.name != arguments.expect_name:
+        raise design_file.DesignError(f"name: {design.name!r} differs from {arguments.expect_name!r}, which "
+                                      f"--expect-name asks for (make asks for the file's own name, since it "
+                                      f"builds into build/NAME/ and the cells take the key's name)")
     plan = _plan(design, arguments)
-    size, _, _ = _drive(plan, arguments)
+    size, _, worst = _drive(plan, arguments)
     result = plan.unit
     # a refusal comes before the first file is written
     summary = headroom_report.summary(plan)
@@ -183,11 +230,12 @@ def command_build(arguments):
         progress.step("layouts through laygo2 and Magic")
         cells = layout.build_cells(result.size, out, plan.design.name, plan.switch, size)
         print("\n".join(layout_lines(cells)))
+    print("\n".join(size_lines(plan, size, worst)))
     return 0
 
 
 def command_resistors(arguments):
-    design = design_file.load(arguments.design)
+    design = load_design(arguments.design)
     choice = resistors.choose(design)
     data = resistors.summary(design, choice)
     text = [resistors.report(design, choice)]
@@ -204,7 +252,7 @@ def command_resistors(arguments):
 
 
 def command_headroom(arguments):
-    design = design_file.load(arguments.design)
+    design = load_design(arguments.design)
     with spice.work_folder(arguments.work) as work:
         result = headroom.plan(design, work)
     data = headroom_report.summary(result)
@@ -231,7 +279,7 @@ def command_impedance(arguments):
     if not arguments.design:
         raise impedance.ImpedanceError("a design file is needed, except with --table2")
 
-    design = design_file.load(arguments.design)
+    design = load_design(arguments.design)
     load = impedance.load_ohm(design) if arguments.load_ohm is None else arguments.load_ohm
     # refused before the headroom step, which takes minutes
     impedance.signoff_files(design)
@@ -250,7 +298,7 @@ def command_impedance(arguments):
 
 
 def command_mismatch(arguments):
-    design = design_file.load(arguments.design)
+    design = load_design(arguments.design)
     with spice.work_folder(arguments.work) as work:
         progress.step("Monte Carlo of every geometry")
         results = mismatch.measure(design, work)
@@ -278,6 +326,9 @@ def main(argv=None):
     build = _command(commands, "build", command_build, "write netlists and layouts into build/", tables=False)
     build.add_argument("--out", default="build")
     build.add_argument("--no-layout", action="store_true", help="write the netlists only")
+    build.add_argument("--expect-name", metavar="NAME",
+                       help="stop before any simulation unless the design file's name key is NAME (make passes "
+                            "the file's own name)")
     _command(commands, "mismatch", command_mismatch, "measure the kit's current mismatch by Monte Carlo")
     outputs = _command(commands, "impedance", command_impedance, "unit output impedance required and measured",
                        design="optional")

@@ -27,8 +27,17 @@ class Corner:
 
 
 def specification(design):
-    """The limits file of the design's specification, signoff/NAME.limits.toml."""
-    return SIGNOFF / f"{design.specification}.limits.toml"
+    """The limits file of the design's specification, signoff/NAME.limits.toml; a missing one stops the command."""
+    path = SIGNOFF / f"{design.specification}.limits.toml"
+    if not path.is_file():
+        if design.specification == design.name:
+            raise CornerError(
+                f"specification: signoff/{path.name}, the design's own, does not exist, so the design file needs "
+                f"this key. It names the design whose signoff/NAME.limits.toml gives the corners and the supply "
+                f"limit (specification: dac10 for a resize of dac10)")
+        raise CornerError(f"specification: signoff/{path.name} does not exist (the key names the design whose "
+                          f"signoff/NAME.limits.toml gives the corners and the supply limit)")
+    return path
 
 
 def of(design):

@@ -153,7 +153,12 @@ def parse(text, source=None):
     try:
         raw = yaml.load(text, Loader=Loader)
     except yaml.YAMLError as error:
-        raise DesignError(f"the design file is not valid YAML: {error}") from None
+        # PyYAML names text it was handed as "<unicode string>", so its marks take the file's name
+        where = str(source) if source else "the design file"
+        for mark in (getattr(error, "context_mark", None), getattr(error, "problem_mark", None)):
+            if mark is not None:
+                mark.name = where
+        raise DesignError(f"{where} is not valid YAML: {error}") from None
     # the one optional key: a design without limits of its own takes another's corners
     specification = raw.pop("specification", None) if isinstance(raw, dict) else None
     # and one in the switch section: the driver's pull-up against its pull-down

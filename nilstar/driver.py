@@ -7,7 +7,7 @@ crossing, with the outputs at the highest output voltage. Three clock edges take
 charge each cell puts into VSWL.
 """
 
-from nilstar import benches, headroom_report, kit, netlist, spice, windows
+from nilstar import benches, headroom_report, kit, netlist, progress, spice, windows
 from nilstar.windows import HeadroomError, pick
 
 TEMPLATE = "driver/crossing.spice.j2"
@@ -148,10 +148,19 @@ def check(plan, size, workdir):
     grouped = groups(plan)
     first = min(grouped, key=lambda key: min(min(extra["crossing_limit_v"].values()) for _, extra in grouped[key]))
     results = []
+    finished = []
+    progress.step(f"switch drivers: {first[0]} {first[1]:g} C first, where the crossing limit is lowest")
     for batch in ([first], [key for key in grouped if key != first]):
         jobs = [(deck(plan, size, process, temp, grouped[(process, temp)]), workdir, f"driver-{process}{temp:g}",
                  "driver", RESULT) for process, temp in batch]
-        for folder, key in zip(spice.cached_all(jobs), batch):
+
+        def done(index, batch=batch):
+            finished.append(batch[index])
+            process, temp = batch[index]
+            progress.step(f"switch drivers: {process} {temp:g} C done, {len(grouped[batch[index]])} crossings "
+                          f"({len(finished)} of {len(grouped)} groups)")
+
+        for folder, key in zip(spice.cached_all(jobs, done), batch):
             deck_points = points(plan.design, grouped[key])
             results += [judge(point, values) for point, values in zip(deck_points, read(folder / RESULT, deck_points))]
         worst = refuse(results)

@@ -352,9 +352,10 @@ def measured_sigmas(design, unit, switch, workdir):
             "seeds": [row.seed for row in rows], "count": rows[0].count}
 
 
-def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=False):
+def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=False, stage="windows"):
     """Every crossing's window at one set of sizes, with V_SD,cs, V_B,target, the LSB offset and the
-    ripple iterated to rest; nominal_first runs the nominal check before the rest."""
+    ripple iterated to rest; nominal_first runs the nominal check before the rest, and stage labels
+    the progress lines."""
     choice = resistors.choose(design)
     currents = unit_currents(design, segment_resistance(design, workdir, choice), choice)
     denominator = choice.k * choice.q
@@ -369,11 +370,11 @@ def evaluate(design, unit, switch, workdir, target_guess=None, nominal_first=Fal
     lsb_offset = 0.0
     if nominal_first:
         refuse_nominal(design, unit, switch, currents, target, vsd_cs, required, workdir)
-    progress.step("switch and cascode Monte Carlo")
+    progress.step(f"{stage}: switch and cascode Monte Carlo")
     sigma = measured_sigmas(design, unit, switch, workdir)
     history = []
     for iteration in range(TARGET_ITERATIONS):
-        progress.step(f"round {iteration + 1}: device sweeps at {len(crossings(design))} crossings and the "
+        progress.step(f"{stage}, round {iteration + 1}: device sweeps at {len(crossings(design))} crossings and the "
                       "output resistance grid")
         cells = sweep_cells(design, unit, switch, vsd_cs, target, workdir, lsb_offset)
         rows = device_rows(design, cells, currents, target, lsb_offset)
@@ -562,13 +563,15 @@ def _apply(design, allocation):
                    switch_vdsat_v=allocation.sw_vdsat)
 
 
-def _trial(design, allocation, guess, workdir, first=False):
+def _trial(design, allocation, guess, workdir, number):
     current = _apply(design, allocation)
-    progress.step(f"trial at V_dsat {allocation.cs_vdsat:g}, {allocation.cas_vdsat:g} and {allocation.sw_vdsat:g} V "
-                  f"(M_CS, M_CAS, switch), LSB switch 1/{round(1 / allocation.lsb_fraction)}: unit and switch sizes")
+    progress.step(f"trial {number} at V_dsat {allocation.cs_vdsat:g}, {allocation.cas_vdsat:g} and "
+                  f"{allocation.sw_vdsat:g} V (M_CS, M_CAS, switch), LSB switch 1/{round(1 / allocation.lsb_fraction)}: "
+                  f"unit and switch sizes")
     prediction = sizing.predict_unit(current, workdir)
     switch = size_switch(current, allocation, guess, workdir)
-    evaluation = evaluate(current, prediction.size, switch, workdir, guess, nominal_first=first)
+    evaluation = evaluate(current, prediction.size, switch, workdir, guess, nominal_first=number == 1,
+                          stage=f"trial {number}")
     return {"design": current, "allocation": allocation, "prediction": prediction, "switch": switch,
             "evaluation": evaluation}
 
@@ -583,7 +586,7 @@ def plan(design, workdir):
     refuse_missing_corners(design)
     allocation = Allocation(design.cs_vdsat_v, design.cas_vdsat_v, design.switch_vdsat_v, LSB_FRACTIONS[0])
     # the first trial checks the nominal process alone first, because a unit refused there costs seconds
-    best = _trial(design, allocation, highest_output(design) + 0.3, workdir, first=True)
+    best = _trial(design, allocation, highest_output(design) + 0.3, workdir, 1)
     steps, spent = [], set()
     for _ in range(MAX_STEPS):
         evaluation = best["evaluation"]
@@ -593,7 +596,7 @@ def plan(design, workdir):
         if not choices:
             break
         allocation, words = apply_lever(best["allocation"], choices[0])
-        trial = _trial(design, allocation, evaluation.target_v, workdir)
+        trial = _trial(design, allocation, evaluation.target_v, workdir, len(steps) + 2)
         gained = trial["evaluation"].overlap_v - evaluation.overlap_v
         steps.append({"lever": words, "overlap_before_v": evaluation.overlap_v,
                       "overlap_after_v": trial["evaluation"].overlap_v, "kept": gained >= IMPROVEMENT_V})
@@ -608,7 +611,8 @@ def plan(design, workdir):
     progress.step("the unit's own Monte Carlo")
     unit = sizing.size_unit(current, workdir, (evaluation.vsd_cs_v, evaluation.target_v))
     if unit.size != prediction.size:
-        evaluation = evaluate(current, unit.size, switch, workdir, evaluation.target_v)
+        evaluation = evaluate(current, unit.size, switch, workdir, evaluation.target_v,
+                              stage=f"windows at the Monte Carlo's M_CS {unit.size.cs_w:g}/{unit.size.cs_l:g} um")
         refuse(current, evaluation, steps)
     progress.step("replica sinks")
     sink_w = size_sink(current, workdir)
@@ -669,11 +673,15 @@ def refuse_missing_corners(design):
     resistance is held to its requirement."""
     held = {(crossing.process, crossing.temp, crossing.vdd, crossing.res) for crossing in crossings(design)}
     # a corner at a process the crossings never sweep (sf, fs) is missed as well
-    missing = [corner.name for corner in corners.of(design).values()
+    missing = [f"{corner.name} ({corner.process}, {corner.temp:g} C, {corner.vdd:g} V, res {corner.res})"
+               for corner in corners.of(design).values()
                if (corner.process, corner.temp, corner.vdd, corner.res) not in held]
     if missing:
-        raise HeadroomError(f"supply_v and temperature_c: the crossings miss the specification's corner "
-                            f"{', '.join(missing)}, where the unit's output resistance is checked")
+        raise HeadroomError(
+            f"supply_v and temperature_c: the crossings miss the specification's corner {', '.join(missing)}, "
+            f"where the unit's output resistance is checked; the design's crossings take processes "
+            f"{', '.join(PROCESSES)}, supplies {', '.join(f'{vdd:g}' for vdd in supplies(design))} V and "
+            f"temperatures {', '.join(f'{temp:g}' for temp in temperatures(design))} C")
 
 
 def refuse_sinks(sinks):

@@ -12,4 +12,6 @@ def start():
 
 
 def step(words):
-    print(f"nilstar [{time.monotonic() - _started:6.1f} s] {words}", file=sys.stderr, flush=True)
+    # one write for the whole line, so that lines from parallel runs do not mix
+    sys.stderr.write(f"nilstar [{time.monotonic() - _started:6.1f} s] {words}\n")
+    sys.stderr.flush()

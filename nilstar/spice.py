@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
@@ -60,10 +61,23 @@ def run(deck, workdir=None, name="run", timeout=600):
 
 @contextmanager
 def work_folder(path=None):
-    """The named folder, kept; or a temporary one, removed afterwards."""
+    """The named folder, kept; or a temporary one, removed afterwards.
+
+    A named folder that this call created, and the parents it created, are removed again where they
+    are left empty, as by a design refused before its first run.
+    """
     if path:
-        Path(path).mkdir(parents=True, exist_ok=True)
-        yield Path(path)
+        path = Path(path)
+        created = [folder for folder in (path, *path.parents) if not folder.exists()]
+        path.mkdir(parents=True, exist_ok=True)
+        try:
+            yield path
+        finally:
+            for folder in created:
+                try:
+                    folder.rmdir()
+                except OSError:
+                    break
         return
     folder = Path(tempfile.mkdtemp(prefix="nilstar-"))
     try:
@@ -167,11 +181,21 @@ def workers():
         return max(1, os.cpu_count() or 1)
 
 
-def cached_all(jobs):
-    """Run cached() for every (deck, parent, prefix, name, data) job, one ngspice per core."""
+def cached_all(jobs, done=None):
+    """Run cached() for every (deck, parent, prefix, name, data) job, one ngspice per core; done(index),
+    where given, is called as each job ends, one call at a time."""
     jobs = list(jobs)
+    ending = threading.Lock()
+
+    def one(index):
+        folder = cached(*jobs[index])
+        if done is not None:
+            with ending:
+                done(index)
+        return folder
+
     with ThreadPoolExecutor(max_workers=min(len(jobs), workers()) or 1) as pool:
-        return list(pool.map(lambda job: cached(*job), jobs))
+        return list(pool.map(one, range(len(jobs))))
 
 
 def read_columns(path, count):

@@ -11,7 +11,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from nilstar import cli, headroom_report, layout, netlist
+from nilstar import cli, driver, headroom_report, layout, netlist
 from nilstar.sizing import UnitSize
 from nilstar.windows import OVERLAP_MIN_V, HeadroomError
 
@@ -77,12 +77,22 @@ def test_an_empty_cache_setting_counts_as_unset(tmp_path):
     assert written_under(home) == []
 
 
-def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_copy, sizing_work):
-    home, environment = empty_home(project_copy / "user")
+@pytest.fixture(scope="module")
+def user_build(tmp_path_factory, sizing_work):
+    """(folder, empty HOME, finished process) of a build of the default design as a user runs it."""
+    folder = tmp_path_factory.mktemp("user_build")
+    for name in ("design", "netlist"):
+        shutil.copytree(ROOT / name, folder / name)
+    home, environment = empty_home(folder / "user")
     result = subprocess.run([sys.executable, "-m", "nilstar", "build", "design/dac10.yaml", "--out", "out",
-                             "--work", str(sizing_work)], cwd=project_copy, env=environment,
+                             "--work", str(sizing_work)], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=1800)
     assert result.returncode == 0, result.stderr
+    return folder, home, result
+
+
+def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(user_build):
+    project_copy, home, result = user_build
     assert written_under(home) == []
 
     lines = result.stdout.splitlines()
@@ -97,6 +107,52 @@ def test_a_build_leaves_an_empty_home_empty_and_prints_relative_paths(project_co
     assert len(printed) == len(netlist.CELLS + netlist.SWITCHED_CELLS + netlist.RESISTOR_CELLS
                                + netlist.LATCH_CELLS) + 2 * len(drawn)
     assert all(not Path(path).is_absolute() and (project_copy / path).is_file() for path in printed), printed
+
+
+def test_a_build_ends_with_the_sizes_it_drew(user_build, dac10_plan, sizing_work):
+    size, _, worst = cli._drive(dac10_plan, SimpleNamespace(work=sizing_work))
+    lines = cli.size_lines(dac10_plan, size, worst)
+    assert user_build[2].stdout.endswith("\n".join(lines) + "\n")
+    unit, switch, choice = dac10_plan.unit.size, dac10_plan.switch, dac10_plan.resistors
+    assert lines[1] == (f"dac10: M_CS pfet_01v8 {unit.cs_w:.3f}/{unit.cs_l:.3f} um, M_CAS pfet_01v8_lvt "
+                        f"{unit.cas_w:.3f}/{unit.cas_l:.3f} um")
+    assert lines[2].startswith(f"MSB switch pfet_01v8_lvt {switch.msb_w:g}/{switch.length:g} um, LSB switch ")
+    # dac10's one widening step, then the latch, the driver and the clock buffer
+    assert lines[3] == "widened: wider LSB switch, 1/16 to 1/8 of the MSB switch"
+    assert lines[4].startswith(f"latch nfet/pfet {size.logic_n_w:g}/{size.logic_p_w:g} um")
+    assert lines[5].startswith(f"driver pull-down {size.pulldown_w:g} um to VSWL")
+    assert lines[6].startswith("clock buffer nfet/pfet ")
+    assert lines[7:] == [f"R_T 11 segments in parallel, R_B 3 in series, sky130_fd_pr__res_high_po 5.73 x "
+                         f"{choice.chosen.length_um:g} um, k = 31 reference units"]
+
+
+def progress_words(stderr):
+    """The progress lines of a command without their times."""
+    return [re.sub(r"^nilstar \[ *\d+\.\d s\] ", "", line) for line in stderr.splitlines()
+            if line.startswith("nilstar [")]
+
+
+def test_a_build_labels_every_pass_of_rounds(user_build, dac10_plan):
+    words = progress_words(user_build[2].stderr)
+    rounds = [line for line in words if ", round " in line]
+    assert len(rounds) == len(set(rounds)) and rounds[0].startswith("trial 1, round 1: device sweeps at 81 ")
+    # dac10 is widened once, and M_CS resized by its own Monte Carlo
+    unit = dac10_plan.unit.size
+    assert [line.split(", round")[0] for line in rounds if ", round 1:" in line] == [
+        "trial 1", "trial 2", f"windows at the Monte Carlo's M_CS {unit.cs_w:g}/{unit.cs_l:g} um"]
+
+
+def test_a_build_reports_each_group_of_the_driver_check(user_build, dac10_plan):
+    words = progress_words(user_build[2].stderr)
+    start = words.index("switch drivers at every crossing")
+    first = re.fullmatch(r"switch drivers: (\w+ -?\d+ C) first, where the crossing limit is lowest", words[start + 1])
+    assert first, words[start + 1]
+    groups = len(driver.groups(dac10_plan))
+    done = words[start + 2:start + 2 + groups]
+    assert done[0].startswith(f"switch drivers: {first.group(1)} done, 9 crossings (1 of {groups} groups)")
+    assert [re.search(r"\((\d+) of", line).group(1) for line in done] == [str(n) for n in range(1, groups + 1)]
+    assert len({line.split(" done")[0] for line in done}) == groups == 9
+    assert words[start + 2 + groups] == "netlists"
 
 
 # stands in for python3 -m venv: a pip that records its RUSTUP_HOME, and the venv's own
@@ -236,7 +292,8 @@ def test_the_report_of_the_default_design_ends_with_its_verdict(dac10_plan):
 @pytest.mark.parametrize("met, code", [(True, 0), (False, 1)])
 def test_the_headroom_command_exits_on_its_verdict(monkeypatch, capsys, tmp_path, met, code):
     plan = object()
-    monkeypatch.setattr(cli.design_file, "load", lambda path: SimpleNamespace(name="constructed"))
+    monkeypatch.setattr(cli.design_file, "load", lambda path: SimpleNamespace(name="constructed",
+                                                                             specification="dac10"))
     monkeypatch.setattr(cli.headroom, "plan", lambda design, work: plan)
     monkeypatch.setattr(headroom_report, "summary", lambda given: {"overlap_met": met} if given is plan else None)
     monkeypatch.setattr(headroom_report, "report", lambda given: "constructed report")
@@ -261,3 +318,99 @@ def test_least_crossing_limit_in_either_order(order):
 def test_missing_or_garbled_crossing_limits_fail(entries):
     with pytest.raises(HeadroomError):
         headroom_report.least_crossing_limit(entries)
+
+
+# a build's own outputs, and refusals that leave nothing behind
+
+CASES = ROOT / "tests" / "cases"
+# dac10 at 2.5 uA, refused by the supply limit in about a second
+SUPPLY_REFUSED = CASES / "resistors" / "supply_2u5.yaml"
+EARLIER_OUTPUTS = ("netlist/dac10_unit.spice", "netlist/bar_unit.spice", "gds/dac10_unit.gds", "mag/dac10_unit.mag",
+                   "magic/laygo2.tcl", "magic/dac10/dac10_unit.mag", "sizing.json", "headroom.json",
+                   "resistors.json", "latch_corners.spi")
+# the rest of build/: the venv, the simulation runs, the font cache, the second design, make's stamp
+NOT_OURS = ("venv/bin/python", "sweeps/run-0123/run.sp", "matplotlib/fontlist.json",
+            "dac10_1ua/netlist/dac10_1ua_unit.spice", "dac10_1ua/gds/dac10_1ua_unit.gds",
+            "dac10_1ua/headroom.json", "built.stamp", "netlist/notes.txt", "gds/readme.txt")
+
+
+def earlier_build(out):
+    for name in EARLIER_OUTPUTS + NOT_OURS:
+        (out / name).parent.mkdir(parents=True, exist_ok=True)
+        (out / name).write_text("an earlier build\n")
+
+
+def run_nilstar(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "nilstar", *map(str, arguments)], cwd=cwd, capture_output=True,
+                          text=True, timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+
+def test_a_refused_build_removes_the_earlier_build_s_outputs_only(tmp_path):
+    out = tmp_path / "build"
+    earlier_build(out)
+    result = run_nilstar("build", SUPPLY_REFUSED, "--out", out, "--work", out / "sweeps")
+    assert result.returncode == 1 and "AVDD would carry" in result.stderr, result.stderr
+    assert written_under(out) == written_under_names(NOT_OURS)
+
+
+def written_under_names(names):
+    """Every file and folder that holds exactly these files."""
+    found = set()
+    for name in names:
+        path = Path(name)
+        found.update(str(parent) for parent in path.parents if str(parent) != ".")
+        found.add(name)
+    return sorted(found)
+
+
+@pytest.mark.parametrize("design", [CASES / "design" / "garbled.yaml", CASES / "design" / "absent.yaml"])
+def test_a_build_of_an_unreadable_design_removes_the_earlier_build_too(tmp_path, design):
+    out = tmp_path / "build"
+    earlier_build(out)
+    result = run_nilstar("build", design, "--out", out, "--work", out / "sweeps")
+    assert result.returncode == 1
+    assert written_under(out) == written_under_names(NOT_OURS)
+
+
+def test_removing_the_outputs_of_no_build_creates_nothing(tmp_path):
+    cli.remove_outputs(tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+    (tmp_path / "out" / "gds").mkdir(parents=True)
+    cli.remove_outputs(tmp_path / "out")
+    assert written_under(tmp_path / "out") == []
+
+
+@pytest.mark.parametrize("command", [["build", "--out", "{tmp}/out"], ["size"], ["headroom"], ["resistors"]])
+def test_a_refusal_removes_the_work_folder_it_created(tmp_path, command):
+    arguments = [part.format(tmp=tmp_path) for part in command]
+    result = run_nilstar(arguments[0], SUPPLY_REFUSED, *arguments[1:], "--work", tmp_path / "new" / "work")
+    assert result.returncode == 1 and "AVDD would carry" in result.stderr, result.stderr
+    assert written_under(tmp_path) == []
+
+
+def test_a_refusal_keeps_a_work_folder_it_did_not_create(tmp_path):
+    (tmp_path / "work").mkdir()
+    result = run_nilstar("headroom", SUPPLY_REFUSED, "--work", tmp_path / "work")
+    assert result.returncode == 1
+    assert written_under(tmp_path) == ["work"]
+
+
+# make's name check, before any simulation
+
+def test_a_name_unlike_the_expected_one_is_refused_before_simulating(tmp_path):
+    result = run_nilstar("build", CASES / "design" / "misnamed.yaml", "--expect-name", "misnamed", "--out",
+                         tmp_path / "out", "--work", tmp_path / "work")
+    assert result.returncode == 1
+    assert result.stderr == ("nilstar: name: 'dac10_1ua' differs from 'misnamed', which --expect-name asks for "
+                             "(make asks for the file's own name, since it builds into build/NAME/ and the cells "
+                             "take the key's name)\n")
+    assert written_under(tmp_path) == []
+
+
+def test_the_expected_name_lets_its_design_through(tmp_path, monkeypatch):
+    reached = []
+    monkeypatch.setattr(cli, "_plan", lambda design, arguments: reached.append(design.name) or sys.exit(3))
+    with pytest.raises(SystemExit):
+        cli.main(["build", str(ROOT / "design" / "dac10_1ua.yaml"), "--expect-name", "dac10_1ua",
+                  "--out", str(tmp_path / "out")])
+    assert reached == ["dac10_1ua"]

@@ -104,5 +104,5 @@ def test_command_on_a_bad_limits_file_prints_one_line(project_copy, old, new, me
     assert result.stderr.startswith("nilstar: ") and result.stderr.count("\n") == 1, result.stderr
     assert message in result.stderr and str(limits) in result.stderr
     assert result.stdout == ""
-    # refused before any simulation
-    assert not list((project_copy / "work").iterdir())
+    # refused before any simulation, and the work folder it created removed again
+    assert not (project_copy / "work").exists()

@@ -1,4 +1,6 @@
+import dataclasses
 import re
+import shutil
 import subprocess
 import sys
 from decimal import Decimal
@@ -193,3 +195,80 @@ def test_exponent_form_is_no_whole_number():
     text = DAC10.read_text().replace("bits: 10", "bits: 1e1")
     with pytest.raises(design_file.DesignError, match=re.escape("bits: expected a whole number of bits, got 10.0")):
         design_file.parse(text)
+
+
+# what a refusal names
+
+def test_a_yaml_error_names_the_file():
+    path = CASES / "garbled.yaml"
+    with pytest.raises(design_file.DesignError) as refusal:
+        design_file.load(path)
+    message = str(refusal.value)
+    assert message.startswith(f"{path} is not valid YAML: while parsing a flow sequence\n")
+    assert f'  in "{path}", line 2, column 7:\n    bits: [10\n' in message
+    assert "<unicode string>" not in message
+
+
+def test_a_yaml_error_of_text_names_the_design_file():
+    with pytest.raises(design_file.DesignError) as refusal:
+        design_file.parse("name: dac10\nbits: [10\n")
+    assert str(refusal.value).startswith("the design file is not valid YAML: ")
+    assert '  in "the design file", line 2, column 7:' in str(refusal.value)
+
+
+NO_SPECIFICATION = ("specification: signoff/no_specification.limits.toml, the design's own, does not exist, so "
+                    "the design file needs this key. It names the design whose signoff/NAME.limits.toml gives the "
+                    "corners and the supply limit (specification: dac10 for a resize of dac10)")
+
+
+def test_a_design_without_limits_or_the_key_is_told_the_key():
+    design = design_file.load(CASES / "no_specification.yaml")
+    assert design.specification == "no_specification"
+    with pytest.raises(corners.CornerError) as refusal:
+        corners.specification(design)
+    assert str(refusal.value) == NO_SPECIFICATION
+
+
+def test_a_specification_without_limits_is_refused():
+    design = design_file.parse(DAC10.read_text() + "specification: nolimits\n")
+    with pytest.raises(corners.CornerError, match=re.escape("specification: signoff/nolimits.limits.toml does not "
+                                                             "exist (the key names the design whose")):
+        corners.of(design)
+
+
+def test_a_specification_of_another_design_is_taken():
+    design = design_file.parse(DAC10.read_text().replace("name: dac10\n", "name: other\nspecification: dac10\n"))
+    assert corners.specification(design) == corners.SIGNOFF / "dac10.limits.toml"
+
+
+@pytest.mark.parametrize("command", ["size", "build", "headroom", "resistors", "mismatch", "impedance"])
+def test_every_command_refuses_a_design_without_limits_before_simulating(project_copy, command):
+    result = subprocess.run([sys.executable, "-m", "nilstar", command, str(CASES / "no_specification.yaml")],
+                            cwd=project_copy, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stderr == f"nilstar: {NO_SPECIFICATION}\n"
+    assert not (project_copy / "build").exists()
+
+
+# the README's recipe for a new design
+
+def readme_design_lines():
+    """The README's commands that write design/foo.yaml."""
+    text = (Path(__file__).parents[1] / "README.md").read_text()
+    return [line for line in re.findall(r"^sed .*$", text, re.MULTILINE) if line.endswith("> design/foo.yaml")]
+
+
+@pytest.mark.parametrize("source, allocation", [("dac10_1ua", (0.30, 0.09, 0.09)), ("dac10", (0.30, 0.10, 0.10))])
+def test_the_readme_starts_a_new_design_from_either_file(tmp_path, source, allocation):
+    lines = [line for line in readme_design_lines() if f" design/{source}.yaml " in line]
+    assert len(lines) == 1, readme_design_lines()
+    shutil.copytree(Path(__file__).parents[1] / "design", tmp_path / "design")
+    result = subprocess.run(lines[0], shell=True, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    design = design_file.load(tmp_path / "design" / "foo.yaml")
+    assert (design.name, design.specification) == ("foo", "dac10")
+    assert (design.cs_vdsat_v, design.cas_vdsat_v, design.switch_vdsat_v) == allocation
+    original = design_file.load(tmp_path / "design" / f"{source}.yaml")
+    assert dataclasses.replace(design, name=source, source=original.source, specification=original.specification) \
+        == original
+    assert corners.specification(design) == corners.SIGNOFF / "dac10.limits.toml"

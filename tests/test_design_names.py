@@ -4,6 +4,8 @@ design of its own."""
 import os
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -59,12 +61,18 @@ def test_second_design_passes_drc_lvs_extraction_and_rebuilt(second_build):
 
 # make with a design of its own
 
-# stands in for nilstar build: writes the unit netlist of the cell STUB_NAME into --out
+# stands in for nilstar build: refuses a name other than --expect-name asks for, as nilstar does,
+# and writes the unit netlist of the cell STUB_NAME into --out
 STUB_BUILD = """#!/bin/sh
 while [ $# -gt 0 ]; do
   [ "$1" = --out ] && out=$2
+  [ "$1" = --expect-name ] && expected=$2
   shift
 done
+if [ -n "$expected" ] && [ "$expected" != "$STUB_NAME" ]; then
+  echo "stub: name $STUB_NAME, expected $expected" >&2
+  exit 1
+fi
 mkdir -p "$out/netlist"
 echo "* $STUB_NAME" > "$out/netlist/${STUB_NAME}_unit.spice"
 """
@@ -97,7 +105,7 @@ def test_make_netlists_of_another_design_go_into_its_own_folder(make_copy):
     committed = {path.name: path.read_text() for path in (make_copy / "netlist").glob("*.spice")}
     result = make(make_copy, "netlists", "DESIGN=design/foo.yaml")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "-m nilstar build design/foo.yaml --out build/foo --work build/sweeps" in result.stdout
+    assert "-m nilstar build design/foo.yaml --out build/foo --work build/sweeps --expect-name foo" in result.stdout
     assert (make_copy / "netlist" / "foo" / "foo_unit.spice").read_text() == "* foo\n"
     # the default design's netlists stay where they are, untouched
     assert {path.name: path.read_text() for path in (make_copy / "netlist").glob("*.spice")} == committed
@@ -120,8 +128,35 @@ def test_a_design_named_unlike_its_file_stops_make(make_copy):
     os.utime(make_copy / "design" / "foo.yaml", (later, later))
     result = make(make_copy, "netlists", "DESIGN=design/foo.yaml", name="bar")
     assert result.returncode != 0
-    assert "the name key of design/foo.yaml must be foo, the file's own name" in result.stderr
+    assert "stub: name bar, expected foo" in result.stderr
     assert not (make_copy / "netlist" / "foo").exists()
+    # nor is the earlier build's stamp, so the next make builds again
+    assert not (make_copy / "build" / "foo" / "built.stamp").exists()
+
+
+def test_a_refused_build_of_the_default_designs_leaves_no_stamp(make_copy):
+    # an earlier build's stamp, older than every source, and a build that is refused
+    stamp = make_copy / "build" / "built.stamp"
+    stamp.touch()
+    os.utime(stamp, (0, 0))
+    (make_copy / "build" / "venv" / "bin" / "python").write_text("#!/bin/sh\nexit 1\n")
+    result = make(make_copy, "build")
+    assert result.returncode != 0
+    assert not stamp.exists()
+
+
+def test_make_stops_on_a_name_key_unlike_the_file_s_name_before_simulating():
+    # the real nilstar, from the venv that runs this test, with its install taken as it stands
+    venv = Path(sys.prefix)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("MAKE")}
+    environment.update(PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+    result = subprocess.run(["make", "-o", f"{venv}/installed.stamp", f"VENV={venv}",
+                             "DESIGN=tests/cases/design/misnamed.yaml", "build"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert ("nilstar: name: 'dac10_1ua' differs from 'misnamed', which --expect-name asks for" in result.stderr)
+    assert "nilstar [" not in result.stderr
+    assert not (ROOT / "build" / "misnamed").exists()
 
 
 def test_a_missing_design_file_stops_make(make_copy):

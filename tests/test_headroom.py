@@ -786,18 +786,33 @@ def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):
 
 # a specification corner outside the design's crossings
 
-@pytest.mark.parametrize("change,corner", [
-    (("temperature_c: {min: -40, max: 125}", "temperature_c: {min: -40, max: 85}"), "ff_hot"),
-    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.62, nom: 1.75, max: 1.98}"), "tt"),
-    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.65, nom: 1.8, max: 1.98}"), "ss_cold"),
+@pytest.mark.parametrize("change,corner,swept", [
+    (("temperature_c: {min: -40, max: 125}", "temperature_c: {min: -40, max: 85}"),
+     "ff_hot (ff, 125 C, 1.98 V, res high)", "supplies 1.62, 1.8, 1.98 V and temperatures -40, 27, 85 C"),
+    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.62, nom: 1.75, max: 1.98}"),
+     "tt (tt, 27 C, 1.8 V, res typical)", "supplies 1.62, 1.75, 1.98 V and temperatures -40, 27, 125 C"),
+    (("supply_v: {min: 1.62, nom: 1.8, max: 1.98}", "supply_v: {min: 1.65, nom: 1.8, max: 1.98}"),
+     "ss_cold (ss, -40 C, 1.62 V, res low)", "supplies 1.65, 1.8, 1.98 V and temperatures -40, 27, 125 C"),
 ])
-def test_a_missed_corner_is_refused_before_simulating(tmp_path, change, corner):
+def test_a_missed_corner_is_refused_before_simulating(tmp_path, change, corner, swept):
     text = (ROOT / "design" / "dac10.yaml").read_text()
     assert change[0] in text
     design = design_file.parse(text.replace(*change))
-    with pytest.raises(HeadroomError, match=f"miss the specification's corner {corner},"):
+    with pytest.raises(HeadroomError) as refusal:
         headroom.plan(design, tmp_path)
+    assert str(refusal.value) == (f"supply_v and temperature_c: the crossings miss the specification's corner "
+                                  f"{corner}, where the unit's output resistance is checked; the design's "
+                                  f"crossings take processes ss, tt, ff, {swept}")
     assert not list(tmp_path.iterdir())
+
+
+def test_every_missed_corner_is_named_with_its_values(tmp_path):
+    text = (ROOT / "design" / "dac10.yaml").read_text()
+    design = design_file.parse(text.replace("temperature_c: {min: -40, max: 125}",
+                                            "temperature_c: {min: -20, max: 85}"))
+    with pytest.raises(HeadroomError, match=re.escape(
+            "corner ss_cold (ss, -40 C, 1.62 V, res low), ff_hot (ff, 125 C, 1.98 V, res high), where")):
+        headroom.refuse_missing_corners(design)
 
 
 def test_crossings_holding_every_corner_pass_the_corner_check(dac10):
@@ -810,7 +825,8 @@ def test_a_corner_at_a_process_never_swept_is_refused(dac10, monkeypatch, proces
     table["skewed"] = corners.Corner(name="skewed", process=process, vdd=1.8, temp=27.0)
     monkeypatch.setattr(corners, "of", lambda design: table)
     if refused:
-        with pytest.raises(HeadroomError, match="miss the specification's corner skewed,"):
+        with pytest.raises(HeadroomError, match=re.escape(f"miss the specification's corner skewed ({process}, "
+                                                          f"27 C, 1.8 V, res typical),")):
             headroom.refuse_missing_corners(dac10)
     else:
         headroom.refuse_missing_corners(dac10)

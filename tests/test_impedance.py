@@ -560,7 +560,8 @@ def test_smallest_share_and_load_are_taken(project_copy, monkeypatch):
 def test_design_with_no_signoff_configuration_is_refused(project_copy, monkeypatch):
     monkeypatch.chdir(project_copy)
     text = (project_copy / "design" / "dac10.yaml").read_text()
-    (project_copy / "design" / "other.yaml").write_text(text.replace("name: dac10\n", "name: other\n"))
+    (project_copy / "design" / "other.yaml").write_text(text.replace("name: dac10\n",
+                                                                     "name: other\nspecification: dac10\n"))
     code, out, err = run_cli(["impedance", "design/other.yaml", "--work", "build/impedance"])
     assert code == 1 and out == ""
     assert "nilstar: name: other has no sign-off configuration signoff/other.toml" in err

@@ -108,3 +108,60 @@ def test_the_start_up_settings_enter_the_key(monkeypatch):
     before = spice.cache_key(deck)
     monkeypatch.setattr(spice, "STARTUP", spice.STARTUP[:-1])
     assert spice.cache_key(deck) != before
+
+
+# the named work folder
+
+class Refused(Exception):
+    pass
+
+
+def test_a_work_folder_left_empty_is_removed_with_the_parents_it_created(tmp_path):
+    with pytest.raises(Refused):
+        with spice.work_folder(tmp_path / "new" / "work") as folder:
+            assert folder.is_dir()
+            raise Refused()
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_work_folder_that_holds_runs_is_kept(tmp_path):
+    with pytest.raises(Refused):
+        with spice.work_folder(tmp_path / "new" / "work") as folder:
+            (folder / "run").mkdir()
+            raise Refused()
+    assert (tmp_path / "new" / "work" / "run").is_dir()
+
+
+def test_a_created_parent_of_a_kept_folder_stays(tmp_path):
+    with spice.work_folder(tmp_path / "new" / "work") as folder:
+        (folder / "run.sp").write_text("* a run\n")
+    assert sorted(path.name for path in tmp_path.rglob("*")) == ["new", "run.sp", "work"]
+
+
+def test_folders_that_were_there_are_kept_even_when_empty(tmp_path):
+    (tmp_path / "work").mkdir()
+    with pytest.raises(Refused):
+        with spice.work_folder(tmp_path / "work" / "inner") as folder:
+            raise Refused()
+    assert [path.name for path in tmp_path.iterdir()] == ["work"]
+    assert list((tmp_path / "work").iterdir()) == []
+    with spice.work_folder(tmp_path / "work"):
+        pass
+    assert (tmp_path / "work").is_dir()
+
+
+def test_a_temporary_work_folder_is_removed_with_its_runs():
+    with spice.work_folder() as folder:
+        (folder / "run.sp").write_text("* a run\n")
+    assert not folder.exists()
+
+
+def test_each_ended_job_is_reported_once(tmp_path):
+    model = tmp_path / "model.spice"
+    write_model(model, "1k")
+    jobs = [(load_deck(model).replace("V1 a 0 1", f"V1 a 0 {volts}"), tmp_path / "work", "load", "load", "out.txt")
+            for volts in (1, 2, 3)]
+    ended = []
+    folders = spice.cached_all(jobs, ended.append)
+    assert sorted(ended) == [0, 1, 2]
+    assert [current(folder) for folder in folders] == pytest.approx([-1e-3, -2e-3, -3e-3])

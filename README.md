@@ -30,7 +30,7 @@ runs its DRC, LVS and rebuilt checks instead.
 | `nilstar size design/dac10.yaml` | prints the hand figures of the unit cell and its Monte Carlo, the switch sizes, the latch, driver and clock buffer sizes, then the driver check's least margin and its largest full-scale charge into VSWL |
 | `nilstar headroom design/dac10.yaml` | the unit stack's headroom, the switch window and the gates' crossing limit at every crossing, then the smallest margin, the overlap of every window against its 50 mV bar, `met` or `missed` (exit 1), and the lowest crossing limit |
 | `nilstar resistors design/dac10.yaml` | R_T and R_B as res_high_po segments, the factors k, p and q, the current density and self-heating of R_T, then the full-scale budget of each output (`--no-budget` skips the sizing it needs) |
-| `nilstar build design/dac10.yaml` | runs the driver check, then writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json`, `build/resistors.json` and the latch bench's corner values `build/latch_corners.spi`, and prints each netlist, GDS and .mag it wrote, relative to the current folder |
+| `nilstar build design/dac10.yaml` | removes what an earlier build wrote into `build/`, runs the driver check, then writes `build/netlist/`, `build/gds/`, `build/mag/`, `build/sizing.json`, `build/headroom.json`, `build/resistors.json` and the latch bench's corner values `build/latch_corners.spi`, prints each netlist, GDS and .mag it wrote, relative to the current folder, and ends with the sizes it drew |
 | `nilstar build design/dac10_1ua.yaml --out build/dac10_1ua` | the same for the second design, with cells named `dac10_1ua_*` |
 | `signoff run signoff/dac10_1ua.toml --only drc,lvs,pex,rebuilt` | DRC, LVS and extraction of the second design's cells, and its committed netlists against the build |
 | `nilstar mismatch design/dac10.yaml` | measures the kit's current mismatch and fits A_VT for each device type |
@@ -40,10 +40,11 @@ runs its DRC, LVS and rebuilt checks instead.
 `nilstar size`, `headroom`, `resistors`, `mismatch` and `impedance` take `--json` to print one JSON object
 instead of their table. Every command prints a line for each step on standard
 error, with the seconds since it started, and keeps its simulation runs in
-`build/sweeps`, the folder `make` fills, unless `--work DIR` names another. A run
-is kept under a key of its deck, the ngspice version and every kit model file the
-deck includes, so a changed kit or simulator runs it again and nothing older is
-taken.
+`build/sweeps`, the folder `make` fills, unless `--work DIR` names another. A
+command that refuses its design removes that folder again if it created it and
+left it empty. A run is kept under a key of its deck, the ngspice version and
+every kit model file the deck includes, so a changed kit or simulator runs it
+again and nothing older is taken.
 
 ### Run times
 
@@ -152,22 +153,38 @@ sed 's/dac10_1ua/foo/g' signoff/dac10_1ua.toml > signoff/foo.toml
 signoff run signoff/foo.toml --only drc,lvs,pex,rebuilt
 ```
 
+Note that the resize example's V_dsat allocations differ from dac10's. Its
+design file gives the cascode and the switch 0.09 V each, where dac10's gives
+them 0.10 V, so the same figures give other sizes from either start. To start
+from dac10's allocations instead, the first line of the recipe becomes
+
+```
+sed 's/^name: dac10$/name: foo\nspecification: dac10/' design/dac10.yaml > design/foo.yaml
+```
+
+which gives the file its name and adds the `specification` key in one step.
+
 The file's name must match its `name` key, because make builds into `build/foo/`
 after the file's name while the cells and netlists take the key's name (`foo_unit`,
-`foo_dummy`, `foo_quad`, `foo_latch` and so on). make stops with a message when they differ. Keep
+`foo_dummy`, `foo_quad`, `foo_latch` and so on). make has the build check this
+before it simulates anything and stops with a message when they differ. Keep
 `specification: dac10`, since the specification has no rows for a new design and
-the design takes dac10's corners from it.
+the design takes dac10's corners and supply limit from it. Without the key every
+command stops at once and says that it is needed, because there is no
+`signoff/foo.limits.toml`.
 
 `make DESIGN=design/foo.yaml` builds this design alone, the same as
-`build/venv/bin/nilstar build design/foo.yaml --out build/foo`, and creates
-`build/venv` first in a fresh clone. A design that does not fit is refused there
-with the figure and the crossing. `nilstar headroom` then prints its windows from
-the build's runs in seconds, ending with the verdict on the 50 mV bar. `make
-netlists` copies its netlists into `netlist/foo/`, where they are committed beside
-dac10's. The sign-off configuration `signoff/foo.toml` lists the seven drawn cells
-and reads the layouts from `build/foo/gds/` and the netlists from `netlist/foo/`,
-as `signoff/dac10_1ua.toml` does for the resize, and `nilstar impedance
-design/foo.yaml` needs it too. A whole sign-off run of such a design fails at
+`build/venv/bin/nilstar build design/foo.yaml --out build/foo --expect-name foo`,
+and creates `build/venv` first in a fresh clone. The build first removes what an
+earlier build wrote into `build/foo/`, so a design refused there leaves no older
+layout for DRC, LVS and extraction to pass on. A design that does not fit is
+refused with the figure and the crossing. `nilstar headroom` then prints its
+windows from the build's runs in seconds, ending with the verdict on the 50 mV
+bar. `make netlists` copies its netlists into `netlist/foo/`, where they are
+committed beside dac10's. The sign-off configuration `signoff/foo.toml` lists the
+seven drawn cells and reads the layouts from `build/foo/gds/` and the netlists
+from `netlist/foo/`, as `signoff/dac10_1ua.toml` does for the resize, and
+`nilstar impedance design/foo.yaml` needs it too. A whole sign-off run of such a design fails at
 `spec`, so only DRC, LVS, extraction and the rebuilt check apply to it.
 
 ## Tools
