@@ -169,7 +169,7 @@ def command_build(arguments):
     result = plan.unit
     # a refusal comes before the first file is written
     summary = headroom_report.summary(plan)
-    corners_deck = latch.bench_corners(summary, plan.resistors)
+    corners_deck = latch.bench_corners(summary, plan.resistors, plan.design)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "sizing.json").write_text(sizing.to_json(result) + "\n")

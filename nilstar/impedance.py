@@ -242,18 +242,40 @@ def signoff_files(design):
     return SignoffFiles(relative, includes, schematic.rsplit("/", 1)[0], layout_path.rsplit("/", 2)[0])
 
 
+def _signoff_project(design, project, what):
+    """A project folder holding copies of the design's sign-off files."""
+    if shutil.which("signoff") is None:
+        raise ImpedanceError(f"signoff is not on PATH; {what} needs signoff extract")
+    files = signoff_files(design)
+    for relative in (files.config, *files.includes):
+        (Path(project) / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, Path(project) / relative)
+    return files
+
+
 def extract_unit(design, size, project):
     """Magic's RC netlist of the unit, from a project folder holding copies of the design's sign-off files."""
-    if shutil.which("signoff") is None:
-        raise ImpedanceError("signoff is not on PATH; the unit's extraction needs signoff extract")
-    files = signoff_files(design)
     project = Path(project)
-    for relative in (files.config, *files.includes):
-        (project / relative).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / relative, project / relative)
+    files = _signoff_project(design, project, "the unit's extraction")
     netlist.write_all(design, size, project / files.netlist_dir)
     layout.build_cells(size, project / files.build_dir, design.name)
     return run_extract(project, files.config, f"{design.name}_unit")
+
+
+def extract_built(design, cells, netlists, layouts, project):
+    """Magic's RC netlists of built cells by name, from a project folder holding copies of the design's sign-off
+    files, every netlist of the folder netlists and every GDS of the folder layouts."""
+    project = Path(project)
+    files = _signoff_project(design, project, "the extraction of built cells")
+    for source, target, pattern in ((netlists, files.netlist_dir, "*.spice"),
+                                    (layouts, f"{files.build_dir}/gds", "*.gds")):
+        found = sorted(Path(source).glob(pattern))
+        if not found:
+            raise ImpedanceError(f"{source}: no {pattern} to extract from")
+        (project / target).mkdir(parents=True, exist_ok=True)
+        for path in found:
+            shutil.copy(path, project / target / path.name)
+    return {cell: run_extract(project, files.config, cell) for cell in cells}
 
 
 def run_extract(project, config, cell):

@@ -113,9 +113,10 @@ CORNERS_TEMPLATE = "latch/corners.spi.j2"
 CORNERS_FILE = "latch_corners.spi"
 
 
-def bench_corners(headroom, resistors):
+def bench_corners(headroom, resistors, design):
     """The latch bench's bias, R_T and limits at each corner of the specification, as a deck include, from
-    the headroom step's summary (headroom_report.summary) and the resistor choice."""
+    the headroom step's summary (headroom_report.summary), the resistor choice and the design's cell
+    counts, with the VSWL charge that the headroom step's ripple allows a full-scale step."""
     corners = []
     for entry in headroom["crossings"]:
         if not entry["corner"]:
@@ -131,4 +132,8 @@ def bench_corners(headroom, resistors):
     if not corners or len(set(supplies)) != len(supplies):
         raise LatchSizeError("the latch bench picks its corner by the supply, so the specification's corners "
                              f"need supplies of their own, not {supplies}")
-    return benches.render(CORNERS_TEMPLATE, corners=corners)
+    budget = headroom.get("full_scale_charge_c")
+    if not isinstance(budget, (int, float)) or not math.isfinite(budget) or budget <= 0:
+        raise LatchSizeError(f"the headroom step gives no VSWL charge budget for a full-scale step ({budget})")
+    return benches.render(CORNERS_TEMPLATE, corners=corners, vswl_budget=budget, msb_cells=design.msb_cells,
+                          lsb_cells=design.lsb_cells, msb_units=2**design.lsb_bits)

@@ -259,13 +259,20 @@ def corner_entry(corner, avdd, res="typical", temp=27.0):
             "vb_rise_limit_v": {"msb": 0.25, "lsb": 0.30}}
 
 
+DESIGN = SimpleNamespace(msb_cells=63, lsb_cells=15, lsb_bits=4)
+
+
 def test_bench_corners_take_each_corner_and_its_own_r_t():
     resistors = SimpleNamespace(r_t_at=lambda res, temp: {"low": 200.0, "typical": 244.0}[res])
     text = latch.bench_corners({"crossings": [corner_entry("tt", 1.8), corner_entry("", 1.62),
-                                              corner_entry("ss_cold", 1.62, "low", -40.0)]}, resistors)
+                                              corner_entry("ss_cold", 1.62, "low", -40.0)],
+                                "full_scale_charge_c": 6.92e-12}, resistors, DESIGN)
     assert "* 1 tt, 2 ss_cold" in text
     assert "latch_corner == 1 ? 244.0 : latch_corner == 2 ? 200.0" in text
     assert "latch_crossing_limit_lsb = {latch_corner == 1 ? 0.35" in text
+    for line in (".param latch_msb_cells = 63", ".param latch_lsb_cells = 15", ".param latch_msb_units = 16",
+                 ".param latch_vswl_budget = 6.92e-12"):
+        assert line in text.splitlines()
 
 
 @pytest.mark.parametrize("crossings", [[corner_entry("tt", 1.8), corner_entry("ss_cold", 1.8)],
@@ -273,4 +280,13 @@ def test_bench_corners_take_each_corner_and_its_own_r_t():
 def test_bench_corners_need_one_supply_per_corner(crossings):
     resistors = SimpleNamespace(r_t_at=lambda res, temp: 244.0)
     with pytest.raises(latch.LatchSizeError, match="supplies of their own"):
-        latch.bench_corners({"crossings": crossings}, resistors)
+        latch.bench_corners({"crossings": crossings, "full_scale_charge_c": 6.92e-12}, resistors, DESIGN)
+
+
+@pytest.mark.parametrize("budget", [{}, {"full_scale_charge_c": 0.0}, {"full_scale_charge_c": -1e-12},
+                                    {"full_scale_charge_c": None}, {"full_scale_charge_c": math.nan},
+                                    {"full_scale_charge_c": "6.92e-12"}])
+def test_bench_corners_need_a_vswl_budget(budget):
+    resistors = SimpleNamespace(r_t_at=lambda res, temp: 244.0)
+    with pytest.raises(latch.LatchSizeError, match="no VSWL charge budget"):
+        latch.bench_corners({"crossings": [corner_entry("tt", 1.8)], **budget}, resistors, DESIGN)

@@ -8,15 +8,29 @@
 * the first rising clock edge at the pin, after the operating point has settled
 .param t_first = 2n
 
-* clock load
-* the other 76 of the 78 cells by their clock-phase inverters alone; at tt with DVDD = 1.8 V the
-* buffer's delay to CK was 0.2275 ns with these and 0.2270 ns with 76 whole cells, and the
-* nominal run took 7 s of CPU instead of 168 s; their DVDD charge is not in clock_charge_fc
-.param others = 76
-* the clock wire along two rows of cells, as nilstar sizes the buffer for it, with the
-* resistance of about 800 um of 1 um wide metal 2 between the buffer and the far end
+* clock wire
+* an estimate until the core layout exists: two rows of 39 cells, about 800 um of 1 um wide metal 2
+* from the buffer to the far end; the bench draws it as four pi sections with the 78 clock inputs
+* spread along it, which gives the far end the Elmore delay of the wire with its load spread evenly,
+* half that of the whole load lumped at its end
 .param c_wire = 100f
 .param r_wire = 100
+* the other 75 cells at the five points of the wire, in proportion to the length each point stands
+* for; the near MSB cell sits at the first point and the far MSB and LSB cells at the last
+.param others_0 = 9
+.param others_1 = 19
+.param others_2 = 20
+.param others_3 = 19
+.param others_4 = 8
+
+* clock load of the other cells
+* each by its clock-phase inverters and the slave's pass nfet, and the wiring on the extracted cell's
+* CK beyond those gates; on a 0.1 ns edge at ss_cold with DVDD = 1.62 V, where the clock-to-gate
+* delay is longest, the extracted MSB and LSB cells each draw 11.05 fF through CK and the model's
+* gates 3.92 fF, which a test derives again from a run of the extraction; the same deck gives
+* 7.11 fF at tt and 6.45 fF at ss_cold with DVDD = 1.98 V. The model keeps the run short (7 s of
+* CPU where 76 whole schematic cells took 168 s), and its DVDD charge is not in clock_charge_fc
+.param c_clock_wiring = 7.13f
 
 * search
 * data edges from 2.5 ns before to 0.5 ns after the clock edge, beyond both limits
