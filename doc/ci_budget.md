@@ -46,11 +46,21 @@ The latch step added:
 
 The latch bench spends most of its time in the first of its seven runs, which also
 carries the nominal edges at a tenth of the project's tolerance, then about 10 s
-in each halving of the setup and hold search. The 76 clock inputs that it does
-not hold as whole cells are their clock-phase inverters and pass nfets: at tt the
-buffer's delay differed by 0.5 ps from 76 whole cells, and the run took 7 s
-instead of 168 s of CPU (measured on the first latch). The two-core run leaves 33
-of the 60 minutes for the rest of the core's benches and faults.
+in each halving of the setup and hold search. The clock inputs that it does not
+hold as whole cells are their clock-phase inverters and pass nfets, with the
+extracted cell's CK wiring as a capacitor beside them (`benches/latch/values.spi`),
+because 76 whole schematic cells took the run 168 s of CPU instead of 7 s
+(measured on the first latch). The two-core run leaves 33 of the 60 minutes for
+the rest of the core's benches and faults.
+
+Since then the latch bench holds three cells, an MSB cell at each end of the clock
+wire and an LSB cell, and searches setup and hold from both levels a cell can hold
+before a trial, eight series per cell over 19 clock periods. `taskset -c 4,5
+signoff run signoff/dac10.toml --only spec` took 1215 s for its six extracted runs
+on two cores, against the 379 s above. The bench's tests that run it on the
+schematic, its second opinion and the clock-charge deck on the extracted cells
+took about 60 s more, so a whole two-core run is about 15 minutes longer than in
+the table.
 
 History: commit 12c33f4 took 32 min 25 s on two cores (pytest 990 s), because
 both designs were built three times and pytest ran the headroom step again from
