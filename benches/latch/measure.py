@@ -126,10 +126,13 @@ def levels(records, figure):
 
 
 def holds(series, trial, top, bottom):
-    """True where a trial lies on the early side of its boundary, as the deck judges it. A cell
-    that holds a 1 has GP low and GN high. A setup trial holds where the edge takes the new level,
-    or keeps it still where the cell held it already; a hold trial where the edge moves the gates
-    from the old level, or leaves them short of it where the cell held the new one."""
+    """True where a trial lies on the early side of its boundary, as the deck judges it.
+
+    A cell that holds a 1 has GP low and GN high. A setup trial holds where the edge takes the new
+    level, or where the cell held it already and its gates stay still. A hold trial holds where the
+    edge moves the gates from the old level, or where the cell held the new level and the edge
+    leaves the gates short of the old one.
+    """
     if series not in SERIES:
         raise ValueError(f"no series {series}")
     search, way, prior = series.split("_")
