@@ -253,13 +253,14 @@ def node_voltages(row, target):
 def gate_limits(row, target):
     """Each cell's room for its gates at one crossing, from the replica's V_B there.
 
-    A transition may lift V_B up to the window's top (vb_rise_v). With both gates at V_X each
-    switch carries half the current and V_B = V_X + V_SG(I/2), so the gates may cross at most
-    that room plus V_SG(I) - V_SG(I/2) above VSWL (crossing_v).
+    A transition may lift V_B up to the window's top (vb_rise_v). A cell's V_B may sit above the
+    replica's by its stray_v, so the room is taken from the worst cell's V_B. With both gates at
+    V_X each switch carries half the current and V_B = V_X + V_SG(I/2), so the gates may cross at
+    most that room plus V_SG(I) - V_SG(I/2) above VSWL (crossing_v).
     """
     vb = node_voltages(row, target)[1]
     limits = {}
     for kind, vb_cell in (("msb", vb), ("lsb", vb + row["cells"]["lsb"]["offset_v"])):
-        room = row["cells"][kind]["top_v"] - vb_cell
+        room = row["cells"][kind]["top_v"] - vb_cell - row["cells"][kind]["stray_v"]
         limits[kind] = {"vb_rise_v": room, "crossing_v": room + row[kind]["vsg"] - row[kind]["half_vsg"]}
     return limits

@@ -161,16 +161,19 @@ def test_driver_pulls_down_to_vswl_and_nothing_else(dac10_plan, drive):
 
 # the limit and the design
 
-def test_crossing_limit_by_hand():
+@pytest.mark.parametrize("stray", [(0.0, 0.0), (0.02, 0.03)])
+def test_crossing_limit_by_hand(stray):
     row = {"msb": {"vsg": 0.30, "half_vsg": 0.27, "gmbs": 0.0, "gds": 0.0, "gm": 1.0},
            "lsb": {"vsg": 0.31, "half_vsg": 0.28},
-           "source_v": 0.80, "cells": {"msb": {"top_v": 0.90}, "lsb": {"top_v": 0.95, "offset_v": -0.02}}}
-    # VSWL = 0.80 - 0.30 = 0.50 V lies above its floor, so V_B = 0.80 V
+           "source_v": 0.80, "cells": {"msb": {"top_v": 0.90, "stray_v": stray[0]},
+                                       "lsb": {"top_v": 0.95, "offset_v": -0.02, "stray_v": stray[1]}}}
+    # VSWL = 0.80 - 0.30 = 0.50 V lies above its floor, so V_B = 0.80 V; the worst MSB cell sits
+    # stray[0] above it and the worst LSB cell stray[1] above 0.78 V
     limits = windows.gate_limits(row, 0.80)
-    assert limits["msb"]["vb_rise_v"] == pytest.approx(0.10)
-    assert limits["msb"]["crossing_v"] == pytest.approx(0.10 + 0.03)
-    assert limits["lsb"]["vb_rise_v"] == pytest.approx(0.95 - 0.78)
-    assert limits["lsb"]["crossing_v"] == pytest.approx(0.17 + 0.03)
+    assert limits["msb"]["vb_rise_v"] == pytest.approx(0.10 - stray[0])
+    assert limits["msb"]["crossing_v"] == pytest.approx(0.10 - stray[0] + 0.03)
+    assert limits["lsb"]["vb_rise_v"] == pytest.approx(0.95 - 0.78 - stray[1])
+    assert limits["lsb"]["crossing_v"] == pytest.approx(0.17 - stray[1] + 0.03)
 
 
 def test_dac10_gates_cross_inside_the_limit_everywhere(dac10_plan, drive):
@@ -195,15 +198,16 @@ def test_a_driver_that_crosses_too_high_is_refused_and_writes_nothing(tmp_path):
 
 
 def test_crossing_limit_against_a_second_simulation(dac10_plan, tmp_path):
-    """At the tightest crossing, an MSB switch on half its cell's current with its gate at VSWL plus the
-    crossing limit (both gates there) must put V_B at the window's top, or a little below it: the limit
-    takes V_SG(I/2) at V_B,target's body bias, where the threshold sits higher than at the top."""
+    """At the tightest crossing, the worst MSB cell's switch (its V_B stray_v above the replica's) on half
+    its cell's current with its gate at VSWL plus the crossing limit (both gates there) must put V_B at
+    the window's top less stray_v, or a little below it: the limit takes V_SG(I/2) at V_B,target's body
+    bias, where the threshold sits higher than at the top."""
     target = dac10_plan.evaluation.target_v
     row = min(dac10_plan.evaluation.rows, key=lambda row: windows.gate_limits(row, target)["msb"]["crossing_v"])
     crossing, switch = row["crossing"], dac10_plan.switch
     vswl, vb = node_voltages(row, target)
     limit = windows.gate_limits(row, target)["msb"]
-    top = row["cells"]["msb"]["top_v"]
+    top = row["cells"]["msb"]["top_v"] - row["cells"]["msb"]["stray_v"]
     half = 2**dac10_plan.design.lsb_bits * row["unit_current_a"] / 2
     deck = "\n".join([
         "switch at half current with its gate at the crossing limit",
