@@ -1,13 +1,13 @@
 """The switch driver's crossing point against the headroom step's limit, and the latch sizes."""
 
-import math
+import dataclasses
 import subprocess
 import sys
 from types import SimpleNamespace
 
 import pytest
 
-from nilstar import driver, kit, latch, netlist, spice, windows
+from nilstar import driver, headroom_report, kit, latch, netlist, spice, windows
 from nilstar.headroom import SwitchSize
 from nilstar.windows import highest_output, node_voltages
 
@@ -28,9 +28,9 @@ def point(limit=0.1, vswl=0.5, dvdd=1.98, kind="msb", name="ff 125C 1.62V res lo
     return {"name": name, "kind": kind, "dvdd": dvdd, "vswl_v": vswl, "limit_v": limit}
 
 
-def values(crossing, vswl=0.5, dvdd=1.98, low=None, high=None, second=None, charge=(8e-14, -2e-15)):
+def values(crossing, vswl=0.5, dvdd=1.98, levels=None, second=None, charge=(8e-14, -2e-15)):
     return {"on": vswl + crossing, "off": vswl + (crossing if second is None else second),
-            "low": vswl if low is None else low, "high": dvdd if high is None else high,
+            "gp_low": vswl, "gn_high": dvdd, "gp_high": dvdd, "gn_low": vswl, **(levels or {}),
             "qon": charge[0], "qoff": charge[1]}
 
 
@@ -63,17 +63,31 @@ def test_the_least_margin_is_the_worst_in_either_order(order):
     assert worst["name"] == "b"
 
 
-@pytest.mark.parametrize("low,high,reached", [
-    (0.5 + 0.0499, 1.98 - 0.0499, True),
-    (0.5 + 0.0501, 1.98, False),
-    (0.5, 1.98 - 0.0501, False),
-])
-def test_levels_just_either_side(low, high, reached):
-    entry = driver.judge(point(), values(0.01, low=low, high=high))
+INSIDE = {"gp_low": 0.5 + 0.0499, "gn_high": 1.98 - 0.0499, "gp_high": 1.98 - 0.0499, "gn_low": 0.5 + 0.0499}
+
+
+@pytest.mark.parametrize("levels,reached", [
+    ({}, True),
+    ({"gp_low": 0.5 + 0.0501}, False),
+    ({"gn_high": 1.98 - 0.0501}, False),
+    ({"gp_high": 1.98 - 0.0501}, False),
+    ({"gn_low": 0.5 + 0.0501}, False),
+], ids=["inside", "gp_low", "gn_high", "gp_high", "gn_low"])
+def test_levels_just_either_side_in_both_states(levels, reached):
+    entry = driver.judge(point(), values(0.01, levels={**INSIDE, **levels}))
     assert entry["reached"] is reached
-    if not reached:
+    if reached:
+        assert driver.refuse([entry]) is entry
+    else:
         with pytest.raises(driver.DriverError, match="does not reach its levels at ff 125C 1.62V res low"):
             driver.refuse([entry])
+
+
+def test_a_gate_that_misses_only_holding_a_0_is_refused_with_its_levels():
+    entry = driver.judge(point(), values(0.01, levels={"gp_high": 1.90, "gn_low": 0.56}))
+    with pytest.raises(driver.DriverError, match=r"holding a 1, GP 0\.500 V and GN 1\.980 V, holding a 0, GP "
+                                                 r"1\.900 V and GN 0\.560 V, against VSWL 0\.500 V and DVDD 1\.98 V"):
+        driver.refuse([entry])
 
 
 # the result file
@@ -88,20 +102,24 @@ def write(tmp_path, lines):
     return path
 
 
-GOOD = ["on0 = 5.5e-01", "off0 = 5.4e-01", "low0 = 5.0e-01", "high0 = 1.98", "qon0 = 8.1e-14", "qoff0 = -2e-15",
-        "on1 = 5.6e-01", "off1 = 5.5e-01", "low1 = 5.0e-01", "high1 = 1.98", "qon1 = 8.0e-14", "qoff1 = -2e-15"]
+GOOD = ["on0 = 5.5e-01", "off0 = 5.4e-01", "gp_low0 = 5.0e-01", "gn_high0 = 1.98", "gp_high0 = 1.98",
+        "gn_low0 = 5.0e-01", "qon0 = 8.1e-14", "qoff0 = -2e-15",
+        "on1 = 5.6e-01", "off1 = 5.5e-01", "gp_low1 = 5.0e-01", "gn_high1 = 1.98", "gp_high1 = 1.98",
+        "gn_low1 = 5.0e-01", "qon1 = 8.0e-14", "qoff1 = -2e-15"]
 
 
 def test_a_whole_result_reads(tmp_path):
     found = driver.read(write(tmp_path, GOOD), deck_points())
     assert found[1]["on"] == pytest.approx(0.56)
+    assert (found[0]["gp_high"], found[0]["gn_low"]) == (pytest.approx(1.98), pytest.approx(0.5))
 
 
 @pytest.mark.parametrize("lines,message", [
     (GOOD[:-1], "LSB cell: the result ends before qoff1"),
-    (GOOD[:7] + ["off1 = nan"] + GOOD[8:], "LSB cell: off is not a number"),
+    (GOOD[:9] + ["off1 = nan"] + GOOD[10:], "LSB cell: off is not a number"),
     (GOOD[:1] + ["off0 = 5.4e-01 V"] + GOOD[2:], "unparsed value"),
-    (["low0 = 0.5"] + GOOD[1:], "expected on0"),
+    (["gp_low0 = 0.5"] + GOOD[1:], "expected on0"),
+    (GOOD[:4] + GOOD[5:], "expected gp_high0"),
     (GOOD + ["on2 = 0.5"], "lines past the last of the driver figures"),
 ])
 def test_a_garbled_result_fails_naming_the_figure(tmp_path, lines, message):
@@ -176,15 +194,46 @@ def test_crossing_limit_by_hand(stray):
     assert limits["lsb"]["crossing_v"] == pytest.approx(0.17 - stray[1] + 0.03)
 
 
-def test_dac10_gates_cross_inside_the_limit_everywhere(dac10_plan, drive):
-    _, results, worst = drive
-    crossings = {entry["name"] for entry in results}
-    assert len(crossings) == len(dac10_plan.evaluation.rows)
-    assert len(results) == 2 * 2 * len(crossings)
-    assert all(entry["reached"] and math.isfinite(entry["crossing_v"]) for entry in results)
-    assert worst["margin_v"] == min(entry["margin_v"] for entry in results) > 0
+@pytest.mark.parametrize("past", [-1e-4, 1e-4])
+def test_dac10_just_either_side_of_its_least_margin(dac10_plan, sizing_work, drive, monkeypatch, past):
+    """dac10's driver check again with every crossing limit lowered by the least margin and 0.1 mV more,
+    or 0.1 mV less: the first is refused where the margin is least and the second passes with 0.1 mV
+    there. The decks hold no limit, so both take the build's runs."""
+    size, results, worst = drive
+    assert len({entry["name"] for entry in results}) == len(dac10_plan.evaluation.rows)
+    assert len(results) == 2 * 2 * len(dac10_plan.evaluation.rows)
+    figures = headroom_report.cell_figures
+    shift = worst["margin_v"] + past
+
+    def lowered(plan):
+        return [dict(entry, crossing_limit_v={kind: value - shift for kind, value in entry["crossing_limit_v"].items()})
+                for entry in figures(plan)]
+
+    monkeypatch.setattr(headroom_report, "cell_figures", lowered)
+    if past > 0:
+        with pytest.raises(driver.DriverError, match=f"cannot reach the crossing limit at {worst['name']}, "
+                                                     f"DVDD {worst['dvdd_v']:g} V: the {worst['kind'].upper()} cell"):
+            driver.check(dac10_plan, size, sizing_work)
+    else:
+        _, again = driver.check(dac10_plan, size, sizing_work)
+        assert (again["name"], again["dvdd_v"], again["kind"]) == (worst["name"], worst["dvdd_v"], worst["kind"])
+        assert again["margin_v"] == pytest.approx(1e-4, abs=1e-9)
+
+
+@pytest.mark.parametrize("past", [-1e-16, 1e-16])
+def test_dac10_just_either_side_of_its_charge_budget(dac10_plan, sizing_work, drive, past):
+    """dac10's driver check again with the ripple's budget 0.1 aC under or over the largest full-scale
+    charge it measured."""
+    size, results, _ = drive
     measured = driver.full_scale(dac10_plan.design, results)
-    assert measured["charge_c"] <= dac10_plan.evaluation.charge_c
+    budget = measured["charge_c"] + past
+    plan = dataclasses.replace(dac10_plan, evaluation=dataclasses.replace(dac10_plan.evaluation, charge_c=budget))
+    if past < 0:
+        with pytest.raises(driver.DriverError, match=f"into VSWL at a full-scale step at {measured['name']}, "
+                                                     f"DVDD {measured['dvdd_v']:g} V"):
+            driver.check(plan, size, sizing_work)
+    else:
+        driver.check(plan, size, sizing_work)
 
 
 def test_a_driver_that_crosses_too_high_is_refused_and_writes_nothing(tmp_path):

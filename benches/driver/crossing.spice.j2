@@ -29,8 +29,10 @@ tran {{ step_ps }}p {{ stop_ns }}n
 {%- for point in points %}
 meas tran on{{ point.index }} find v(x{{ point.index }}.gp) when v(x{{ point.index }}.gp)=v(x{{ point.index }}.gn) from={{ edge_ns[1] }}n to={{ edge_ns[2] }}n
 meas tran off{{ point.index }} find v(x{{ point.index }}.gp) when v(x{{ point.index }}.gp)=v(x{{ point.index }}.gn) from={{ edge_ns[2] }}n to={{ stop_ns }}n
-meas tran low{{ point.index }} find v(x{{ point.index }}.gp) at={{ edge_ns[2] }}n
-meas tran high{{ point.index }} find v(x{{ point.index }}.gn) at={{ edge_ns[2] }}n
+meas tran gp_low{{ point.index }} find v(x{{ point.index }}.gp) at={{ edge_ns[2] }}n
+meas tran gn_high{{ point.index }} find v(x{{ point.index }}.gn) at={{ edge_ns[2] }}n
+meas tran gp_high{{ point.index }} find v(x{{ point.index }}.gp) at={{ edge_ns[1] }}n
+meas tran gn_low{{ point.index }} find v(x{{ point.index }}.gn) at={{ edge_ns[1] }}n
 meas tran qon{{ point.index }} integ i(vvswl{{ point.index }}) from={{ edge_ns[1] }}n to={{ edge_ns[2] }}n
 meas tran qoff{{ point.index }} integ i(vvswl{{ point.index }}) from={{ edge_ns[2] }}n to={{ stop_ns }}n
 {%- endfor %}
