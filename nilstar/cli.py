@@ -177,7 +177,8 @@ def command_build(arguments):
     (out / "resistors.json").write_text(json.dumps(resistors.summary(plan.design, plan.resistors), indent=2) + "\n")
     (out / latch.CORNERS_FILE).write_text(corners_deck)
     progress.step("netlists")
-    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors, size)
+    written = netlist.write_all(plan.design, result.size, out / "netlist", plan.switch, plan.resistors, size,
+                                layout.latch.junctions(plan.design.name, plan.switch, size))
     print("\n".join(netlist_lines(written)))
     if not arguments.no_layout:
         progress.step("layouts through laygo2 and Magic")

@@ -8,6 +8,7 @@ states and the charge each cell puts into VSWL.
 """
 
 from nilstar import benches, headroom_report, kit, netlist, spice, windows
+from nilstar.layout import latch as latch_layout
 from nilstar.windows import HeadroomError, pick
 
 TEMPLATE = "driver/crossing.spice.j2"
@@ -64,7 +65,9 @@ def points(design, entries):
 
 
 def cell_netlists(plan, size):
-    return "".join(netlist.render(cell, plan.design, plan.unit.size, plan.switch, latch=size)
+    """The latch and both switch-latch cells with their drawn junctions."""
+    drawn = latch_layout.junctions(plan.design.name, plan.switch, size)
+    return "".join(netlist.render(cell, plan.design, plan.unit.size, plan.switch, latch=size, junctions=drawn[cell])
                    for cell in ("latch", "swlatch_msb", "swlatch_lsb"))
 
 

@@ -77,39 +77,74 @@ class _Latch:
         self.clock_stages = [(_format(n_w), _format(p_w)) for n_w, p_w in latch.clock_stages]
 
 
-def render(cell, design, size, switch=None, resistors=None, latch=None):
+def _format_fine(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+class _Junctions:
+    """The ad, as, pd and ps words of each device, once each, from {device: figures}; None gives none."""
+
+    def __init__(self, cell, figures):
+        self.cell, self.figures, self.used = cell, figures, set()
+
+    def __call__(self, device):
+        if self.figures is None:
+            return ""
+        if device not in self.figures or device in self.used:
+            raise ValueError(f"{self.cell}: {device} has no drawn junctions, or is written twice")
+        self.used.add(device)
+        return "".join(f" {key}={_format_fine(self.figures[device][key])}" for key in ("ad", "as", "pd", "ps"))
+
+    def check(self):
+        if self.figures is not None and self.used != set(self.figures):
+            raise ValueError(f"{self.cell}: drawn devices {sorted(set(self.figures) - self.used)} are not in the netlist")
+
+
+def render(cell, design, size, switch=None, resistors=None, latch=None, junctions=None):
     """The netlist of one cell; the msb and lsb cells need the switch size (a SwitchSize), the rnet
     and refstack cells the resistor choice (a resistors.Choice), the latch cells the switch and
-    latch sizes (a latch.LatchSize)."""
+    latch sizes (a latch.LatchSize). Given the cell's drawn drains and sources ({device: {"ad",
+    "as", "pd", "ps"}} in um^2 and um, from layout.latch.junctions), a latch cell's devices carry
+    them; without, they carry w and l only, as the layout reads them."""
     if cell in SWITCHED_CELLS + LATCH_CELLS and switch is None:
         raise ValueError(f"the {cell} cell needs the switch size")
     if cell in LATCH_CELLS and latch is None:
         raise ValueError(f"the {cell} cell needs the latch size")
     if cell in RESISTOR_CELLS and resistors is None:
         raise ValueError(f"the {cell} cell needs the resistor choice")
+    if junctions is not None and cell not in LATCH_CELLS:
+        raise ValueError(f"the {cell} cell takes no drawn junctions")
+    drawn = _Junctions(cell, junctions)
     template_name = f"dac10_{cell}.spice.j2"
     template = _environment().get_template(template_name)
-    return template.render(
+    text = template.render(
         header=GENERATOR.format(template=template_name),
         prefix=design.name,
         size=_Sizes(size) if size is not None else None,
         switch=_Switch(switch) if switch is not None else None,
         latch=_Latch(latch) if latch is not None else None,
+        drawn=drawn,
         **(_resistor_fields(resistors) if resistors is not None else {}),
     )
+    drawn.check()
+    return text
 
 
-def write_all(design, size, outdir, switch=None, resistors=None, latch=None):
+def write_all(design, size, outdir, switch=None, resistors=None, latch=None, junctions=None):
     """Write every cell's netlist, the msb and lsb cells too when a switch size is given, the
     rnet and refstack cells when a resistor choice is, and the latch cells when a switch and a
-    latch size are."""
+    latch size are, with their drawn junctions ({cell: figures}, which they need)."""
+    latched = switch is not None and latch is not None
+    if latched and junctions is None:
+        raise ValueError("the latch cells need their drawn junctions")
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     cells = CELLS + (SWITCHED_CELLS if switch is not None else ()) + (RESISTOR_CELLS if resistors is not None else ())
-    cells += LATCH_CELLS if switch is not None and latch is not None else ()
+    cells += LATCH_CELLS if latched else ()
     written = {}
     for cell in cells:
         path = outdir / f"{design.name}_{cell}.spice"
-        path.write_text(render(cell, design, size, switch, resistors, latch))
+        path.write_text(render(cell, design, size, switch, resistors, latch,
+                               junctions[cell] if cell in LATCH_CELLS else None))
         written[f"{design.name}_{cell}"] = path
     return written

@@ -9,6 +9,7 @@ import pytest
 
 from nilstar import driver, headroom_report, kit, latch, netlist, spice, windows
 from nilstar.headroom import SwitchSize
+from nilstar.layout import latch as latch_layout
 from nilstar.windows import highest_output, node_voltages
 
 from conftest import ROOT
@@ -175,6 +176,17 @@ def test_driver_pulls_down_to_vswl_and_nothing_else(dac10_plan, drive):
         if line.split()[:1] and line.split()[0] in on_vswl:
             fields = line.split()
             assert fields[3] == "VSWL" and fields[4] == "VSS" and "nfet" in fields[5]
+
+
+def test_driver_decks_carry_the_drawn_junctions(dac10_plan, drive):
+    size = drive[0]
+    drawn = latch_layout.junctions(dac10_plan.design.name, dac10_plan.switch, size)
+    devices = [line for line in driver.cell_netlists(dac10_plan, size).splitlines()
+               if line.startswith("X") and "sky130_fd_pr__" in line]
+    assert len(devices) == len(drawn["latch"]) + len(drawn["swlatch_msb"]) + len(drawn["swlatch_lsb"])
+    assert all(all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")) for line in devices)
+    pulldown = next(line for line in devices if line.startswith("XNGA "))
+    assert f"ad={drawn['latch']['XNGA']['ad']:g} " in pulldown
 
 
 # the limit and the design

@@ -2,6 +2,7 @@
 extraction of the four cells of both designs."""
 
 import json
+import re
 import shutil
 import subprocess
 from types import SimpleNamespace
@@ -12,7 +13,7 @@ from nilstar import latch as latch_sizing
 from nilstar import layout, netlist
 from nilstar.headroom import SwitchSize
 from nilstar.layout import latch as latch_layout
-from nilstar.layout import magic, parasitics, rows, tech
+from nilstar.layout import junctions, magic, parasitics, rows, tech
 from nilstar.layout.rows import Device, Row, Slot
 from nilstar.layout.tech import LayoutError
 
@@ -150,10 +151,11 @@ def test_cells_pass_drc_lvs_and_extraction(tmp_path, name, switch):
     (tmp_path / "netlist").mkdir()
     (tmp_path / "signoff").mkdir()
     cells = [f"{name}_{cell}" for cell in latch_layout.CELLS]
-    for cell in latch_layout.CELLS:
-        text = netlist.render(cell, SimpleNamespace(name=name), None, switch, latch=latch_size)
-        (tmp_path / "netlist" / f"{name}_{cell}.spice").write_text(text)
     latch_plan = latch_layout.plan(name, switch, latch_size)
+    for cell in latch_layout.CELLS:
+        text = netlist.render(cell, SimpleNamespace(name=name), None, switch, latch=latch_size,
+                              junctions=latch_plan.junctions[cell])
+        (tmp_path / "netlist" / f"{name}_{cell}.spice").write_text(text)
     magic.export(layout.latch_library(latch_plan, name), list(latch_layout.CELLS), tmp_path / "build",
                  ports={cell: latch_plan.ports[cell] for cell in latch_layout.CELLS})
     listed = ", ".join(f'"{cell}"' for cell in cells)
@@ -170,6 +172,167 @@ def test_cells_pass_drc_lvs_and_extraction(tmp_path, name, switch):
         assert items == {cell: "pass" for cell in cells}, (check, output)
     extracted = parasitics.read(tmp_path / "build" / "signoff" / "cells" / "netlists" / f"{name}_clkbuf.spice")
     assert parasitics.misses(extracted, parasitics.CLOCK_BUFFER_BOUNDS) == []
+    assert junction_misses(name, tmp_path / "netlist", tmp_path / "build" / "signoff" / "cells" / "netlists") == {}
+
+
+def junction_misses(name, schematic, extracted):
+    """{cell: misses} of the drawn junctions in the netlists under schematic against the extractions under
+    extracted, for the four cells of a design."""
+    latch_text = (schematic / f"{name}_latch.spice").read_text()
+    found = {}
+    for cell in latch_layout.CELLS:
+        drawn = junctions.devices((schematic / f"{name}_{cell}.spice").read_text(), cell, {f"{name}_latch": latch_text})
+        seen = junctions.devices(parasitics.read(extracted / f"{name}_{cell}.spice"), f"{cell}, extracted")
+        misses = junctions.misses(junctions.groups(drawn), junctions.groups(seen))
+        if misses:
+            found[cell] = misses
+    return found
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_drawn_junctions_match_the_extraction_of_the_build(name, request):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    build = ROOT / "build" if name == "dac10" else request.getfixturevalue("second_build")
+    cells = [f"{name}_{cell}" for cell in latch_layout.CELLS]
+    for cell in cells:
+        (ROOT / "build" / "extracted" / f"{cell}.spice").unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", f"signoff/{name}.toml", *cells], cwd=ROOT, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert junction_misses(name, build / "netlist", ROOT / "build" / "extracted") == {}
+
+
+# drawn junctions
+
+def test_junctions_of_fingers_and_islands_by_hand():
+    mos = tech.load().templates["mos"]
+    # every region runs 60 + 170 + 60 = 290 nm from a gate's edge, and its outline goes all round
+    single = (290 * 420, 2 * (290 + 420))
+    assert mos.junctions({"kind": "n", "w": 420, "l": 150, "nf": 1}) == {"S": single, "D": single}
+    # two fingers: the source at both ends, the drain between the gates
+    assert mos.junctions({"kind": "n", "w": 4040, "l": 150, "nf": 2}) == {
+        "S": (2 * 290 * 2020, 4 * (290 + 2020)), "D": (290 * 2020, 2 * (290 + 2020))}
+    # 34840 nm in 3 fingers: an island of two 11615 nm fingers (S D S) and one of 11610 nm (S D)
+    assert mos.junctions({"kind": "p", "lvt": True, "w": 34840, "l": 350, "nf": 3}) == {
+        "S": (290 * (2 * 11615 + 11610), 4 * (290 + 11615) + 2 * (290 + 11610)),
+        "D": (290 * (11615 + 11610), 2 * (290 + 11615) + 2 * (290 + 11610))}
+
+
+def test_drawn_junctions_follow_the_netlist_order_of_drain_and_source():
+    _, devices, _ = latch_layout.parse((CASES / "inverter_pair.spice").read_text())
+    row = Row(slots=latch_layout.pair(devices), bottom="VSS", top="DVDD", finger_max=latch_layout.LOGIC_FINGER_NM)
+    placed = rows.place(rows.Block(rows=[row]))
+    found = latch_layout.drawn_junctions(devices, placed)
+    # XP2 is written with its drain on DVDD, which the layout draws as the source of 16 fingers, at both ends
+    drawn = tech.load().templates["mos"].junctions({"kind": "p", "w": 32510, "l": 350, "nf": 16})
+    assert found["XP2"] == {"ad": drawn["S"][0] / 1e6, "as": drawn["D"][0] / 1e6,
+                            "pd": drawn["S"][1] / 1e3, "ps": drawn["D"][1] / 1e3}
+    assert found["XP2"]["ad"] > found["XP2"]["as"]
+    assert found["XN1"] == {"ad": 0.1218, "as": 0.1218, "pd": 1.42, "ps": 1.42}
+    with pytest.raises(LayoutError, match="are not the netlist's"):
+        latch_layout.drawn_junctions(devices[:3], placed)
+
+
+def _device_lines(text):
+    return {line.split()[0]: dict(re.findall(r"(\w+)=(\S+)", line)) for line in text.splitlines()
+            if line.startswith("X") and "sky130_fd_pr__" in line}
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_latch_netlists_carry_the_drawn_junctions_and_draw_the_same_layout(name):
+    switch = DESIGNS[name]
+    size = latch_sizing.size_latch(switch, LATCHES)
+    latch_plan = latch_layout.plan(name, switch, size)
+    for cell in latch_layout.CELLS:
+        drawn = netlist.render(cell, SimpleNamespace(name=name), None, switch, latch=size,
+                               junctions=latch_plan.junctions[cell])
+        bare = netlist.render(cell, SimpleNamespace(name=name), None, switch, latch=size)
+        assert latch_layout.parse(drawn) == latch_layout.parse(bare)
+        lines = _device_lines(drawn)
+        assert set(lines) == set(latch_plan.junctions[cell])
+        for device, values in lines.items():
+            assert {key: float(values[key]) for key in ("ad", "as", "pd", "ps")} == pytest.approx(
+                latch_plan.junctions[cell][device], abs=1e-6)
+        assert all("ad" not in values for values in _device_lines(bare).values())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda found: {device: value for device, value in found.items() if device != "XNGA"}, "XNGA has no drawn"),
+    (lambda found: dict(found, XNEW=found["XNGA"]), r"drawn devices \['XNEW'\] are not in the netlist"),
+], ids=["missing", "extra"])
+def test_a_latch_netlist_whose_drawn_devices_differ_is_refused(change, message):
+    switch = DESIGNS["dac10"]
+    size = latch_sizing.size_latch(switch, LATCHES)
+    found = latch_layout.junctions("dac10", switch, size)["latch"]
+    with pytest.raises(ValueError, match=message):
+        netlist.render("latch", SimpleNamespace(name="dac10"), None, switch, latch=size, junctions=change(found))
+
+
+def test_junctions_are_refused_on_a_cell_without_them_and_needed_to_write_the_latch_cells(tmp_path):
+    switch = DESIGNS["dac10"]
+    size = latch_sizing.size_latch(switch, LATCHES)
+    found = latch_layout.junctions("dac10", switch, size)
+    with pytest.raises(ValueError, match="the msb cell takes no drawn junctions"):
+        netlist.render("msb", SimpleNamespace(name="dac10"), None, switch, junctions=found["latch"])
+    with pytest.raises(ValueError, match="the latch cells need their drawn junctions"):
+        netlist.write_all(SimpleNamespace(name="dac10"), None, tmp_path / "netlist", switch, latch=size)
+    assert not (tmp_path / "netlist").exists()
+
+
+# the junctions check on a hand-written cell and its extraction
+
+SCHEMATIC = (CASES / "junction_cell.spice").read_text()
+EXTRACTED = (CASES / "junction_cell_extracted.spice").read_text()
+PULLDOWN = "ad=0.5858 as=1.1716 pd=4.62 ps=9.24"
+LOAD = "ad=0.29 pd=2.58 as=0 ps=0"
+
+
+def hand_misses(schematic=SCHEMATIC, extracted=EXTRACTED):
+    inner = (CASES / "junction_inner.spice").read_text()
+    drawn = junctions.groups(junctions.devices(schematic, "jcell", {"jinner": inner}))
+    return junctions.misses(drawn, junctions.groups(junctions.devices(extracted, "extracted")))
+
+
+def test_junctions_agree_with_a_hand_extraction():
+    assert hand_misses() == []
+
+
+@pytest.mark.parametrize("figures, missed", [
+    ("ad=1.1716 as=0.5858 pd=9.24 ps=4.62", ["area on vswl", "area on y", "perimeter on vswl", "perimeter on y"]),
+    ("ad=1.1716 as=1.1716 pd=4.62 ps=9.24", ["area on y"]),
+    ("ad=0.5858 as=0.5858 pd=4.62 ps=9.24", ["area on vswl"]),
+    ("ad=0.5865 as=1.1716 pd=4.62 ps=9.24", ["area on y"]),
+    ("ad=0.5863 as=1.1716 pd=4.62 ps=9.24", []),
+], ids=["swapped", "drain doubled", "source halved", "just past", "just inside"])
+def test_junctions_that_differ_from_the_extraction_are_missed(figures, missed):
+    found = hand_misses(schematic=SCHEMATIC.replace(PULLDOWN, figures))
+    assert [miss[1] for miss in found] == missed
+
+
+# the gate load's drawn 0.29 + 0.29 um^2 on NB, of which Magic counts between a third and all
+@pytest.mark.parametrize("area, agrees", [(0.58, True), (0.5812, False), (0.1934, True), (0.1928, False)])
+def test_a_shared_net_takes_a_third_to_all_of_its_drawn_figure(area, agrees):
+    found = hand_misses(extracted=EXTRACTED.replace(LOAD, f"ad={area} pd=2.58 as=0 ps=0"))
+    assert found == ([] if agrees else [(found[0][0], "area on nb", 0.58, area)])
+
+
+def test_a_device_missing_from_the_extraction_or_of_another_width_is_missed():
+    missing = hand_misses(extracted="\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("X5 ")))
+    assert [(miss[1], miss[2], miss[3]) for miss in missing] == [("device", True, False)]
+    wider = hand_misses(extracted=EXTRACTED.replace("w=0.84", "w=0.86"))
+    assert [(miss[1], miss[2], miss[3]) for miss in wider] == [("w", 0.84, 0.86)]
+
+
+@pytest.mark.parametrize("schematic, error", [
+    (SCHEMATIC.replace(" ad=0.29 as=0.29", ""), "XLD has no ad, as"),
+    (SCHEMATIC.replace("ad=0.5858", "ad=0.58x58"), "no value in"),
+    (SCHEMATIC.replace("jinner", "jother"), "XI is an instance of jother, which is not given"),
+    (SCHEMATIC.replace(".ends jcell", ""), "no complete subcircuit"),
+], ids=["no area", "garbled", "no subcell", "no end"])
+def test_a_missing_or_garbled_netlist_fails(schematic, error):
+    with pytest.raises(parasitics.ParasiticsError, match=error):
+        hand_misses(schematic=schematic)
 
 
 def test_a_latch_placed_on_other_nets_is_refused(monkeypatch):

@@ -63,11 +63,12 @@ def parse(text):
             raise LayoutError(f"{words[0]}: l = {values['l']} um is under the lvt device's "
                               f"{LVT_LENGTH_MIN_NM / 1000} um")
         d, g, s = words[1:4]
-        if d in SUPPLIES[kind] and s not in SUPPLIES[kind]:
+        swapped = d in SUPPLIES[kind] and s not in SUPPLIES[kind]
+        if swapped:
             d, s = s, d
         devices.append(Device(name=words[0], kind=kind, lvt=model.endswith("_lvt"),
                               w=_nm(values["w"], f"{words[0]} w"), l=_nm(values["l"], f"{words[0]} l"),
-                              d=d, g=g, s=s))
+                              d=d, g=g, s=s, swapped=swapped))
     if ports is None:
         raise LayoutError("the netlist holds no subcircuit")
     return ports, devices, subcells
@@ -104,6 +105,7 @@ class LatchPlan:
     latch: Block
     switches: dict       # "msb", "lsb": Block
     placed: dict         # cell: rows.Placed
+    junctions: dict      # cell: {device: {"ad", "as", "pd", "ps"}} in um^2 and um
 
 
 def _latch_block(devices):
@@ -184,7 +186,34 @@ def plan(name, switch, latch_size):
         subcells = [(nets, cell) for _, nets, cell in parsed[f"swlatch_{kind}"][2]]
         if subcells != [(ports["latch"], f"{name}_latch")]:
             raise LayoutError(f"swlatch_{kind} must hold the latch once, on its own port names, not {subcells}")
-    return LatchPlan(ports=ports, clkbuf=clkbuf, latch=latch, switches=switches, placed=placed)
+    junctions = {cell: drawn_junctions(parsed[cell][1], placed[cell]) for cell in CELLS}
+    return LatchPlan(ports=ports, clkbuf=clkbuf, latch=latch, switches=switches, placed=placed, junctions=junctions)
+
+
+def drawn_junctions(devices, placed):
+    """{device: {"ad", "as", "pd", "ps"}} in um^2 and um, in the netlist's order of drain and source, of
+    every device of a cell as it is placed."""
+    drawn = {}
+    for kind, name, params, _ in placed.instances:
+        if kind == "mos":
+            if name in drawn:
+                raise LayoutError(f"{name} is placed twice")
+            drawn[name] = tech.load().templates["mos"].junctions(params)
+    if sorted(drawn) != sorted(device.name for device in devices):
+        raise LayoutError(f"the placed devices {sorted(drawn)} are not the netlist's "
+                          f"{sorted(device.name for device in devices)}")
+    found = {}
+    for device in devices:
+        drain, source = drawn[device.name]["D"], drawn[device.name]["S"]
+        if device.swapped:
+            drain, source = source, drain
+        found[device.name] = {"ad": drain[0] / 1e6, "as": source[0] / 1e6, "pd": drain[1] / 1e3, "ps": source[1] / 1e3}
+    return found
+
+
+def junctions(name, switch, latch_size):
+    """The drawn drains and sources of every device of the four cells, {cell: drawn_junctions}."""
+    return plan(name, switch, latch_size).junctions
 
 
 def design(latch_plan, cell, libname):

@@ -53,6 +53,7 @@ class Device:
     d: str
     g: str
     s: str
+    swapped: bool = False   # d and s exchanged from the netlist's order, to put a supply on s
 
 
 @dataclass

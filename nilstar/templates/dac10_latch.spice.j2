@@ -1,12 +1,12 @@
 * {{ header }}
 * switch latch: data delay, master-slave flip-flop on DVDD, and a driver whose pull-downs return to VSWL
 {%- macro inv(name, input, output, n_w, p_w, l) %}
-XN{{ name }} {{ output }} {{ input }} VSS VSS sky130_fd_pr__nfet_01v8 w={{ n_w }} l={{ l }}
-XP{{ name }} {{ output }} {{ input }} DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ p_w }} l={{ l }}
+XN{{ name }} {{ output }} {{ input }} VSS VSS sky130_fd_pr__nfet_01v8 w={{ n_w }} l={{ l }}{{ drawn("XN" ~ name) }}
+XP{{ name }} {{ output }} {{ input }} DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ p_w }} l={{ l }}{{ drawn("XP" ~ name) }}
 {%- endmacro %}
 {%- macro gate(name, a, b, on_high, on_low) %}
-XN{{ name }} {{ a }} {{ on_high }} {{ b }} VSS sky130_fd_pr__nfet_01v8 w={{ latch.logic_n_w }} l={{ latch.length }}
-XP{{ name }} {{ a }} {{ on_low }} {{ b }} DVDD sky130_fd_pr__pfet_01v8 w={{ latch.logic_p_w }} l={{ latch.length }}
+XN{{ name }} {{ a }} {{ on_high }} {{ b }} VSS sky130_fd_pr__nfet_01v8 w={{ latch.logic_n_w }} l={{ latch.length }}{{ drawn("XN" ~ name) }}
+XP{{ name }} {{ a }} {{ on_low }} {{ b }} DVDD sky130_fd_pr__pfet_01v8 w={{ latch.logic_p_w }} l={{ latch.length }}{{ drawn("XP" ~ name) }}
 {%- endmacro %}
 .subckt {{ prefix }}_latch D CK GP GN DVDD VSWL VSS
 * data delay
@@ -32,12 +32,12 @@ XP{{ name }} {{ a }} {{ on_low }} {{ b }} DVDD sky130_fd_pr__pfet_01v8 w={{ latc
 {{- inv("A", "S1", "A", latch.predriver_n_w, latch.predriver_p_w, latch.length) }}
 {{- inv("B", "S2", "B", latch.predriver_n_w, latch.predriver_p_w, latch.length) }}
 * driver: GP = NOR(A, GN), GN = NOR(B, GP), pulled down to VSWL
-XNGA GP A VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.pulldown_w }} l={{ latch.length }}
-XNGX GP GN VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.hold_w }} l={{ latch.length }}
-XPGA PA A DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}
-XPGX GP GN PA DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}
-XNNB GN B VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.pulldown_w }} l={{ latch.length }}
-XNNX GN GP VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.hold_w }} l={{ latch.length }}
-XPNB PB B DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}
-XPNX GN GP PB DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}
+XNGA GP A VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.pulldown_w }} l={{ latch.length }}{{ drawn("XNGA") }}
+XNGX GP GN VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.hold_w }} l={{ latch.length }}{{ drawn("XNGX") }}
+XPGA PA A DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}{{ drawn("XPGA") }}
+XPGX GP GN PA DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}{{ drawn("XPGX") }}
+XNNB GN B VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.pulldown_w }} l={{ latch.length }}{{ drawn("XNNB") }}
+XNNX GN GP VSWL VSS sky130_fd_pr__nfet_01v8 w={{ latch.hold_w }} l={{ latch.length }}{{ drawn("XNNX") }}
+XPNB PB B DVDD DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}{{ drawn("XPNB") }}
+XPNX GN GP PB DVDD sky130_fd_pr__pfet_01v8 w={{ latch.pullup_w }} l={{ latch.length }}{{ drawn("XPNX") }}
 .ends {{ prefix }}_latch

@@ -221,6 +221,27 @@ class Mos:
             x = start + count * pitch + rules["licon"] + rules["licon_diff_enclose"] + rules["diff_space"]
         return contacts, gates, x - rules["diff_space"]
 
+    def junctions(self, params):
+        """{"S": (area nm^2, perimeter nm), "D": ...} of the diffusion beside the gates.
+
+        Each region runs from a gate's edge, or the island's, to the next over the finger's whole
+        width. Its perimeter is its whole outline, the gate's edges included, as Magic counts it.
+        """
+        rules = self.rules
+        contacts, gates, _ = self.layout(params)
+        found = {"S": (0, 0), "D": (0, 0)}
+        for x0, x1, role, width in contacts:
+            left = max([g1 for _, g1, _ in gates if g1 <= x0], default=None)
+            right = min([g0 for g0, _, _ in gates if g0 >= x1], default=None)
+            # an island's first and last contacts end at its edge
+            if left is None or x0 - left > rules["licon_gate_space"]:
+                left = x0 - rules["licon_diff_enclose"]
+            if right is None or right - x1 > rules["licon_gate_space"]:
+                right = x1 + rules["licon_diff_enclose"]
+            area, perimeter = found[role]
+            found[role] = (area + (right - left) * width, perimeter + 2 * (right - left + width))
+        return found
+
     def offsets(self):
         """y of the straps, the gate bar and the pads above a diffusion of height 0 (toward top)."""
         rules = self.rules
@@ -422,8 +443,9 @@ class Via:
 def _template(name, primitive):
     template = UserDefinedTemplate(name=name, bbox_func=primitive.bbox, pins_func=primitive.pins,
                                    generate_func=primitive.generate)
-    if hasattr(primitive, "strap_boxes"):
-        template.strap_boxes = primitive.strap_boxes
+    for method in ("strap_boxes", "junctions"):
+        if hasattr(primitive, method):
+            setattr(template, method, getattr(primitive, method))
     return template
 
 
