@@ -1,6 +1,7 @@
 """The switch driver's crossing point against the headroom step's limit, and the latch sizes."""
 
 import dataclasses
+import math
 import subprocess
 import sys
 from types import SimpleNamespace
