@@ -109,9 +109,10 @@ def figures(sweep, current, where):
 
 CELL_DEVICES = ("cs", "cas", "msb", "lsb", "charge", "lsb_charge", "load_charge")
 # a cell's charge into VSWL per edge, its driver's own with its switch gate's, over the gate's alone;
-# nilstar's driver check measures 1.54 to 1.81 at the crossings of dac10 and dac10_1ua and refuses a
-# full-scale step above the budget this gives
-DRIVER_CHARGE_FACTOR = 1.7
+# the latch bench measures 2.08 (MSB) and 2.18 (LSB) on the extracted cells at ss_cold, DVDD 1.98 V,
+# their wiring on GP and GN included, and nilstar's driver check refuses a full-scale step above the
+# budget this gives
+DRIVER_CHARGE_FACTOR = 2.2
 # the switches' gate charge sweeps reach this far past DVDD and past their source voltage
 CHARGE_EDGE_V = 0.15
 

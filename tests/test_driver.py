@@ -303,11 +303,11 @@ def test_full_scale_charge_takes_the_largest_step_in_either_order(order):
 
 
 def test_a_charge_just_over_the_budget_is_refused():
-    measured = {"name": "ss -40C 1.62V res low", "dvdd_v": 1.98, "charge_c": 6.9201e-12}
-    driver.refuse_charge(dict(measured, charge_c=6.9199e-12), 6.92e-12)
-    with pytest.raises(driver.DriverError, match=r"6\.92 pC into VSWL at a full-scale step at ss -40C 1\.62V "
-                                                 r"res low, DVDD 1\.98 V, over the 6\.92 pC"):
-        driver.refuse_charge(measured, 6.92e-12)
+    measured = {"name": "ss -40C 1.62V res low", "dvdd_v": 1.98, "charge_c": 8.9501e-12}
+    driver.refuse_charge(dict(measured, charge_c=8.9499e-12), 8.95e-12)
+    with pytest.raises(driver.DriverError, match=r"8\.95 pC into VSWL at a full-scale step at ss -40C 1\.62V "
+                                                 r"res low, DVDD 1\.98 V, over the 8\.95 pC"):
+        driver.refuse_charge(measured, 8.95e-12)
 
 
 @pytest.mark.parametrize("results", [[], [charge_entry("a", "msb", 1.98, 80e-15)]])

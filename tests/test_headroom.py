@@ -130,12 +130,12 @@ def test_load_width_by_hand():
 @pytest.mark.parametrize("order", [1, -1])
 def test_full_scale_charge_in_both_orders(order):
     # 63 * 40 fC + 15 * (4 + 10 * 2) fC = 2.88 pC against 63 * 38 + 15 * (4 + 10 * 1) = 2.604 pC, each
-    # 1.7 times that with the drivers' own charge
+    # 2.2 times that with the drivers' own charge (6.336 pC for the larger)
     rows = [charged("larger", 40e-15, 4e-15, 2e-15), charged("smaller", 38e-15, 4e-15, 1e-15)][::order]
     design = SimpleNamespace(msb_cells=63, lsb_cells=15)
     total = headroom.full_scale_charge(design, rows, 10.0)
     assert total["name"] == "larger"
-    assert total["charge_c"] == pytest.approx(1.7 * 2.88e-12)
+    assert total["charge_c"] == pytest.approx(6.336e-12)
 
 
 # least and greatest
@@ -635,16 +635,16 @@ def test_one_crossing_by_hand(dac10_plan):
     sigma, vsd_cs, target, avdd = data["switch_sigma_v"], data["vsd_cs_v"], data["vb_target_v"], entry["avdd_v"]
     assert sigma["replica"] == sigma["msb"]
 
-    # highest output; the full-scale charge of 63 MSB and 15 LSB cells, 1.7 times their switches' gate
-    # charge, into 306 pF at its crossing
+    # highest output; the full-scale charge of 63 MSB and 15 LSB cells, 2.2 times their switches' gate
+    # charge, into 400 pF at its crossing
     vout_max = 1.03 * 0.5
     assert data["highest_output_v"] == pytest.approx(vout_max, abs=1e-12)
     worst = next(item for item in crossings if item["name"] == data["full_scale_charge_crossing"])
-    charge = 1.7 * (63 * worst["charge_msb_c"] + 15 * worst["charge_lsb_c"])
-    assert charge == pytest.approx(max(1.7 * (63 * item["charge_msb_c"] + 15 * item["charge_lsb_c"])
+    charge = 2.2 * (63 * worst["charge_msb_c"] + 15 * worst["charge_lsb_c"])
+    assert charge == pytest.approx(max(2.2 * (63 * item["charge_msb_c"] + 15 * item["charge_lsb_c"])
                                        for item in crossings), rel=1e-12)
     assert data["full_scale_charge_c"] == pytest.approx(charge, rel=1e-9)
-    ripple = charge / 306e-12
+    ripple = charge / 400e-12
     assert data["vswl_ripple_v"] == pytest.approx(ripple, rel=1e-9)
 
     # the target's own error: 5 mV of OTA offset times the multiple, 5 mV of loop offset, 0.5 % of V_B
@@ -714,16 +714,16 @@ def test_overlap_of_the_dac10_plan_by_hand(dac10_plan):
     assert data["overlap_v"] == [pytest.approx(max(lows), abs=1e-12), pytest.approx(min(highs), abs=1e-12)]
     assert max(lows) <= target <= min(highs)
     # printed by nilstar headroom design/dac10.yaml --json
-    assert data["overlap_v"] == [pytest.approx(0.79367, abs=5e-5), pytest.approx(0.85003, abs=5e-5)]
+    assert data["overlap_v"] == [pytest.approx(0.79344, abs=5e-5), pytest.approx(0.85025, abs=5e-5)]
     assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
-        "ff 125C 1.62V res low", pytest.approx(0.05636, abs=5e-5))
+        "ff 125C 1.62V res low", pytest.approx(0.05681, abs=5e-5))
 
 
 # V_FS at the 50 mV overlap
 
-# V_FS from 0.5 V at the dac10 sizes: 0.505 V overlaps by 51.03 mV, 0.5055 V by 50.57 mV, 0.506 V by 49.52 mV
-# but with values that take turns (refused as unsettled), and 0.507 V by 48.66 mV, settled
-OVERLAP_PAIR = {"overlap_inside.yaml": (0.5055, 0.050565), "overlap_past.yaml": (0.507, 0.048658)}
+# V_FS from 0.5 V at the dac10 sizes: 0.505 V overlaps by 51.47 mV, 0.5059 V by 50.66 mV, 0.506 V by 49.97 mV
+# but with values that take turns (refused as unsettled, as up to 0.5069 V), and 0.507 V by 49.11 mV, settled
+OVERLAP_PAIR = {"overlap_inside.yaml": (0.5059, 0.050655), "overlap_past.yaml": (0.507, 0.049108)}
 
 
 @pytest.mark.parametrize("name", list(OVERLAP_PAIR))
@@ -742,7 +742,7 @@ def test_overlap_pair_at_the_dac10_sizes(dac10_plan, sizing_work, name):
     if overlap >= windows.OVERLAP_MIN_V:
         headroom.refuse(design, evaluation, [])
     else:
-        with pytest.raises(HeadroomError, match=r"the windows overlap by 48\.66 mV, under 50 mV"):
+        with pytest.raises(HeadroomError, match=r"the windows overlap by 49\.11 mV, under 50 mV"):
             headroom.refuse(design, evaluation, [])
 
 
@@ -764,9 +764,9 @@ def test_resize_passes(sizing_work):
     data = json.loads(result.stdout)
     assert data["design"] == "dac10_1ua"
     # printed by nilstar headroom design/dac10_1ua.yaml --json
-    assert data["overlap_v"] == [pytest.approx(0.79663, abs=5e-5), pytest.approx(0.85445, abs=5e-5)]
+    assert data["overlap_v"] == [pytest.approx(0.79648, abs=5e-5), pytest.approx(0.85460, abs=5e-5)]
     assert (data["smallest_margin_crossing"], data["smallest_margin_v"]) == (
-        "ff 125C 1.62V res low", pytest.approx(0.05783, abs=5e-5))
+        "ff 125C 1.62V res low", pytest.approx(0.05813, abs=5e-5))
 
 
 def test_one_volt_per_output_is_refused_by_the_nominal_check(sizing_work):

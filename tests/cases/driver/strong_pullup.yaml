@@ -22,5 +22,5 @@ unit:
 switch:
   length_um: 0.35
   vdsat_v: 0.10              # MSB switch at 16 I_u
-  vswl_decoupling_f: 306.0e-12
+  vswl_decoupling_f: 400.0e-12
   driver_pullup_ratio: 8

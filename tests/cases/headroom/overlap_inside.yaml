@@ -1,9 +1,9 @@
-# dac10 at V_FS = 0.5055 V, whose windows overlap by just over 50 mV
+# dac10 at V_FS = 0.5059 V, whose windows overlap by just over 50 mV
 name: dac10
 kit: sky130
 bits: 10
 segmentation: {msb: 6, lsb: 4}
-full_scale_v: 0.5055       # each output, code 1023 minus code 0
+full_scale_v: 0.5059       # each output, code 1023 minus code 0
 vref_v: 0.5
 unit_current_a: 2.0e-6
 supply_v: {min: 1.62, nom: 1.8, max: 1.98}
@@ -22,4 +22,4 @@ unit:
 switch:
   length_um: 0.35
   vdsat_v: 0.10              # MSB switch at 16 I_u
-  vswl_decoupling_f: 306.0e-12
+  vswl_decoupling_f: 400.0e-12

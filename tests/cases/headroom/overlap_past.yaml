@@ -22,4 +22,4 @@ unit:
 switch:
   length_um: 0.35
   vdsat_v: 0.10              # MSB switch at 16 I_u
-  vswl_decoupling_f: 306.0e-12
+  vswl_decoupling_f: 400.0e-12
