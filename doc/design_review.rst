@@ -751,7 +751,8 @@ characterisation note.
        the locked list unless its reason starts with 'tool:', which would then
        say that the sign-off is wrong. A 'tool:' reason starts the reason, not
        the key, so the keys keep the locked names and a comment at the top of
-       the list says what they mean.
+       the list says what they mean. Superseded once the locked list named
+       ``open:nilstar:*`` (second reading of the latch step, row 21).
      - ``signoff run signoff/dac10.toml --only lock`` fails with the renamed
        rows and passes with the locked names.
 
@@ -833,3 +834,239 @@ reported four cases.
        the settling bench's business.
      - The settling bench, which the open list now asks to show it.
      - Open, under ``dac10:spec:settling``.
+
+
+Second reading of the latch step
+--------------------------------
+
+A second reading of the latch step, with probes of its cells and second
+simulations written apart from the bench, and a new user's resize of a fresh clone
+to an unseen unit current, found the cases below. Rows 1 to 11 are the latch
+step's, rows 12 to 20 the resize's and row 21 the open list's. The latch rows
+that moved were run again in the whole sign-off at commit 7db36d8, whose figures
+the characterisation note gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 26 10
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - The drawn cells' charge into VSWL was measured nowhere. The driver
+       check's schematic devices carried no drain or source junctions, and a
+       probe of the MSB cell at ss, -40 °C, AVDD 1.62 V, DVDD 1.98 V gave
+       81.4 fC per edge as it stood and 85.2 fC with the drawn diffusion.
+     - The latch cells' devices carry the ad, as, pd and ps that the layout
+       generator draws, checked against an extraction of each cell. The latch
+       bench feeds each cell's VSWL through its own 0 V source, integrates its
+       charge after each nominal edge, prints the full-scale step
+       63·q_MSB + 15·q_LSB and holds it to the headroom step's budget in the
+       new row ``latch_vswl_charge``. With the junctions the driver check gave
+       6.59 pC for dac10 and refused dac10_1ua (4.63 pC against 4.59 pC), and
+       the bench on the extracted cells gave 108.8 and 111.9 fC per edge, 2.08
+       and 2.18 times the gate charge, because the wiring on GP and GN adds
+       about 24 fC. The headroom step's allowance for the drivers' own charge
+       therefore rose from 1.7 to 2.2 times the gate charge, and the VSWL
+       decoupling from 306 to 400 pF in both design files, which keeps the
+       ripple where it was.
+     - ``tests/test_layout_latch.py::test_drawn_junctions_match_the_extraction_of_the_build``,
+       ``::test_junctions_agree_with_a_hand_extraction``,
+       ``tests/test_driver.py::test_driver_decks_carry_the_drawn_junctions``,
+       ``tests/test_latch_bench.py::test_full_scale_step_just_past_the_budget``
+       and the ``latch_vswl_charge`` row at every corner and both ends of DVDD.
+     - Done. The row holds at every corner, least at ss_cold with DVDD
+       1.98 V, 8.54 pC against 8.95 pC.
+   * - 2
+     - The crossing and V_B-rise limits were taken from the replica's V_B,
+       while a cell's V_B may sit above it by its ``stray_v`` (44.6 mV for the
+       MSB cell and 58.5 mV for the LSB cell in dac10).
+     - ``gate_limits`` takes the room from the window's top to the worst
+       cell's V_B. The driver check's least margin fell from 74.1 to 29.5 mV,
+       and to 24.2 mV with the drawn junctions and the new allowance. The
+       latch bench's least crossing margin fell from 62 to 18.2 mV (MSB
+       cell, ss_cold, DVDD 1.98 V).
+     - ``tests/test_driver.py::test_crossing_limit_by_hand`` (with and without
+       ``stray_v``), ``::test_crossing_limit_against_a_second_simulation`` and
+       the latch bench's crossing and V_B-rise rows.
+     - Done.
+   * - 3
+     - Both measured cells sat at the far end of the bench's clock wire, so the
+       delay-difference row could not see the wire's skew (36.2 ps from
+       CKNEAR to CK in a probe at tt, DVDD 1.62 V).
+     - The wire is four pi sections with the other 75 cells spread along it,
+       an MSB cell at the buffer's end and the MSB and LSB cells at the far
+       end, and the difference is taken over every pair of them, gate by gate
+       and edge by edge. The values file says that the wire is an estimate
+       until the core layout exists. The row now misses at every corner
+       (67.0 to 71.8 ps), most of it the wire's own skew.
+     - ``tests/test_latch_bench.py::test_difference_is_the_larger_gap_over_every_pair``
+       and ``::test_delay_and_difference_just_past_their_limits``.
+     - Open, as ``dac10:spec:latch_delay_difference``, with the levers (the
+       buffer in the middle of the rows, a wider clock wire) for the array
+       step's clock wiring.
+   * - 4
+     - The other 76 clock inputs were bare schematic gates, 3.92 fF each,
+       while an extracted cell draws 11.05 fF through its CK pin at ss_cold
+       (a second simulation), and the values file's comment compared the
+       buffer's delay with whole schematic cells, which does not hold for the
+       extracted ones.
+     - Each of the other cells carries ``c_clock_wiring`` = 7.13 fF beside its
+       gates, the extracted cell's charge less the model's, and the comment
+       says so. The delay rows moved from 1.596 and 1.611 ns to 1.760 and 1.775 ns at
+       ss_cold with DVDD 1.62 V, and tt with DVDD 1.62 V now misses as well.
+     - ``tests/test_latch_bench.py::test_clock_wiring_is_what_the_extracted_cells_draw``,
+       which extracts both switch-latch cells with ``signoff extract`` and runs
+       the clock-charge deck on them.
+     - Open, as ``dac10:spec:latch_delay_msb`` and ``latch_delay_lsb``.
+   * - 5
+     - The second opinion was compared with a committed log, so a change to
+       the bench's own ``meas`` lines left the test green.
+     - The test runs the bench deck itself through ``signoff sim`` on the
+       schematic at tt, DVDD 1.62 V, and compares each cell, gate and edge with
+       the second opinion, the clock buffer's delay to each end of the wire plus
+       the cell's delay from a clock ramp of that end's slope, within 20 ps
+       (they agree within 14 ps). A swapped gate or data edge moves a figure by
+       125 ps or more. The trigger moved back to (DVDD + VSWL)/2 moves the
+       delay by about 8 ps, which the comparison cannot see.
+     - ``tests/test_latch_bench.py::test_clock_to_gate_delay_agrees_with_buffer_and_cell_apart``
+       and ``::test_the_schematic_run_gives_every_figure``.
+     - Done for the edges. The trigger's level is a known gap of the test.
+   * - 6
+     - Hold was searched from one prior state only. At ss_cold with DVDD
+       1.62 V a second simulation starting from the corrupting value gave
+       -0.563 ns for the MSB cell against the bench's -0.883 ns.
+     - Each cell runs eight series, setup and hold for each data edge from
+       either prior state, and each figure takes the worse. The schematic run
+       at tt shows the two prior states 140 ps apart in hold, and the
+       extracted hold at ss_cold, DVDD 1.62 V moved from -0.883 to
+       -0.648 ns.
+     - ``tests/test_latch_bench.py::test_setup_and_hold_take_the_worse_prior_state``
+       and ``::test_the_schematic_run_gives_every_figure``.
+     - Done.
+   * - 7
+     - The measure script printed the delay figures with the bias record
+       missing or holding zeros.
+     - A missing bias record, or VSWL, VBP, VBC, R_T or the full-scale voltage
+       at or below zero, fails every figure.
+     - ``tests/test_latch_bench.py::test_a_run_without_its_corners_bias_fails_every_figure``.
+     - Done.
+   * - 8
+     - The driver check's level test read GP low and GN high only.
+     - Both gates are read in both states, each within 50 mV of its rail.
+     - ``tests/test_driver.py::test_levels_just_either_side_in_both_states``
+       and ``::test_a_gate_that_misses_only_holding_a_0_is_refused_with_its_levels``.
+     - Done.
+   * - 9
+     - ``test_dac10_gates_cross_inside_the_limit_everywhere`` asserted what
+       the driver check already refuses, so it could not fail on its own.
+     - It is replaced by dac10's check rerun with every limit lowered by the
+       least margin plus or minus 0.1 mV, and the same about the charge budget.
+     - ``tests/test_driver.py::test_dac10_just_either_side_of_its_least_margin``
+       and ``::test_dac10_just_either_side_of_its_charge_budget``.
+     - Done.
+   * - 10
+     - The open list quoted 6.30 pC for the full-scale step and the
+       characterisation 6.36 pC.
+     - 6.36 pC was the driver check's figure at commit ebcc3c0 and 6.30 pC an
+       older one. Both now give the figure of commit 7db36d8, 6.59 pC in the driver check (8.54 pC on the extracted cells in the latch bench).
+     - The characterisation note and the open list's ``open:cell:bias`` row.
+     - Done.
+   * - 11
+     - The bench's outputs sat at I·R_T, about 8 mV, because each cell had its
+       own R_T, while the switches see their lowest V_SD at full scale.
+     - Each R_T returns to the voltage that the rest of the array's full-scale
+       current puts on it, so the output that takes a cell's current sits at
+       the specification's full-scale voltage (0.500 V at the operating point).
+     - The latch rows at every corner, and
+       ``tests/test_latch_bench.py::test_a_run_without_its_corners_bias_fails_every_figure``
+       for a missing full-scale voltage.
+     - Done.
+   * - 12
+     - A design at I_u = 2.5 µA was refused by the supply row without the
+       row's name or the unit current that would fit.
+     - The refusal names the specification's ``supply_dc`` row and its 3 mA,
+       and the largest unit current on the design file's grid at which a k, p
+       and q meets every constraint, before any simulation (dac10 at 2.5 µA
+       would carry 3.371 mA and is told 2.2 µA). The README says so.
+     - ``tests/test_resistors.py::test_a_design_past_the_supply_row_is_told_the_largest_unit_current``
+       and ``::test_largest_unit_current_on_its_grid``.
+     - Done.
+   * - 13
+     - A refused rebuild left the previous layouts in ``build/NAME/``, and DRC,
+       LVS and extraction then passed on them.
+     - ``nilstar build`` first removes what an earlier build wrote into its
+       folder (netlists, GDS, .mag, Magic's work folder, the JSON files and the
+       latch bench's corner values), and make removes its stamp before it
+       builds.
+     - ``tests/test_cli.py::test_a_refused_build_removes_the_earlier_build_s_outputs_only``,
+       ``::test_a_build_of_an_unreadable_design_removes_the_earlier_build_too``
+       and ``tests/test_design_names.py::test_a_refused_build_of_the_default_designs_leaves_no_stamp``.
+     - Done.
+   * - 14
+     - ``make DESIGN=...`` checked the name key only after the whole build.
+     - make passes ``--expect-name NAME`` to the build, which refuses a name
+       key unlike the file's name before it simulates.
+     - ``tests/test_design_names.py::test_make_stops_on_a_name_key_unlike_the_file_s_name_before_simulating``
+       and ``tests/test_cli.py::test_a_name_unlike_the_expected_one_is_refused_before_simulating``.
+     - Done.
+   * - 15
+     - The YAML error named ``"<unicode string>"`` instead of the file.
+     - The design file's path is in the message and in PyYAML's marks.
+     - ``tests/test_design_file.py::test_a_yaml_error_names_the_file``.
+     - Done.
+   * - 16
+     - A design whose temperature or supply range misses a corner of its
+       specification was refused without the corner's values.
+     - The refusal prints each missed corner's process, temperature, supply
+       and resistor corner, and the range the design takes.
+     - ``tests/test_headroom.py::test_every_missed_corner_is_named_with_its_values``.
+     - Done.
+   * - 17
+     - A design file without ``specification:`` stopped on a missing
+       ``NAME.limits.toml``.
+     - Every command says that the key is needed and that it names the
+       specification whose corners and limits the design takes.
+     - ``tests/test_design_file.py::test_a_design_without_limits_or_the_key_is_told_the_key``
+       and ``::test_every_command_refuses_a_design_without_limits_before_simulating``.
+     - Done.
+   * - 18
+     - The README's recipe started from ``dac10_1ua.yaml`` without saying that
+       its V_dsat allocations differ from dac10's.
+     - The README says that the resize gives the cascode and the switch 0.09 V
+       where dac10 gives 0.10 V, and gives the line that starts from
+       ``dac10.yaml`` instead.
+     - ``tests/test_design_file.py::test_the_readme_starts_a_new_design_from_either_file``,
+       which runs both lines of the README.
+     - Done.
+   * - 19
+     - The second pass of rounds printed the same line as the first, the driver
+       check was silent for about half of the build, and the build ended
+       without its sizes.
+     - The passes are labelled, the driver check prints a line as each process
+       and temperature ends, and the build ends with the sizes it drew.
+     - ``tests/test_cli.py::test_a_build_labels_every_pass_of_rounds``,
+       ``::test_a_build_reports_each_group_of_the_driver_check`` and
+       ``::test_a_build_ends_with_the_sizes_it_drew``.
+     - Done.
+   * - 20
+     - A refusal left an empty ``--work`` folder behind.
+     - The work folder, and any parent the command created, is removed when
+       the command leaves it empty.
+     - ``tests/test_cli.py::test_a_refusal_removes_the_work_folder_it_created``
+       and ``::test_a_refusal_keeps_a_work_folder_it_did_not_create``.
+     - Done.
+   * - 21
+     - The locked open list now holds ``open:nilstar:*`` beside each
+       ``open:tool:*`` row, and the project's rows still carried the tool
+       names with a comment on what they meant.
+     - The rows are renamed ``open:nilstar:*`` with their reasons unchanged,
+       and the comment is gone. Row 15 of the code reading of Release 1, which
+       kept the old names because the locked list had no others, no longer
+       holds.
+     - ``signoff run signoff/dac10.toml --only lock``, which passes with the
+       new names.
+     - Done.

@@ -105,8 +105,9 @@ and run the driver check. The latch is logic at twice the minimum width on DVDD,
 the driver's pull-down width follows the MSB switch's gate area, and the clock
 buffer is a chain of inverters at a fan-out of about 3.4 into the 78 latches'
 clock inputs.
-The check runs an MSB and an LSB switch-latch cell at every crossing with DVDD at
-both ends of its range, and refuses a driver whose gates cross above the limit
+The check runs an MSB and an LSB switch-latch cell, whose devices carry the drain
+and source areas their layout draws, at every crossing with DVDD at both ends of
+its range, and refuses a driver whose gates cross above the limit
 `nilstar headroom` prints there, or whose cells put more charge into VSWL at a
 full-scale step than the headroom step's ripple allows, with the crossing named
 and nothing written. The design file's optional `switch.driver_pullup_ratio` sets

@@ -142,7 +142,7 @@ in 14 steps: the LSB switch to 1/8, the cascode and the switch by 10 mV of V_dsa
 in turn down to 0.10 V each, and the LSB switch to 1/4 on the way. It ends with
 50.9 mV of overlap. `design/dac10.yaml` starts at that cascode and switch, with
 the LSB switch at 1/16 again, and its run widens only the LSB switch, to 1/8 of
-the MSB switch, which takes the overlap from 38.1 to 56.4 mV (at commit dd4993c,
+the MSB switch, which takes the overlap from 38.6 to 56.8 mV (at commit 7db36d8,
 with the LSB cell's gate loads on its common node). The LSB switch at
 1/8 sits closer to the MSB switch's V_SG than one at 1/4 (-52.7 against -90.7 mV
 at the tightest crossing), and that gives the extra overlap.
@@ -159,24 +159,24 @@ at the tightest crossing), and that gives the extra overlap.
 | Figure | Value |
 |---|---|
 | V_B,target | 154/93 VREF = 0.828 V (11 unit copies of the reference current into 14 R_B segments) |
-| overlap of all windows | 0.794 to 0.850 V, 56.4 mV, both ends at ff, 125 °C, 1.62 V, res low |
-| smallest margin | 56.4 mV at ff, 125 °C, 1.62 V, res low |
+| overlap of all windows | 0.793 to 0.850 V, 56.8 mV, both ends at ff, 125 °C, 1.62 V, res low |
+| smallest margin | 56.8 mV at ff, 125 °C, 1.62 V, res low |
 | V_SD,cs | 0.485 V (M_CS's margin with 3σ of the cascode needs 0.483 V, the output resistance 0.42 V) |
 | VSWL | 0.100 to 0.582 V, on its 0.1 V floor at ss, -40 °C |
 | VBP | 0.134 to 0.748 V |
 | VBC | 0.356 to 1.255 V |
 | σ(V_SG), 200 samples, upper bound | MSB switch 2.70 mV, LSB switch 8.02 mV, M_CAS 5.90 mV |
 | gate charge, DVDD to VSWL | 52.4 fC per MSB switch, 51.4 fC per LSB switch with its loads |
-| full-scale step into VSWL, budget | 6.92 pC (1.7 times the gate charge, for the drivers' own), 22.6 mV on 306 pF, at ss, -40 °C, 1.62 V, res high |
-| full-scale step into VSWL, driver check | 6.30 pC at ss, -40 °C, 1.62 V, res low, DVDD 1.98 V |
-| lowest crossing limit of the gates | 125.7 mV above VSWL at ff, 125 °C, 1.62 V, res low |
+| full-scale step into VSWL, budget | 8.95 pC (2.2 times the gate charge, for the drivers' own charge and wiring), 22.4 mV on 400 pF, at ss, -40 °C, 1.62 V, res high |
+| full-scale step into VSWL, driver check | 6.59 pC at ss, -40 °C, 1.62 V, res low, DVDD 1.98 V |
+| lowest crossing limit of the gates | 81.3 mV above VSWL at ff, 125 °C, 1.62 V, res low |
 | error of V_B,target, 3σ | 10.5 mV |
 | replica drain | 6 R_B segments, 0.516 V at every corner |
 | replica switch | 167 mV above its V_dsat at the least, with its source at V_B,target |
 | VBC replica sink | 223 mV above its V_dsat at the least |
 
 Both tables are from `nilstar headroom design/dac10.yaml` and `nilstar size
-design/dac10.yaml` at commit dd4993c.
+design/dac10.yaml` at commit 7db36d8.
 
 The margins at a few crossings, in mV, as the headroom step computes them from its
 device figures (`build/headroom.json` of `make`):
@@ -195,91 +195,92 @@ margins and V_B within 2 mV for the MSB cell and 10 mV for the LSB cell, and eve
 switch is saturated there. At ss, -40 °C VSWL
 rests on its floor, so V_B sits at 0.859 V there, above the target.
 
-The whole table, as `nilstar headroom design/dac10.yaml` prints it at commit aae50ec:
+The whole table, as `nilstar headroom design/dac10.yaml` prints it at commit 7db36d8. The
+last two columns are the crossing limits of the MSB and the LSB cell's gates, in mV above VSWL:
 
 ```
-crossing                  spec     I_u uA cs sat cas sat   MSB   LSB off mV       window      targets margin   VSWL    VBP    VBC
-ss -40C 1.62V res low     ss_cold   2.412  0.287   0.069 0.081 0.066  -33.4  0.646 0.948  0.722 0.905    182  0.100* 0.134  0.356
-ss -40C 1.62V res typical           2.057  0.266   0.065 0.076 0.063  -32.3  0.641 0.952  0.718 0.908    191  0.100* 0.161  0.365
-ss -40C 1.62V res high              1.808  0.250   0.063 0.072 0.060  -31.6  0.637 0.955  0.714 0.911    197  0.100* 0.181  0.371
-ss -40C 1.80V res low               2.412  0.287   0.065 0.080 0.066  -32.9  0.645 1.133  0.721 1.089    368  0.100* 0.314  0.546
-ss -40C 1.80V res typical           2.057  0.266   0.061 0.075 0.062  -31.9  0.640 1.136  0.717 1.092    376  0.100* 0.341  0.555
-ss -40C 1.80V res high              1.808  0.250   0.059 0.071 0.059  -31.2  0.636 1.139  0.713 1.095    382  0.100* 0.361  0.562
-ss -40C 1.98V res low               2.412  0.287   0.061 0.079 0.065  -32.5  0.644 1.316  0.720 1.272    552  0.100* 0.494  0.734
-ss -40C 1.98V res typical           2.057  0.266   0.058 0.074 0.061  -31.5  0.639 1.319  0.716 1.276    560  0.100* 0.521  0.743
-ss -40C 1.98V res high              1.808  0.250   0.056 0.070 0.059  -30.8  0.635 1.322  0.712 1.278    566  0.100* 0.541  0.750
-ss 27C 1.62V res low                2.345  0.324   0.088 0.104 0.085  -40.4  0.669 0.929  0.748 0.886    138  0.180  0.196  0.485
-ss 27C 1.62V res typical            2.000  0.300   0.083 0.097 0.080  -39.1  0.662 0.934  0.742 0.890    148  0.192  0.226  0.495
-ss 27C 1.62V res high               1.757  0.282   0.080 0.093 0.077  -38.1  0.658 0.937  0.738 0.894    156  0.201  0.249  0.503
-ss 27C 1.80V res low                2.345  0.324   0.083 0.103 0.084  -39.9  0.668 1.114  0.746 1.070    324  0.155  0.376  0.675
-ss 27C 1.80V res typical            2.000  0.300   0.079 0.096 0.080  -38.6  0.661 1.118  0.741 1.075    334  0.167  0.406  0.685
-ss 27C 1.80V res high               1.757  0.282   0.076 0.092 0.076  -37.7  0.657 1.122  0.737 1.078    341  0.176  0.429  0.693
-ss 27C 1.98V res low                2.345  0.324   0.080 0.101 0.083  -39.4  0.666 1.298  0.745 1.254    509  0.132  0.556  0.864
-ss 27C 1.98V res typical            2.000  0.300   0.075 0.095 0.079  -38.2  0.660 1.302  0.740 1.258    518  0.144  0.586  0.874
-ss 27C 1.98V res high               1.757  0.282   0.072 0.091 0.076  -37.3  0.656 1.305  0.736 1.261    526  0.153  0.609  0.882
-ss 125C 1.62V res low               2.212  0.365   0.114 0.135 0.110  -47.7  0.700 0.903  0.781 0.860     79  0.347  0.303  0.665
-ss 125C 1.62V res typical           1.887  0.338   0.108 0.127 0.105  -45.9  0.692 0.909  0.773 0.865     92  0.361  0.338  0.677
-ss 125C 1.62V res high              1.658  0.318   0.104 0.121 0.101  -44.7  0.686 0.914  0.768 0.870    102  0.372  0.363  0.686
-ss 125C 1.80V res low               2.212  0.365   0.109 0.134 0.110  -47.1  0.699 1.088  0.779 1.045    265  0.321  0.483  0.855
-ss 125C 1.80V res typical           1.887  0.338   0.103 0.126 0.104  -45.5  0.691 1.094  0.772 1.050    278  0.334  0.518  0.867
-ss 125C 1.80V res high              1.658  0.318   0.099 0.120 0.100  -44.2  0.685 1.098  0.767 1.054    288  0.345  0.543  0.876
-ss 125C 1.98V res low               2.212  0.365   0.105 0.132 0.109  -46.7  0.697 1.272  0.778 1.229    451  0.295  0.663  1.044
-ss 125C 1.98V res typical           1.887  0.338   0.100 0.125 0.103  -45.0  0.690 1.278  0.771 1.234    463  0.308  0.698  1.055
-ss 125C 1.98V res high              1.658  0.318   0.096 0.119 0.099  -43.8  0.684 1.282  0.766 1.238    472  0.319  0.723  1.065
-tt -40C 1.62V res low               2.412  0.285   0.072 0.085 0.069  -36.0  0.650 0.945  0.728 0.902    174  0.168  0.146  0.451
-tt -40C 1.62V res typical           2.057  0.264   0.068 0.079 0.065  -34.9  0.644 0.949  0.723 0.906    183  0.178  0.172  0.459
-tt -40C 1.62V res high              1.808  0.248   0.065 0.075 0.062  -34.1  0.640 0.952  0.719 0.909    190  0.186  0.193  0.466
-tt -40C 1.80V res low               2.412  0.285   0.067 0.084 0.068  -35.5  0.649 1.130  0.726 1.086    360  0.145  0.326  0.641
-tt -40C 1.80V res typical           2.057  0.264   0.064 0.078 0.064  -34.4  0.643 1.134  0.721 1.090    369  0.155  0.352  0.650
-tt -40C 1.80V res high              1.808  0.248   0.061 0.074 0.062  -33.7  0.639 1.136  0.718 1.093    375  0.163  0.373  0.657
-tt -40C 1.98V res low               2.412  0.285   0.064 0.082 0.067  -35.0  0.647 1.313  0.725 1.270    545  0.124  0.506  0.829
-tt -40C 1.98V res typical           2.057  0.264   0.060 0.077 0.064  -33.9  0.642 1.317  0.720 1.273    553  0.134  0.532  0.838
-tt -40C 1.98V res high              1.808  0.248   0.058 0.073 0.061  -33.2  0.638 1.320  0.717 1.276    559  0.142  0.553  0.845
-tt 27C 1.62V res low                2.345  0.322   0.092 0.108 0.088  -43.0  0.673 0.926  0.753 0.882    129  0.285  0.208  0.579
-tt 27C 1.62V res typical            2.000  0.298   0.087 0.101 0.083  -41.6  0.666 0.931  0.747 0.887    140  0.297  0.238  0.589
-tt 27C 1.62V res high               1.757  0.281   0.083 0.096 0.079  -40.5  0.661 0.934  0.743 0.891    148  0.306  0.261  0.598
-tt 27C 1.80V res low                2.345  0.322   0.087 0.107 0.087  -42.5  0.672 1.111  0.752 1.067    315  0.261  0.388  0.769
-tt 27C 1.80V res typical  tt        2.000  0.298   0.082 0.100 0.082  -41.1  0.665 1.115  0.746 1.072    326  0.273  0.418  0.780
-tt 27C 1.80V res high               1.757  0.281   0.078 0.095 0.079  -40.1  0.660 1.119  0.741 1.075    334  0.282  0.441  0.788
-tt 27C 1.98V res low                2.345  0.322   0.083 0.105 0.086  -42.0  0.670 1.295  0.751 1.251    500  0.238  0.568  0.958
-tt 27C 1.98V res typical            2.000  0.298   0.078 0.099 0.081  -40.6  0.664 1.299  0.745 1.255    511  0.250  0.598  0.969
-tt 27C 1.98V res high               1.757  0.281   0.075 0.094 0.078  -39.6  0.659 1.302  0.740 1.259    518  0.259  0.621  0.977
-tt 125C 1.62V res low               2.212  0.363   0.118 0.140 0.114  -50.2  0.705 0.899  0.786 0.856     69  0.452  0.316  0.759
-tt 125C 1.62V res typical           1.887  0.336   0.112 0.131 0.108  -48.4  0.696 0.905  0.779 0.862     83  0.466  0.350  0.771
-tt 125C 1.62V res high              1.658  0.316   0.107 0.125 0.103  -47.0  0.690 0.910  0.773 0.866     93  0.477  0.376  0.781
-tt 125C 1.80V res low               2.212  0.363   0.113 0.138 0.113  -49.7  0.703 1.085  0.785 1.041    256  0.425  0.496  0.950
-tt 125C 1.80V res typical           1.887  0.336   0.107 0.130 0.107  -47.9  0.695 1.090  0.777 1.047    269  0.439  0.530  0.962
-tt 125C 1.80V res high              1.658  0.316   0.102 0.124 0.103  -46.6  0.689 1.095  0.772 1.051    279  0.450  0.556  0.971
-tt 125C 1.98V res low               2.212  0.363   0.108 0.137 0.112  -49.1  0.702 1.269  0.784 1.225    442  0.400  0.676  1.139
-tt 125C 1.98V res typical           1.887  0.336   0.103 0.128 0.106  -47.4  0.693 1.274  0.776 1.231    455  0.414  0.710  1.151
-tt 125C 1.98V res high              1.658  0.316   0.099 0.122 0.102  -46.1  0.687 1.279  0.771 1.235    464  0.425  0.736  1.160
-ff -40C 1.62V res low               2.412  0.284   0.076 0.090 0.072  -38.8  0.655 0.941  0.734 0.898    164  0.273  0.157  0.545
-ff -40C 1.62V res typical           2.057  0.263   0.071 0.084 0.068  -37.6  0.649 0.946  0.728 0.902    174  0.283  0.184  0.553
-ff -40C 1.62V res high              1.808  0.247   0.068 0.079 0.065  -36.6  0.644 0.949  0.724 0.905    181  0.291  0.204  0.560
-ff -40C 1.80V res low               2.412  0.284   0.071 0.088 0.071  -38.2  0.653 1.126  0.732 1.083    351  0.251  0.337  0.735
-ff -40C 1.80V res typical           2.057  0.263   0.067 0.082 0.067  -37.0  0.647 1.130  0.727 1.087    360  0.261  0.364  0.744
-ff -40C 1.80V res high              1.808  0.247   0.064 0.078 0.064  -36.2  0.643 1.134  0.723 1.090    367  0.269  0.384  0.751
-ff -40C 1.98V res low               2.412  0.284   0.067 0.087 0.070  -37.7  0.652 1.310  0.731 1.267    536  0.231  0.517  0.923
-ff -40C 1.98V res typical           2.057  0.263   0.063 0.081 0.066  -36.5  0.646 1.314  0.726 1.271    545  0.241  0.544  0.932
-ff -40C 1.98V res high              1.808  0.247   0.060 0.077 0.064  -35.7  0.642 1.317  0.722 1.273    551  0.249  0.564  0.940
-ff 27C 1.62V res low                2.345  0.320   0.096 0.113 0.091  -45.7  0.678 0.921  0.760 0.878    118  0.390  0.220  0.673
-ff 27C 1.62V res typical            2.000  0.297   0.090 0.106 0.086  -44.2  0.671 0.927  0.753 0.883    130  0.402  0.250  0.683
-ff 27C 1.62V res high               1.757  0.279   0.086 0.100 0.083  -43.0  0.665 0.931  0.748 0.887    139  0.412  0.273  0.692
-ff 27C 1.80V res low                2.345  0.320   0.090 0.112 0.090  -45.1  0.677 1.107  0.758 1.063    305  0.366  0.400  0.863
-ff 27C 1.80V res typical            2.000  0.297   0.085 0.105 0.085  -43.6  0.670 1.112  0.752 1.068    317  0.378  0.430  0.874
-ff 27C 1.80V res high               1.757  0.279   0.082 0.099 0.082  -42.6  0.664 1.116  0.747 1.072    325  0.388  0.453  0.882
-ff 27C 1.98V res low                2.345  0.320   0.086 0.110 0.089  -44.5  0.675 1.291  0.757 1.247    491  0.344  0.580  1.052
-ff 27C 1.98V res typical            2.000  0.297   0.081 0.103 0.085  -43.1  0.668 1.296  0.750 1.252    502  0.356  0.610  1.063
-ff 27C 1.98V res high               1.757  0.279   0.078 0.098 0.081  -42.0  0.663 1.299  0.746 1.256    510  0.365  0.633  1.072
-ff 125C 1.62V res low               2.212  0.361   0.123 0.145 0.117  -52.7  0.710 0.895  0.793 0.851     58  0.557  0.329  0.854
-ff 125C 1.62V res typical           1.887  0.334   0.116 0.136 0.111  -50.8  0.701 0.901  0.785 0.858     73  0.571  0.362  0.866
-ff 125C 1.62V res high              1.658  0.314   0.111 0.129 0.106  -49.4  0.694 0.906  0.778 0.863     84  0.582  0.388  0.876
-ff 125C 1.80V res low               2.212  0.361   0.117 0.143 0.116  -52.1  0.708 1.080  0.791 1.037    246  0.531  0.509  1.044
-ff 125C 1.80V res typical           1.887  0.334   0.111 0.134 0.110  -50.2  0.699 1.087  0.783 1.043    260  0.545  0.542  1.057
-ff 125C 1.80V res high              1.658  0.314   0.106 0.128 0.106  -48.8  0.693 1.091  0.777 1.048    271  0.556  0.568  1.066
-ff 125C 1.98V res low               2.212  0.361   0.112 0.142 0.115  -51.5  0.707 1.265  0.789 1.221    432  0.506  0.689  1.233
-ff 125C 1.98V res typical           1.887  0.334   0.106 0.133 0.109  -49.7  0.698 1.271  0.782 1.227    446  0.520  0.722  1.246
-ff 125C 1.98V res high    ff_hot    1.658  0.314   0.102 0.127 0.105  -48.3  0.692 1.275  0.776 1.232    456  0.531  0.748  1.255
+crossing                  spec     I_u uA cs sat cas sat   MSB   LSB off mV       window      targets margin   VSWL    VBP    VBC  X MSB X LSB
+ss -40C 1.62V res low     ss_cold   2.412  0.287   0.069 0.081 0.066  -33.4  0.646 0.948  0.723 0.904    181  0.100* 0.134  0.356     86   102
+ss -40C 1.62V res typical           2.057  0.266   0.065 0.076 0.063  -32.3  0.641 0.952  0.718 0.908    189  0.100* 0.161  0.365     97   112
+ss -40C 1.62V res high              1.808  0.250   0.063 0.072 0.060  -31.6  0.637 0.955  0.715 0.910    196  0.100* 0.181  0.371    105   120
+ss -40C 1.80V res low               2.412  0.287   0.065 0.080 0.066  -32.9  0.645 1.133  0.722 1.088    366  0.100* 0.314  0.546    251   266
+ss -40C 1.80V res typical           2.057  0.266   0.061 0.075 0.062  -31.9  0.640 1.136  0.717 1.092    374  0.100* 0.341  0.555    261   276
+ss -40C 1.80V res high              1.808  0.250   0.059 0.071 0.059  -31.2  0.636 1.139  0.714 1.094    380  0.100* 0.361  0.562    270   284
+ss -40C 1.98V res low               2.412  0.287   0.061 0.079 0.065  -32.5  0.644 1.316  0.721 1.272    551  0.100* 0.494  0.734    416   431
+ss -40C 1.98V res typical           2.057  0.266   0.058 0.074 0.061  -31.5  0.639 1.319  0.716 1.275    559  0.100* 0.521  0.743    426   441
+ss -40C 1.98V res high              1.808  0.250   0.056 0.070 0.059  -30.8  0.635 1.322  0.713 1.277    564  0.100* 0.541  0.750    434   448
+ss 27C 1.62V res low                2.345  0.324   0.088 0.104 0.085  -40.4  0.669 0.929  0.748 0.885    136  0.180  0.196  0.485    106   127
+ss 27C 1.62V res typical            2.000  0.300   0.083 0.097 0.080  -39.1  0.662 0.934  0.743 0.890    147  0.192  0.226  0.495    109   130
+ss 27C 1.62V res high               1.757  0.282   0.080 0.093 0.077  -38.1  0.658 0.937  0.738 0.893    155  0.201  0.249  0.503    112   132
+ss 27C 1.80V res low                2.345  0.324   0.083 0.103 0.084  -39.9  0.668 1.114  0.747 1.070    322  0.155  0.376  0.675    290   311
+ss 27C 1.80V res typical            2.000  0.300   0.079 0.096 0.080  -38.6  0.661 1.118  0.742 1.074    332  0.167  0.406  0.685    293   313
+ss 27C 1.80V res high               1.757  0.282   0.076 0.092 0.076  -37.7  0.657 1.122  0.737 1.077    340  0.176  0.429  0.693    295   315
+ss 27C 1.98V res low                2.345  0.324   0.080 0.101 0.083  -39.4  0.666 1.298  0.746 1.253    507  0.132  0.556  0.864    473   494
+ss 27C 1.98V res typical            2.000  0.300   0.075 0.095 0.079  -38.2  0.660 1.302  0.740 1.257    517  0.144  0.586  0.874    476   496
+ss 27C 1.98V res high               1.757  0.282   0.072 0.091 0.076  -37.3  0.656 1.305  0.736 1.261    524  0.153  0.609  0.882    478   498
+ss 125C 1.62V res low               2.212  0.365   0.114 0.135 0.110  -47.7  0.700 0.903  0.781 0.859     78  0.347  0.303  0.665     88   115
+ss 125C 1.62V res typical           1.887  0.338   0.108 0.127 0.105  -45.9  0.692 0.909  0.774 0.865     91  0.361  0.338  0.677     92   118
+ss 125C 1.62V res high              1.658  0.318   0.104 0.121 0.101  -44.7  0.686 0.914  0.769 0.869    101  0.372  0.363  0.686     95   120
+ss 125C 1.80V res low               2.212  0.365   0.109 0.134 0.110  -47.1  0.699 1.088  0.780 1.044    264  0.321  0.483  0.855    272   299
+ss 125C 1.80V res typical           1.887  0.338   0.103 0.126 0.104  -45.5  0.691 1.094  0.773 1.050    277  0.334  0.518  0.867    276   302
+ss 125C 1.80V res high              1.658  0.318   0.099 0.120 0.100  -44.2  0.685 1.098  0.768 1.054    286  0.345  0.543  0.876    279   304
+ss 125C 1.98V res low               2.212  0.365   0.105 0.132 0.109  -46.7  0.697 1.272  0.779 1.228    449  0.295  0.663  1.044    456   482
+ss 125C 1.98V res typical           1.887  0.338   0.100 0.125 0.103  -45.0  0.690 1.278  0.772 1.233    462  0.308  0.698  1.055    459   485
+ss 125C 1.98V res high              1.658  0.318   0.096 0.119 0.099  -43.8  0.684 1.282  0.766 1.237    471  0.319  0.723  1.065    462   487
+tt -40C 1.62V res low               2.412  0.285   0.072 0.085 0.069  -36.0  0.650 0.945  0.728 0.901    173  0.168  0.146  0.451    114   133
+tt -40C 1.62V res typical           2.057  0.264   0.068 0.079 0.065  -34.9  0.644 0.949  0.723 0.905    182  0.178  0.172  0.459    117   135
+tt -40C 1.62V res high              1.808  0.248   0.065 0.075 0.062  -34.1  0.640 0.952  0.720 0.908    188  0.186  0.193  0.466    120   137
+tt -40C 1.80V res low               2.412  0.285   0.067 0.084 0.068  -35.5  0.649 1.130  0.727 1.085    359  0.145  0.326  0.641    298   316
+tt -40C 1.80V res typical           2.057  0.264   0.064 0.078 0.064  -34.4  0.643 1.134  0.722 1.089    367  0.155  0.352  0.650    301   318
+tt -40C 1.80V res high              1.808  0.248   0.061 0.074 0.062  -33.7  0.639 1.136  0.718 1.092    374  0.163  0.373  0.657    303   320
+tt -40C 1.98V res low               2.412  0.285   0.064 0.082 0.067  -35.0  0.647 1.313  0.725 1.269    544  0.124  0.506  0.829    482   499
+tt -40C 1.98V res typical           2.057  0.264   0.060 0.077 0.064  -33.9  0.642 1.317  0.721 1.273    552  0.134  0.532  0.838    484   501
+tt -40C 1.98V res high              1.808  0.248   0.058 0.073 0.061  -33.2  0.638 1.320  0.717 1.275    558  0.142  0.553  0.845    486   502
+tt 27C 1.62V res low                2.345  0.322   0.092 0.108 0.088  -43.0  0.673 0.926  0.754 0.881    127  0.285  0.208  0.579    103   127
+tt 27C 1.62V res typical            2.000  0.298   0.087 0.101 0.083  -41.6  0.666 0.931  0.748 0.886    138  0.297  0.238  0.589    107   130
+tt 27C 1.62V res high               1.757  0.281   0.083 0.096 0.079  -40.5  0.661 0.934  0.743 0.890    147  0.306  0.261  0.598    109   132
+tt 27C 1.80V res low                2.345  0.322   0.087 0.107 0.087  -42.5  0.672 1.111  0.753 1.066    314  0.261  0.388  0.769    287   311
+tt 27C 1.80V res typical  tt        2.000  0.298   0.082 0.100 0.082  -41.1  0.665 1.115  0.747 1.071    324  0.273  0.418  0.780    291   313
+tt 27C 1.80V res high               1.757  0.281   0.078 0.095 0.079  -40.1  0.660 1.119  0.742 1.075    332  0.282  0.441  0.788    293   315
+tt 27C 1.98V res low                2.345  0.322   0.083 0.105 0.086  -42.0  0.670 1.295  0.751 1.250    499  0.238  0.568  0.958    471   494
+tt 27C 1.98V res typical            2.000  0.298   0.078 0.099 0.081  -40.6  0.664 1.299  0.745 1.255    509  0.250  0.598  0.969    474   496
+tt 27C 1.98V res high               1.757  0.281   0.075 0.094 0.078  -39.6  0.659 1.302  0.741 1.258    517  0.259  0.621  0.977    476   498
+tt 125C 1.62V res low               2.212  0.363   0.118 0.140 0.114  -50.2  0.705 0.899  0.787 0.855     68  0.452  0.316  0.759     85   114
+tt 125C 1.62V res typical           1.887  0.336   0.112 0.131 0.108  -48.4  0.696 0.905  0.779 0.861     82  0.466  0.350  0.771     89   117
+tt 125C 1.62V res high              1.658  0.316   0.107 0.125 0.103  -47.0  0.690 0.910  0.774 0.866     92  0.477  0.376  0.781     92   120
+tt 125C 1.80V res low               2.212  0.363   0.113 0.138 0.113  -49.7  0.703 1.085  0.786 1.040    255  0.425  0.496  0.950    269   298
+tt 125C 1.80V res typical           1.887  0.336   0.107 0.130 0.107  -47.9  0.695 1.090  0.778 1.046    268  0.439  0.530  0.962    273   301
+tt 125C 1.80V res high              1.658  0.316   0.102 0.124 0.103  -46.6  0.689 1.095  0.772 1.050    278  0.450  0.556  0.971    276   303
+tt 125C 1.98V res low               2.212  0.363   0.108 0.137 0.112  -49.1  0.702 1.269  0.784 1.225    440  0.400  0.676  1.139    453   482
+tt 125C 1.98V res typical           1.887  0.336   0.103 0.128 0.106  -47.4  0.693 1.274  0.777 1.230    453  0.414  0.710  1.151    457   484
+tt 125C 1.98V res high              1.658  0.316   0.099 0.122 0.102  -46.1  0.687 1.279  0.771 1.234    463  0.425  0.736  1.160    460   486
+ff -40C 1.62V res low               2.412  0.284   0.076 0.090 0.072  -38.8  0.655 0.941  0.734 0.897    163  0.273  0.157  0.545    112   132
+ff -40C 1.62V res typical           2.057  0.263   0.071 0.084 0.068  -37.6  0.649 0.946  0.729 0.901    172  0.283  0.184  0.553    115   135
+ff -40C 1.62V res high              1.808  0.247   0.068 0.079 0.065  -36.6  0.644 0.949  0.725 0.905    180  0.291  0.204  0.560    117   136
+ff -40C 1.80V res low               2.412  0.284   0.071 0.088 0.071  -38.2  0.653 1.126  0.733 1.082    349  0.251  0.337  0.735    296   316
+ff -40C 1.80V res typical           2.057  0.263   0.067 0.082 0.067  -37.0  0.647 1.130  0.728 1.086    359  0.261  0.364  0.744    299   318
+ff -40C 1.80V res high              1.808  0.247   0.064 0.078 0.064  -36.2  0.643 1.134  0.724 1.089    365  0.269  0.384  0.751    301   320
+ff -40C 1.98V res low               2.412  0.284   0.067 0.087 0.070  -37.7  0.652 1.310  0.731 1.266    535  0.231  0.517  0.923    479   499
+ff -40C 1.98V res typical           2.057  0.263   0.063 0.081 0.066  -36.5  0.646 1.314  0.726 1.270    544  0.241  0.544  0.932    482   501
+ff -40C 1.98V res high              1.808  0.247   0.060 0.077 0.064  -35.7  0.642 1.317  0.723 1.273    550  0.249  0.564  0.940    484   503
+ff 27C 1.62V res low                2.345  0.320   0.096 0.113 0.091  -45.7  0.678 0.921  0.760 0.877    117  0.390  0.220  0.673    100   126
+ff 27C 1.62V res typical            2.000  0.297   0.090 0.106 0.086  -44.2  0.671 0.927  0.754 0.883    129  0.402  0.250  0.683    104   129
+ff 27C 1.62V res high               1.757  0.279   0.086 0.100 0.083  -43.0  0.665 0.931  0.749 0.887    138  0.412  0.273  0.692    107   131
+ff 27C 1.80V res low                2.345  0.320   0.090 0.112 0.090  -45.1  0.677 1.107  0.759 1.062    304  0.366  0.400  0.863    285   310
+ff 27C 1.80V res typical            2.000  0.297   0.085 0.105 0.085  -43.6  0.670 1.112  0.752 1.068    315  0.378  0.430  0.874    288   313
+ff 27C 1.80V res high               1.757  0.279   0.082 0.099 0.082  -42.6  0.664 1.116  0.748 1.071    324  0.388  0.453  0.882    291   315
+ff 27C 1.98V res low                2.345  0.320   0.086 0.110 0.089  -44.5  0.675 1.291  0.757 1.247    490  0.344  0.580  1.052    468   494
+ff 27C 1.98V res typical            2.000  0.297   0.081 0.103 0.085  -43.1  0.668 1.296  0.751 1.252    501  0.356  0.610  1.063    472   496
+ff 27C 1.98V res high               1.757  0.279   0.078 0.098 0.081  -42.0  0.663 1.299  0.746 1.255    509  0.365  0.633  1.072    474   498
+ff 125C 1.62V res low               2.212  0.361   0.123 0.145 0.117  -52.7  0.710 0.895  0.793 0.850     57  0.557  0.329  0.854     81   113
+ff 125C 1.62V res typical           1.887  0.334   0.116 0.136 0.111  -50.8  0.701 0.901  0.785 0.857     72  0.571  0.362  0.866     86   116
+ff 125C 1.62V res high              1.658  0.314   0.111 0.129 0.106  -49.4  0.694 0.906  0.779 0.862     83  0.582  0.388  0.876     89   119
+ff 125C 1.80V res low               2.212  0.361   0.117 0.143 0.116  -52.1  0.708 1.080  0.792 1.036    244  0.531  0.509  1.044    266   298
+ff 125C 1.80V res typical           1.887  0.334   0.111 0.134 0.110  -50.2  0.699 1.087  0.784 1.042    259  0.545  0.542  1.057    271   301
+ff 125C 1.80V res high              1.658  0.314   0.106 0.128 0.106  -48.8  0.693 1.091  0.778 1.047    269  0.556  0.568  1.066    274   303
+ff 125C 1.98V res low               2.212  0.361   0.112 0.142 0.115  -51.5  0.707 1.265  0.790 1.221    430  0.506  0.689  1.233    450   481
+ff 125C 1.98V res typical           1.887  0.334   0.106 0.133 0.109  -49.7  0.698 1.271  0.782 1.227    444  0.520  0.722  1.246    455   484
+ff 125C 1.98V res high    ff_hot    1.658  0.314   0.102 0.127 0.105  -48.3  0.692 1.275  0.777 1.231    455  0.531  0.748  1.255    458   486
 ```
 
 ### Design files at the limits
@@ -355,26 +356,35 @@ of 2 into the driver.
 VSWL, at which each cell's gates may cross. With both gates at V_X each switch
 carries half the cell's current, so V_B rises to V_X + V_SG(I/2), and V_X - VSWL
 may be at most the room between V_B and the window's top plus V_SG(I) -
-V_SG(I/2). V_SG is taken at V_B,target's body bias, where the threshold sits a
+V_SG(I/2). V_B is taken as the worst cell's, the replica's plus the cell's stray
+(3σ of both switches, the ripple and the target's error, 44.3 mV for the MSB cell
+at the tightest crossing), because any cell may sit there. V_SG is taken at V_B,target's body bias, where the threshold sits a
 little higher than at the top, so the limit errs low. At the tightest crossing
 an MSB switch on half its current, with its gate at VSWL plus the limit, puts V_B
-at 0.881 V against the top's 0.895 V, 14 mV under it
+at 0.846 V against the top less the stray, 0.850 V, 4.8 mV under it
 (`tests/test_driver.py::test_crossing_limit_against_a_second_simulation`, which
-holds it within 30 % of V_SG(I) - V_SG(I/2) under the top).
+holds it within 30 % of V_SG(I) - V_SG(I/2) under that point).
 
 | Crossing | MSB cell | LSB cell |
 |---|---|---|
-| ss, -40 °C, 1.62 V, res low (ss_cold) | 130 mV | 160 mV |
-| tt, 27 °C, 1.8 V (tt) | 335 mV | 372 mV |
-| ff, 125 °C, 1.98 V, res high (ff_hot) | 502 mV | 544 mV |
-| ff, 125 °C, 1.62 V, res low, the lowest | 125.7 mV | 171 mV |
+| ss, -40 °C, 1.62 V, res low (ss_cold) | 86 mV | 102 mV |
+| tt, 27 °C, 1.8 V (tt) | 291 mV | 313 mV |
+| ff, 125 °C, 1.98 V, res high (ff_hot) | 458 mV | 486 mV |
+| ff, 125 °C, 1.62 V, res low, the lowest | 81.3 mV | 113 mV |
+
+These limits are from `nilstar headroom design/dac10.yaml` at commit 7db36d8. Before
+the stray was taken into account (commit ebcc3c0) they were 44 to 58 mV higher,
+125.7 mV at the lowest.
 
 `nilstar size` and `nilstar build` then run the driver check. One deck per process
 and temperature holds an MSB and an LSB switch-latch cell for each crossing there
 and each end of DVDD, on an ideal cell current, with VSWL and AVDD of that
-crossing and the outputs at the highest output voltage. Three clock edges take a
+crossing and the outputs at the highest output voltage. The cells' devices carry
+the drain and source areas and perimeters that the layout generator draws, which
+`tests/test_layout_latch.py` holds against an extraction of each drawn cell. Three clock edges take a
 0, a 1 and a 0, and the check reads where the gates cross on each transition,
-the levels they reach and the charge each cell puts into VSWL. A driver whose
+the levels both gates hold in either state and the charge each cell puts into
+VSWL. A driver whose
 gates cross above the limit anywhere, or that misses a level, is refused with the
 crossing named, and so is a full-scale step that puts more charge into VSWL than
 the headroom step's ripple allows. `tests/cases/driver/strong_pullup.yaml`, dac10
@@ -384,49 +394,81 @@ low, DVDD 1.98 V, where its MSB cell's gates cross far above the limit of
 
 | Figure, over 81 crossings and DVDD 1.62 and 1.98 V | dac10 | dac10_1ua |
 |---|---|---|
-| MSB cell's crossing above VSWL | 6.7 to 52.5 mV | 7.3 to 53.4 mV |
-| LSB cell's crossing above VSWL | 7.0 to 53.5 mV | 7.3 to 54.1 mV |
-| least margin to the limit | 74.1 mV, MSB cell at ff, 125 °C, 1.62 V, res low, DVDD 1.98 V | 76.7 mV, the same |
-| charge into VSWL per cell and edge | 44.2 to 81.5 fC | 28.9 to 54.8 fC |
-| largest full-scale step into VSWL | 6.36 pC against a budget of 6.92 pC | 4.27 pC against 4.59 pC |
+| MSB cell's crossing above VSWL | 9.1 to 57.3 mV | 11.2 to 61.3 mV |
+| LSB cell's crossing above VSWL | 9.5 to 58.8 mV | 11.3 to 62.8 mV |
+| least margin to the limit | 24.2 mV, MSB cell at ff, 125 °C, 1.62 V, res low, DVDD 1.98 V | 30.0 mV, the same |
+| charge into VSWL per cell and edge | 46.2 to 84.5 fC | 31.5 to 59.5 fC |
+| largest full-scale step into VSWL | 6.59 pC against a budget of 8.95 pC | 4.63 pC against 5.94 pC |
 
 The crossing moves by less than 2 mV when the check's time step goes from 10 to
 5 ps (ff, 125 °C, first latch). The driver's own output node and its crossover
-current put more charge into VSWL than the switch's gate alone, 1.54 to 1.81
-times as much at these crossings and 1.54 and 1.57 times at the largest steps.
-The headroom step therefore budgets 1.7 times the gate charge, and the VSWL
-decoupling is 306 pF in both design files, which keeps dac10's ripple at 22.6 mV
-(review of the latch step, row 2). These figures are from `nilstar size` on both
-design files at commit ebcc3c0, and the crossing limits from `nilstar headroom
-design/dac10.yaml` at the same commit.
+current put more charge into VSWL than the switch's gate alone, 1.62 times as
+much at dac10's largest step and 1.72 times at dac10_1ua's in these schematic
+cells. The extracted cells draw more again, because their wiring on GP and GN
+adds about 24 fC per edge: the latch bench below measures 2.08 (MSB) and 2.18
+(LSB) times the gate charge at ss_cold with DVDD 1.98 V. The headroom step
+therefore budgets 2.2 times the gate charge, and the VSWL decoupling is 400 pF in
+both design files, which keeps dac10's ripple at 22.4 mV (second reading of the
+latch step, row 1). These figures are from `nilstar size` on both design files at
+commit 7db36d8.
 
 ### The latch bench
 
-The latch bench (`benches/latch/`) runs the clock buffer with the clock inputs of
-all 78 latches and 100 fF and 100 Ω of wire, one switch-latch cell of each kind
-over its units on VBP and VBC, VSWL from a source, R_T at the outputs, and data at
-the pins. Its rows hold the extracted cells at the specification's three corners
-with DVDD at both ends of its range. `signoff run signoff/dac10.toml` at commit
-8d3b77d gave:
+The latch bench (`benches/latch/`) runs the clock buffer into its wire, three
+switch-latch cells over their units on VBP and VBC, and data at the pins. The wire
+is an estimate until the core layout exists (100 Ω and 100 fF, about 800 µm of
+1 µm wide metal 2, in four pi sections). An MSB cell sits at the buffer's end and
+an MSB and an LSB cell at the far end, and the other 75 cells' clock inputs are
+spread along the wire, each its clock-phase inverters and pass nfet plus 7.13 fF,
+the charge that the extracted cell's CK wiring draws beyond those gates
+(`tests/test_latch_bench.py::test_clock_wiring_is_what_the_extracted_cells_draw`).
+Each cell's VSWL pin has its own 0 V source, so the bench integrates each cell's
+charge into VSWL after its edges. Each output returns through R_T to the voltage
+that the rest of the array's full-scale current puts on it, so the output that
+takes a cell's current sits at the specification's full-scale voltage, where the
+switches see their lowest V_SD. Setup and hold are searched for each data edge
+from both prior states of each cell. Every figure takes the worse of its cells,
+edges and prior states, and the delay difference is the largest over every pair
+of the three cells. The rows hold the extracted cells at the specification's
+three corners with DVDD at both ends of its range. `signoff run
+signoff/dac10.toml` at commit 7db36d8 gave:
 
-| Corner, DVDD | setup | hold | delay MSB, LSB | difference | crossing MSB, LSB | V_B rise MSB, LSB | charge MSB, LSB | buffer |
-|---|---|---|---|---|---|---|---|---|
-| limit | at most 2 ns | at most 0 ns | at most 1.5 ns | at most 20 ps | at most the limit above | at most the window's top less V_B | | |
-| tt, 1.62 V | 1.164 ns | -0.742 ns | 1.379, 1.392 ns | 12.7 ps | 34.1, 33.8 mV | 5.9, 8.1 mV | 162, 164 fC | 0.391 ns |
-| tt, 1.98 V | 0.625 ns | -0.414 ns | 0.980, 0.989 ns | 9.4 ps | 79.1, 77.4 mV | 6.3, 7.4 mV | 208, 210 fC | 0.306 ns |
-| ss_cold, 1.62 V | 1.656 ns | -0.883 ns | **1.596, 1.611 ns** | 15.4 ps | 23.2, 23.2 mV | 6.4, 10.0 mV | 170, 172 fC | 0.450 ns |
-| ss_cold, 1.98 V | 0.719 ns | -0.461 ns | 1.066, 1.076 ns | 10.2 ps | 68.4, 68.4 mV | 6.9, 8.5 mV | 216, 218 fC | 0.329 ns |
-| ff_hot, 1.62 V | 0.859 ns | -0.578 ns | 1.291, 1.303 ns | 12.1 ps | 68.4, 66.8 mV | 4.6, 5.5 mV | 164, 166 fC | 0.350 ns |
-| ff_hot, 1.98 V | 0.555 ns | -0.391 ns | 0.939, 0.947 ns | 8.5 ps | 95.8, 87.5 mV | 5.5, 5.7 mV | 223, 226 fC | 0.290 ns |
+| Corner, DVDD | setup | hold | delay MSB, LSB | difference | crossing margin MSB, LSB | V_B rise margin MSB, LSB | VSWL charge MSB, LSB | full-scale step | CK near, far |
+|---|---|---|---|---|---|---|---|---|---|
+| limit | at most 2 ns | at most 0 ns | at most 1.5 ns | at most 20 ps | at least 0 | at least 0 | | at most 8.95 pC | |
+| tt, 1.62 V | 1.094 ns | -0.508 ns | **1.509, 1.521 ns** | **71.8 ps** | 252.7, 282.0 mV | 236.9, 262.6 mV | 73.7, 74.3 fC | 5.76 pC | 0.421, 0.472 ns |
+| tt, 1.98 V | 0.602 ns | -0.273 ns | 1.071, 1.080 ns | **68.8 ps** | 214.8, 236.3 mV | 236.3, 263.2 mV | 96.3, 98.1 fC | 7.54 pC | 0.315, 0.370 ns |
+| ss_cold, 1.62 V | 1.563 ns | -0.648 ns | **1.760, 1.775 ns** | **70.3 ps** | 59.4, 81.9 mV | 38.5, 54.8 mV | 82.9, 84.7 fC | 6.49 pC | 0.502, 0.550 ns |
+| ss_cold, 1.98 V | 0.695 ns | -0.273 ns | 1.170, 1.180 ns | **67.0 ps** | 18.2, 34.8 mV | 37.9, 56.3 mV | 108.8, 111.9 fC | 8.54 pC | 0.348, 0.401 ns |
+| ff_hot, 1.62 V | 0.836 ns | -0.367 ns | 1.399, 1.409 ns | **70.5 ps** | 390.3, 423.1 mV | 397.9, 432.0 mV | 61.1, 61.9 fC | 4.78 pC | 0.368, 0.421 ns |
+| ff_hot, 1.98 V | 0.531 ns | -0.227 ns | 1.024, 1.031 ns | **68.3 ps** | 367.0, 399.0 mV | 396.9, 432.0 mV | 82.7, 83.4 fC | 6.46 pC | 0.295, 0.351 ns |
 
-Setup and hold are the same for TM and TL, because both cells hold the same
-flip-flop, and the search resolves them to 23 ps. The delay is to the later of the
-two gates. The charge is what one cell draws from DVDD in the half period after
-its edge. The least crossing margin is 62 mV (MSB cell, ss_cold, DVDD 1.98 V, limit
-130 mV), and the least V_B rise margin 83 mV.
+Setup and hold are those of the worse data pin (TM of either MSB cell, or TL), and
+the search resolves them to 23 ps. The delay is to the later of the two gates. The
+margins are nilstar's crossing limit and the room up to the window's top, both
+taken from the worst cell's V_B, less the measured crossing and V_B rise. The
+VSWL charge is per cell and edge, and the full-scale step is 63 times the MSB
+cells' and 15 times the LSB cell's, held to the headroom step's budget by the
+project row `latch_vswl_charge` (least margin 0.42 pC, at ss_cold with DVDD
+1.98 V). CK near and far are the buffer's delay from CLK to each end of the wire.
 
-The clock-to-gate delay misses its 1.5 ns at ss_cold with DVDD 1.62 V in both
-cells, and stands in the open list with its figure. On the schematic the same
+Against the bench of commit 8d3b77d, which had one cell of each kind at the far
+end, the other cells' inputs without wiring and the outputs near 8 mV, the far
+end's clock comes 61 to 100 ps later, and the delays are 85 to 164 ps longer.
+Hold is 141 to 235 ps later (-0.648 ns at ss_cold with DVDD 1.62 V, from -0.883
+ns), from the later clock and from the prior state that the old search did not
+try. The least crossing margin fell from 62 to 18.2 mV (MSB cell, ss_cold, DVDD
+1.98 V), because the limit there now takes the stray (86 mV, from 130 mV) while
+the crossing stayed near 68 mV.
+
+The delay difference misses at every corner. The wire's own skew is 48 to 55 ps
+of it, and the rest is the MSB and LSB cells' own difference of 8 to 15 ps. The
+levers are the clock buffer in the middle of the rows, which halves the wire
+either side, and a wider clock wire, and the array step's clock wiring decides.
+The row stands in the open list with its figure.
+
+The clock-to-gate delay misses its 1.5 ns in both cells at ss_cold and at tt
+with DVDD 1.62 V, and stands in the open list with its figure. On the schematic the same
 latch takes 0.77 ns at tt with DVDD 1.62 V. The extracted wiring of the latch's
 logic, several fF on every internal net against a few fF of gate, accounts for
 most of the difference, more than its resistance does. These were the attempts,
@@ -439,9 +481,10 @@ each a `signoff sim` of the extracted cells at ss_cold with DVDD 1.62 V:
 | latch at twice the minimum width, two delay stages | 1.729, 1.743 ns | setup 1.82 ns |
 | and A from the slave's node | 1.654, 1.670 ns | |
 | and the slave's pass nfet on CK | 1.561, 1.577 ns | see the note below |
-| and the pull-up at 1.3 times the pull-down | 1.509, 1.517 ns | the drivers' charge came to 6.80 of 6.92 pC and the crossing margin to 32 mV at ss_cold, DVDD 1.98 V; at 2 times the driver check refused 7.82 pC; not kept |
+| and the pull-up at 1.3 times the pull-down | 1.509, 1.517 ns | the drivers' charge came to 6.80 of the then 6.92 pC budget and the crossing margin to 32 mV at ss_cold, DVDD 1.98 V; at 2 times the driver check refused 7.82 pC; not kept |
 | and the pre-driver at a fan-out of 2 (pull-up back at 1) | 1.517, 1.533 ns | see the note below |
-| the same with the bench's clock load brought to the new latch | 1.596, 1.611 ns | the design above |
+| the same with the bench's clock load brought to the new latch | 1.596, 1.611 ns | the design above, in the bench of commit 8d3b77d |
+| the same design in the bench of commit 7db36d8 (the other cells' extracted CK wiring, the outputs at full scale) | 1.760, 1.775 ns | the present figure |
 
 In the last three attempts before the final row, the bench still modelled the
 other 76 latches' clock inputs at the first latch's widths, so CK carried less
