@@ -48,8 +48,8 @@ again and nothing older is taken.
 
 ### Run times
 
-`make` from nothing takes about 13 minutes on two cores (790 s in CI at commit
-ebcc3c0), most of it in the headroom step of each design, with its device sweeps
+`make` from nothing takes about 13 minutes on two cores (761 s in CI at commit
+feb1d6a), most of it in the headroom step of each design, with its device sweeps
 and Monte Carlo runs, and in the driver check of each (about 140 s). Once it has
 run, the commands below reuse its runs. The times
 are of commit 5d8f92b on two cores of this project's machine (`taskset -c 0,1`),

@@ -15,26 +15,37 @@ slowest tests, so every CI log shows where its time goes.
 
 ## Current run
 
-Whole runs of `.ci/run` at commit ebcc3c0, each in a fresh clone with a copy of
+Whole runs of `.ci/run` at commit feb1d6a, each in a fresh clone with a copy of
 `shared/` beside it (so the sign-off's lock check runs), an empty HOME, CI=true
 and no standard input. The two ran side by side on this machine, one restricted
 to two cores with `taskset -c 0,1` and the other to the remaining six with
-`taskset -c 2-7`, while other work used some of those six. Both were green, 764
-tests passed with one listed miss, and the sign-off ended SIGNOFF OPEN with lock,
-drc, lvs, pex and rebuilt passing on seven cells and the latch rows run on the
-extracted cells (two of them unmet and on the open list).
+`taskset -c 2-7`, with nothing else running. Both were green, 894 tests passed
+with one listed miss, and the sign-off ended SIGNOFF OPEN with lock, drc, lvs,
+pex and rebuilt passing on seven cells and the latch rows run on the extracted
+cells (three of them unmet and on the open list).
 
-| Step | What runs | 2 cores | 6 cores |
-|---|---|---|---|
-| python3-venv | the check that `python3 -m venv` works | 4 s | 3 s |
-| make | venv and install, then dac10 and dac10_1ua from nothing | 790 s | 530 s |
-| make test | 765 tests on that build, then the dac10 sign-off | 828 s | 490 s |
-| of which pytest | 765 tests | 448 s | 342 s |
-| of which the sign-off's spec check | the latch bench, six extracted runs | 379 s | 148 s |
-| whole `.ci/run` | | 27 min 2 s | 17 min 3 s |
+| Step | What runs | 2 cores | 6 cores | limit |
+|---|---|---|---|---|
+| python3-venv | the check that `python3 -m venv` works | 4 s | 4 s | |
+| make | venv and install, then dac10 and dac10_1ua from nothing | 761 s | 506 s | |
+| make test | 894 tests on that build, then the dac10 sign-off | 1471 s | 846 s | |
+| of which pytest | 894 tests | 474 s | 391 s | |
+| of which the sign-off's spec check | the latch bench, six extracted runs | 995 s | 454 s | |
+| whole `.ci/run` | | 37 min 16 s | 22 min 36 s | 60 min |
 
-The run is 10 minutes longer on two cores than at commit 5d8f92b (17 min 3 s).
-The latch step added:
+The two-core run is 10 minutes longer than at commit ebcc3c0 (27 min 2 s), and
+leaves 23 of the 60 minutes for the rest of the core's benches and faults. The
+second reading of the latch step added:
+
+| Part | 2 cores | 6 cores |
+|---|---|---|
+| the latch bench's three cells, eight setup and hold series per cell and 19 clock periods, in the sign-off | 995 s against 379 s | 454 s against 148 s |
+| the bench run through `signoff sim` on the schematic for its second opinion | 29 s | 30 s |
+| the clock-charge deck on both extracted switch-latch cells | 24 s | 26 s |
+
+The resize's new tests are not timed apart, since none is among the 20 slowest.
+
+The latch step's own parts are in the table below, from the runs at ebcc3c0.
 
 | Part | 2 cores | 6 cores |
 |---|---|---|
@@ -45,22 +56,12 @@ The latch step added:
 | new tests: the driver's refusal (31 s), the latch cells' DRC, LVS and extraction at four sizes, the tile rows, the bench's measure script and second opinion | about 75 s | about 60 s |
 
 The latch bench spends most of its time in the first of its seven runs, which also
-carries the nominal edges at a tenth of the project's tolerance, then about 10 s
-in each halving of the setup and hold search. The clock inputs that it does not
-hold as whole cells are their clock-phase inverters and pass nfets, with the
-extracted cell's CK wiring as a capacitor beside them (`benches/latch/values.spi`),
-because 76 whole schematic cells took the run 168 s of CPU instead of 7 s
-(measured on the first latch). The two-core run leaves 33 of the 60 minutes for
-the rest of the core's benches and faults.
-
-Since then the latch bench holds three cells, an MSB cell at each end of the clock
-wire and an LSB cell, and searches setup and hold from both levels a cell can hold
-before a trial, eight series per cell over 19 clock periods. `taskset -c 4,5
-signoff run signoff/dac10.toml --only spec` took 1215 s for its six extracted runs
-on two cores, against the 379 s above. The bench's tests that run it on the
-schematic, its second opinion and the clock-charge deck on the extracted cells
-took about 60 s more, so a whole two-core run is about 15 minutes longer than in
-the table.
+carries the nominal edges at a tenth of the project's tolerance, then one halving
+after another of the setup and hold search, each now with 24 series. The clock
+inputs that it does not hold as whole cells are their clock-phase inverters and
+pass nfets, with the extracted cell's CK wiring as a capacitor beside them
+(`benches/latch/values.spi`), because 76 whole schematic cells took the run 168 s
+of CPU instead of 7 s (measured on the first latch).
 
 History: commit 12c33f4 took 32 min 25 s on two cores (pytest 990 s), because
 both designs were built three times and pytest ran the headroom step again from
@@ -70,7 +71,7 @@ ae7a1f3, one commit before it, took 14 min 56 s and 11 min 53 s, so two runs of 
 same work differ by about half a minute here. Commit 5d8f92b took 17 min 3 s and
 13 min 35 s. The same pair at commit 911e87a, the latch step's last change to code,
 took 28 min 23 s on two cores (make 850 s, make test 849 s) and 18 min 9 s on six,
-both green.
+both green, and commit ebcc3c0 27 min 2 s and 17 min 3 s.
 
 ## Where the two-core time goes
 
